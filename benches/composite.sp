@@ -1,0 +1,137 @@
+* composite transistor output conductance
+* Each device carries 10 uA, set at its gate by a servo that an inductor opens at 1 Hz and a
+* capacitor grounds, so the AC current of the drain source is g_ds at a fixed gate.
+* The n-channel devices sit at VDS 0.5 V with the body at the source, the p-channel devices
+* at VSD = VSG, where the load sits. Unit sizes follow sizing/cells/comp_n.py and comp_p.py.
+.param current = 10u
+.param width_n = 15.74 length_n = 1
+.param width_p = 17.59 length_p = 0.5
+Vdd vdd 0 {vdd}
+
+* n unit
+Bsn_unit sgn_unit 0 v = 0.55 + 1e8 * ({current} - i(Vmn_unit))
+Lsn_unit sgn_unit gn_unit 1e12
+Cgn_unit gn_unit 0 1
+Vdn_unit dsn_unit 0 dc 0.5 ac 1
+Vmn_unit dsn_unit dn_unit 0
+Xn_unit dn_unit gn_unit 0 0 sky130_fd_pr__nfet_01v8_lvt L={length_n} W={width_n} nf=1
++ ad={width_n * 0.29} as={width_n * 0.29} pd={2 * (width_n + 0.29)} ps={2 * (width_n + 0.29)}
++ nrd={0.29 / width_n} nrs={0.29 / width_n} sa=0 sb=0 sd=0
+
+* n composite, one unit at the drain and three at the source
+Bsn_d1s3 sgn_d1s3 0 v = 0.55 + 1e8 * ({current} - i(Vmn_d1s3))
+Lsn_d1s3 sgn_d1s3 gn_d1s3 1e12
+Cgn_d1s3 gn_d1s3 0 1
+Vdn_d1s3 dsn_d1s3 0 dc 0.5 ac 1
+Vmn_d1s3 dsn_d1s3 dn_d1s3 0
+Xn_d1s3_1 dn_d1s3 gn_d1s3 in_d1s3 0 sky130_fd_pr__nfet_01v8_lvt L={length_n} W={width_n} nf=1
++ ad={width_n * 0.29} as={width_n * 0.29} pd={2 * (width_n + 0.29)} ps={2 * (width_n + 0.29)}
++ nrd={0.29 / width_n} nrs={0.29 / width_n} sa=0 sb=0 sd=0
+Xn_d1s3_2 in_d1s3 gn_d1s3 0 0 sky130_fd_pr__nfet_01v8_lvt L={length_n} W={width_n} nf=1
++ ad={width_n * 0.29} as={width_n * 0.29} pd={2 * (width_n + 0.29)} ps={2 * (width_n + 0.29)}
++ nrd={0.29 / width_n} nrs={0.29 / width_n} sa=0 sb=0 sd=0
+Xn_d1s3_3 in_d1s3 gn_d1s3 0 0 sky130_fd_pr__nfet_01v8_lvt L={length_n} W={width_n} nf=1
++ ad={width_n * 0.29} as={width_n * 0.29} pd={2 * (width_n + 0.29)} ps={2 * (width_n + 0.29)}
++ nrd={0.29 / width_n} nrs={0.29 / width_n} sa=0 sb=0 sd=0
+Xn_d1s3_4 in_d1s3 gn_d1s3 0 0 sky130_fd_pr__nfet_01v8_lvt L={length_n} W={width_n} nf=1
++ ad={width_n * 0.29} as={width_n * 0.29} pd={2 * (width_n + 0.29)} ps={2 * (width_n + 0.29)}
++ nrd={0.29 / width_n} nrs={0.29 / width_n} sa=0 sb=0 sd=0
+
+* n composite cell, three units at the drain and one at the source
+Bsn_d3s1 sgn_d3s1 0 v = 0.55 + 1e8 * ({current} - i(Vmn_d3s1))
+Lsn_d3s1 sgn_d3s1 gn_d3s1 1e12
+Cgn_d3s1 gn_d3s1 0 1
+Vdn_d3s1 dsn_d3s1 0 dc 0.5 ac 1
+Vmn_d3s1 dsn_d3s1 dn_d3s1 0
+Xcn dn_d3s1 gn_d3s1 0 0 comp_n
+
+* p unit, drain follows the gate at DC
+Bsp_unit sgp_unit 0 v = v(vdd) - 0.75 - 1e8 * ({current} - i(Vmp_unit))
+Lsp_unit sgp_unit gp_unit 1e12
+Cgp_unit gp_unit 0 1
+Edp_unit dfp_unit 0 gp_unit 0 1
+Vdp_unit dfp_unit dsp_unit 0 ac 1
+Vmp_unit dp_unit dsp_unit 0
+Xp_unit dp_unit gp_unit vdd vdd sky130_fd_pr__pfet_01v8 L={length_p} W={width_p} nf=1
++ ad={width_p * 0.29} as={width_p * 0.29} pd={2 * (width_p + 0.29)} ps={2 * (width_p + 0.29)}
++ nrd={0.29 / width_p} nrs={0.29 / width_p} sa=0 sb=0 sd=0
+
+* p composite, one unit at the drain and three at the source
+Bsp_d1s3 sgp_d1s3 0 v = v(vdd) - 0.75 - 1e8 * ({current} - i(Vmp_d1s3))
+Lsp_d1s3 sgp_d1s3 gp_d1s3 1e12
+Cgp_d1s3 gp_d1s3 0 1
+Edp_d1s3 dfp_d1s3 0 gp_d1s3 0 1
+Vdp_d1s3 dfp_d1s3 dsp_d1s3 0 ac 1
+Vmp_d1s3 dp_d1s3 dsp_d1s3 0
+Xp_d1s3_1 dp_d1s3 gp_d1s3 ip_d1s3 vdd sky130_fd_pr__pfet_01v8 L={length_p} W={width_p} nf=1
++ ad={width_p * 0.29} as={width_p * 0.29} pd={2 * (width_p + 0.29)} ps={2 * (width_p + 0.29)}
++ nrd={0.29 / width_p} nrs={0.29 / width_p} sa=0 sb=0 sd=0
+Xp_d1s3_2 ip_d1s3 gp_d1s3 vdd vdd sky130_fd_pr__pfet_01v8 L={length_p} W={width_p} nf=1
++ ad={width_p * 0.29} as={width_p * 0.29} pd={2 * (width_p + 0.29)} ps={2 * (width_p + 0.29)}
++ nrd={0.29 / width_p} nrs={0.29 / width_p} sa=0 sb=0 sd=0
+Xp_d1s3_3 ip_d1s3 gp_d1s3 vdd vdd sky130_fd_pr__pfet_01v8 L={length_p} W={width_p} nf=1
++ ad={width_p * 0.29} as={width_p * 0.29} pd={2 * (width_p + 0.29)} ps={2 * (width_p + 0.29)}
++ nrd={0.29 / width_p} nrs={0.29 / width_p} sa=0 sb=0 sd=0
+Xp_d1s3_4 ip_d1s3 gp_d1s3 vdd vdd sky130_fd_pr__pfet_01v8 L={length_p} W={width_p} nf=1
++ ad={width_p * 0.29} as={width_p * 0.29} pd={2 * (width_p + 0.29)} ps={2 * (width_p + 0.29)}
++ nrd={0.29 / width_p} nrs={0.29 / width_p} sa=0 sb=0 sd=0
+
+* p composite cell, three units at the drain and one at the source
+Bsp_d3s1 sgp_d3s1 0 v = v(vdd) - 0.75 - 1e8 * ({current} - i(Vmp_d3s1))
+Lsp_d3s1 sgp_d3s1 gp_d3s1 1e12
+Cgp_d3s1 gp_d3s1 0 1
+Edp_d3s1 dfp_d3s1 0 gp_d3s1 0 1
+Vdp_d3s1 dfp_d3s1 dsp_d3s1 0 ac 1
+Vmp_d3s1 dp_d3s1 dsp_d3s1 0
+Xcp dp_d3s1 gp_d3s1 vdd vdd comp_p
+
+.control
+op
+let currents = vector(6)
+let currents[0] = i(Vmn_unit)
+let currents[1] = i(Vmn_d1s3)
+let currents[2] = i(Vmn_d3s1)
+let currents[3] = i(Vmp_unit)
+let currents[4] = i(Vmp_d1s3)
+let currents[5] = i(Vmp_d3s1)
+let id_min_ua = 1e6 * vecmin(currents)
+let id_max_ua = 1e6 * vecmax(currents)
+let vsg_load = v(vdd) - v(gp_d3s1)
+let vgs_pair = v(gn_d3s1)
+echo "id_min_ua = $&id_min_ua"
+echo "id_max_ua = $&id_max_ua"
+echo "vgs_pair = $&vgs_pair"
+echo "vsg_load = $&vsg_load"
+
+* drain conductance at 1 Hz; VA is 10 uA over g_ds in uS
+ac lin 1 1 1
+let gds_unit_n_us = 1e6 * abs(real(i(Vmn_unit)))
+let gds_d1s3_n_us = 1e6 * abs(real(i(Vmn_d1s3)))
+let gds_d3s1_n_us = 1e6 * abs(real(i(Vmn_d3s1)))
+let gds_unit_p_us = 1e6 * abs(real(i(Vmp_unit)))
+let gds_d1s3_p_us = 1e6 * abs(real(i(Vmp_d1s3)))
+let gds_d3s1_p_us = 1e6 * abs(real(i(Vmp_d3s1)))
+let va_unit_n = 10 / gds_unit_n_us
+let va_d1s3_n = 10 / gds_d1s3_n_us
+let va_d3s1_n = 10 / gds_d3s1_n_us
+let va_unit_p = 10 / gds_unit_p_us
+let va_d1s3_p = 10 / gds_d1s3_p_us
+let va_d3s1_p = 10 / gds_d3s1_p_us
+let va_ratio_n = va_d3s1_n / va_unit_n
+let va_ratio_p = va_d3s1_p / va_unit_p
+echo "gds_unit_n_us = $&gds_unit_n_us"
+echo "gds_d1s3_n_us = $&gds_d1s3_n_us"
+echo "gds_d3s1_n_us = $&gds_d3s1_n_us"
+echo "va_unit_n = $&va_unit_n"
+echo "va_d1s3_n = $&va_d1s3_n"
+echo "va_d3s1_n = $&va_d3s1_n"
+echo "va_ratio_n = $&va_ratio_n"
+echo "gds_unit_p_us = $&gds_unit_p_us"
+echo "gds_d1s3_p_us = $&gds_d1s3_p_us"
+echo "gds_d3s1_p_us = $&gds_d3s1_p_us"
+echo "va_unit_p = $&va_unit_p"
+echo "va_d1s3_p = $&va_d1s3_p"
+echo "va_d3s1_p = $&va_d3s1_p"
+echo "va_ratio_p = $&va_ratio_p"
+.endc
+.end

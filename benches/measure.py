@@ -1,0 +1,376 @@
+"""Bench measurements"""
+
+import dataclasses
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A measurement that can't be made from the data given."""
+
+
+# Data files
+
+def read_wrdata(path, names, scale, min_rows=2):
+    """Named columns of an ngspice wrdata file (wr_vecnames, wr_singlescale); a name written twice is complex."""
+    path = str(path)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line for line in handle.read().split("\n") if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header = lines[0].split()
+    if header[0] != scale:
+        raise MeasureError(f"{path}: the first column is {header[0]!r}, not {scale!r}")
+
+    # Parse every row
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}: line {number} has {len(fields)} fields, the header {len(header)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} holds a non-numeric entry") from None
+        if not all(map(math.isfinite, row)):
+            raise MeasureError(f"{path}: line {number} holds a value that is not finite")
+        rows.append(row)
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} rows, fewer than the {min_rows} needed")
+    table = np.array(rows, dtype=float)
+
+    # Scale strictly increasing
+    steps = np.diff(table[:, 0])
+    if np.any(steps <= 0):
+        bad = int(np.argmax(steps <= 0)) + 3
+        raise MeasureError(f"{path}: the {scale} column does not increase at line {bad}")
+
+    # Pick the columns asked for
+    columns = {scale: table[:, 0]}
+    for name in names:
+        places = [index for index, field in enumerate(header) if field == name and index > 0]
+        if not places:
+            raise MeasureError(f"{path}: no column {name!r} (columns: {' '.join(header)})")
+        if len(places) == 1:
+            columns[name] = table[:, places[0]]
+        elif len(places) == 2 and places[1] == places[0] + 1:
+            columns[name] = table[:, places[0]] + 1j * table[:, places[1]]
+        else:
+            raise MeasureError(f"{path}: the column {name!r} appears {len(places)} times")
+    return columns
+
+
+# Sine fitting
+
+@dataclasses.dataclass
+class SineFit:
+    """offset + sum of amplitude[n] cos(n w (t - start) + phase[n]), n = 1..harmonics (index 0 unused)."""
+
+    frequency: float
+    start: float
+    stop: float
+    offset: float
+    amplitude: np.ndarray
+    phase: np.ndarray
+    residual_rms: float
+
+    def phasor(self, n=1):
+        """Complex amplitude of harmonic n at the window's start."""
+        return self.amplitude[n] * np.exp(1j * self.phase[n])
+
+
+def last_periods(time, frequency, count, end=None):
+    """(start, stop) of the last count whole periods ending at end (default: the record's end)."""
+    stop = time[-1] if end is None else end
+    start = stop - count / frequency
+    if start < time[0] - 1e-9 / frequency:
+        raise MeasureError(f"fewer than {count} whole periods of {frequency:g} Hz before {stop:g} s")
+    return max(start, time[0]), stop
+
+
+def fit_sine(time, values, frequency, start, stop, harmonics=1):
+    """Least-squares fit of a sine and its harmonics over whole periods, samples weighted by their time step."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    periods = (stop - start) * frequency
+    if periods < 0.5 or abs(periods - round(periods)) > 1e-6:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not a whole number of periods ({periods:.6f})")
+    span = 1e-9 / frequency
+    if start < time[0] - span or stop > time[-1] + span:
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
+
+    # Samples in the window, each weighted by the time it stands for
+    inside = (time >= start - span) & (time <= stop + span)
+    t, y = time[inside], values[inside]
+    needed = 4 * (2 * harmonics + 1)
+    if len(t) < needed:
+        raise MeasureError(f"{len(t)} samples in the window, fewer than the {needed} needed")
+    gaps = np.diff(np.concatenate(([start], t, [stop])))
+    longest = 1 / (4 * harmonics * frequency)
+    if gaps.max() > longest:
+        raise MeasureError(f"a time step of {gaps.max():g} s, longer than {longest:g} s, for {harmonics} harmonics")
+    weight = np.empty(len(t))
+    weight[1:-1] = (t[2:] - t[:-2]) / 2
+    weight[0] = (t[1] - t[0]) / 2 + max(t[0] - start, 0.0)
+    weight[-1] = (t[-1] - t[-2]) / 2 + max(stop - t[-1], 0.0)
+
+    # Offset, then cosine and sine of each harmonic
+    angle = 2 * np.pi * frequency * (t - start)
+    basis = [np.ones_like(t)]
+    for n in range(1, harmonics + 1):
+        basis += [np.cos(n * angle), np.sin(n * angle)]
+    basis = np.array(basis).T
+    root = np.sqrt(weight / weight.sum())
+    solution, *_ = np.linalg.lstsq(basis * root[:, None], y * root, rcond=None)
+    residual = y - basis @ solution
+    cosine, sine = solution[1::2], solution[2::2]
+
+    # y = a cos + b sin = A cos(x + phase) with A = hypot(a, b), phase = atan2(-b, a)
+    amplitude = np.concatenate(([0.0], np.hypot(cosine, sine)))
+    phase = np.concatenate(([0.0], np.arctan2(-sine, cosine)))
+    return SineFit(frequency, start, stop, float(solution[0]), amplitude, phase,
+                   float(np.sqrt(np.sum(weight * residual**2) / weight.sum())))
+
+
+# Gain
+
+def gain(fit_in, fit_out):
+    """Complex gain of the fundamental, output over input, from two fits over the same window."""
+    if (fit_in.frequency, fit_in.start, fit_in.stop) != (fit_out.frequency, fit_out.start, fit_out.stop):
+        raise MeasureError("the input and output fits cover different windows")
+    if fit_in.amplitude[1] <= 0:
+        raise MeasureError("the input has no fundamental")
+    return complex(fit_out.phasor(1) / fit_in.phasor(1))
+
+
+def gain_error_pct(measured, ideal):
+    """Signed magnitude error in % of a complex gain against a real ideal gain; the opposite sign reads near -200%."""
+    if ideal == 0 or not math.isfinite(ideal):
+        raise MeasureError(f"ideal gain {ideal!r} is not usable")
+    ratio = complex(measured) / ideal
+    signed = abs(ratio) if ratio.real > 0 else -abs(ratio)
+    return 100.0 * (signed - 1.0)
+
+
+# Distortion
+
+def harmonic_dbc(fit, n):
+    """Harmonic n in dB relative to the fundamental."""
+    if n < 2 or n >= len(fit.amplitude):
+        raise MeasureError(f"harmonic {n} was not fitted")
+    if fit.amplitude[1] <= 0:
+        raise MeasureError("no fundamental")
+    if fit.amplitude[n] <= 0:
+        raise MeasureError(f"harmonic {n} is exactly zero, so its level in dBc is not a number")
+    return 20 * math.log10(fit.amplitude[n] / fit.amplitude[1])
+
+
+def thd_dbc(fit, first=2, last=5):
+    """Total harmonic distortion of harmonics first..last in dB relative to the fundamental."""
+    if last >= len(fit.amplitude):
+        raise MeasureError(f"harmonic {last} was not fitted")
+    if fit.amplitude[1] <= 0:
+        raise MeasureError("no fundamental")
+    power = float(np.sum(fit.amplitude[first:last + 1] ** 2))
+    if power <= 0:
+        raise MeasureError("the harmonics are exactly zero, so the distortion in dBc is not a number")
+    return 10 * math.log10(power / fit.amplitude[1] ** 2)
+
+
+# Settling
+
+@dataclasses.dataclass
+class Step:
+    """An input step: when its edge starts, when it crosses the midpoint, and +1 rising or -1 falling."""
+
+    start: float
+    time: float
+    direction: int
+
+
+@dataclasses.dataclass
+class Settling:
+    """One step of the output: its levels before and after, and the time it takes to stay within the band."""
+
+    step: Step
+    initial: float
+    final: float
+    size: float
+    time: float
+
+
+def _crossing(t0, t1, y0, y1, level):
+    return t0 + (level - y0) * (t1 - t0) / (y1 - y0)
+
+
+def find_steps(time, values, edge=0.01):
+    """Steps of a two-level input, from its midpoint crossings with hysteresis at 25% and 75% of its swing."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    low, high = values.min(), values.max()
+    swing = high - low
+    if not swing > 1e-9 * max(abs(low), abs(high)):
+        raise MeasureError("the input does not step")
+    middle = (low + high) / 2
+    state = 1 if values[0] > middle else -1
+    steps = []
+    for index in range(1, len(values)):
+        if state < 0 and values[index] >= low + 0.75 * swing or state > 0 and values[index] <= low + 0.25 * swing:
+            state = -state
+            before = index
+            while before > 1 and (values[before - 1] - middle) * state > 0:
+                before -= 1
+            crossing = _crossing(time[before - 1], time[before], values[before - 1], values[before], middle)
+
+            # The edge starts where the input last sat within edge x swing of its earlier level
+            level = low if state > 0 else high
+            start = before - 1
+            while start > 0 and abs(values[start] - level) > edge * swing:
+                start -= 1
+            if abs(values[start] - level) > edge * swing:
+                raise MeasureError(f"the input step at {crossing:g} s does not start from its earlier level")
+            steps.append(Step(float(time[start]), float(crossing), state))
+    if not steps:
+        raise MeasureError("the input does not step")
+    return steps
+
+
+def _mean(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    t, y = time[inside], values[inside]
+    if len(t) < 2:
+        raise MeasureError(f"fewer than two samples between {start:g} and {stop:g} s")
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+
+
+def settling(time, values, steps, tolerance=1e-3, final_part=0.1):
+    """Per step: final value (mean of the interval's last part) and time from the step's start to stay in the band."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    starts = [step.start for step in steps]
+    if any(b <= a for a, b in zip(starts, starts[1:])) or starts[0] <= time[0] or starts[-1] >= time[-1]:
+        raise MeasureError("the steps are not in order inside the record")
+    bounds = [float(time[0]), *starts, float(time[-1])]
+
+    # Level at the end of each interval
+    levels = []
+    for begin, end in zip(bounds, bounds[1:]):
+        levels.append(_mean(time, values, end - final_part * (end - begin), end))
+
+    results = []
+    for index, step in enumerate(steps):
+        begin, end = bounds[index + 1], bounds[index + 2]
+        initial, final = levels[index], levels[index + 1]
+        size = final - initial
+        band = tolerance * abs(size)
+        if abs(size) <= 1e-6 * max(abs(initial), abs(final), 1e-3):
+            raise MeasureError(f"the output does not step at {step.start:g} s")
+        inside = (time > begin) & (time < end)
+        t, y = time[inside], values[inside]
+        outside = np.nonzero(np.abs(y - final) > band)[0]
+        if not len(outside):
+            raise MeasureError(f"the output never leaves the band after the step at {step.start:g} s")
+        last = outside[-1]
+        if last == len(t) - 1:
+            raise MeasureError(f"the output never stays within the band after the step at {step.start:g} s")
+
+        # Where the output enters the band for the last time
+        edge = final + band * np.sign(y[last] - final)
+        entry = _crossing(t[last], t[last + 1], y[last], y[last + 1], edge)
+        if entry > end - final_part * (end - begin):
+            raise MeasureError(f"the output is still outside the band in the final-value window after the step at "
+                               f"{step.start:g} s")
+        results.append(Settling(step, initial, final, size, entry - step.start))
+    return results
+
+
+def worst_settling(results):
+    """The slowest of several settlings."""
+    if not results:
+        raise MeasureError("no settling measured")
+    return max(results, key=lambda result: result.time)
+
+
+# Loop margins
+
+@dataclasses.dataclass
+class Margins:
+    """Unity-gain frequency (Hz), phase margin (deg), gain margin (dB), -180 deg frequency (Hz), |T| (dB) and phase
+    (deg) at the lowest frequency."""
+
+    unity_frequency: float
+    phase_margin: float
+    gain_margin: float
+    phase_crossing_frequency: float
+    low_frequency_db: float
+    low_frequency_phase: float
+
+
+def _log_interpolate(frequency, values, index, fraction):
+    lower, upper = math.log10(frequency[index]), math.log10(frequency[index + 1])
+    return values[index] + (values[index + 1] - values[index]) * fraction, 10 ** (lower + (upper - lower) * fraction)
+
+
+def loop_margins(frequency, loop_gain, low_phase_deg=45.0):
+    """Margins of a loop gain T(f) with closed loop 1/(1 + T); T at the lowest frequency must be positive real."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if len(frequency) < 3 or frequency[0] <= 0:
+        raise MeasureError("the loop gain needs at least three positive frequencies")
+    magnitude = 20 * np.log10(np.abs(loop_gain))
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    if abs(phase[0]) > low_phase_deg:
+        raise MeasureError(f"the loop gain at {frequency[0]:g} Hz has phase {phase[0]:.2f} deg: it must be positive "
+                           f"real within {low_phase_deg:g} deg (negative feedback, below the loop's first pole)")
+
+    # Unity-gain crossings: the last sets the unity-gain frequency, the least margin counts
+    crossings = []
+    for index in np.nonzero(np.diff(np.sign(magnitude)) != 0)[0]:
+        fraction = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+        at, where = _log_interpolate(frequency, phase, index, fraction)
+        crossings.append((where, 180.0 + at))
+    if magnitude[0] <= 0:
+        raise MeasureError(f"|T| is below 1 already at {frequency[0]:g} Hz")
+    if not crossings:
+        raise MeasureError(f"|T| stays above 1 up to {frequency[-1]:g} Hz")
+    unity = crossings[-1][0]
+    margin = min(crossing[1] for crossing in crossings)
+
+    # First crossing of -180 degrees
+    below = np.nonzero(phase <= -180.0)[0]
+    if not len(below):
+        raise MeasureError(f"the phase never reaches -180 deg up to {frequency[-1]:g} Hz "
+                           f"(least {phase.min():.2f} deg), so there is no gain margin to read")
+    index = int(below[0]) - 1
+    fraction = (phase[index] + 180.0) / (phase[index] - phase[index + 1])
+    at, where = _log_interpolate(frequency, magnitude, index, fraction)
+    return Margins(float(unity), float(margin), float(-at), float(where), float(magnitude[0]), float(phase[0]))
+
+
+# Post scripts
+
+def data_path(name):
+    """A file in the run folder that SIGNOFF_DIR names."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    if not os.path.isdir(folder):
+        raise MeasureError(f"SIGNOFF_DIR {folder} is not a folder")
+    return os.path.join(folder, name)
+
+
+def run(measure):
+    """Run a post script's measure(), print its figures as 'name = number', or print why it failed and exit 1."""
+    try:
+        figures = measure()
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not a finite number ({value})")
+    except MeasureError as error:
+        print(f"error: {error}", flush=True)
+        sys.exit(1)
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,48 @@
+* beadriver loop gain, both ranges
+.param range_level=0
+Vdd vdd 0 {vdd}
+Vcm vcm 0 {vdd/2}
+Iref vdd iref 10u
+Vsrc src 0 {vdd/2}
+Rsrc src vin 50
+Vrange range 0 {range_level*vdd}
+X1 vdd 0 iref vcm vin x vout range beadriver_split
+Rload vout vcm 10k
+Cload vout 0 20p
+
+* Tian probe between the core output (x) and the output node
+Vprobe x vout dc 0 ac 1
+Iprobe 0 x dc 0 ac 0
+
+.include spice/core.spice
+.include spice/beadriver.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save all
+
+* range -1, then -4
+foreach level 0 1
+  alterparam range_level = $level
+  reset
+  alter @vprobe[acmag] = 1
+  alter @iprobe[acmag] = 0
+  ac dec 40 0.1 1g
+  set voltage_run = $curplot
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 40 0.1 1g
+  let vx1 = {$voltage_run}.v(x)
+  let iv1 = {$voltage_run}.vprobe#branch
+  let d = 2 * (iv1 * v(x) - vx1 * vprobe#branch) + vx1 + vprobe#branch
+  let t = -1 / (1 - 1 / d)
+  if $level = 0
+    wrdata loop_m1.dat t
+  else
+    wrdata loop_m4.dat t
+  end
+end
+.endc
+.end

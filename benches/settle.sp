@@ -1,0 +1,26 @@
+* beadriver settling, range -4, 1 V output steps both ways
+.param step_in = {1 / 3.99 / 2}
+Vdd vdd 0 {vdd}
+Vcm vcm 0 {vdd/2}
+Iref vdd iref 10u
+Vsrc src 0 pwl(0 {vdd/2 - step_in} 1u {vdd/2 - step_in} 1.01u {vdd/2 + step_in} 6u {vdd/2 + step_in} 6.01u {vdd/2 - step_in})
+Rsrc src vin 50
+Vrange range 0 {vdd}
+Xdut vdd 0 iref vcm vin vout range beadriver
+Rload vout vcm 10k
+Cload vout 0 20p
+
+.include spice/core.spice
+.include spice/beadriver.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save src vout @m.xdut.x1.xcore.x3.xmfloatp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.x1.xcore.x3.xmfloatn.msky130_fd_pr__nfet_01v8_lvt[id]
+tran 2n 11u 0 2n
+let i_float_p = @m.xdut.x1.xcore.x3.xmfloatp.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_float_n = @m.xdut.x1.xcore.x3.xmfloatn.msky130_fd_pr__nfet_01v8_lvt[id]
+wrdata settle.dat v(src) v(vout) i_float_p i_float_n
+.endc
+.end

@@ -1,0 +1,83 @@
+Range switch on-resistance
+
+.param vcm={vdd/2} swing=0.2 probe=1m
+
+* supply and range levels
+vsupply vdd 0 {vdd}
+vrange_high range_high 0 {vdd}
+vrange_low range_low 0 0
+
+* gain -4: RANGE high selects TAPA
+* Each case is its own copy of the cell, so one operating point serves all eight. The
+* selected tap sits at VCM -/+ 0.2 V with INN 1 mV above or below it, the other tap at VCM.
+xm4_low_up vdd 0 range_high tapa_m4_low_up tapb_m4_low_up inn_m4_low_up rangesw
+vtapa_m4_low_up tapa_m4_low_up 0 {vcm-swing}
+vtapb_m4_low_up tapb_m4_low_up 0 {vcm}
+vinn_m4_low_up inn_m4_low_up 0 {vcm-swing+probe}
+
+xm4_low_down vdd 0 range_high tapa_m4_low_down tapb_m4_low_down inn_m4_low_down rangesw
+vtapa_m4_low_down tapa_m4_low_down 0 {vcm-swing}
+vtapb_m4_low_down tapb_m4_low_down 0 {vcm}
+vinn_m4_low_down inn_m4_low_down 0 {vcm-swing-probe}
+
+xm4_high_up vdd 0 range_high tapa_m4_high_up tapb_m4_high_up inn_m4_high_up rangesw
+vtapa_m4_high_up tapa_m4_high_up 0 {vcm+swing}
+vtapb_m4_high_up tapb_m4_high_up 0 {vcm}
+vinn_m4_high_up inn_m4_high_up 0 {vcm+swing+probe}
+
+xm4_high_down vdd 0 range_high tapa_m4_high_down tapb_m4_high_down inn_m4_high_down rangesw
+vtapa_m4_high_down tapa_m4_high_down 0 {vcm+swing}
+vtapb_m4_high_down tapb_m4_high_down 0 {vcm}
+vinn_m4_high_down inn_m4_high_down 0 {vcm+swing-probe}
+
+* gain -1: RANGE low selects TAPB
+xm1_low_up vdd 0 range_low tapa_m1_low_up tapb_m1_low_up inn_m1_low_up rangesw
+vtapa_m1_low_up tapa_m1_low_up 0 {vcm}
+vtapb_m1_low_up tapb_m1_low_up 0 {vcm-swing}
+vinn_m1_low_up inn_m1_low_up 0 {vcm-swing+probe}
+
+xm1_low_down vdd 0 range_low tapa_m1_low_down tapb_m1_low_down inn_m1_low_down rangesw
+vtapa_m1_low_down tapa_m1_low_down 0 {vcm}
+vtapb_m1_low_down tapb_m1_low_down 0 {vcm-swing}
+vinn_m1_low_down inn_m1_low_down 0 {vcm-swing-probe}
+
+xm1_high_up vdd 0 range_low tapa_m1_high_up tapb_m1_high_up inn_m1_high_up rangesw
+vtapa_m1_high_up tapa_m1_high_up 0 {vcm}
+vtapb_m1_high_up tapb_m1_high_up 0 {vcm+swing}
+vinn_m1_high_up inn_m1_high_up 0 {vcm+swing+probe}
+
+xm1_high_down vdd 0 range_low tapa_m1_high_down tapb_m1_high_down inn_m1_high_down rangesw
+vtapa_m1_high_down tapa_m1_high_down 0 {vcm}
+vtapb_m1_high_down tapb_m1_high_down 0 {vcm+swing}
+vinn_m1_high_down inn_m1_high_down 0 {vcm+swing-probe}
+
+.control
+op
+
+* resistance from the selected tap's current, 2 mV apart
+let r_m4_low = 2m / (i(vtapa_m4_low_up) - i(vtapa_m4_low_down)) / 1k
+let r_m4_high = 2m / (i(vtapa_m4_high_up) - i(vtapa_m4_high_down)) / 1k
+let r_m1_low = 2m / (i(vtapb_m1_low_up) - i(vtapb_m1_low_down)) / 1k
+let r_m1_high = 2m / (i(vtapb_m1_high_up) - i(vtapb_m1_high_down)) / 1k
+
+* worst of each range, then of both
+let pair = vector(2)
+let pair[0] = r_m4_low
+let pair[1] = r_m4_high
+let rsw_m4_kohm = vecmax(pair)
+let pair[0] = r_m1_low
+let pair[1] = r_m1_high
+let rsw_m1_kohm = vecmax(pair)
+let pair[0] = rsw_m4_kohm
+let pair[1] = rsw_m1_kohm
+let rsw_kohm = vecmax(pair)
+
+echo rsw_m4_low_kohm = $&r_m4_low
+echo rsw_m4_high_kohm = $&r_m4_high
+echo rsw_m1_low_kohm = $&r_m1_low
+echo rsw_m1_high_kohm = $&r_m1_high
+echo rsw_m4_kohm = $&rsw_m4_kohm
+echo rsw_m1_kohm = $&rsw_m1_kohm
+echo rsw_kohm = $&rsw_kohm
+.endc
+.end

@@ -1,0 +1,47 @@
+"""Output stage sizes"""
+
+from sizing import acm, kit
+from sizing.cells import bias
+from sizing.device import Device
+
+CELL = "stage3"
+
+# Reference stacks: one mirror unit each, run at low inversion so that two Vgs and the
+# feeding unit's Vds,sat fit 100 mV under 1.62 V at -40 C
+REFERENCE_CURRENT_A = bias.UNIT_CURRENT_A
+P_MODEL = "pfet_01v8_lvt"
+P_LENGTH_UM = 0.35
+P_LEVEL = 5.0
+N_MODEL = "nfet_01v8_lvt"
+N_LENGTH_UM = 0.5
+N_LEVEL = acm.inversion_level(0.0)
+
+# Floating devices carry twice, output devices twenty times the reference current
+FLOATING_RATIO = 2
+OUTPUT_RATIO = 20
+
+
+def reference_width(model, length, level):
+    device = kit.parameters(model, length)
+    return acm.snap(acm.aspect_ratio(REFERENCE_CURRENT_A, level, device.i_sh) * length)
+
+
+def devices():
+    reference_p = reference_width(P_MODEL, P_LENGTH_UM, P_LEVEL)
+    reference_n = reference_width(N_MODEL, N_LENGTH_UM, N_LEVEL)
+    return [
+        Device(CELL, "MOUTP", P_MODEL, acm.snap(OUTPUT_RATIO * reference_p), P_LENGTH_UM,
+               f"{OUTPUT_RATIO}x the reference: quiescent current"),
+        Device(CELL, "MOUTN", N_MODEL, acm.snap(OUTPUT_RATIO * reference_n), N_LENGTH_UM,
+               f"{OUTPUT_RATIO}x the reference: quiescent current"),
+        Device(CELL, "MFLOATP", P_MODEL, acm.snap(FLOATING_RATIO * reference_p), P_LENGTH_UM,
+               "2x the reference, well at its source"),
+        Device(CELL, "MFLOATN", N_MODEL, acm.snap(FLOATING_RATIO * reference_n), N_LENGTH_UM,
+               "2x the reference, deep n-well at its source"),
+        Device(CELL, "MREFP1", P_MODEL, reference_p, P_LENGTH_UM, f"i_f {P_LEVEL:g}: stack headroom"),
+        Device(CELL, "MREFP2", P_MODEL, reference_p, P_LENGTH_UM, "matches the floating device"),
+        Device(CELL, "MSINK", bias.NMOS, bias.unit_width(bias.NMOS), bias.UNIT_LENGTH_UM, "one n unit"),
+        Device(CELL, "MSOURCE", bias.PMOS, bias.unit_width(bias.PMOS), bias.UNIT_LENGTH_UM, "one p unit"),
+        Device(CELL, "MREFN1", N_MODEL, reference_n, N_LENGTH_UM, "Vp-Vs 0: stack headroom"),
+        Device(CELL, "MREFN2", N_MODEL, reference_n, N_LENGTH_UM, "matches the floating device"),
+    ]

@@ -1,0 +1,25 @@
+* beadriver top
+
+.subckt beadriver VDD VSS IREF VCM VIN VOUT RANGE
+X1 VDD VSS IREF VCM VIN VOUT VOUT RANGE beadriver_split
+.ends beadriver
+
+* The core output and the output pin are separate ports here, so that a bench can break the loop
+* between them with a probe; beadriver joins them.
+.subckt beadriver_split VDD VSS IREF VCM VIN COREOUT VOUT RANGE
+Xbias VDD VSS IREF NBIAS NCAS PBIAS PCAS bias
+Xcore VDD VSS VCM INN COREOUT NBIAS NCAS PBIAS PCAS core
+Xchain VIN TAPA TAPB VOUT VSS chain
+Xswitch VDD VSS RANGE TAPA TAPB INN rangesw
+
+* estimated wire loads
+CW1 INN VSS 30f
+CW2 TAPA VSS 10f
+CW3 TAPB VSS 10f
+CW4 VOUT VSS 50f
+CW5 VIN VSS 20f
+CW6 NBIAS VSS 20f
+CW7 NCAS VSS 20f
+CW8 PBIAS VSS 20f
+CW9 PCAS VSS 20f
+.ends beadriver_split

@@ -1,0 +1,351 @@
+"""Bench measurement tests"""
+
+import math
+import os
+import pathlib
+import sys
+
+# One thread for the small fits, as signoff runs the post scripts
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+import pytest  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "measure"
+FREQUENCY = 10e3
+OMEGA = 2 * math.pi * FREQUENCY
+
+
+def irregular_grid(stop, longest, seed=1):
+    """Time points as a transient simulator takes them: steps of 1 ns to longest, short runs after breakpoints."""
+    random = np.random.default_rng(seed)
+    mean = (longest - 1e-9) / math.log(longest / 1e-9)
+    steps = np.exp(random.uniform(math.log(1e-9), math.log(longest), int(2 * stop / mean) + 100))
+    steps[random.random(len(steps)) < 0.05] = 1e-9
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+def write_table(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" " + "".join(f"{name:<20}" for name in names) + "\n")
+        for row in rows:
+            handle.write("".join(f" {value: .12e}" for value in row) + " \n")
+
+
+# Reading wrdata files
+
+def test_reads_ngspice_transient():
+    print("reading the transient case written by ngspice")
+    columns = measure.read_wrdata(CASES / "probe_tran.dat", ["v(src)", "v(vout)", "v(vcm)"], "time")
+    assert len(columns["time"]) == 134
+    assert columns["time"][1] == pytest.approx(1e-8)
+    assert columns["v(vcm)"] == pytest.approx(0.9)
+    assert columns["v(src)"][1] == pytest.approx(0.9003141592447, abs=1e-12)
+    assert columns["v(vout)"][1] == pytest.approx(0.8996858407553, abs=1e-12)
+
+
+def test_reads_ngspice_complex_vector():
+    print("reading the ac case: ngspice writes a complex vector as two columns of one name")
+    columns = measure.read_wrdata(CASES / "probe_ac.dat", ["t"], "frequency")
+    assert columns["t"].dtype.kind == "c"
+    assert columns["t"][0] == pytest.approx(4.999999997 - 1.49999997036e-4j, abs=1e-12)
+    assert columns["frequency"][0] == pytest.approx(1e3)
+
+
+@pytest.mark.parametrize("case, text, message", [
+    ("missing column", " time a\n 0 1\n 1 2\n", "no column 'b'"),
+    ("non-numeric", " time a b\n 0 1 2\n 1 x 3\n", "non-numeric"),
+    ("not finite", " time a b\n 0 1 2\n 1 nan 3\n", "not finite"),
+    ("short row", " time a b\n 0 1 2\n 1 3\n", "fields"),
+    ("too short", " time a b\n 0 1 2\n", "fewer than"),
+    ("repeated time", " time a b\n 0 1 2\n 0 1 2\n 1 3 3\n", "does not increase"),
+    ("falling time", " time a b\n 0 1 2\n 2 1 2\n 1 3 3\n", "does not increase"),
+    ("wrong scale", " frequency a b\n 0 1 2\n 1 3 3\n", "not 'time'"),
+    ("empty", "", "empty"),
+    ("name thrice", " time a b b b\n 0 1 2 3 4\n 1 3 3 3 3\n", "appears 3 times"),
+])
+def test_bad_files_fail(tmp_path, case, text, message):
+    print(f"a file with {case} must fail")
+    path = tmp_path / "bad.dat"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_wrdata(path, ["a", "b"], "time")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.read_wrdata(tmp_path / "none.dat", ["a"], "time")
+
+
+def test_asks_for_enough_rows(tmp_path):
+    path = tmp_path / "short.dat"
+    write_table(path, ["time", "a"], [[index * 1e-6, 0.0] for index in range(50)])
+    assert len(measure.read_wrdata(path, ["a"], "time", min_rows=50)["a"]) == 50
+    with pytest.raises(measure.MeasureError, match="fewer than the 51"):
+        measure.read_wrdata(path, ["a"], "time", min_rows=51)
+
+
+# Sine fitting
+
+def test_fit_amplitude_phase_offset():
+    print("fitting 0.3 + 0.7 cos(w t + 0.4) + 0.01 cos(3 w t - 1) on an irregular grid")
+    time = irregular_grid(350e-6, 1e-6)
+    start, stop = measure.last_periods(time, FREQUENCY, 2)
+    values = 0.3 + 0.7 * np.cos(OMEGA * (time - start) + 0.4) + 0.01 * np.cos(3 * OMEGA * (time - start) - 1.0)
+    fit = measure.fit_sine(time, values, FREQUENCY, start, stop, harmonics=5)
+    assert fit.offset == pytest.approx(0.3, abs=1e-9)
+    assert fit.amplitude[1] == pytest.approx(0.7, rel=1e-9)
+    assert fit.phase[1] == pytest.approx(0.4, abs=1e-9)
+    assert fit.amplitude[3] == pytest.approx(0.01, rel=1e-7)
+    assert fit.phase[3] == pytest.approx(-1.0, abs=1e-7)
+    assert stop - start == pytest.approx(2 / FREQUENCY)
+
+
+def test_fit_needs_whole_periods_inside_the_record():
+    time = irregular_grid(350e-6, 1e-6)
+    values = np.sin(OMEGA * time)
+    with pytest.raises(measure.MeasureError, match="whole number"):
+        measure.fit_sine(time, values, FREQUENCY, 100e-6, 250e-6)
+    with pytest.raises(measure.MeasureError, match="outside the record"):
+        measure.fit_sine(time, values, FREQUENCY, 200e-6, 400e-6)
+    with pytest.raises(measure.MeasureError, match="fewer than 4 whole periods"):
+        measure.last_periods(time, FREQUENCY, 4)
+
+
+def test_fit_refuses_a_coarse_grid():
+    time = np.concatenate((np.linspace(0, 100e-6, 200), np.linspace(104e-6, 200e-6, 200)))
+    with pytest.raises(measure.MeasureError, match="time step of 4e-06"):
+        measure.fit_sine(time, np.sin(OMEGA * time), FREQUENCY, 0, 200e-6, harmonics=10)
+    with pytest.raises(measure.MeasureError, match="fewer than the 84"):
+        measure.fit_sine(time[::5], np.sin(OMEGA * time[::5]), FREQUENCY, 0, 100e-6, harmonics=10)
+
+
+# Gain from fitted amplitudes
+
+def gain_case(output_amplitude, lag_deg):
+    time = irregular_grid(500e-6, 1e-6, seed=2)
+    source = 0.1 * np.sin(OMEGA * time)
+    output = output_amplitude * np.sin(OMEGA * time - math.radians(lag_deg)) + 0.003
+    start, stop = measure.last_periods(time, FREQUENCY, 2)
+    fit_in = measure.fit_sine(time, source, FREQUENCY, start, stop, 10)
+    fit_out = measure.fit_sine(time, output, FREQUENCY, start, stop, 10)
+    inside = time >= start
+    return measure.gain(fit_in, fit_out), time[inside], source[inside], output[inside]
+
+
+def test_phase_shifted_sine_reads_its_amplitude():
+    print("an inverting gain of exactly 4 lagging 0.7 deg: amplitude error under 0.01%")
+    ideal = -80e3 / (20e3 + 50)
+    gain, time, source, output = gain_case(0.1 * abs(ideal), 180 + 0.7)
+    error = measure.gain_error_pct(gain, ideal)
+    assert abs(error) < 0.01
+    assert math.degrees(np.angle(gain / ideal)) == pytest.approx(-0.7, abs=1e-6)
+
+    # A sample-by-sample comparison would read the lag as gain error
+    sample_error = np.max(np.abs(output - 0.003 - ideal * source)) / (0.1 * abs(ideal)) * 100
+    assert sample_error > 1.0
+
+
+@pytest.mark.parametrize("amplitude, expected", [(0.4 * 1.002, 0.2), (0.4 * 0.995, -0.5), (0.8, 100.0)])
+def test_gain_error_is_signed(amplitude, expected):
+    gain, *_ = gain_case(amplitude, 180 + 0.3)
+    assert measure.gain_error_pct(gain, -4.0) == pytest.approx(expected, abs=1e-6)
+
+
+def test_non_inverting_output_is_a_huge_error():
+    print("a non-inverting output against an inverting ideal gain never passes")
+    gain, *_ = gain_case(0.4, 0.3)
+    assert gain.real > 0
+    assert measure.gain_error_pct(gain, -4.0) == pytest.approx(-200.0, abs=1e-6)
+    assert measure.gain_error_pct(gain, 4.0) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_gain_needs_one_window():
+    time = irregular_grid(500e-6, 1e-6)
+    values = np.sin(OMEGA * time)
+    first = measure.fit_sine(time, values, FREQUENCY, 100e-6, 300e-6)
+    second = measure.fit_sine(time, values, FREQUENCY, 200e-6, 400e-6)
+    with pytest.raises(measure.MeasureError, match="different windows"):
+        measure.gain(first, second)
+
+
+# Distortion
+
+def distorted(time, levels_dbc, amplitude=0.5, seed=3):
+    phases = np.random.default_rng(seed).uniform(-math.pi, math.pi, 12)
+    values = 0.9 + amplitude * np.sin(OMEGA * time)
+    for n, level in levels_dbc.items():
+        values += amplitude * 10 ** (level / 20) * np.cos(n * OMEGA * time + phases[n])
+    return values
+
+
+def test_pure_sine_floor_on_irregular_grid():
+    print("a pure sine on an irregular grid reads below -100 dBc")
+    time = irregular_grid(500e-6, 2e-6, seed=4)
+    start, stop = measure.last_periods(time, FREQUENCY, 2)
+    fit = measure.fit_sine(time, distorted(time, {}), FREQUENCY, start, stop, 10)
+    assert measure.thd_dbc(fit) < -100
+    print(f"floor {measure.thd_dbc(fit):.1f} dBc")
+
+
+def test_known_harmonics():
+    print("harmonics 2 to 5 at -80, -60, -90, -85 dBc and a 7th at -50 dBc, which THD leaves out")
+    levels = {2: -80.0, 3: -60.0, 4: -90.0, 5: -85.0, 7: -50.0}
+    time = irregular_grid(500e-6, 1e-6, seed=5)
+    start, stop = measure.last_periods(time, FREQUENCY, 2)
+    fit = measure.fit_sine(time, distorted(time, levels), FREQUENCY, start, stop, 10)
+    assert measure.harmonic_dbc(fit, 3) == pytest.approx(-60.0, abs=0.5)
+    for n in (2, 3, 4, 5, 7):
+        assert measure.harmonic_dbc(fit, n) == pytest.approx(levels[n], abs=0.01)
+    expected = 10 * math.log10(sum(10 ** (levels[n] / 10) for n in (2, 3, 4, 5)))
+    assert measure.thd_dbc(fit) == pytest.approx(expected, abs=0.01)
+    assert measure.thd_dbc(fit, 2, 2) == pytest.approx(-80.0, abs=0.01)
+
+
+def test_ngspice_case_harmonics():
+    print("the ngspice case: -x - 0.002 x^2 + 0.016 x^3 of a 0.5 V sine")
+    columns = measure.read_wrdata(CASES / "probe_tran.dat", ["v(src)", "v(vcm)", "v(vout)"], "time")
+    time = columns["time"]
+    start, stop = measure.last_periods(time, FREQUENCY, 2)
+    fit = measure.fit_sine(time, columns["v(vout)"] - columns["v(vcm)"], FREQUENCY, start, stop, 10)
+    fundamental = 0.5 - 3 * 0.016 * 0.5**3 / 4
+    second, third = 0.002 * 0.5**2 / 2, 0.016 * 0.5**3 / 4
+    assert fit.amplitude[1] == pytest.approx(fundamental, rel=1e-5)
+    assert measure.harmonic_dbc(fit, 2) == pytest.approx(20 * math.log10(second / fundamental), abs=0.01)
+    assert measure.harmonic_dbc(fit, 3) == pytest.approx(20 * math.log10(third / fundamental), abs=0.01)
+    floor = measure.fit_sine(time, columns["v(src)"], FREQUENCY, start, stop, 10)
+    assert measure.thd_dbc(floor) < -100
+
+
+def test_distortion_of_missing_harmonics_fails():
+    time = irregular_grid(300e-6, 1e-6)
+    fit = measure.fit_sine(time, np.sin(OMEGA * time), FREQUENCY, 100e-6, 300e-6, harmonics=3)
+    with pytest.raises(measure.MeasureError, match="not fitted"):
+        measure.thd_dbc(fit)
+    with pytest.raises(measure.MeasureError, match="not fitted"):
+        measure.harmonic_dbc(fit, 4)
+
+
+# Settling
+
+def step_record(first_tau, second_tau, first_up=True, edge=10e-9, stop=12e-6):
+    """Input steps at 2 us and 7 us; the output inverts and settles exponentially from each step's start."""
+    time = np.unique(np.concatenate((irregular_grid(stop, 5e-9, seed=6), [2e-6, 2e-6 + edge, 7e-6, 7e-6 + edge])))
+    direction = 1 if first_up else -1
+    source = 0.9 + direction * 0.25 * (np.clip((time - 2e-6) / edge, 0, 1) - np.clip((time - 7e-6) / edge, 0, 1))
+    output = np.full_like(time, 0.9)
+    for at, tau, size in ((2e-6, first_tau, -direction), (7e-6, second_tau, direction)):
+        after = time > at
+        output[after] += size * (1 - np.exp(-(time[after] - at) / tau))
+    return time, source, output
+
+
+def test_finds_steps():
+    time, source, _ = step_record(100e-9, 150e-9)
+    steps = measure.find_steps(time, source)
+    assert [step.direction for step in steps] == [1, -1]
+    assert [step.start for step in steps] == pytest.approx([2e-6, 7e-6], abs=0.2e-9)
+    assert [step.time for step in steps] == pytest.approx([2.005e-6, 7.005e-6], abs=1e-12)
+
+
+@pytest.mark.parametrize("first_up", [True, False])
+@pytest.mark.parametrize("first_tau, second_tau", [(100e-9, 150e-9), (150e-9, 100e-9)])
+def test_settling_of_exponentials(first_up, first_tau, second_tau):
+    print(f"taus {first_tau * 1e9:.0f} then {second_tau * 1e9:.0f} ns, input first {'up' if first_up else 'down'}")
+    time, source, output = step_record(first_tau, second_tau, first_up)
+    results = measure.settling(time, output, measure.find_steps(time, source))
+    # Timed from the start of the input's edge, 5 ns before its midpoint
+    assert [result.time for result in results] == pytest.approx(
+        [first_tau * math.log(1000), second_tau * math.log(1000)], rel=1e-3)
+    assert [np.sign(result.size) for result in results] == ([-1, 1] if first_up else [1, -1])
+    assert [abs(result.size) for result in results] == pytest.approx([1.0, 1.0], rel=1e-6)
+    assert measure.worst_settling(results).time == pytest.approx(150e-9 * math.log(1000), rel=0.01)
+
+
+def test_settling_fails_when_the_output_never_settles():
+    time, source, output = step_record(100e-9, 1.5e-6)
+    with pytest.raises(measure.MeasureError, match="band"):
+        measure.settling(time, output, measure.find_steps(time, source))
+
+
+def test_settling_fails_without_a_step():
+    time, source, output = step_record(100e-9, 150e-9)
+    with pytest.raises(measure.MeasureError, match="does not step"):
+        measure.find_steps(time, np.full_like(time, 0.9))
+    with pytest.raises(measure.MeasureError, match="does not step|never leaves"):
+        measure.settling(time, np.full_like(time, 0.9), measure.find_steps(time, source))
+
+
+# Loop margins
+
+def two_pole(frequency, low, first, second):
+    s = 1j * frequency
+    return low / ((1 + s / first) * (1 + s / second))
+
+
+def test_two_pole_margins():
+    print("T = 3000 / ((1 + s/1 kHz)(1 + s/5 MHz)): unity frequency and phase margin by formula")
+    low, first, second = 3000.0, 1e3, 5e6
+    frequency = np.logspace(0, 9, 1801)
+    with pytest.raises(measure.MeasureError, match="never reaches -180"):
+        measure.loop_margins(frequency, two_pole(frequency, low, first, second))
+
+    # |T| = 1 where x^4 / (p1 p2)^2 + x^2 (1/p1^2 + 1/p2^2) + 1 - T0^2 = 0
+    a, b, c = 1 / (first * second) ** 2, 1 / first**2 + 1 / second**2, 1 - low**2
+    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))
+
+    # A third pole far out lets the phase reach -180 degrees
+    third = 500e6
+    loop = two_pole(frequency, low, first, second) / (1 + 1j * frequency / third)
+    result = measure.loop_margins(frequency, loop)
+    margin -= math.degrees(math.atan(unity / third))
+    assert result.phase_margin == pytest.approx(margin, abs=0.05)
+    assert result.unity_frequency == pytest.approx(unity, rel=2e-3)
+    assert result.low_frequency_db == pytest.approx(20 * math.log10(low), abs=1e-3)
+
+
+def test_three_equal_poles_gain_margin():
+    print("T = 0.5 / (1 + s/p)^3: -180 deg at p sqrt(3), where |T| = 0.5/8")
+    frequency = np.logspace(3, 10, 1401)
+    loop = 0.5 * 8 / (1 + 1j * frequency / 1e8) ** 3
+    result = measure.loop_margins(frequency, loop)
+    assert result.phase_crossing_frequency == pytest.approx(1e8 * math.sqrt(3), rel=1e-3)
+    assert result.gain_margin == pytest.approx(20 * math.log10(2), abs=0.01)
+    unity = 1e8 * math.sqrt(4 ** (2 / 3) - 1)
+    assert result.unity_frequency == pytest.approx(unity, rel=1e-3)
+    assert result.phase_margin == pytest.approx(180 - 3 * math.degrees(math.atan(unity / 1e8)), abs=0.05)
+
+
+def test_ngspice_case_margins():
+    print("the ngspice case: T = 5 / (1 + s/100 MHz)^3, 20 points a decade")
+    columns = measure.read_wrdata(CASES / "probe_ac.dat", ["t"], "frequency")
+    result = measure.loop_margins(columns["frequency"], columns["t"])
+    unity = 1e8 * math.sqrt(5 ** (2 / 3) - 1)
+    assert result.unity_frequency == pytest.approx(unity, rel=2e-3)
+    assert result.phase_margin == pytest.approx(180 - 3 * math.degrees(math.atan(unity / 1e8)), abs=0.1)
+    assert result.gain_margin == pytest.approx(20 * math.log10(8 / 5), abs=0.05)
+
+
+def test_positive_feedback_fails():
+    frequency = np.logspace(0, 9, 901)
+    with pytest.raises(measure.MeasureError, match="positive real"):
+        measure.loop_margins(frequency, -two_pole(frequency, 3000.0, 1e3, 5e6))
+
+
+def test_sweep_starting_above_the_first_pole_fails():
+    frequency = np.logspace(4, 9, 501)
+    with pytest.raises(measure.MeasureError, match="positive real"):
+        measure.loop_margins(frequency, two_pole(frequency, 3000.0, 1e3, 5e6))
+
+
+def test_loop_below_unity_fails():
+    frequency = np.logspace(0, 9, 901)
+    with pytest.raises(measure.MeasureError, match="below 1"):
+        measure.loop_margins(frequency, two_pole(frequency, 0.5, 1e3, 5e6))

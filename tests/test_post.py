@@ -1,0 +1,340 @@
+"""Post script tests"""
+
+# Each test writes its data files into a temporary folder, in the format of ngspice's wrdata, and runs the post
+# script on it as signoff does. Two cases are ngspice's own output, kept in tests/cases/measure.
+
+import math
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "measure"
+FREQUENCY = 10e3
+OMEGA = 2 * math.pi * FREQUENCY
+M1 = -50e3 / (50e3 + 50)
+M4 = -80e3 / (20e3 + 50)
+
+
+def irregular_grid(stop, longest, seed=1, breakpoints=()):
+    """Time points as a transient simulator takes them: steps of 1 ns to longest, and every breakpoint."""
+    random = np.random.default_rng(seed)
+    mean = (longest - 1e-9) / math.log(longest / 1e-9)
+    steps = np.exp(random.uniform(math.log(1e-9), math.log(longest), int(2 * stop / mean) + 100))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    inside = [point for point in breakpoints if point < stop]
+    return np.unique(np.concatenate((time[time < stop], [stop], inside)))
+
+
+def write_wrdata(path, scale, columns):
+    """A file as ngspice's wrdata writes it with wr_vecnames and wr_singlescale; complex columns take two."""
+    names, data = [scale[0]], [scale[1]]
+    for name, values in columns.items():
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    with open(path, "w") as handle:
+        handle.write(" " + "".join(f"{name:<20}" for name in names) + "\n")
+        for row in zip(*data):
+            handle.write(" " + "".join(f"{value: .12e}  " for value in row)[:-1] + "\n")
+
+
+def run(script, folder):
+    """Run a post script as signoff does; (exit code, {figure: value}, output)."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
+    done = subprocess.run([sys.executable, f"benches/{script}.py"], cwd=ROOT, env=environment, capture_output=True,
+                          text=True, timeout=120)
+    figures = {}
+    for line in done.stdout.split("\n"):
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name.strip()] = float(value)
+    print(done.stdout + done.stderr)
+    return done.returncode, figures, done.stdout + done.stderr
+
+
+def fails(script, folder, message):
+    code, figures, output = run(script, folder)
+    assert code != 0
+    assert not figures
+    assert message in output
+
+
+def garble(path):
+    lines = path.read_text().split("\n")
+    fields = lines[len(lines) // 2].split()
+    fields[1] = "1.0e-0x3"
+    lines[len(lines) // 2] = " " + "  ".join(fields)
+    path.write_text("\n".join(lines))
+
+
+# function
+
+def function_record(folder, gain_m1, gain_m4, switch=1.4e-3, stop=2.6e-3):
+    """Supply ramp, -1 range up to switch, -4 after it; each gain complex, the output settling after the switch."""
+    time = irregular_grid(stop, 1e-6, seed=11, breakpoints=[switch, switch + 10e-9])
+    vcm = np.where(time < 20e-6, 0.9 * time / 20e-6, 0.9)
+    source = 0.1 * np.sin(OMEGA * time)
+    phasor = np.where(time <= switch, gain_m1, gain_m4)
+    output = 0.1 * np.abs(phasor) * np.sin(OMEGA * time + np.angle(phasor))
+    output += np.where(time > switch, 0.05 * np.exp(-(time - switch) / 20e-6), 0.0)
+    level = 1.8 * np.clip((time - switch) / 10e-9, 0, 1) * np.minimum(time / 20e-6, 1)
+    write_wrdata(folder / "function.dat", ("time", time),
+                 {"v(src)": source + vcm, "v(vcm)": vcm, "v(vout)": output + vcm, "v(range)": level})
+
+
+def lagging(ideal, error_pct, lag_deg):
+    return ideal * (1 + error_pct / 100) * np.exp(-1j * math.radians(lag_deg))
+
+
+@pytest.mark.parametrize("error_m1, error_m4", [(-0.2, 0.3), (0.4, -0.1)])
+def test_function_errors(tmp_path, error_m1, error_m4):
+    print(f"gain errors {error_m1}% in -1 and {error_m4}% in -4, each output lagging")
+    function_record(tmp_path, lagging(M1, error_m1, 0.3), lagging(M4, error_m4, 1.2))
+    code, figures, _ = run("function", tmp_path)
+    assert code == 0
+    assert figures["err_m1_pct"] == pytest.approx(error_m1, abs=1e-4)
+    assert figures["err_m4_pct"] == pytest.approx(error_m4, abs=1e-4)
+    assert figures["err_pct"] == pytest.approx(max(abs(error_m1), abs(error_m4)), abs=1e-4)
+
+
+def test_function_non_inverting_output_is_a_huge_error(tmp_path):
+    function_record(tmp_path, lagging(M1, 0, 0.3), lagging(-M4, 0, 1.2))
+    code, figures, _ = run("function", tmp_path)
+    assert code == 0
+    assert figures["err_m4_pct"] == pytest.approx(-200, abs=1e-3)
+    assert figures["err_pct"] == pytest.approx(200, abs=1e-3)
+
+
+def test_function_short_segment_fails(tmp_path):
+    function_record(tmp_path, M1, M4, switch=2.5e-3)
+    fails("function", tmp_path, "fewer than two periods")
+
+
+def test_function_range_never_high_fails(tmp_path):
+    function_record(tmp_path, M1, M4, switch=3e-3)
+    fails("function", tmp_path, "start low and end high")
+
+
+def test_function_missing_and_garbled(tmp_path):
+    fails("function", tmp_path, "function.dat: missing")
+    function_record(tmp_path, M1, M4)
+    garble(tmp_path / "function.dat")
+    fails("function", tmp_path, "non-numeric")
+
+
+def test_function_missing_column(tmp_path):
+    time = irregular_grid(1e-3, 1e-6)
+    write_wrdata(tmp_path / "function.dat", ("time", time), {"v(src)": time, "v(vcm)": time, "v(vout)": time})
+    fails("function", tmp_path, "no column 'v(range)'")
+
+
+# thd
+
+def distorted(time, levels_dbc, amplitude, vcm=0.9):
+    phases = [0.0, 0.0, 0.4, -1.1, 2.0, 0.7]
+    values = vcm + amplitude * np.sin(OMEGA * time)
+    for n, level in levels_dbc.items():
+        values += amplitude * 10 ** (level / 20) * np.cos(n * OMEGA * time + phases[n])
+    return values
+
+
+def thd_record(path, levels, seed):
+    time = irregular_grid(400e-6, 1e-6, seed=seed)
+    source = 0.9 + 0.125 * np.sin(OMEGA * time + math.pi)
+    write_wrdata(path, ("time", time), {"v(src)": source, "v(vcm)": np.full_like(time, 0.9),
+                                         "v(vout)": distorted(time, levels, 0.5)})
+
+
+def test_thd(tmp_path):
+    print("-1 range: HD2 -80, HD3 -75 dBc; -4 range: HD3 -72, HD5 -85 dBc")
+    thd_record(tmp_path / "thd_m1.dat", {2: -80.0, 3: -75.0}, 12)
+    thd_record(tmp_path / "thd_m4.dat", {3: -72.0, 5: -85.0}, 13)
+    code, figures, _ = run("thd", tmp_path)
+    assert code == 0
+    assert figures["thd_m1_dbc"] == pytest.approx(10 * math.log10(10**-8 + 10**-7.5), abs=0.01)
+    assert figures["thd_m4_dbc"] == pytest.approx(10 * math.log10(10**-7.2 + 10**-8.5), abs=0.01)
+    assert figures["thd_floor_m1_dbc"] < -100
+    assert figures["thd_floor_m4_dbc"] < -100
+
+
+def test_thd_of_the_ngspice_case(tmp_path):
+    print("the ngspice case in both files: THD -59.00 dBc by formula")
+    shutil.copy(CASES / "probe_tran.dat", tmp_path / "thd_m1.dat")
+    shutil.copy(CASES / "probe_tran.dat", tmp_path / "thd_m4.dat")
+    code, figures, _ = run("thd", tmp_path)
+    fundamental, second, third = 0.5 - 3 * 0.016 * 0.5**3 / 4, 0.002 * 0.5**2 / 2, 0.016 * 0.5**3 / 4
+    expected = 10 * math.log10((second**2 + third**2) / fundamental**2)
+    assert code == 0
+    assert figures["thd_m1_dbc"] == pytest.approx(expected, abs=0.01)
+    assert figures["thd_m4_dbc"] == pytest.approx(expected, abs=0.01)
+    assert figures["thd_floor_m1_dbc"] < -100
+
+
+def test_thd_missing_garbled_short(tmp_path):
+    thd_record(tmp_path / "thd_m1.dat", {3: -75.0}, 12)
+    fails("thd", tmp_path, "thd_m4.dat: missing")
+    thd_record(tmp_path / "thd_m4.dat", {3: -75.0}, 13)
+    garble(tmp_path / "thd_m4.dat")
+    fails("thd", tmp_path, "non-numeric")
+    time = irregular_grid(150e-6, 1e-6)
+    write_wrdata(tmp_path / "thd_m4.dat", ("time", time), {"v(src)": time, "v(vcm)": time, "v(vout)": time})
+    fails("thd", tmp_path, "fewer than 2 whole periods")
+
+
+# stage3_hd
+
+def test_stage3_hd(tmp_path):
+    print("1 Vpp with HD2 -47 and HD3 -52 dBc")
+    time = irregular_grid(300e-6, 1e-6, seed=14)
+    write_wrdata(tmp_path / "stage3_hd.dat", ("time", time),
+                 {"v(vout)": distorted(time, {2: -47.0, 3: -52.0, 4: -70.0}, 0.5, vcm=0.95),
+                  "v(vcm)": np.full_like(time, 0.9)})
+    code, figures, _ = run("stage3_hd", tmp_path)
+    assert code == 0
+    assert figures["hd2_dbc"] == pytest.approx(-47.0, abs=0.01)
+    assert figures["hd3_dbc"] == pytest.approx(-52.0, abs=0.01)
+    assert figures["vout_pp_v"] == pytest.approx(1.0, rel=1e-5)
+
+
+def test_stage3_hd_missing_and_garbled(tmp_path):
+    fails("stage3_hd", tmp_path, "stage3_hd.dat: missing")
+    time = irregular_grid(300e-6, 1e-6, seed=14)
+    write_wrdata(tmp_path / "stage3_hd.dat", ("time", time),
+                 {"v(vout)": distorted(time, {2: -47.0}, 0.5), "v(vcm)": np.full_like(time, 0.9)})
+    garble(tmp_path / "stage3_hd.dat")
+    fails("stage3_hd", tmp_path, "non-numeric")
+
+
+# settle
+
+def settle_record(folder, first_tau, second_tau, first_up=True, invert=True, stop=12e-6):
+    """Source steps at 2 us and 7 us with 10 ns edges; the output steps 1 V the other way and settles exponentially."""
+    edges = [2e-6, 2e-6 + 10e-9, 7e-6, 7e-6 + 10e-9]
+    time = irregular_grid(stop, 5e-9, seed=15, breakpoints=edges)
+    direction = 1 if first_up else -1
+    pulse = np.clip((time - 2e-6) / 10e-9, 0, 1) - np.clip((time - 7e-6) / 10e-9, 0, 1)
+    source = 0.9 + direction * 0.25 * pulse
+    output = np.full_like(time, 0.9)
+    sign = -1 if invert else 1
+    for at, tau, size in ((2e-6, first_tau, sign * direction), (7e-6, second_tau, -sign * direction)):
+        after = time > at
+        output[after] += size * (1 - np.exp(-(time[after] - at) / tau))
+    floating_p = np.where(time < 1e-6, 5e-6, 60e-6 - 25e-6 * pulse)
+    floating_n = -(60e-6 - 40e-6 * pulse * (time > 3e-6))
+    write_wrdata(folder / "settle.dat", ("time", time),
+                 {"v(src)": source, "v(vout)": output, "i_float_p": floating_p, "i_float_n": floating_n})
+
+
+@pytest.mark.parametrize("first_up", [True, False])
+@pytest.mark.parametrize("first_tau, second_tau", [(100e-9, 150e-9), (150e-9, 100e-9)])
+def test_settle(tmp_path, first_up, first_tau, second_tau):
+    settle_record(tmp_path, first_tau, second_tau, first_up)
+    code, figures, _ = run("settle", tmp_path)
+    assert code == 0
+
+    # The output falls when the source rises
+    fall_tau, rise_tau = (first_tau, second_tau) if first_up else (second_tau, first_tau)
+    assert figures["t_settle_fall_us"] == pytest.approx(fall_tau * math.log(1000) * 1e6, rel=0.01)
+    assert figures["t_settle_rise_us"] == pytest.approx(rise_tau * math.log(1000) * 1e6, rel=0.01)
+    assert figures["t_settle_us"] == pytest.approx(150e-9 * math.log(1000) * 1e6, rel=0.01)
+    assert figures["ifloat_min_ua"] == pytest.approx(20.0, rel=1e-9)
+
+
+def test_settle_non_inverting_fails(tmp_path):
+    settle_record(tmp_path, 100e-9, 150e-9, invert=False)
+    fails("settle", tmp_path, "must invert")
+
+
+def test_settle_unsettled_fails(tmp_path):
+    settle_record(tmp_path, 100e-9, 1.5e-6)
+    fails("settle", tmp_path, "band")
+
+
+def test_settle_missing_and_garbled(tmp_path):
+    fails("settle", tmp_path, "settle.dat: missing")
+    settle_record(tmp_path, 100e-9, 150e-9)
+    garble(tmp_path / "settle.dat")
+    fails("settle", tmp_path, "non-numeric")
+
+
+def test_settle_needs_two_steps(tmp_path):
+    print("a source that ramps up with the supply before its steps is refused")
+    settle_record(tmp_path, 100e-9, 150e-9)
+    path = tmp_path / "settle.dat"
+    lines = path.read_text().split("\n")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    for row in rows:
+        at = float(row[0])
+        if at < 1e-6:
+            row[1] = f"{0.9 * at / 1e-6:.12e}"
+    path.write_text(lines[0] + "\n" + "\n".join(" " + "  ".join(row) for row in rows) + "\n")
+    fails("settle", tmp_path, "not one up and one down")
+
+
+# openloop
+
+def loop_file(path, low, poles, count=20):
+    frequency = np.logspace(0, 10, 10 * count + 1)
+    loop = low * np.ones(len(frequency), dtype=complex)
+    for pole in poles:
+        loop /= 1 + 1j * frequency / pole
+    write_wrdata(path, ("frequency", frequency), {"t": loop})
+
+
+def test_openloop(tmp_path):
+    print("-1 range: the ngspice case, 5 / (1 + s/100 MHz)^3; -4 range: 2e4 / ((1 + s/100 Hz)(1 + s/4 MHz)^2)")
+    shutil.copy(CASES / "probe_ac.dat", tmp_path / "loop_m1.dat")
+    loop_file(tmp_path / "loop_m4.dat", 2e4, [100.0, 4e6, 4e6], count=100)
+    code, figures, _ = run("openloop", tmp_path)
+    assert code == 0
+
+    unity = 1e8 * math.sqrt(5 ** (2 / 3) - 1)
+    assert figures["ugf_m1_mhz"] == pytest.approx(unity / 1e6, rel=2e-3)
+    assert figures["pm_m1_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(unity / 1e8)), abs=0.1)
+    assert figures["gm_m1_db"] == pytest.approx(20 * math.log10(8 / 5), abs=0.05)
+
+    # -4 range: -180 deg where the two poles at 4 MHz give 90, |T| there 2e4 / (f/100) / 2
+    assert figures["gm_m4_db"] == pytest.approx(20 * math.log10(2 * 4e6 / 100 / 2e4), abs=0.05)
+    unity = 2e4 * 100
+    for _ in range(50):
+        unity = 2e4 * 100 / (1 + (unity / 4e6) ** 2)
+    assert figures["ugf_m4_mhz"] == pytest.approx(unity / 1e6, rel=2e-3)
+    assert figures["pm_m4_deg"] == pytest.approx(90 - 2 * math.degrees(math.atan(unity / 4e6)), abs=0.1)
+    assert figures["a0_db"] == pytest.approx(20 * math.log10(2e4 * (100e3 + 50) / (20e3 + 50)), abs=1e-3)
+
+
+def test_openloop_without_phase_crossing_fails(tmp_path):
+    print("two poles never reach -180 deg: no gain margin, so no figures")
+    shutil.copy(CASES / "probe_ac.dat", tmp_path / "loop_m1.dat")
+    loop_file(tmp_path / "loop_m4.dat", 2e4, [100.0, 4e6])
+    fails("openloop", tmp_path, "never reaches -180")
+
+
+def test_openloop_real_column_fails(tmp_path):
+    shutil.copy(CASES / "probe_ac.dat", tmp_path / "loop_m1.dat")
+    frequency = np.logspace(0, 9, 100)
+    write_wrdata(tmp_path / "loop_m4.dat", ("frequency", frequency), {"t": 1e4 / (1 + frequency / 100)})
+    fails("openloop", tmp_path, "not its real and imaginary parts")
+
+
+def test_openloop_missing_and_garbled(tmp_path):
+    shutil.copy(CASES / "probe_ac.dat", tmp_path / "loop_m1.dat")
+    fails("openloop", tmp_path, "loop_m4.dat: missing")
+    shutil.copy(CASES / "probe_ac.dat", tmp_path / "loop_m4.dat")
+    garble(tmp_path / "loop_m4.dat")
+    fails("openloop", tmp_path, "non-numeric")
+
+
+def test_no_run_folder():
+    code, figures, output = run("openloop", "/nonexistent/run")
+    assert code != 0 and not figures and "not a folder" in output
+

@@ -1,0 +1,145 @@
+"""Schematic sizes against the sizing package"""
+
+import pathlib
+import re
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import sizing  # noqa: E402
+from sizing.device import Device  # noqa: E402
+
+SCHEMATICS = ROOT / "xschem"
+CASES = ROOT / "tests" / "cases" / "schematic"
+TOLERANCE_UM = 0.005
+KIT_PREFIX = "sky130_fd_pr/"
+INSTANCE = re.compile(r"^C \{([^}]*)\}\s+\S+\s+\S+\s+\S+\s+\S+\s+\{(.*?)\}", re.M | re.S)
+ATTRIBUTE = re.compile(r'(\w+)=("(?:[^"\\]|\\.)*"|\S+)')
+RESISTOR_WIDTH = re.compile(r"^res_high_po_(\d+)p(\d+)$")
+
+
+def attributes(text):
+    return {key: value.strip('"') for key, value in ATTRIBUTE.findall(text)}
+
+
+def number(attrs, key, where):
+    if key not in attrs:
+        raise ValueError(f"{where}: no {key}")
+    try:
+        return float(attrs[key])
+    except ValueError as error:
+        raise ValueError(f"{where}: {key}={attrs[key]} is not a number") from error
+
+
+def schematic_devices(path):
+    """Every kit device of a schematic, as Device with an empty reason."""
+    cell = path.stem
+    devices = []
+    for symbol, body in INSTANCE.findall(path.read_text()):
+        if not symbol.startswith(KIT_PREFIX):
+            continue
+        attrs = attributes(body)
+        symbol_name = symbol[len(KIT_PREFIX):].removesuffix(".sym")
+        model = attrs.get("model", symbol_name)
+        where = f"{path.name} {attrs.get('name', '?')}"
+        if any(attrs.get(key, "1") != "1" for key in ("mult", "nf", "MF")):
+            raise ValueError(f"{where}: mult, nf and MF must be 1, repeat the instance instead")
+        if model.startswith("res_high_po"):
+            match = RESISTOR_WIDTH.match(symbol_name)
+            width = float(f"{match.group(1)}.{match.group(2)}") if match else number(attrs, "W", where)
+            length = number(attrs, "L", where)
+        else:
+            width, length = number(attrs, "W", where), number(attrs, "L", where)
+        devices.append(Device(cell, attrs.get("name", "?"), model, width, length, ""))
+    return devices
+
+
+def compare(drawn, sized):
+    """Differences between schematic devices and sized devices, one line each."""
+    problems = []
+    by_name = {(d.cell, d.name): d for d in sized}
+    seen = set()
+    for device in drawn:
+        key = (device.cell, device.name)
+        seen.add(key)
+        want = by_name.get(key)
+        if want is None:
+            problems.append(f"{device.cell} {device.name}: in the schematic, not sized")
+            continue
+        if device.model != want.model:
+            problems.append(f"{device.cell} {device.name}: model {device.model}, sized {want.model}")
+        for label, got, expected in (("W", device.w, want.w), ("L", device.l, want.l)):
+            if abs(got - expected) > TOLERANCE_UM:
+                problems.append(f"{device.cell} {device.name}: {label}={got:g}, sized {expected:g}")
+    for key in by_name:
+        if key not in seen:
+            problems.append(f"{key[0]} {key[1]}: sized, not in the schematic")
+    return problems
+
+
+def cells():
+    drawn = {path.stem for path in SCHEMATICS.glob("*.sch")}
+    return sorted(drawn | set(sizing.cell_modules()))
+
+
+@pytest.mark.parametrize("cell", cells())
+def test_cell_matches_sizing(cell):
+    print(f"checking {cell}")
+    path = SCHEMATICS / f"{cell}.sch"
+    assert path.exists(), f"sizing/cells/{cell}.py has no schematic"
+    assert cell in sizing.cell_modules(), f"{cell}.sch has no sizing module"
+    sized = [d for d in sizing.all_devices() if d.cell == cell]
+    problems = compare(schematic_devices(path), sized)
+    assert not problems, "\n".join(problems)
+
+
+def case_sized():
+    return [Device("wrong_size", "M1", "nfet_01v8", 3.36, 1.0, ""),
+            Device("wrong_size", "M2", "pfet_01v8", 3.67, 1.0, ""),
+            Device("wrong_size", "R1", "res_high_po_2p85", 2.85, 86.54, ""),
+            Device("wrong_size", "C1", "cap_mim_m3_1", 30.0, 30.0, "")]
+
+
+def test_case_parses():
+    print("case schematic parses")
+    drawn = {d.name: d for d in schematic_devices(CASES / "wrong_size.sch")}
+    assert set(drawn) == {"M1", "M2", "R1", "C1", "R2"}
+    assert (drawn["R1"].w, drawn["R1"].l) == (2.85, 86.54)
+    assert (drawn["C1"].w, drawn["C1"].l) == (30.0, 30.0)
+    assert drawn["M2"].model == "pfet_01v8"
+
+
+def test_case_wrong_size_caught():
+    print("a wrong width, a stray device and a missing one are caught")
+    sized = case_sized() + [Device("wrong_size", "M3", "nfet_01v8", 1.0, 1.0, "")]
+    problems = compare(schematic_devices(CASES / "wrong_size.sch"), sized)
+    assert "wrong_size M1: W=3.37, sized 3.36" in problems
+    assert "wrong_size R2: in the schematic, not sized" in problems
+    assert "wrong_size M3: sized, not in the schematic" in problems
+    assert len(problems) == 3
+
+
+def test_case_within_tolerance():
+    sized = case_sized() + [Device("wrong_size", "R2", "res_high_po_0p69", 0.69, 4.0, "")]
+    sized[0] = Device("wrong_size", "M1", "nfet_01v8", 3.366, 1.0, "")
+    assert compare(schematic_devices(CASES / "wrong_size.sch"), sized) == []
+
+
+def test_case_model_caught():
+    sized = case_sized() + [Device("wrong_size", "R2", "res_high_po_1p41", 1.41, 4.0, "")]
+    sized[0] = Device("wrong_size", "M1", "nfet_01v8", 3.37, 1.0, "")
+    problems = compare(schematic_devices(CASES / "wrong_size.sch"), sized)
+    assert problems == ["wrong_size R2: model res_high_po_0p69, sized res_high_po_1p41",
+                        "wrong_size R2: W=0.69, sized 1.41"]
+
+
+def test_case_multiplier_refused(tmp_path):
+    text = (CASES / "wrong_size.sch").read_text().replace("name=M2 L=1 W=3.67 nf=1 mult=1",
+                                                          "name=M2 L=1 W=3.67 nf=1 mult=2")
+    path = tmp_path / "multiplied.sch"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        schematic_devices(path)

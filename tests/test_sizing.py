@@ -1,0 +1,245 @@
+"""ACM sizing tests"""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sizing import acm, composite, kit  # noqa: E402
+from sizing.cells import stage1  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "sizing"
+PHI_T = 0.0258649  # kT/q at 300.15 K
+
+
+# ACM relations
+
+def test_thermal_voltage():
+    print("thermal voltage at 27 C and -40 C")
+    assert acm.thermal_voltage(27.0) == pytest.approx(PHI_T, rel=1e-5)
+    assert acm.thermal_voltage(-40.0) == pytest.approx(0.0200913, rel=1e-5)
+
+
+def test_level_at_zero_is_three():
+    print("i_f at Vp - Vs = 0")
+    assert acm.inversion_level(0.0) == pytest.approx(3.0, abs=1e-12)
+
+
+def test_level_at_100_mv():
+    # i_f = 20 gives Vp - Vs = phi_t (sqrt(21) - 2 + ln(sqrt(21) - 1)) = 3.858662 phi_t = 99.80 mV
+    print("i_f at Vp - Vs = 0.1 V")
+    assert acm.pinch_off_offset(20.0) == pytest.approx(0.099804, abs=2e-6)
+    assert acm.inversion_level(0.1) == pytest.approx(20.054, abs=0.005)
+
+
+@pytest.mark.parametrize("offset", [-0.4, -0.1, 0.0, 0.05, 0.3, 1.0])
+def test_level_round_trip(offset):
+    print(f"round trip at {offset} V")
+    assert acm.pinch_off_offset(acm.inversion_level(offset)) == pytest.approx(offset, abs=1e-9)
+
+
+def test_level_rises_with_offset():
+    print("i_f rises with Vp - Vs")
+    levels = [acm.inversion_level(v) for v in (-0.2, -0.1, 0.0, 0.1, 0.2)]
+    assert levels == sorted(levels)
+    # weak inversion: i_f grows by e for each phi_t
+    assert acm.inversion_level(-0.3) / acm.inversion_level(-0.3 - PHI_T) == pytest.approx(math.e, rel=0.01)
+
+
+def test_pinch_off_offset_rejects_non_positive_level():
+    with pytest.raises(ValueError):
+        acm.pinch_off_offset(0.0)
+
+
+def test_gm_over_id():
+    print("gm/I_D at i_f = 3 and in weak inversion")
+    # 2 / (1.25 x 25.865 mV x 3)
+    assert acm.gm_over_id(3.0) == pytest.approx(20.620, rel=1e-4)
+    # 1 / (1.25 x 25.865 mV)
+    assert acm.gm_over_id(1e-6) == pytest.approx(30.930, rel=1e-4)
+    assert acm.gm_over_id(3.0, n=1.5) == pytest.approx(17.183, rel=1e-4)
+
+
+def test_aspect_ratio():
+    print("W/L for 10 uA at i_f = 20 and 250 nA per square")
+    assert acm.aspect_ratio(10e-6, 20.0, 250e-9) == pytest.approx(2.0, rel=1e-12)
+    with pytest.raises(ValueError):
+        acm.aspect_ratio(10e-6, 0.0, 250e-9)
+
+
+def test_snap():
+    assert acm.snap(12.5749) == 12.57
+    assert acm.snap(12.5751) == 12.58
+    assert acm.snap(3.0, grid=0.005) == 3.0
+
+
+# Composite
+
+def test_equivalent_aspect():
+    print("(W/L)eq of 30 at the drain and 10 at the source")
+    assert composite.equivalent_aspect(30.0, 10.0) == pytest.approx(7.5, rel=1e-12)
+    assert composite.equivalent_aspect(10.0, 30.0) == pytest.approx(7.5, rel=1e-12)
+
+
+def test_inner_level():
+    print("inner node level of both orientations")
+    assert composite.inner_level(3.0, drain=1.0, source=3.0) == pytest.approx(2.25)
+    assert composite.inner_level(3.0, drain=3.0, source=1.0) == pytest.approx(0.75)
+    assert composite.inner_offset(3.0, drain=3.0, source=1.0) == pytest.approx(acm.pinch_off_offset(0.75))
+    assert composite.inner_offset(3.0, drain=3.0, source=1.0) < 0.0 < composite.inner_offset(12.0, 1.0, 3.0)
+
+
+def test_unit_width():
+    print("unit width of a 3 + 1 trapezoid")
+    # (W/L)eq = 10 uA / (3 x 250 nA) = 13.33; unit = 4/3 of it; L = 0.5 um
+    assert composite.unit_width(10e-6, 3.0, 250e-9, 0.5, 3, 1) == pytest.approx(8.89, abs=1e-9)
+
+
+def area_law_sigma(pieces, i_f, i_r=0.0, series=True):
+    """A channel of unit area split into equal pieces, Avt = 1."""
+    if series:
+        sections = [[1.0]] * pieces
+        areas = [[1.0 / pieces]] * pieces
+    else:
+        sections = [[1.0] * pieces]
+        areas = [[1.0 / pieces] * pieces]
+    return composite.threshold_sigma(sections, areas, 1.0, i_f, i_r)
+
+
+@pytest.mark.parametrize("pieces", [2, 4, 7])
+def test_uniform_channel_area_law(pieces):
+    print(f"uniform channel in {pieces} pieces returns Avt / sqrt(area)")
+    # side by side, at any level
+    assert area_law_sigma(pieces, 3.0, series=False) == pytest.approx(1.0, rel=1e-12)
+    # in series: weak inversion, and the linear region at any level
+    assert area_law_sigma(pieces, 1e-7) == pytest.approx(1.0, rel=1e-4)
+    assert area_law_sigma(pieces, 3.0, 3.0 * (1 - 1e-7)) == pytest.approx(1.0, rel=1e-4)
+    assert area_law_sigma(pieces, 30.0, 29.9999) == pytest.approx(1.0, rel=1e-4)
+
+
+def test_uniform_channel_in_saturation():
+    # In saturation at moderate inversion the drain end weighs more; many pieces approach
+    # sqrt(i_f ln(1 + i_f)) / (2 (sqrt(1 + i_f) - 1)), 1.0197 at i_f = 3.
+    print("uniform saturated channel against its continuous limit")
+    limit = math.sqrt(3.0 * math.log(4.0)) / 2.0
+    assert limit == pytest.approx(1.01967, abs=1e-5)
+    assert area_law_sigma(400, 3.0) == pytest.approx(limit, rel=1e-5)
+    assert 1.0 < area_law_sigma(2, 3.0) < limit
+
+
+def test_weights_sum_to_one():
+    for drain, source in [(1, 3), (3, 1), (2, 5)]:
+        weights = composite.threshold_weights(composite.trapezoid(drain, source), 3.0)
+        assert sum(sum(section) for section in weights) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_weights_one_at_drain():
+    # drain unit: g(2.25) / g(3) = (sqrt(3.25) - 1) / (sqrt(4) - 1)
+    print("weights, one unit at the drain and three at the source")
+    drain, source = composite.trapezoid_weights(1, 3, 3.0)
+    assert drain == pytest.approx(0.802776, abs=1e-6)
+    assert source == pytest.approx((1 - 0.802776) / 3, abs=1e-6)
+    assert composite.area_factor(1, 3, 3.0) == pytest.approx(1.6216, abs=1e-4)
+
+
+def test_weights_three_at_drain():
+    # source unit: 1 - g(0.75) / g(3) = 1 - (sqrt(1.75) - 1)
+    print("weights, three units at the drain and one at the source")
+    drain, source = composite.trapezoid_weights(3, 1, 3.0)
+    assert source == pytest.approx(0.677124, abs=1e-6)
+    assert drain == pytest.approx((1 - 0.677124) / 3, abs=1e-6)
+    assert composite.area_factor(3, 1, 3.0) == pytest.approx(1.4046, abs=1e-4)
+
+
+def test_heaviest_unit_both_orders():
+    print("heaviest unit picked in both orders")
+    assert composite.heaviest_unit(1, 3, 3.0) == (pytest.approx(0.802776, abs=1e-6), "drain")
+    assert composite.heaviest_unit(3, 1, 3.0) == (pytest.approx(0.677124, abs=1e-6), "source")
+
+
+def test_unequal_units_in_a_section():
+    # a section's weight splits by W/L: units of 1 and 3 beside each other at the drain
+    weights = composite.threshold_weights([[2.0], [1.0, 3.0]], 3.0)
+    assert weights[1][1] == pytest.approx(3 * weights[1][0], rel=1e-12)
+
+
+def test_stage_offset_sigma():
+    print("stage offset from two pair and two load composites")
+    assert composite.stage_offset_sigma(1.0, 1.0, 1.0) == pytest.approx(2.0, rel=1e-12)
+    assert composite.stage_offset_sigma(1.0, 2.0, 0.5) == pytest.approx(2.0, rel=1e-12)
+    assert composite.stage_offset_sigma(2.0, 1.0, 0.5) == pytest.approx(math.sqrt(8.5), rel=1e-12)
+
+
+def test_stage1_offset_in_budget():
+    offset = stage1.offset_3sigma_mv()
+    print(f"stage1 offset 3 sigma {offset:.2f} mV")
+    assert 3.0 < offset <= stage1.OFFSET_3SIGMA_BUDGET_MV
+
+
+# Kit extraction and table
+
+def acm_sweep(n, vt0, i_sh, width=5.0, length=1.0):
+    gate = np.arange(-0.3, 1.8, 0.002)
+    current = np.array([i_sh * width / length * acm.inversion_level((v - vt0) / n) for v in gate])
+    return gate, current
+
+
+@pytest.mark.parametrize("n, vt0, i_sh", [(1.3, 0.45, 250e-9), (1.9, 1.05, 120e-9)])
+def test_extract_known_device(n, vt0, i_sh):
+    print(f"extraction recovers n {n}, VT0 {vt0} V, I_SH {i_sh * 1e9:.0f} nA")
+    gate, current = acm_sweep(n, vt0, i_sh)
+    found_n, found_vt0, found_i_sh, worst = kit.extract(1.0, gate, current)
+    assert found_n == pytest.approx(n, rel=1e-3)
+    assert found_vt0 == pytest.approx(vt0, abs=1e-3)
+    assert found_i_sh == pytest.approx(i_sh, rel=1e-3)
+    assert worst < 1e-3
+
+
+def test_extract_rejects_bad_sweep():
+    gate, current = acm_sweep(1.3, 0.45, 250e-9)
+    current[100] = -1e-12
+    with pytest.raises(ValueError):
+        kit.extract(1.0, gate, current)
+    with pytest.raises(ValueError):
+        kit.extract(1.0, gate[:10], current[:10])
+    with pytest.raises(ValueError):
+        kit.extract(1.0, gate, np.full_like(gate, 1e-9))
+
+
+def test_committed_table():
+    print("committed table reads")
+    table = kit.read_table()
+    for model in kit.MODELS:
+        for length in (0.5, 1.0):
+            device = kit.parameters(model, length)
+            assert device.model == model and device.l == length
+            assert 1e-8 < device.i_sh < 1e-6 and 1.0 < device.n < 3.0 and 0.2 < device.vt0 < 1.3
+    assert len(table) >= 8
+
+
+def test_table_round_trip(tmp_path):
+    rows = [("nfet_01v8", 1.0, 1.4, 0.65, 3e-7), ("pfet_01v8", 0.5, 1.9, 1.05, 1.25e-7)]
+    path = tmp_path / "table.csv"
+    kit.write_table(rows, path)
+    device = kit.parameters("pfet_01v8", 0.5, path)
+    assert (device.n, device.vt0, device.i_sh) == (1.9, 1.05, 1.25e-7)
+    assert kit.parameters("nfet_01v8", 1.0, CASES / "kit_one_row.csv").i_sh == 3e-7
+
+
+@pytest.mark.parametrize("case", ["kit_garbled.csv", "kit_truncated.csv", "kit_not_a_number.csv", "absent.csv"])
+def test_bad_table_fails(case):
+    print(f"{case} must fail")
+    with pytest.raises(kit.TableError):
+        kit.parameters("nfet_01v8_lvt", 1.0, CASES / case)
+
+
+def test_length_not_extracted():
+    with pytest.raises(KeyError):
+        kit.parameters("nfet_01v8", 0.77)
+    with pytest.raises(KeyError):
+        kit.parameters("nfet_03v3_nvt", 1.0)

@@ -5,23 +5,39 @@ XSCHEM ?= xschem
 CONFIG := signoff/beadriver.toml
 CELLS := comp_n comp_p bias stage1 stage2 stage3 chain rangesw
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+VENV := build/venv
+XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlist test clean
+# Benches and post scripts run the venv's python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: netlist
+.PHONY: all netlist sizing kit test clean
+
+all: netlist $(VENV)/ready
 	signoff sim $(CONFIG) function --corner tt
 
 netlist: $(NETLISTS)
 
 # Netlist each leaf cell as its own subcircuit; symbols of lower cells are primitives.
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
-	@mkdir -p build/netlist $(HOME)/.xschem
-	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' \
-		-o build/netlist -N $*.spice $<
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) $(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc \
+		--tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
-test: netlist
-	$(PYTHON) -m pytest -q tests
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+sizing: $(VENV)/ready
+	python3 -m sizing
+
+kit: $(VENV)/ready
+	python3 -m sizing.kit
+
+test: netlist $(VENV)/ready
+	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; \

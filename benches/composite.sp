@@ -4,7 +4,7 @@
 * The n-channel devices sit at VDS 0.5 V with the body at the source, the p-channel devices
 * at VSD = VSG, where the load sits. Unit sizes follow sizing/cells/comp_n.py and comp_p.py.
 .param current = 10u
-.param width_n = 15.74 length_n = 1
+.param width_n = 24.95 length_n = 1.5
 .param width_p = 17.59 length_p = 0.5
 Vdd vdd 0 {vdd}
 

@@ -2,15 +2,14 @@
 
 import hashlib
 import math
-import os
 import shutil
 import subprocess
 import sys
 import tempfile
-
-import numpy as np
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from . import acm
 
@@ -77,6 +76,8 @@ def extract(length, gate, current, width=EXTRACT_WIDTH_UM, lowest=0.3, highest=3
             if np.max(abs(step)) < 1e-9:
                 break
     vt0, n, log_is = fit
+    if not (np.all(np.isfinite(fit)) and 0.8 < n < 4.0):
+        raise ValueError(f"ACM fit diverged: n = {n}")
     worst = float(np.max(abs(log_i[window] - _log_current(gate[window], *fit))))
     if worst > 0.1:
         raise ValueError(f"ACM fit misses the sweep by {100 * worst:.0f}% in current")

@@ -8,12 +8,12 @@ X2 VDD VSS OUT1 GN GP NBIAS NCAS PBIAS PCAS stage2
 X3 VDD VSS GP GN VOUT NBIAS PBIAS stage3
 
 * outer Miller capacitor, bottom plate on the output
-XC1 OUT1 VOUT sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1
+XC1 OUT1 VOUT sky130_fd_pr__cap_mim_m3_1 W=48 L=48 MF=1
 
 * inner Miller capacitor and its nulling resistor
 * The nulling NMOS sits on the GN side, whose level stays near one Vgs over the whole output
 * swing, and its gate is held at VDD, so it stays in triode at every corner.
-XC2 Z VOUT sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1
+XC2 Z VOUT sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 XMZ Z VDD GN VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 

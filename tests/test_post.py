@@ -193,15 +193,17 @@ def test_thd_missing_garbled_short(tmp_path):
 # stage3_hd
 
 def test_stage3_hd(tmp_path):
-    print("1 Vpp with HD2 -47 and HD3 -52 dBc")
+    print("GN 23 mV with HD2 -47 and HD3 -52 dBc, a clean 1 Vpp output")
     time = irregular_grid(300e-6, 1e-6, seed=14)
     write_wrdata(tmp_path / "stage3_hd.dat", ("time", time),
-                 {"v(vout)": distorted(time, {2: -47.0, 3: -52.0, 4: -70.0}, 0.5, vcm=0.95),
+                 {"gn": distorted(time, {2: -47.0, 3: -52.0, 4: -70.0}, 0.023, vcm=0.6),
+                  "v(vout)": distorted(time, {}, 0.5, vcm=0.9),
                   "v(vcm)": np.full_like(time, 0.9)})
     code, figures, _ = run("stage3_hd", tmp_path)
     assert code == 0
     assert figures["hd2_dbc"] == pytest.approx(-47.0, abs=0.01)
     assert figures["hd3_dbc"] == pytest.approx(-52.0, abs=0.01)
+    assert figures["gn_pp_mv"] == pytest.approx(46.0, rel=1e-4)
     assert figures["vout_pp_v"] == pytest.approx(1.0, rel=1e-5)
 
 
@@ -209,7 +211,8 @@ def test_stage3_hd_missing_and_garbled(tmp_path):
     fails("stage3_hd", tmp_path, "stage3_hd.dat: missing")
     time = irregular_grid(300e-6, 1e-6, seed=14)
     write_wrdata(tmp_path / "stage3_hd.dat", ("time", time),
-                 {"v(vout)": distorted(time, {2: -47.0}, 0.5), "v(vcm)": np.full_like(time, 0.9)})
+                 {"gn": distorted(time, {2: -47.0}, 0.023), "v(vout)": distorted(time, {}, 0.5),
+                  "v(vcm)": np.full_like(time, 0.9)})
     garble(tmp_path / "stage3_hd.dat")
     fails("stage3_hd", tmp_path, "non-numeric")
 

@@ -13,6 +13,8 @@ import sizing  # noqa: E402
 from sizing.device import Device  # noqa: E402
 
 SCHEMATICS = ROOT / "xschem"
+SPICE = ROOT / "spice"
+SPICE_DEVICE = re.compile(r"^X(\S+)[ \t]+(?:\S+[ \t]+)+?sky130_fd_pr__(\w+)[ \t]+(.*)$", re.M)
 CASES = ROOT / "tests" / "cases" / "schematic"
 TOLERANCE_UM = 0.005
 KIT_PREFIX = "sky130_fd_pr/"
@@ -80,6 +82,18 @@ def compare(drawn, sized):
     return problems
 
 
+def spice_devices(path):
+    """Every kit device of a hand-written SPICE level, as Device with an empty reason."""
+    devices = []
+    for name, model, rest in SPICE_DEVICE.findall(path.read_text()):
+        attrs = attributes(rest)
+        where = f"{path.name} X{name}"
+        if any(attrs.get(key, "1") != "1" for key in ("mult", "m", "MF")):
+            raise ValueError(f"{where}: mult, m and MF must be 1, repeat the instance instead")
+        devices.append(Device(path.stem, name, model, number(attrs, "W", where), number(attrs, "L", where), ""))
+    return devices
+
+
 def cells():
     drawn = {path.stem for path in SCHEMATICS.glob("*.sch")}
     return sorted(drawn | set(sizing.cell_modules()))
@@ -88,6 +102,11 @@ def cells():
 @pytest.mark.parametrize("cell", cells())
 def test_cell_matches_sizing(cell):
     print(f"checking {cell}")
+    if (SPICE / f"{cell}.spice").exists():
+        sized = [d for d in sizing.all_devices() if d.cell == cell]
+        problems = compare(spice_devices(SPICE / f"{cell}.spice"), sized)
+        assert not problems, "\n".join(problems)
+        return
     path = SCHEMATICS / f"{cell}.sch"
     assert path.exists(), f"sizing/cells/{cell}.py has no schematic"
     assert cell in sizing.cell_modules(), f"{cell}.sch has no sizing module"
@@ -143,3 +162,19 @@ def test_case_multiplier_refused(tmp_path):
     path.write_text(text)
     with pytest.raises(ValueError):
         schematic_devices(path)
+
+
+def test_spice_level_parses():
+    print("the core's SPICE devices parse")
+    drawn = {d.name: d for d in spice_devices(SPICE / "core.spice")}
+    assert set(drawn) == {"C1", "C2", "MZ"}
+    assert drawn["MZ"].model == "nfet_01v8_lvt"
+
+
+def test_composite_bench_units():
+    print("the composite bench's typed-in units equal the composite cells'")
+    from sizing.cells import comp_n, comp_p
+    text = (ROOT / "benches" / "composite.sp").read_text()
+    typed = {key: float(value) for key, value in re.findall(r"(width_[np]|length_[np]) = (\S+)", text)}
+    assert typed == {"width_n": comp_n.unit()[0], "length_n": comp_n.unit()[1],
+                     "width_p": comp_p.unit()[0], "length_p": comp_p.unit()[1]}

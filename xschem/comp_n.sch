@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=1 W=15.74 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=1.5 W=24.95 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {drain unit, composite at Vp-Vs 0, weight 0.11} 60 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M2 L=1 W=15.74 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M2 L=1.5 W=24.95 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {drain unit, composite at Vp-Vs 0, weight 0.11} 260 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M3 L=1 W=15.74 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M3 L=1.5 W=24.95 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {drain unit, composite at Vp-Vs 0, weight 0.11} 460 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=M4 L=1 W=15.74 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=M4 L=1.5 W=24.95 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {source unit, composite at Vp-Vs 0, weight 0.68} 260 210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=D}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=G}

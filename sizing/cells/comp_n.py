@@ -8,9 +8,9 @@ MODEL = "nfet_01v8_lvt"
 CURRENT_A = 10e-6
 LEVEL = acm.inversion_level(0.0)
 
-# Units at 1 um. At 0.8 um the tail kept only 44 mV over its Vds,sat at ss, 1.62 V; the
-# longer lvt unit has a lower threshold (reverse short-channel effect) and more area for offset.
-LENGTH_UM = 1.0
+# Units at 1.5 um. At 1 um the tail kept only 45 mV over its Vds,sat at ss in the whole
+# driver; the longer lvt unit has a lower threshold (reverse short-channel effect).
+LENGTH_UM = 1.5
 
 
 def unit():

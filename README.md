@@ -1,0 +1,153 @@
+# beadriver
+
+beadriver is an inverting ADC driver for a 12-bit SAR converter on sky130. One pin selects a gain of -1
+or -4, and the driver delivers 1 Vpp into 10 kOhm in parallel with 20 pF from a 1.62 to 1.98 V supply
+between -40 and 85 C. It is built from transistors throughout: an input stage of trapezoidal composite
+transistors, a nested-Miller three-stage core with a class-AB output, a res_high_po feedback chain and a
+transmission-gate range switch. The bench supplies a 10 uA reference current, the mid-supply common-mode
+voltage and a 50 Ohm signal source.
+
+## Block diagram
+
+```
+                 IREF (10 uA in)
+                   |
+                 [bias] -- NBIAS NCAS PBIAS PCAS ---------------------+
+                                                                      |
+ VIN --- R1 20k ---TAPA--- R2 30k ---TAPB--- R3 50k ---+--- VOUT --> 10 kOhm to VCM, 20 pF to VSS
+                    |                |                 |
+        RANGE --> [rangesw: gate A, gate B, inverter]  |
+                          |                            |
+                         INN --[core]------------------+
+                 VCM ----INP   stage1 -> stage2 -> stage3
+                               Cm1: VOUT to OUT1, Cm2 and nulling NMOS: VOUT to GN
+```
+
+RANGE high closes gate A, so the input resistor is 20 kOhm and the feedback resistor 80 kOhm (gain -4).
+RANGE low closes gate B for 50 kOhm and 50 kOhm (gain -1). The closed gate joins a tap to the core's
+inverting input and carries no DC current, so its resistance stays out of the gain.
+
+| pin | direction | use |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| IREF | input | 10 uA pushed into the pin |
+| VCM | input | mid-supply common mode, VDD/2 |
+| VIN | input | signal, from a 50 Ohm source |
+| VOUT | output | 1 Vpp around VCM into 10 kOhm to VCM and 20 pF |
+| RANGE | input | logic level: 1 selects -4, 0 selects -1 |
+
+| block | file | what it is |
+|---|---|---|
+| comp_n, comp_p | xschem/comp_n.sch, comp_p.sch | trapezoidal composite, three units at the drain and one at the source |
+| stage1 | xschem/stage1.sch | comp_n pair with its body at the common source, comp_p mirror load, NMOS tail |
+| stage2 | xschem/stage2.sch | pfet_01v8 transconductor into an NMOS mirror that sinks from GN, fixed sink into GN, cascoded source into GP |
+| stage3 | xschem/stage3.sch | class-AB push-pull output with a floating pair and two reference stacks |
+| bias | xschem/bias.sch | cascoded mirrors from IREF, nothing self-biased |
+| chain | xschem/chain.sch | ten equal 10 kOhm res_high_po units (2 + 3 + 5) |
+| rangesw | xschem/rangesw.sch | two lvt transmission gates with bodies at their taps, and their inverter |
+| core | spice/core.spice | the three stages, Cm1, Cm2 and the nulling NMOS on cap_mim_m3_1, estimated wire loads |
+| beadriver | spice/beadriver.spice | the top level and its estimated wire loads |
+
+The leaf cells are xschem schematics, and the two levels above them are hand-written SPICE. Every device
+size comes from the sizing script in `sizing/`, which applies the ACM relations with a slope factor of
+1.25 to kit parameters extracted by its own bench, and prints each size with its reason
+(`make sizing`). A test keeps the schematics equal to it.
+
+## Results
+
+All figures below are from the schematic netlists, with junction areas and estimated wire loads, in the
+whole run `signoff run signoff/beadriver.toml` of the commit that added this table. Each row holds at
+the four locked corners: tt (1.8 V, 27 C), ss at 1.62 V and -40 C, ss at 1.62 V and 85 C, and ff at 1.98 V
+and -40 C. The worst corner is named.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| open-loop DC gain | >= 85 dB | 103.2 dB | ss, 85 C |
+| phase margin, range -1 | >= 45 deg | 57.6 deg | ss, -40 C |
+| phase margin, range -4 | >= 45 deg | 77.4 deg | ss, -40 C |
+| gain margin, range -1 | >= 10 dB | 13.7 dB | ss, -40 C |
+| settling to 0.1%, 1 V step, range -4 | <= 2.5 us | 1.01 us | ss, 85 C |
+| THD at 1 Vpp, 10 kHz, range -1 | <= -70 dBc | -92.1 dBc | ss, 85 C |
+| THD at 1 Vpp, 10 kHz, range -4 | <= -70 dBc | -112.5 dBc | ss, 85 C |
+| gain error, range -4, mean +/- 3 sigma of 30 samples | <= 0.5% | 0.405% | ss, 85 C |
+| input offset, mean +/- 3 sigma of 30 samples | <= 9 mV | 4.99 mV | tt |
+| supply current | <= 0.6 mA | 0.509 mA | tt |
+| function from power-up, worst gain error | <= 0.5% | 0.052% | ff, -40 C |
+| output noise, range -4, 10 Hz to 1 MHz (stretch) | <= 150 uVrms | 150.4 uVrms | ss, 85 C |
+| model settling against the transistors | <= 15% | not built | |
+
+The open-loop DC gain is the loop gain at 0.1 Hz divided by the feedback factor of the -4 range. THD is
+taken from harmonics 2 to 5 over the last two whole periods of a 300 us record, and the same fit applied
+to the ideal source reads -241 dBc, so the measurement's own floor lies far below the limit. The
+function row starts the driver from a supply ramp and fits the amplitudes of a 10 kHz sine in range -1
+and then in range -4, so the loop's phase lag does not read as gain error. The noise figure is an estimate
+from `.noise`, and the bench checks that a chain unit makes 4kTR of noise (ratio 1.000 at every corner).
+Note that the kit's res_high_po model has no voltage coefficient, so resistor distortion is not
+simulated.
+
+The project's own rows, from the design review:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| class-AB PMOS reference stack, room under VDD | >= 100 mV | 165 mV | ss, -40 C |
+| class-AB NMOS reference stack, room under VDD | >= 100 mV | 132 mV | ss, -40 C |
+| input pair tail, Vds - Vds,sat | >= 50 mV | 66 mV | ss, -40 C |
+| selected range switch at VCM +/- 0.2 V | <= 20 kOhm | 5.6 kOhm | ss, -40 C |
+| output stage HD2, open loop, 1 Vpp | <= -45 dBc | -44.98 dBc (missed) | ss, 85 C |
+| output stage HD3, open loop, 1 Vpp | <= -49 dBc | -40.8 dBc (missed) | ss, 85 C |
+| output quiescent current (stretch) | >= 185 uA | 238 uA | ss, -40 C |
+| nulling NMOS over the swing (stretch) | <= 2 kOhm | 0.61 kOhm | ss, 85 C |
+| least floating-pair current in the steps (stretch) | >= 1 uA | 6.7 uA | ff, -40 C |
+
+The output stage's open-loop distortion misses the budget that the design review set for it. The two
+rows stay open in `signoff/pending` with their figures, and `doc/design-notes.md` records the sizings
+tried. The closed-loop THD rows hold with more than 20 dB to spare, because the inner Miller loop
+suppresses the output stage's distortion far more than the budget assumed.
+
+## The composite transistor
+
+The specification describes the composite as one unit at the drain and three at the source. The
+composite bench (`benches/composite.sp`) measures the output conductance and Early voltage of a unit and
+of both orientations at the operating point of the pair (nfet_01v8_lvt, 10 uA, 0.5 V, body at the source)
+and of the mirror load (pfet_01v8, 10 uA, VSD = VSG). Figures are from the same run as the table above.
+
+| Early voltage (V) | tt | ss, -40 C | ss, 85 C | ff, -40 C |
+|---|---|---|---|---|
+| nfet_01v8_lvt unit, L = 1.5 um | 5.38 | 4.46 | 6.17 | 4.42 |
+| one at the drain, three at the source | 7.23 | 5.96 | 8.30 | 5.91 |
+| three at the drain, one at the source | 16.68 | 14.66 | 18.36 | 14.58 |
+| pfet_01v8 unit, L = 0.5 um | 10.24 | 10.28 | 11.20 | 8.83 |
+| one at the drain, three at the source | 14.16 | 14.45 | 15.35 | 12.43 |
+| three at the drain, one at the source | 36.63 | 32.13 | 38.02 | 32.94 |
+
+One unit at the drain raises the Early voltage by only about 1.35 times, the factor 4/3 of the series
+relation, so it behaves like a unit a third longer. Three units at the drain raise it by 3.0 to 3.7 times,
+which is the long-channel output conductance that the specification asks of the composite. beadriver
+therefore uses three units at the drain and one at the source in both comp_n and comp_p. The own
+stretch rows composite_early_n and composite_early_p print the ratio at every corner. In this
+orientation the source unit carries 0.68 of the composite's threshold mismatch and each drain unit 0.11,
+so the pair is sized from its heaviest unit.
+
+## Getting started
+
+You need the tools that this machine provides: ngspice 45, xschem, Python 3 with venv, the sky130A kit
+under `PDK_ROOT`, and `signoff`, the project's sign-off command. Two commands do all the set-up and
+running:
+
+```
+make        # netlists the cells and runs the whole driver at typical (the function bench)
+make test   # runs pytest and then signoff run on each configuration in signoff/
+```
+
+Both create a Python venv in `build/venv` with the packages in `requirements.txt`. `bash .ci/run`
+checks the system packages and tools, prints the open items and calls `make test`. While you work on a
+block, run one bench at one corner with `signoff sim signoff/beadriver.toml BENCH --corner tt`.
+
+## Sign-off
+
+`signoff` is a tool that the project needs; it is not part of the project. Only a run whose last line
+reads SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN: every failure is on the list in
+`signoff/pending`, which also names every part not built yet (the Verilog-A model and its bench, the
+core's layout and its configuration, the planted faults, the THD sweeps, the crossings outside CI and
+the datasheet). The locked corners and rows are in `signoff/beadriver.limits.toml`, which
+`signoff/beadriver.toml` includes and extends with the cells, the benches and the project's own rows.

@@ -1,0 +1,71 @@
+# Design notes
+
+Each design failure met so far, with its cause and the fix. Figures name the bench and corner that gave
+them; all are from the schematic netlists.
+
+## Nested-Miller compensation, first values
+
+With Cm1 and Cm2 both 40 x 40 um (about 3.2 pF each), the openloop bench gave 44.5 deg of phase margin and
+9.1 dB of gain margin in the -1 range at tt. The cause is the second pole, gm2/Cm2, which a large Cm2 pulls
+down towards the crossover. A sweep on the openloop bench settled on Cm1 48 x 48 um and Cm2 22 x 22 um,
+with the nulling NMOS 10/0.5 um, which keeps 57.6 deg and 13.7 dB at ss, 1.62 V, -40 C, the worst corner.
+Longer pair units (below) had cost 9 deg of margin through the larger INN capacitance, and the larger Cm1
+won it back.
+
+## Input pair tail at ss
+
+With the pair's units at 1 um, the dc bench gave the tail only 45 mV over its Vds,sat at ss, 1.62 V at both
+-40 C and 85 C, against the 50 mV that the design review asks. The tail copies a cascoded diode while its
+own drain sits lower, so it runs 7% above its 20 uA, and the pair's Vgs at i_f = 3 leaves the common
+source low. The fix was pair units of 1.5 um: the lvt device's threshold falls with length (reverse
+short-channel effect), which lifts the common source by about 20 mV. The tail now keeps 66 mV.
+
+## NMOS reference stack of the class-AB cell
+
+With the stacked diode's body at VSS, the first cut left the NMOS reference stack about 100 mV under VDD
+at ss, 1.62 V, -40 C, on the edge of the design review's margin. The cause is the upper diode's body
+effect. The fix was a source-tied p-well in deep n-well for the upper diode and for the floating NMOS,
+which keeps the translinear loop matched and gives 132 mV of margin at that corner.
+
+## Output stage distortion bench
+
+The first stage3_hd bench drove stage2 and stage3 alone, with a slow DC servo at OUT1 holding the output
+at VCM. ngspice found false operating points: with the servo's output unbounded, OUT1 went to 4.8 kV and
+the gate current of the input device held the output at VCM; with a bounded servo, the transient's own
+operating point failed. Driving the stage without its Miller capacitors also measured a stage that the
+amplifier never has. The bench now runs the whole driver closed loop in range -4 at 1 Vpp and reads the
+harmonics of GN, the output stage's input: the loop makes the output a clean sine, so GN carries the
+inverse of the stage's own nonlinearity.
+
+## Output stage open-loop distortion
+
+The design review budgets the output stage at HD2 <= -45 dBc and HD3 <= -49 dBc at ss, 1.62 V, 85 C. The
+stage3_hd bench reads -44.98 dBc and -40.8 dBc there. The DC transfer shows why: the pfet_01v8_lvt output
+device at 0.35 um has so low an output resistance that its current hardly changes over the swing, so the
+NMOS half carries the signal alone, and at 1.62 V both devices come within 0.2 V of triode at the ends of
+the swing. Four sizings were run on the whole driver at the four corners (HD2 / HD3 at ss, 85 C):
+
+| sizing | HD2 | HD3 | other effect |
+|---|---|---|---|
+| PMOS half 0.35 um at i_f 5, NMOS half 0.5 um at Vp - Vs = 0 (kept) | -45.0 | -40.8 | |
+| PMOS half 0.5 um at i_f 2 | -30.9 | -42.4 | PMOS stack margin 109 mV at ss, -40 C |
+| NMOS half 1 um | -38.0 | -44.4 | |
+| both halves at twice the density | -34.2 | -36.1 | NMOS stack margin 43 mV at ss, -40 C |
+
+None meets both figures, so the two rows stay open with the kept sizing's figures. The closed-loop THD
+rows hold at -92 dBc or lower at every corner, because the Cm2 loop around the output stage suppresses
+its distortion far more than the budget assumed. A longer PMOS half at the same headroom would need
+a lower inversion level and a gate several times wider, which loads GP; this is left for the corners step.
+
+## Middle stage mirror
+
+A cascoded signal mirror was tried in stage2 to raise the impedance at GN. It changed neither the loop
+nor the distortion that matters (the closed-loop THD), and it cost a node and headroom at GN, so the
+plain mirror of the plan stays.
+
+## Bench control language
+
+In ngspice's control language a vector made with `let` belongs to the plot in which it was made, so the
+dc and noise benches lost their figures after the next analysis, and `alter` could not take an
+expression of the supply. The benches now move values across analyses in variables (`set`) and step the
+input through a parameter with `alterparam` and `reset`.

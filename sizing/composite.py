@@ -106,3 +106,23 @@ def unit_width(i_d, i_f, i_sh, length, drain_units=DRAIN_UNITS, source_units=SOU
     equivalent = acm.aspect_ratio(i_d, i_f, i_sh)
     unit = equivalent * (drain_units + source_units) / (drain_units * source_units)
     return acm.snap(unit * length)
+
+
+def cell_devices(cell, model, width, length, i_f, drain_units=DRAIN_UNITS, source_units=SOURCE_UNITS):
+    """The units of a composite cell, drain units first, each with its weight in the reason."""
+    from .device import Device
+
+    drain, source = trapezoid_weights(drain_units, source_units, i_f)
+    reason = "{} unit, composite at Vp-Vs 0, weight {:.2f}"
+    units = [Device(cell, f"M{k}", model, width, length, reason.format("drain", drain))
+             for k in range(1, drain_units + 1)]
+    units += [Device(cell, f"M{drain_units + k}", model, width, length, reason.format("source", source))
+              for k in range(1, source_units + 1)]
+    return units
+
+
+def unit_size(model, i_d, i_f, length):
+    """(W, L) of each unit of the design's composite of a kit model."""
+    from . import kit
+
+    return unit_width(i_d, i_f, kit.parameters(model, length).i_sh, length), length

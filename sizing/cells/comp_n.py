@@ -1,7 +1,6 @@
 """Input pair composite sizes"""
 
-from sizing import acm, composite, kit
-from sizing.device import Device
+from sizing import acm, composite
 
 CELL = "comp_n"
 MODEL = "nfet_01v8_lvt"
@@ -15,21 +14,8 @@ LENGTH_UM = 1.5
 
 def unit():
     """(W, L) of one unit."""
-    device = kit.parameters(MODEL, LENGTH_UM)
-    return composite.unit_width(CURRENT_A, LEVEL, device.i_sh, LENGTH_UM), LENGTH_UM
-
-
-def reasons():
-    """(drain unit, source unit) reasons."""
-    drain, source = composite.trapezoid_weights(composite.DRAIN_UNITS, composite.SOURCE_UNITS, LEVEL)
-    return (f"drain unit, composite at Vp-Vs 0, weight {drain:.2f}",
-            f"source unit, composite at Vp-Vs 0, weight {source:.2f}")
+    return composite.unit_size(MODEL, CURRENT_A, LEVEL, LENGTH_UM)
 
 
 def devices():
-    width, length = unit()
-    drain, source = reasons()
-    units = [Device(CELL, f"M{k}", MODEL, width, length, drain) for k in range(1, composite.DRAIN_UNITS + 1)]
-    units += [Device(CELL, f"M{composite.DRAIN_UNITS + k}", MODEL, width, length, source)
-              for k in range(1, composite.SOURCE_UNITS + 1)]
-    return units
+    return composite.cell_devices(CELL, MODEL, *unit(), LEVEL)

@@ -3,26 +3,17 @@
 import math
 
 from sizing import acm, composite, kit
-from sizing.cells import comp_n, comp_p
+from sizing.cells import bias, comp_n, comp_p
 from sizing.device import Device
 
 CELL = "stage1"
 
-# Mirror unit shared by every cell
-UNIT_MODEL = "nfet_01v8"
-UNIT_LENGTH_UM = 1.0
-UNIT_CURRENT_A = 10e-6
-UNIT_LEVEL = acm.inversion_level(0.1)
+# Tail of two mirror units
 TAIL_UNITS = 2
 
 # Per-device threshold sigma times sqrt(W L) (the kit's mismatch model)
 AVT_MV_UM = {"nfet_01v8_lvt": 5.5, "pfet_01v8": 5.9}
 OFFSET_3SIGMA_BUDGET_MV = 7.0
-
-
-def unit_width():
-    device = kit.parameters(UNIT_MODEL, UNIT_LENGTH_UM)
-    return acm.snap(acm.aspect_ratio(UNIT_CURRENT_A, UNIT_LEVEL, device.i_sh) * UNIT_LENGTH_UM)
 
 
 def composite_sigma_mv(cell):
@@ -51,5 +42,5 @@ def devices():
     offset = offset_3sigma_mv()
     if offset > OFFSET_3SIGMA_BUDGET_MV:
         raise ValueError(f"stage1 offset 3 sigma {offset:.2f} mV exceeds {OFFSET_3SIGMA_BUDGET_MV} mV")
-    return [Device(CELL, "M1", UNIT_MODEL, TAIL_UNITS * unit_width(), UNIT_LENGTH_UM,
+    return [Device(CELL, "M1", bias.NMOS, acm.snap(TAIL_UNITS * bias.unit_width(bias.NMOS)), bias.UNIT_LENGTH_UM,
                    "tail, two n mirror units, 20 uA")]

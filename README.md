@@ -104,30 +104,6 @@ rows stay open in `signoff/pending` with their figures, and `doc/design-notes.md
 tried. The closed-loop THD rows hold with more than 20 dB to spare, because the inner Miller loop
 suppresses the output stage's distortion far more than the budget assumed.
 
-## The composite transistor
-
-The specification describes the composite as one unit at the drain and three at the source. The
-composite bench (`benches/composite.sp`) measures the output conductance and Early voltage of a unit and
-of both orientations at the operating point of the pair (nfet_01v8_lvt, 10 uA, 0.5 V, body at the source)
-and of the mirror load (pfet_01v8, 10 uA, VSD = VSG). Figures are from the same run as the table above.
-
-| Early voltage (V) | tt | ss, -40 C | ss, 85 C | ff, -40 C |
-|---|---|---|---|---|
-| nfet_01v8_lvt unit, L = 1.5 um | 5.38 | 4.46 | 6.17 | 4.42 |
-| one at the drain, three at the source | 7.23 | 5.96 | 8.30 | 5.91 |
-| three at the drain, one at the source | 16.68 | 14.66 | 18.36 | 14.58 |
-| pfet_01v8 unit, L = 0.5 um | 10.24 | 10.28 | 11.20 | 8.83 |
-| one at the drain, three at the source | 14.16 | 14.45 | 15.35 | 12.43 |
-| three at the drain, one at the source | 36.63 | 32.13 | 38.02 | 32.94 |
-
-One unit at the drain raises the Early voltage by only about 1.35 times, the factor 4/3 of the series
-relation, so it behaves like a unit a third longer. Three units at the drain raise it by 3.0 to 3.7 times,
-which is the long-channel output conductance that the specification asks of the composite. beadriver
-therefore uses three units at the drain and one at the source in both comp_n and comp_p. The own
-stretch rows composite_early_n and composite_early_p print the ratio at every corner. In this
-orientation the source unit carries 0.68 of the composite's threshold mismatch and each drain unit 0.11,
-so the pair is sized from its heaviest unit.
-
 ## Getting started
 
 You need the tools that this machine provides: ngspice 45, xschem, Python 3 with venv, the sky130A kit
@@ -151,3 +127,27 @@ reads SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN: every fai
 core's layout and its configuration, the planted faults, the THD sweeps, the crossings outside CI and
 the datasheet). The locked corners and rows are in `signoff/beadriver.limits.toml`, which
 `signoff/beadriver.toml` includes and extends with the cells, the benches and the project's own rows.
+
+## The composite transistor
+
+The specification describes the composite as one unit at the drain and three at the source. The
+composite bench (`benches/composite.sp`) measures the output conductance and Early voltage of a unit and
+of both orientations at the operating point of the pair (nfet_01v8_lvt, 10 uA, 0.5 V, body at the source)
+and of the mirror load (pfet_01v8, 10 uA, VSD = VSG). Figures are from the same run as the table above.
+
+| Early voltage (V) | tt | ss, -40 C | ss, 85 C | ff, -40 C |
+|---|---|---|---|---|
+| nfet_01v8_lvt unit, L = 1.5 um | 5.38 | 4.46 | 6.17 | 4.42 |
+| one at the drain, three at the source | 7.23 | 5.96 | 8.30 | 5.91 |
+| three at the drain, one at the source | 16.68 | 14.66 | 18.36 | 14.58 |
+| pfet_01v8 unit, L = 0.5 um | 10.24 | 10.28 | 11.20 | 8.83 |
+| one at the drain, three at the source | 14.16 | 14.45 | 15.35 | 12.43 |
+| three at the drain, one at the source | 36.63 | 32.13 | 38.02 | 32.94 |
+
+One unit at the drain raises the Early voltage by only about 1.35 times, the factor 4/3 of the series
+relation, so it behaves like a unit a third longer. Three units at the drain raise it by 3.0 to 3.7 times,
+which is the long-channel output conductance that the specification asks of the composite. beadriver
+therefore uses three units at the drain and one at the source in both comp_n and comp_p. The own
+stretch rows composite_early_n and composite_early_p print the ratio at every corner. In this
+orientation the source unit carries 0.68 of the composite's threshold mismatch and each drain unit 0.11,
+so the pair is sized from its heaviest unit.

@@ -34,7 +34,7 @@ echo "iq_out_ua = $&iq_out_ua"
 let headroom_tail_mv = 1000 * (v(xdut.x1.xcore.x1.tail) - @m.xdut.x1.xcore.x1.xm1.msky130_fd_pr__nfet_01v8[vdsat])
 echo "headroom_tail_mv = $&headroom_tail_mv"
 
-* gain in range -4 from two points at VCM +/- step_in
+* gain in range -4 from two points at VCM -/+ 0.1 V
 alterparam input_offset = -0.1
 reset
 op

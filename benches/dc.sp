@@ -23,15 +23,15 @@ let vos_mv = 1000 * (v(vout) - v(vcm)) * beta_m4
 echo "vos_mv = $&vos_mv"
 
 * class-AB stack margins and quiescent current
-let margin_refp_mv = 1000 * (v(xdut.x1.xcore.x3.biasp) - @m.xdut.x1.xcore.x3.xmsink.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_refn_mv = 1000 * (v(vdd) - v(xdut.x1.xcore.x3.biasn) - abs(@m.xdut.x1.xcore.x3.xmsource.msky130_fd_pr__pfet_01v8[vdsat]))
+let margin_refp_mv = 1000 * (v(xdut.x1.xcore.biasp) - @m.xdut.x1.xcore.x3.xmsink.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_refn_mv = 1000 * (v(vdd) - v(xdut.x1.xcore.biasn) - abs(@m.xdut.x1.xcore.x3.xmsource.msky130_fd_pr__pfet_01v8[vdsat]))
 let iq_out_ua = 1e6 * abs(@m.xdut.x1.xcore.x3.xmoutp.msky130_fd_pr__pfet_01v8_lvt[id])
 echo "margin_refp_mv = $&margin_refp_mv"
 echo "margin_refn_mv = $&margin_refn_mv"
 echo "iq_out_ua = $&iq_out_ua"
 
 * input pair tail
-let headroom_tail_mv = 1000 * (v(xdut.x1.xcore.x1.tail) - @m.xdut.x1.xcore.x1.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom_tail_mv = 1000 * (v(xdut.x1.xcore.tail) - @m.xdut.x1.xcore.x1.xm1.msky130_fd_pr__nfet_01v8[vdsat])
 echo "headroom_tail_mv = $&headroom_tail_mv"
 
 * gain in range -4 from two points at VCM -/+ 0.1 V

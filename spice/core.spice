@@ -3,12 +3,16 @@
 .subckt core VDD VSS INP INN VOUT NBIAS NCAS PBIAS PCAS
 
 * stages
-X1 VDD VSS INP INN OUT1 NBIAS stage1
+X1 VDD VSS INP INN OUT1 NBIAS TAIL stage1
 X2 VDD VSS OUT1 GN GP NBIAS NCAS PBIAS PCAS stage2
-X3 VDD VSS GP GN VOUT NBIAS PBIAS stage3
+X3 VDD VSS GP GN VOUT NBIAS PBIAS BIASP BIASN stage3
 
 * outer Miller capacitor, bottom plate on the output
-XC1 OUT1 VOUT sky130_fd_pr__cap_mim_m3_1 W=48 L=48 MF=1
+* Four equal plates, because the kit's generator draws no MIM plate over 30 um.
+XC1A OUT1 VOUT sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
+XC1B OUT1 VOUT sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
+XC1C OUT1 VOUT sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
+XC1D OUT1 VOUT sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
 
 * inner Miller capacitor and its nulling resistor
 * The nulling NMOS sits on the GN side, whose level stays near one Vgs over the whole output

@@ -40,3 +40,4 @@ C {ipin.sym} -300 -110 0 0 {name=p3 lab=INP}
 C {ipin.sym} -300 -80 0 0 {name=p4 lab=INN}
 C {opin.sym} -300 -50 0 0 {name=p5 lab=OUT1}
 C {ipin.sym} -300 -20 0 0 {name=p6 lab=NBIAS}
+C {opin.sym} -300 10 0 0 {name=p7 lab=TAIL}

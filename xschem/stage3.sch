@@ -12,6 +12,8 @@ C {ipin.sym} -200 -290 0 0 {name=p4 lab=GN}
 C {opin.sym} -200 -260 0 0 {name=p5 lab=VOUT}
 C {ipin.sym} -200 -230 0 0 {name=p6 lab=NBIAS}
 C {ipin.sym} -200 -200 0 0 {name=p7 lab=PBIAS}
+C {opin.sym} -200 -170 0 0 {name=p8 lab=BIASP}
+C {opin.sym} -200 -140 0 0 {name=p9 lab=BIASN}
 T {Push-pull output} 0 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -360 0 0 {name=MOUTP L=0.35 W=139.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -390 0 1 {name=l1 lab=VDD}

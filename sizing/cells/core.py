@@ -4,17 +4,20 @@ from sizing.device import Device
 
 CELL = "core"
 
-# Set on the openloop bench: the -1 range keeps 55 deg at ss, 1.62 V, -40 C, the worst corner
-MILLER_OUTER_UM = 48.0
+# Set on the openloop bench: the -1 range keeps 55 deg at ss, 1.62 V, -40 C, the worst corner.
+# Cm1 is four 24 um plates (4.67 pF), because the kit's MIM generator stops at 30 um.
+MILLER_OUTER_UM = 24.0
+MILLER_OUTER_PLATES = "ABCD"
 MILLER_INNER_UM = 22.0
 NULLING_WIDTH_UM = 10.0
 NULLING_LENGTH_UM = 0.5
 
 
 def devices():
-    return [
-        Device(CELL, "C1", "cap_mim_m3_1", MILLER_OUTER_UM, MILLER_OUTER_UM,
-               "Cm1 about 4.6 pF: GBW from gm1, margin in -1"),
+    plates = [Device(CELL, f"C1{plate}", "cap_mim_m3_1", MILLER_OUTER_UM, MILLER_OUTER_UM,
+                     "a quarter of Cm1, about 4.6 pF: GBW from gm1, margin in -1")
+              for plate in MILLER_OUTER_PLATES]
+    return plates + [
         Device(CELL, "C2", "cap_mim_m3_1", MILLER_INNER_UM, MILLER_INNER_UM,
                "Cm2 about 1 pF: second pole above GBW"),
         Device(CELL, "MZ", "nfet_01v8_lvt", NULLING_WIDTH_UM, NULLING_LENGTH_UM,

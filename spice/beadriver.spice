@@ -8,7 +8,7 @@ X1 VDD VSS IREF VCM VIN VOUT VOUT RANGE beadriver_split
 * between them with a probe; beadriver joins them.
 .subckt beadriver_split VDD VSS IREF VCM VIN COREOUT VOUT RANGE
 Xbias VDD VSS IREF NBIAS NCAS PBIAS PCAS bias
-Xcore VDD VSS VCM INN COREOUT NBIAS NCAS PBIAS PCAS core
+Xcore VDD VSS VCM INN COREOUT NBIAS NCAS PBIAS core
 Xchain VIN TAPA TAPB VOUT VSS chain
 Xswitch VDD VSS RANGE TAPA TAPB INN rangesw
 

@@ -1,10 +1,10 @@
 * beadriver core
 
-.subckt core VDD VSS INP INN VOUT NBIAS NCAS PBIAS PCAS
+.subckt core VDD VSS INP INN VOUT NBIAS NCAS PBIAS
 
 * stages
 X1 VDD VSS INP INN OUT1 NBIAS TAIL stage1
-X2 VDD VSS OUT1 GN GP NBIAS NCAS PBIAS PCAS stage2
+X2 VDD VSS OUT1 GN GP NBIAS NCAS stage2
 X3 VDD VSS GP GN VOUT NBIAS PBIAS BIASP BIASN stage3
 
 * outer Miller capacitor, bottom plate on the output

@@ -10,9 +10,21 @@ CELL = "stage2"
 INPUT_MODEL = comp_p.MODEL
 INPUT_CURRENT_A = 2 * comp_p.CURRENT_A
 
-# Mirror units: signal mirror 1:1, fixed sink and source in whole units
+# Mirror units: signal mirror 1:1, fixed sink in whole units
 SIGNAL_UNITS = 2
 SINK_UNITS = 2
+
+# Signal mirror at four times the unit length and the unit's density. Its output
+# conductance is the largest at GN, and the longer pair lifts the stage's gain by
+# about 2 dB at ff, 1.62 V, 85 C while its pole stays near 30 MHz.
+SIGNAL_LENGTH_UM = 4.0
+
+# Source into GP: plain long devices at a low inversion level, with their own diode fed
+# by one cascoded n unit. GP sits only one output-device Vsg under VDD (0.29 V at ff,
+# 1.62 V, 85 C), where a cascoded source at the bias lines' density is in triode.
+SOURCE_MODEL = bias.PMOS
+SOURCE_LENGTH_UM = 2.0
+SOURCE_LEVEL = 5.0
 SOURCE_UNITS = 4
 
 
@@ -21,21 +33,32 @@ def input_width():
     return acm.snap(acm.aspect_ratio(INPUT_CURRENT_A, comp_p.LEVEL, device.i_sh) * comp_p.LENGTH_UM)
 
 
+def source_width():
+    """Width of one 10 uA source unit at SOURCE_LEVEL."""
+    device = kit.parameters(SOURCE_MODEL, SOURCE_LENGTH_UM)
+    return acm.snap(acm.aspect_ratio(bias.UNIT_CURRENT_A, SOURCE_LEVEL, device.i_sh) * SOURCE_LENGTH_UM)
+
+
 def devices():
     unit_n = bias.unit_width(bias.NMOS)
-    unit_p = bias.unit_width(bias.PMOS)
     unit = bias.UNIT_LENGTH_UM
-    return [
+    signal_width = acm.snap(SIGNAL_UNITS * unit_n * SIGNAL_LENGTH_UM / unit)
+    source = source_width()
+    found = [
         Device(CELL, "MINPUT", INPUT_MODEL, input_width(), comp_p.LENGTH_UM,
                "load's density at 2x its current"),
-        Device(CELL, "MDIODE", bias.NMOS, acm.snap(SIGNAL_UNITS * unit_n), unit, "two n units"),
-        Device(CELL, "MMIRROR", bias.NMOS, acm.snap(SIGNAL_UNITS * unit_n), unit, "1:1 with the diode"),
+        Device(CELL, "MDIODE", bias.NMOS, signal_width, SIGNAL_LENGTH_UM, "two n units' density, 4x long"),
+        Device(CELL, "MMIRROR", bias.NMOS, signal_width, SIGNAL_LENGTH_UM, "1:1 with the diode"),
         Device(CELL, "MSINK", bias.NMOS, acm.snap(SINK_UNITS * unit_n), unit,
                "two n units, half the floating current"),
         Device(CELL, "MSINKCAS", bias.CASCODE_MODEL[bias.NMOS],
                acm.snap(SINK_UNITS * bias.cascode_width(bias.NMOS)), unit, "cascode at the bias density"),
-        Device(CELL, "MSOURCE", bias.PMOS, acm.snap(SOURCE_UNITS * unit_p), unit,
-               "four p units: signal plus sink"),
-        Device(CELL, "MSOURCECAS", bias.CASCODE_MODEL[bias.PMOS],
-               acm.snap(SOURCE_UNITS * bias.cascode_width(bias.PMOS)), unit, "cascode at the bias density"),
+        Device(CELL, "MFEED", bias.NMOS, unit_n, unit, "one n unit feeds the source diode"),
+        Device(CELL, "MFEEDCAS", bias.CASCODE_MODEL[bias.NMOS], bias.cascode_width(bias.NMOS), unit,
+               "cascode at the bias density"),
+        Device(CELL, "MLOCAL", SOURCE_MODEL, source, SOURCE_LENGTH_UM, f"source diode, i_f {SOURCE_LEVEL:g}"),
     ]
+    for place in range(SOURCE_UNITS):
+        found.append(Device(CELL, f"MSOURCE{place + 1}", SOURCE_MODEL, source, SOURCE_LENGTH_UM,
+                            f"copy of the diode, {place + 1} of {SOURCE_UNITS}: signal plus sink"))
+    return found

@@ -69,3 +69,23 @@ In ngspice's control language a vector made with `let` belongs to the plot in wh
 dc and noise benches lost their figures after the next analysis, and `alter` could not take an
 expression of the supply. The benches now move values across analyses in variables (`set`) and step the
 input through a parameter with `alterparam` and `reset`.
+
+## Middle stage source into GP when hot
+
+The cascoded PMOS source into GP (pfet_01v8 unit under a pfet_01v8_lvt cascode, both from the bias lines)
+ran out of room when hot. GP sits one output-device Vsg under VDD, and a closed-loop AC run from VIN at
+0.1 Hz read stage2's gain v(GN)/v(OUT1) as 36.6 dB at tt, 27.9 dB at tt, 85 C, 31.9 dB at ss, 1.62 V,
+85 C and 20.6 dB at ff, 1.62 V, 85 C, where GP had only 0.31 V of room and the cascode 47 mV of Vds
+against 300 mV of Vds,sat. The open-loop gain fell to 90.3 dB there. With an ideal 40 uA source in its
+place the same run read 39.1 dB, so the source alone was at fault.
+
+Plain sources from the PBIAS line were tried first, as one, two and four series units of 1 um (39.1 dB
+down to 24.5, 27.9 and 30.2 dB at ff, 1.62 V, 85 C): every unit from that line sits at i_f about 19,
+whose knee is near the room left. The fix is four plain pfet_01v8 units of 31.88/2 um at i_f 5 with
+their own diode, fed by one cascoded n unit (10 uA more supply), and the signal mirror lengthened to 4 um
+at the same density, because its output conductance was then the largest at GN. Stage2 now reads 35.8 dB
+at ff, 1.62 V, 85 C, 39.0 dB at ss, 1.62 V, 85 C and 41.6 dB at tt; the open-loop gain is at least 105.4 dB
+at those crossings. The -1 range keeps 59.3 deg and 14.2 dB at ss, 1.62 V, -40 C (the mirror's pole sits
+near 30 MHz), supply is 0.494 mA at tt, and the noise row reads 147.7 uVrms at ss, 1.62 V, 85 C, because
+the plain source adds less noise at GP than the cascoded pair did. A narrower sink cascode at GN was also
+tried and cost 0.6 dB at ff, 1.62 V, 85 C, so the sink keeps its cascode at the bias density.

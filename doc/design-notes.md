@@ -52,7 +52,9 @@ the swing. Four sizings were run on the whole driver at the four corners (HD2 / 
 | NMOS half 1 um | -38.0 | -44.4 | |
 | both halves at twice the density | -34.2 | -36.1 | NMOS stack margin 43 mV at ss, -40 C |
 
-None meets both figures, so the two rows stay open with the kept sizing's figures. The closed-loop THD
+The middle stage's new GP source (below) raised GN's and GP's impedance, and the kept sizing then read
+-51.8 dBc for HD2, which meets its row, and -41.6 dBc for HD3 at ss, 1.62 V, 85 C. None of the five runs
+meets the HD3 figure, so that row stays open with the kept sizing's figure. The closed-loop THD
 rows hold at -92 dBc or lower at every corner, because the Cm2 loop around the output stage suppresses
 its distortion far more than the budget assumed. A longer PMOS half at the same headroom would need
 a lower inversion level and a gate several times wider, which loads GP; this is left for the corners step.

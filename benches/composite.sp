@@ -37,13 +37,24 @@ Xn_d1s3_4 in_d1s3 gn_d1s3 0 0 sky130_fd_pr__nfet_01v8_lvt L={length_n} W={width_
 + ad={width_n * 0.29} as={width_n * 0.29} pd={2 * (width_n + 0.29)} ps={2 * (width_n + 0.29)}
 + nrd={0.29 / width_n} nrs={0.29 / width_n} sa=0 sb=0 sd=0
 
-* n composite cell, three units at the drain and one at the source
+* n composite as comp_n draws it, three units at the drain and one at the source
 Bsn_d3s1 sgn_d3s1 0 v = 0.55 + 1e8 * ({current} - i(Vmn_d3s1))
 Lsn_d3s1 sgn_d3s1 gn_d3s1 1e12
 Cgn_d3s1 gn_d3s1 0 1
 Vdn_d3s1 dsn_d3s1 0 dc 0.5 ac 1
 Vmn_d3s1 dsn_d3s1 dn_d3s1 0
-Xcn dn_d3s1 gn_d3s1 0 0 comp_n
+Xn_d3s1_1 dn_d3s1 gn_d3s1 in_d3s1 0 sky130_fd_pr__nfet_01v8_lvt L={length_n} W={width_n} nf=1
++ ad={width_n * 0.29} as={width_n * 0.29} pd={2 * (width_n + 0.29)} ps={2 * (width_n + 0.29)}
++ nrd={0.29 / width_n} nrs={0.29 / width_n} sa=0 sb=0 sd=0
+Xn_d3s1_2 dn_d3s1 gn_d3s1 in_d3s1 0 sky130_fd_pr__nfet_01v8_lvt L={length_n} W={width_n} nf=1
++ ad={width_n * 0.29} as={width_n * 0.29} pd={2 * (width_n + 0.29)} ps={2 * (width_n + 0.29)}
++ nrd={0.29 / width_n} nrs={0.29 / width_n} sa=0 sb=0 sd=0
+Xn_d3s1_3 dn_d3s1 gn_d3s1 in_d3s1 0 sky130_fd_pr__nfet_01v8_lvt L={length_n} W={width_n} nf=1
++ ad={width_n * 0.29} as={width_n * 0.29} pd={2 * (width_n + 0.29)} ps={2 * (width_n + 0.29)}
++ nrd={0.29 / width_n} nrs={0.29 / width_n} sa=0 sb=0 sd=0
+Xn_d3s1_4 in_d3s1 gn_d3s1 0 0 sky130_fd_pr__nfet_01v8_lvt L={length_n} W={width_n} nf=1
++ ad={width_n * 0.29} as={width_n * 0.29} pd={2 * (width_n + 0.29)} ps={2 * (width_n + 0.29)}
++ nrd={0.29 / width_n} nrs={0.29 / width_n} sa=0 sb=0 sd=0
 
 * p unit, drain follows the gate at DC
 Bsp_unit sgp_unit 0 v = v(vdd) - 0.75 - 1e8 * ({current} - i(Vmp_unit))
@@ -76,14 +87,25 @@ Xp_d1s3_4 ip_d1s3 gp_d1s3 vdd vdd sky130_fd_pr__pfet_01v8 L={length_p} W={width_
 + ad={width_p * 0.29} as={width_p * 0.29} pd={2 * (width_p + 0.29)} ps={2 * (width_p + 0.29)}
 + nrd={0.29 / width_p} nrs={0.29 / width_p} sa=0 sb=0 sd=0
 
-* p composite cell, three units at the drain and one at the source
+* p composite as comp_p draws it, three units at the drain and one at the source
 Bsp_d3s1 sgp_d3s1 0 v = v(vdd) - 0.75 - 1e8 * ({current} - i(Vmp_d3s1))
 Lsp_d3s1 sgp_d3s1 gp_d3s1 1e12
 Cgp_d3s1 gp_d3s1 0 1
 Edp_d3s1 dfp_d3s1 0 gp_d3s1 0 1
 Vdp_d3s1 dfp_d3s1 dsp_d3s1 0 ac 1
 Vmp_d3s1 dp_d3s1 dsp_d3s1 0
-Xcp dp_d3s1 gp_d3s1 vdd vdd comp_p
+Xp_d3s1_1 dp_d3s1 gp_d3s1 ip_d3s1 vdd sky130_fd_pr__pfet_01v8 L={length_p} W={width_p} nf=1
++ ad={width_p * 0.29} as={width_p * 0.29} pd={2 * (width_p + 0.29)} ps={2 * (width_p + 0.29)}
++ nrd={0.29 / width_p} nrs={0.29 / width_p} sa=0 sb=0 sd=0
+Xp_d3s1_2 dp_d3s1 gp_d3s1 ip_d3s1 vdd sky130_fd_pr__pfet_01v8 L={length_p} W={width_p} nf=1
++ ad={width_p * 0.29} as={width_p * 0.29} pd={2 * (width_p + 0.29)} ps={2 * (width_p + 0.29)}
++ nrd={0.29 / width_p} nrs={0.29 / width_p} sa=0 sb=0 sd=0
+Xp_d3s1_3 dp_d3s1 gp_d3s1 ip_d3s1 vdd sky130_fd_pr__pfet_01v8 L={length_p} W={width_p} nf=1
++ ad={width_p * 0.29} as={width_p * 0.29} pd={2 * (width_p + 0.29)} ps={2 * (width_p + 0.29)}
++ nrd={0.29 / width_p} nrs={0.29 / width_p} sa=0 sb=0 sd=0
+Xp_d3s1_4 ip_d3s1 gp_d3s1 vdd vdd sky130_fd_pr__pfet_01v8 L={length_p} W={width_p} nf=1
++ ad={width_p * 0.29} as={width_p * 0.29} pd={2 * (width_p + 0.29)} ps={2 * (width_p + 0.29)}
++ nrd={0.29 / width_p} nrs={0.29 / width_p} sa=0 sb=0 sd=0
 
 .control
 op

@@ -14,6 +14,51 @@ Cload vout 0 20p
 .include spice/core.spice
 .include spice/beadriver.spice
 
+* Replicas of core devices
+* Extracted devices are renumbered, so each figure read from a core device comes from a copy of
+* the same type and size here, held by voltage-controlled sources at the core's labelled nodes.
+* The copies load no node of the driver. They stand after it, so the driver's mismatch draws stay
+* as they were. Instance names give the cell and device copied; sizes follow the sizing package.
+
+* stage3 MSINK, sink of the PMOS reference stack
+Esink_g sink_g 0 xdut.x1.nbias 0 1
+Esink_d sink_d 0 xdut.x1.xcore.biasp 0 1
+Xreplica_stage3_msink sink_d sink_g 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1.68 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+
+* stage3 MSOURCE, source of the NMOS reference stack
+Esource_g source_g 0 xdut.x1.pbias 0 1
+Esource_d source_d 0 xdut.x1.xcore.biasn 0 1
+Esource_s source_s 0 vdd 0 1
+Xreplica_stage3_msource source_d source_g source_s source_s sky130_fd_pr__pfet_01v8 L=1 W=3.67 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+
+* stage1 M1, tail of the input pair
+Etail_g tail_g 0 xdut.x1.nbias 0 1
+Etail_d tail_d 0 xdut.x1.xcore.tail 0 1
+Xreplica_stage1_m1 tail_d tail_g 0 0 sky130_fd_pr__nfet_01v8 L=1 W=3.36 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+
+* stage3 MOUTP, output PMOS; its current is read at its source
+Eoutp_g outp_g 0 xdut.x1.xcore.gp 0 1
+Eoutp_d outp_d 0 vout 0 1
+Eoutp_s outp_supply 0 vdd 0 1
+Voutp outp_supply outp_s 0
+Xreplica_stage3_moutp outp_d outp_g outp_s outp_s sky130_fd_pr__pfet_01v8_lvt L=0.35 W=139.6 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+
+* core MZ, the nulling NMOS
+Enull_g null_g 0 vdd 0 1
+Enull_d null_d 0 xdut.x1.xcore.z 0 1
+Enull_s null_s 0 xdut.x1.xcore.gn 0 1
+Xreplica_core_mz null_d null_g null_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+
 .control
 op
 
@@ -23,15 +68,15 @@ let vos_mv = 1000 * (v(vout) - v(vcm)) * beta_m4
 echo "vos_mv = $&vos_mv"
 
 * class-AB stack margins and quiescent current
-let margin_refp_mv = 1000 * (v(xdut.x1.xcore.biasp) - @m.xdut.x1.xcore.x3.xmsink.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_refn_mv = 1000 * (v(vdd) - v(xdut.x1.xcore.biasn) - abs(@m.xdut.x1.xcore.x3.xmsource.msky130_fd_pr__pfet_01v8[vdsat]))
-let iq_out_ua = 1e6 * abs(@m.xdut.x1.xcore.x3.xmoutp.msky130_fd_pr__pfet_01v8_lvt[id])
+let margin_refp_mv = 1000 * (v(xdut.x1.xcore.biasp) - @m.xreplica_stage3_msink.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_refn_mv = 1000 * (v(vdd) - v(xdut.x1.xcore.biasn) - abs(@m.xreplica_stage3_msource.msky130_fd_pr__pfet_01v8[vdsat]))
+let iq_out_ua = 1e6 * abs(i(voutp))
 echo "margin_refp_mv = $&margin_refp_mv"
 echo "margin_refn_mv = $&margin_refn_mv"
 echo "iq_out_ua = $&iq_out_ua"
 
 * input pair tail
-let headroom_tail_mv = 1000 * (v(xdut.x1.xcore.tail) - @m.xdut.x1.xcore.x1.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom_tail_mv = 1000 * (v(xdut.x1.xcore.tail) - @m.xreplica_stage1_m1.msky130_fd_pr__nfet_01v8[vdsat])
 echo "headroom_tail_mv = $&headroom_tail_mv"
 
 * gain in range -4 from two points at VCM -/+ 0.1 V
@@ -52,7 +97,7 @@ foreach level -0.125 -0.0625 0 0.0625 0.125
   alterparam input_offset = $level
   reset
   op
-  let rz_kohm = 1e-3 / @m.xdut.x1.xcore.xmz.msky130_fd_pr__nfet_01v8_lvt[gds]
+  let rz_kohm = 1e-3 / @m.xreplica_core_mz.msky130_fd_pr__nfet_01v8_lvt[gds]
   if rz_kohm > $rz_max
     set rz_max = "$&rz_kohm"
   end

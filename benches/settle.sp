@@ -13,14 +13,38 @@ Cload vout 0 20p
 .include spice/core.spice
 .include spice/beadriver.spice
 
+* Replicas of the floating pair
+* Extracted devices are renumbered, so the floating currents come from copies of the same type and
+* size here, whose terminals follow the core's labelled nodes through voltage-controlled sources.
+* The copies load no node of the driver, and each current is read at the copy's drain source.
+* Instance names give the cell and device copied; sizes follow the sizing package.
+
+* stage3 MFLOATP, gate BIASP, source and well GP, drain GN
+Efloatp_g floatp_g 0 xdut.x1.xcore.biasp 0 1
+Efloatp_s floatp_s 0 xdut.x1.xcore.gp 0 1
+Efloatp_d floatp_drive 0 xdut.x1.xcore.gn 0 1
+Vfloatp floatp_d floatp_drive 0
+Xreplica_stage3_mfloatp floatp_d floatp_g floatp_s floatp_s sky130_fd_pr__pfet_01v8_lvt L=0.35 W=13.96 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+
+* stage3 MFLOATN, gate BIASN, source and body GN, drain GP
+Efloatn_g floatn_g 0 xdut.x1.xcore.biasn 0 1
+Efloatn_s floatn_s 0 xdut.x1.xcore.gn 0 1
+Efloatn_d floatn_drive 0 xdut.x1.xcore.gp 0 1
+Vfloatn floatn_drive floatn_d 0
+Xreplica_stage3_mfloatn floatn_d floatn_g floatn_s floatn_s sky130_fd_pr__nfet_01v8_lvt L=0.5 W=11.26 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save src vout @m.xdut.x1.xcore.x3.xmfloatp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.x1.xcore.x3.xmfloatn.msky130_fd_pr__nfet_01v8_lvt[id]
+save src vout vfloatp#branch vfloatn#branch
 tran 2n 11u 0 2n
-let i_float_p = @m.xdut.x1.xcore.x3.xmfloatp.msky130_fd_pr__pfet_01v8_lvt[id]
-let i_float_n = @m.xdut.x1.xcore.x3.xmfloatn.msky130_fd_pr__nfet_01v8_lvt[id]
+let i_float_p = vfloatp#branch
+let i_float_n = vfloatn#branch
 wrdata settle.dat v(src) v(vout) i_float_p i_float_n
 .endc
 .end

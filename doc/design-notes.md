@@ -69,3 +69,36 @@ In ngspice's control language a vector made with `let` belongs to the plot in wh
 dc and noise benches lost their figures after the next analysis, and `alter` could not take an
 expression of the supply. The benches now move values across analyses in variables (`set`) and step the
 input through a parameter with `alterparam` and `reset`.
+
+## Bench figures read from core devices
+
+The dc and settle benches first read Vds,sat, drain current and output conductance of devices inside the
+core by their instance names. Extracted devices are renumbered, so with the core's layout those reads would
+void every dc and settle run, and with them the gain error, offset and settling rows. The benches now read
+only node voltages and currents of their own sources. Each figure that needs a device's state comes from
+a replica in the bench: a device of the same type and size as the core's, whose terminals follow the
+core's nodes (NBIAS, PBIAS, TAIL, BIASP, BIASN, GP, GN, Z, VOUT) through voltage-controlled sources, so it
+sits at the same operating point and loads nothing. A test keeps the replicas' sizes equal to the sizing
+package.
+
+Both forms were run with `signoff sim signoff/beadriver.toml dc settle --corner C --samples 0 -j 2` on the
+schematic netlists:
+
+| figure | tt | ss, 1.62 V, -40 C | ss, 1.62 V, 85 C | ff, 1.98 V, -40 C |
+|---|---|---|---|---|
+| margin_refp_mv, device / replica | 707.21 / 707.21 | 165.15 / 165.15 | 484.86 / 484.86 | 901.71 / 901.71 |
+| margin_refn_mv | 397.51 / 397.51 | 131.58 / 131.58 | 202.26 / 202.26 | 586.05 / 586.05 |
+| headroom_tail_mv | 183.57 / 183.57 | 65.86 / 65.86 | 67.256 / 67.256 | 296.02 / 296.02 |
+| iq_out_ua | 386.68 / 386.68 | 238.16 / 238.16 | 325.66 / 325.66 | 462.23 / 462.23 |
+| rz_max_kohm | 0.32825 / 0.32825 | 0.4469 / 0.4469 | 0.609 / 0.609 | 0.17874 / 0.17874 |
+| ifloat_min_ua | 8.1498 / 8.1498 | 7.6786 / 7.6786 | 9.2081 / 9.2081 | 6.7074 / 6.7074 |
+
+Every replica figure equals the device figure to the five digits printed. The floating pair's current is
+read at the replica's drain source, which also carries its capacitive current: over the whole transient
+that differs from the device's channel current by at most 16 nA, and not at the minimum. The locked
+figures did not move: vos_mv, err_m4_pct and err_m1_pct are equal to six digits at the four corners, and
+so are the 30-sample gain error (3 sigma -0.391% to 0.365%, ff, -40 C) and offset (-5.43 to 4.99 mV, tt)
+with `--samples 30`, because the replicas stand after the driver in the deck and leave its mismatch draws
+as they were. t_settle_us moved by at most 0.01 ns (0.72311 to 0.7231 us at ss, -40 C), from the time
+steps. Under mismatch each replica takes its own draw, so a sampled headroom figure spreads as the replica
+does, not as the core's device; those rows are judged at the nominal corners only.

@@ -350,6 +350,25 @@ def loop_margins(frequency, loop_gain, low_phase_deg=45.0):
     return Margins(float(unity), float(margin), float(-at), float(where), float(magnitude[0]), float(phase[0]))
 
 
+# Stage gains
+
+def stage_gain_db(output, drive, inverting, name, phase_tolerance_deg=10.0):
+    """|output / input| in dB of one stage, whose ratio must be real within the tolerance and of the sign given."""
+    output, drive = complex(output), complex(drive)
+    if drive == 0 or not all(map(math.isfinite, (output.real, output.imag, drive.real, drive.imag))):
+        raise MeasureError(f"{name}: the input {drive} or output {output} is not usable")
+    ratio = output / drive
+    if ratio == 0:
+        raise MeasureError(f"{name}: the output is zero")
+    phase = math.degrees(math.atan2(ratio.imag, ratio.real))
+    expected = 180.0 if inverting else 0.0
+    off = abs((phase - expected + 180.0) % 360.0 - 180.0)
+    if off > phase_tolerance_deg:
+        raise MeasureError(f"{name}: the ratio has phase {phase:.2f} deg, not within {phase_tolerance_deg:g} deg of "
+                           f"{expected:g} ({'inverting' if inverting else 'non-inverting'})")
+    return 20 * math.log10(abs(ratio))
+
+
 # Post scripts
 
 def data_path(name):

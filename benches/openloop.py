@@ -1,10 +1,12 @@
-"""Loop margins and open-loop gain"""
+"""Loop margins, open-loop gain and stage gains"""
 
 import math
 
 import measure
 
 BETA_M4 = (20e3 + 50) / (100e3 + 50)
+STAGE_FREQUENCY = 0.1
+STAGE_NODES = ["v(vcm)", "v(x1.inn)", "v(x1.xcore.out1)", "v(x1.xcore.gn)", "v(x)"]
 
 
 def margins(name):
@@ -24,12 +26,34 @@ def margins(name):
     return result
 
 
+def stage_gains():
+    """Gains of the three stages as node ratios of the closed loop driven from VIN, at the sweep's first point."""
+    columns = measure.read_wrdata(measure.data_path("stages.dat"), STAGE_NODES, "frequency")
+    for name in STAGE_NODES:
+        if columns[name].dtype.kind != "c":
+            raise measure.MeasureError(f"stages.dat: {name} has one column, not its real and imaginary parts")
+    frequency = columns["frequency"][0]
+    if abs(frequency / STAGE_FREQUENCY - 1) > 1e-6:
+        raise measure.MeasureError(f"stages.dat starts at {frequency:g} Hz, not {STAGE_FREQUENCY:g} Hz")
+    inp, inn, out1, gn, vout = (columns[name][0] for name in STAGE_NODES)
+
+    # OUT1 falls as INP rises, stage2 follows, stage3 inverts
+    gains = (measure.stage_gain_db(out1, inp - inn, True, "stage1"),
+             measure.stage_gain_db(gn, out1, False, "stage2"),
+             measure.stage_gain_db(vout, gn, True, "stage3"))
+    print(f"stages.dat at {frequency:g} Hz: " + ", ".join(f"stage{n} {gain:.2f} dB" for n, gain in enumerate(gains, 1)))
+    return gains
+
+
 def figures():
     m1 = margins("m1")
     m4 = margins("m4")
+    a0 = m4.low_frequency_db - 20 * math.log10(BETA_M4)
+    a1, a2, a3 = stage_gains()
+    print(f"stage gains add up to {a1 + a2 + a3:.3f} dB against a0 {a0:.3f} dB")
     return [("pm_m1_deg", m1.phase_margin), ("gm_m1_db", m1.gain_margin), ("ugf_m1_mhz", m1.unity_frequency / 1e6),
             ("pm_m4_deg", m4.phase_margin), ("gm_m4_db", m4.gain_margin), ("ugf_m4_mhz", m4.unity_frequency / 1e6),
-            ("a0_db", m4.low_frequency_db - 20 * math.log10(BETA_M4))]
+            ("a0_db", a0), ("a1_db", a1), ("a2_db", a2), ("a3_db", a3), ("sum_err_db", abs(a1 + a2 + a3 - a0))]
 
 
 if __name__ == "__main__":

@@ -1,9 +1,9 @@
-* beadriver loop gain, both ranges
+* beadriver loop gain, both ranges, and stage gains
 .param range_level=0
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vdd/2}
 Iref vdd iref 10u
-Vsrc src 0 {vdd/2}
+Vsrc src 0 dc {vdd/2} ac 0
 Rsrc src vin 50
 Vrange range 0 {range_level*vdd}
 X1 vdd 0 iref vcm vin x vout range beadriver_split
@@ -44,5 +44,14 @@ foreach level 0 1
     wrdata loop_m4.dat t
   end
 end
+
+* stage gains in range -4, closed loop, driven from VIN
+* A loop-probe run injects at the core output, where v(VOUT)/v(GN) is not the output stage's gain,
+* so the stages are read with both probe sources idle.
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 0
+alter @vsrc[acmag] = 1
+ac dec 10 0.1 10
+wrdata stages.dat v(vcm) v(x1.inn) v(x1.xcore.out1) v(x1.xcore.gn) v(x)
 .endc
 .end

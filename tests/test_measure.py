@@ -349,3 +349,37 @@ def test_loop_below_unity_fails():
     frequency = np.logspace(0, 9, 901)
     with pytest.raises(measure.MeasureError, match="below 1"):
         measure.loop_margins(frequency, two_pole(frequency, 0.5, 1e3, 5e6))
+
+
+# Stage gains
+
+@pytest.mark.parametrize("output, drive, inverting, expected", [
+    (-2.0, 0.01, True, 20 * math.log10(200)),
+    (3.0, 0.05, False, 20 * math.log10(60)),
+    (0.5 + 0.01j, 1.0, False, 20 * math.log10(abs(0.5 + 0.01j))),
+    (-4.0, 2.0j * 1e-3 + 0.1, True, 20 * math.log10(abs(-4.0 / (0.1 + 2e-3j)))),
+])
+def test_stage_gain_known(output, drive, inverting, expected):
+    print(f"{output} over {drive}: {expected:.3f} dB")
+    assert measure.stage_gain_db(output, drive, inverting, "stage") == pytest.approx(expected, abs=1e-9)
+
+
+def test_stage_gain_sign_is_checked():
+    print("a ratio of the wrong sign fails either way")
+    with pytest.raises(measure.MeasureError, match="non-inverting"):
+        measure.stage_gain_db(-2.0, 0.01, False, "stage2")
+    with pytest.raises(measure.MeasureError, match="inverting"):
+        measure.stage_gain_db(2.0, 0.01, True, "stage1")
+
+
+def test_stage_gain_off_real_fails():
+    ratio = 100 * np.exp(1j * math.radians(30))
+    with pytest.raises(measure.MeasureError, match="phase 30.00 deg"):
+        measure.stage_gain_db(ratio, 1.0, False, "stage")
+    assert measure.stage_gain_db(ratio, 1.0, False, "stage", phase_tolerance_deg=31) == pytest.approx(40, abs=1e-9)
+
+
+@pytest.mark.parametrize("output, drive", [(1.0, 0.0), (0.0, 1.0), (float("nan"), 1.0), (1.0, complex(0, math.inf))])
+def test_stage_gain_unusable_fails(output, drive):
+    with pytest.raises(measure.MeasureError):
+        measure.stage_gain_db(output, drive, False, "stage")

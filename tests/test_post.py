@@ -285,6 +285,10 @@ def test_settle_needs_two_steps(tmp_path):
 
 # openloop
 
+BETA_M4 = (20e3 + 50) / (100e3 + 50)
+A0_M4_DB = 20 * math.log10(2e4 / BETA_M4)
+
+
 def loop_file(path, low, poles, count=20):
     frequency = np.logspace(0, 10, 10 * count + 1)
     loop = low * np.ones(len(frequency), dtype=complex)
@@ -293,10 +297,34 @@ def loop_file(path, low, poles, count=20):
     write_wrdata(path, ("frequency", frequency), {"t": loop})
 
 
+def stages_file(path, gains, start=0.1, pole=20.0):
+    """Node voltages of the closed loop: INN carries the error, each stage multiplies it by its signed gain and
+    one pole at pole Hz."""
+    frequency = np.logspace(math.log10(start), math.log10(start) + 2, 21)
+    lag = 1 / (1 + 1j * frequency / pole)
+    inn = 1.4e-5 / lag
+    out1 = gains[0] * (0 - inn) * lag
+    gn = gains[1] * out1
+    vout = gains[2] * gn
+    write_wrdata(path, ("frequency", frequency), {"v(vcm)": np.zeros(len(frequency), dtype=complex),
+                                                   "v(x1.inn)": inn, "v(x1.xcore.out1)": out1,
+                                                   "v(x1.xcore.gn)": gn, "v(x)": vout})
+
+
+def stages_for(a0_db, apart_db):
+    """stage1 -200, stage2 50 and stage3 whatever puts the sum apart_db from a0_db, with the architecture's signs."""
+    return (-200.0, 50.0, -10 ** ((a0_db + apart_db) / 20) / (200.0 * 50.0))
+
+
+def loop_and_stages(folder, apart_db=0.0):
+    shutil.copy(CASES / "probe_ac.dat", folder / "loop_m1.dat")
+    loop_file(folder / "loop_m4.dat", 2e4, [100.0, 4e6, 4e6], count=100)
+    stages_file(folder / "stages.dat", stages_for(A0_M4_DB, apart_db))
+
+
 def test_openloop(tmp_path):
     print("-1 range: the ngspice case, 5 / (1 + s/100 MHz)^3; -4 range: 2e4 / ((1 + s/100 Hz)(1 + s/4 MHz)^2)")
-    shutil.copy(CASES / "probe_ac.dat", tmp_path / "loop_m1.dat")
-    loop_file(tmp_path / "loop_m4.dat", 2e4, [100.0, 4e6, 4e6], count=100)
+    loop_and_stages(tmp_path)
     code, figures, _ = run("openloop", tmp_path)
     assert code == 0
 
@@ -315,22 +343,77 @@ def test_openloop(tmp_path):
     assert figures["a0_db"] == pytest.approx(20 * math.log10(2e4 * (100e3 + 50) / (20e3 + 50)), abs=1e-3)
 
 
+@pytest.mark.parametrize("apart_db", [0.0, 6.0206, -6.0206, 0.3])
+def test_openloop_stage_gains(tmp_path, apart_db):
+    print(f"stage gains 200, 50 and the rest, their sum {apart_db:+.4f} dB from a0")
+    loop_and_stages(tmp_path, apart_db)
+    code, figures, _ = run("openloop", tmp_path)
+    assert code == 0
+    third = abs(stages_for(A0_M4_DB, apart_db)[2])
+    assert figures["a1_db"] == pytest.approx(20 * math.log10(200), abs=1e-3)
+    assert figures["a2_db"] == pytest.approx(20 * math.log10(50), abs=1e-3)
+    assert figures["a3_db"] == pytest.approx(20 * math.log10(third), abs=1e-3)
+    assert figures["sum_err_db"] == pytest.approx(abs(apart_db), abs=2e-3)
+
+
+def test_openloop_stage_sign_fails(tmp_path):
+    print("an inverting middle stage is refused, so are a stage1 and stage3 of the wrong sign")
+    loop_and_stages(tmp_path)
+    gains = stages_for(A0_M4_DB, 0.0)
+    stages_file(tmp_path / "stages.dat", (gains[0], -gains[1], gains[2]))
+    fails("openloop", tmp_path, "stage2: the ratio has phase 180")
+    stages_file(tmp_path / "stages.dat", (-gains[0], gains[1], -gains[2]))
+    fails("openloop", tmp_path, "stage1: the ratio has phase -0.29 deg, not within 10 deg of 180")
+
+
+def test_openloop_stage_above_a_pole_fails(tmp_path):
+    print("a sweep that starts at 0.1 Hz but above the stages' pole reads the phase and fails")
+    loop_and_stages(tmp_path)
+    stages_file(tmp_path / "stages.dat", stages_for(A0_M4_DB, 0.0), pole=0.2)
+    fails("openloop", tmp_path, "stage1: the ratio has phase")
+
+
+def test_openloop_stage_frequency_fails(tmp_path):
+    loop_and_stages(tmp_path)
+    stages_file(tmp_path / "stages.dat", stages_for(A0_M4_DB, 0.0), start=1.0)
+    fails("openloop", tmp_path, "stages.dat starts at 1 Hz, not 0.1 Hz")
+
+
+def test_openloop_stage_real_column_fails(tmp_path):
+    loop_and_stages(tmp_path)
+    frequency = np.logspace(-1, 1, 21)
+    real = {name: np.ones(len(frequency)) for name in ["v(vcm)", "v(x1.inn)", "v(x1.xcore.out1)", "v(x1.xcore.gn)",
+                                                     "v(x)"]}
+    write_wrdata(tmp_path / "stages.dat", ("frequency", frequency), real)
+    fails("openloop", tmp_path, "stages.dat: v(vcm) has one column")
+
+
+def test_openloop_stages_missing_and_garbled(tmp_path):
+    loop_and_stages(tmp_path)
+    (tmp_path / "stages.dat").unlink()
+    fails("openloop", tmp_path, "stages.dat: missing")
+    loop_and_stages(tmp_path)
+    garble(tmp_path / "stages.dat")
+    fails("openloop", tmp_path, "non-numeric")
+
+
 def test_openloop_without_phase_crossing_fails(tmp_path):
     print("two poles never reach -180 deg: no gain margin, so no figures")
-    shutil.copy(CASES / "probe_ac.dat", tmp_path / "loop_m1.dat")
+    loop_and_stages(tmp_path)
     loop_file(tmp_path / "loop_m4.dat", 2e4, [100.0, 4e6])
     fails("openloop", tmp_path, "never reaches -180")
 
 
 def test_openloop_real_column_fails(tmp_path):
-    shutil.copy(CASES / "probe_ac.dat", tmp_path / "loop_m1.dat")
+    loop_and_stages(tmp_path)
     frequency = np.logspace(0, 9, 100)
     write_wrdata(tmp_path / "loop_m4.dat", ("frequency", frequency), {"t": 1e4 / (1 + frequency / 100)})
     fails("openloop", tmp_path, "not its real and imaginary parts")
 
 
 def test_openloop_missing_and_garbled(tmp_path):
-    shutil.copy(CASES / "probe_ac.dat", tmp_path / "loop_m1.dat")
+    loop_and_stages(tmp_path)
+    (tmp_path / "loop_m4.dat").unlink()
     fails("openloop", tmp_path, "loop_m4.dat: missing")
     shutil.copy(CASES / "probe_ac.dat", tmp_path / "loop_m4.dat")
     garble(tmp_path / "loop_m4.dat")

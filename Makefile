@@ -11,7 +11,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 # Benches and post scripts run the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist sizing kit test clean
+.PHONY: all netlist sizing kit test crossings clean
 
 all: netlist $(VENV)/ready
 	signoff sim $(CONFIG) function --corner tt
@@ -42,6 +42,10 @@ test: netlist $(VENV)/ready
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; \
 	done
+
+# Shortest benches at the crossings outside CI, recorded in doc/crossings.md
+crossings: netlist $(VENV)/ready
+	bash crossings/record.sh
 
 clean:
 	rm -rf build/netlist build/signoff

@@ -102,3 +102,30 @@ with `--samples 30`, because the replicas stand after the driver in the deck and
 as they were. t_settle_us moved by at most 0.01 ns (0.72311 to 0.7231 us at ss, -40 C), from the time
 steps. Under mismatch each replica takes its own draw, so a sampled headroom figure spreads as the replica
 does, not as the core's device; those rows are judged at the nominal corners only.
+
+## Stage gains and the middle stage when hot
+
+The loop-probe runs of the openloop bench inject at the core output, where v(VOUT)/v(GN) is not the output
+stage's gain. The three stage gains are now node ratios of a third AC run, a closed loop in range -4
+driven from VIN with both probe sources idle, read at 0.1 Hz: stage1 v(OUT1)/(v(INP) - v(INN)), stage2
+v(GN)/v(OUT1) and stage3 v(VOUT)/v(GN). The post script checks each ratio's sign (inverting, non-inverting,
+inverting) and that it is real within 10 deg. Their sum lies within 0.08 dB of the open-loop gain at every
+corner and crossing. From `signoff sim signoff/beadriver.toml openloop --corner C --samples 0 -j 2`, and the
+crossings from `make crossings`:
+
+| corner | stage1 (dB) | stage2 (dB) | stage3 (dB) | sum against a0 (dB) |
+|---|---|---|---|---|
+| tt | 45.37 | 36.64 | 26.85 | 0.05 |
+| ss, 1.62 V, -40 C | 43.80 | 43.41 | 28.74 | 0.05 |
+| ss, 1.62 V, 85 C | 44.84 | 31.92 | 26.37 | 0.05 |
+| ff, 1.98 V, -40 C | 45.76 | 42.18 | 27.31 | 0.06 |
+| ff, 1.62 V, 85 C, fast passives | 44.72 | 20.59 | 25.01 | 0.05 |
+| tt, 85 C | 45.32 | 27.90 | 25.94 | 0.05 |
+| ss, 1.98 V, 85 C, slow passives | 45.70 | 33.69 | 26.63 | 0.04 |
+| ss, 1.62 V, 85 C, fast passives | 44.84 | 31.92 | 26.29 | 0.07 |
+
+Stage2 misses its 35 dB at every hot corner and crossing. The cause is the cascode of stage2's PMOS
+source into GP (pfet_01v8_lvt 58.72/1): the output PMOS needs little Vsg when hot, so GP rises and leaves
+the cascode in triode, with 105 mV across it against a Vds,sat of 189 mV at ss, 1.62 V, 85 C, 70 mV
+against 234 mV at tt, 85 C, and 46 mV against 301 mV at ff, 1.62 V, 85 C. The open-loop gain still meets
+its row there (90.4 dB at ff, 1.62 V, 85 C). Stage2 is not mended yet, and the row stands open.

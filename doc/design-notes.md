@@ -103,6 +103,14 @@ as they were. t_settle_us moved by at most 0.01 ns (0.72311 to 0.7231 us at ss, 
 steps. Under mismatch each replica takes its own draw, so a sampled headroom figure spreads as the replica
 does, not as the core's device; those rows are judged at the nominal corners only.
 
+Before the layout exists, the benches were also run once on a copy of the core flattened into one
+subcircuit with every device renumbered and the inner nets of its stages renamed, as an extraction names
+them, and listed as the core cell in a scratch configuration (neither is kept). The new dc, settle and
+openloop benches printed the same figures as above at the four corners, while the former dc bench stopped
+at its first device read ("no such device or model name"). A bench that names a net the core does not
+carry fails too, with a singular matrix at the replica's floating control node, so a renamed net can't
+read as 0 V.
+
 ## Stage gains and the middle stage when hot
 
 The loop-probe runs of the openloop bench inject at the core output, where v(VOUT)/v(GN) is not the output

@@ -48,6 +48,8 @@ end
 * stage gains in range -4, closed loop, driven from VIN
 * A loop-probe run injects at the core output, where v(VOUT)/v(GN) is not the output stage's gain,
 * so the stages are read with both probe sources idle.
+alterparam range_level = 1
+reset
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 0
 alter @vsrc[acmag] = 1

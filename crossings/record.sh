@@ -21,8 +21,8 @@ trap 'rm -f "$temporary"' EXIT
     echo "# Crossings"
     echo
     echo "Made by \`make crossings\` on $(date -u '+%Y-%m-%d %H:%M UTC') at commit $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- . ':!'"$record" || echo ', with uncommitted changes')."
-    echo "Each bench ran once at the corners of \`$config\` with the command above its output, which"
-    echo "is signoff's own, unedited. Rows that signoff judges as missed are printed by it as missed."
+    echo "Each bench ran once at every corner of \`$config\`. Below each command is what signoff"
+    echo "printed, unedited, failures included."
 } > "$temporary"
 
 # Each bench at every crossing

@@ -1,8 +1,8 @@
 # Crossings
 
-Made by `make crossings` on 2026-12-25 11:11 UTC at commit b52c667.
-Each bench ran once at the corners of `crossings/beadriver.toml` with the command above its output, which
-is signoff's own, unedited. Rows that signoff judges as missed are printed by it as missed.
+Made by `make crossings` on 2026-12-25 11:14 UTC at commit 75f37a4.
+Each bench ran once at every corner of `crossings/beadriver.toml`. Below each command is what signoff
+printed, unedited, failures included.
 
 ## composite
 

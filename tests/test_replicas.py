@@ -12,6 +12,8 @@ sys.path.insert(0, str(ROOT))
 import sizing  # noqa: E402
 
 BENCHES = ROOT / "benches"
+NETLISTS = ROOT / "build" / "netlist"
+CORE = ROOT / "spice" / "core.spice"
 CASES = ROOT / "tests" / "cases" / "replica"
 TOLERANCE_UM = 0.005
 REPLICA = re.compile(r"^Xreplica_([a-z0-9]+)_(\w+)[ \t]+(?:\S+[ \t]+){4}sky130_fd_pr__(\w+)[ \t]+(.*)$", re.M | re.I)
@@ -75,6 +77,92 @@ def test_replicas_match_sizing(bench):
 def test_bench_reads_no_driver_device(bench):
     print(f"{bench}.sp reads no device inside the driver")
     assert not DEVICE_READ.findall((BENCHES / f"{bench}.sp").read_text())
+
+
+def logical_lines(text):
+    """Lines of a SPICE text with continuations joined and comments dropped."""
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def replica_terminals(text):
+    """Core nets at the drain, gate, source and body of each replica, followed back through the bench's
+    voltage-controlled sources and zero-volt sources."""
+    lines = logical_lines(text)
+    driven, joined = {}, {}
+    for line in lines:
+        words = line.split()
+        if words[0][0] in "Ee" and len(words) == 6 and words[2] == "0" and words[4] == "0" and float(words[5]) == 1:
+            driven[words[1].lower()] = words[3].lower()
+        elif words[0][0] in "Vv" and len(words) == 4 and words[3] == "0":
+            joined[words[1].lower()] = words[2].lower()
+            joined[words[2].lower()] = words[1].lower()
+
+    def core_net(node):
+        seen = set()
+        while node not in seen:
+            seen.add(node)
+            if node in driven:
+                node = driven[node]
+                break
+            if node not in joined:
+                break
+            node = joined[node]
+        for prefix in ("xdut.x1.xcore.", "xdut.x1."):
+            if node.startswith(prefix):
+                return node[len(prefix):].upper()
+        return {"0": "VSS", "vdd": "VDD", "vout": "VOUT"}.get(node, f"bench node {node}")
+
+    terminals = {}
+    for line in lines:
+        match = REPLICA.match(line)
+        if match:
+            nodes = line.split()[1:5]
+            terminals[(match.group(1).lower(), match.group(2).upper())] = [core_net(node.lower()) for node in nodes]
+    return terminals
+
+
+def core_terminals(cell, device):
+    """Core nets at the drain, gate, source and body of a device of the core or of a stage inside it."""
+    core = logical_lines(CORE.read_text())
+    if cell == "core":
+        lines, mapping = core, None
+    else:
+        path = NETLISTS / f"{cell}.spice"
+        assert path.exists(), f"{path} is missing: run make netlist"
+        netlist = logical_lines(path.read_text())
+        ports = next(line.split()[2:] for line in netlist if line.lower().startswith(".subckt"))
+        instance = next(line.split() for line in core if line.split()[-1] == cell)
+        mapping = dict(zip((port.upper() for port in ports), instance[1:-1]))
+        lines = netlist
+    words = next(line.split() for line in lines if line.split()[0].upper() == f"X{device}")
+    nodes = [node.upper() for node in words[1:5]]
+    return nodes if mapping is None else [mapping.get(node, f"{cell} inner {node}").upper() for node in nodes]
+
+
+@pytest.mark.parametrize("bench", sorted(EXPECTED))
+def test_replicas_sit_on_the_devices_nets(bench):
+    print(f"{bench}.sp: each replica's terminals follow its device's nets in the core")
+    found = replica_terminals((BENCHES / f"{bench}.sp").read_text())
+    assert set(found) == EXPECTED[bench]
+    for (cell, device), nets in sorted(found.items()):
+        print(f"{cell} {device}: d g s b on {' '.join(nets)}")
+        assert nets == core_terminals(cell, device), f"{cell} {device}"
+
+
+def test_case_terminals():
+    print("a gate driven from the wrong net and a drain on a bench node read as such")
+    text = (CASES / "wrong_size.sp").read_text()
+    found = replica_terminals(text)
+    assert found[("stage3", "MSINK")] == ["bench node sink_d", "NBIAS", "VSS", "VSS"]
+    assert core_terminals("stage3", "MSINK") == ["BIASP", "NBIAS", "VSS", "VSS"]
+    wrong = replica_terminals(text.replace("xdut.x1.nbias", "xdut.x1.pbias"))
+    assert wrong[("stage3", "MSINK")][1] == "PBIAS"
 
 
 def test_case_caught():

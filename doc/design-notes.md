@@ -79,7 +79,8 @@ only node voltages and currents of their own sources. Each figure that needs a d
 a replica in the bench: a device of the same type and size as the core's, whose terminals follow the
 core's nodes (NBIAS, PBIAS, TAIL, BIASP, BIASN, GP, GN, Z, VOUT) through voltage-controlled sources, so it
 sits at the same operating point and loads nothing. A test keeps the replicas' sizes equal to the sizing
-package.
+package, and follows each replica's terminals back to the core's nets to check that they are the nets of
+the device that it copies.
 
 Both forms were run with `signoff sim signoff/beadriver.toml dc settle --corner C --samples 0 -j 2` on the
 schematic netlists:

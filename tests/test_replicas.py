@@ -73,7 +73,7 @@ def test_replicas_match_sizing(bench):
     assert not problems, "\n".join(problems)
 
 
-@pytest.mark.parametrize("bench", sorted(EXPECTED))
+@pytest.mark.parametrize("bench", sorted(EXPECTED) + ["openloop"])
 def test_bench_reads_no_driver_device(bench):
     print(f"{bench}.sp reads no device inside the driver")
     assert not DEVICE_READ.findall((BENCHES / f"{bench}.sp").read_text())

@@ -91,3 +91,72 @@ at those crossings. The -1 range keeps 59.3 deg and 14.2 dB at ss, 1.62 V, -40 C
 near 30 MHz), supply is 0.494 mA at tt, and the noise row reads 147.7 uVrms at ss, 1.62 V, 85 C, because
 the plain source adds less noise at GP than the cascoded pair did. A narrower sink cascode at GN was also
 tried and cost 0.6 dB at ff, 1.62 V, 85 C, so the sink keeps its cascode at the bias density.
+
+## Bench figures read from core devices
+
+The dc and settle benches first read Vds,sat, drain current and output conductance of devices inside the
+core by their instance names. Extracted devices are renumbered, so with the core's layout those reads would
+void every dc and settle run, and with them the gain error, offset and settling rows. The benches now read
+only node voltages and currents of their own sources. Each figure that needs a device's state comes from
+a replica in the bench: a device of the same type and size as the core's, whose terminals follow the
+core's nodes (NBIAS, PBIAS, TAIL, BIASP, BIASN, GP, GN, Z, VOUT) through voltage-controlled sources, so it
+sits at the same operating point and loads nothing. A test keeps the replicas' sizes equal to the sizing
+package, and follows each replica's terminals back to the core's nets to check that they are the nets of
+the device that it copies.
+
+Both forms were run with `signoff sim signoff/beadriver.toml dc settle --corner C --samples 0 -j 2` on the
+schematic netlists:
+
+| figure | tt | ss, 1.62 V, -40 C | ss, 1.62 V, 85 C | ff, 1.98 V, -40 C |
+|---|---|---|---|---|
+| margin_refp_mv, device / replica | 707.21 / 707.21 | 165.15 / 165.15 | 484.86 / 484.86 | 901.71 / 901.71 |
+| margin_refn_mv | 397.51 / 397.51 | 131.58 / 131.58 | 202.26 / 202.26 | 586.05 / 586.05 |
+| headroom_tail_mv | 183.57 / 183.57 | 65.86 / 65.86 | 67.256 / 67.256 | 296.02 / 296.02 |
+| iq_out_ua | 386.68 / 386.68 | 238.16 / 238.16 | 325.66 / 325.66 | 462.23 / 462.23 |
+| rz_max_kohm | 0.32825 / 0.32825 | 0.4469 / 0.4469 | 0.609 / 0.609 | 0.17874 / 0.17874 |
+| ifloat_min_ua | 8.1498 / 8.1498 | 7.6786 / 7.6786 | 9.2081 / 9.2081 | 6.7074 / 6.7074 |
+
+Every replica figure equals the device figure to the five digits printed. The floating pair's current is
+read at the replica's drain source, which also carries its capacitive current: over the whole transient
+that differs from the device's channel current by at most 16 nA, and not at the minimum. The locked
+figures did not move: vos_mv, err_m4_pct and err_m1_pct are equal to six digits at the four corners, and
+so are the 30-sample gain error (3 sigma -0.391% to 0.365%, ff, -40 C) and offset (-5.43 to 4.99 mV, tt)
+with `--samples 30`, because the replicas stand after the driver in the deck and leave its mismatch draws
+as they were. t_settle_us moved by at most 0.01 ns (0.72311 to 0.7231 us at ss, -40 C), from the time
+steps. Under mismatch each replica takes its own draw, so a sampled headroom figure spreads as the replica
+does, not as the core's device; those rows are judged at the nominal corners only.
+
+Before the layout exists, the benches were also run once on a copy of the core flattened into one
+subcircuit with every device renumbered and the inner nets of its stages renamed, as an extraction names
+them, and listed as the core cell in a scratch configuration (neither is kept). The new dc, settle and
+openloop benches printed the same figures as above at the four corners, while the former dc bench stopped
+at its first device read ("no such device or model name"). A bench that names a net the core does not
+carry fails too, with a singular matrix at the replica's floating control node, so a renamed net can't
+read as 0 V.
+
+## Stage gains and the middle stage when hot
+
+The loop-probe runs of the openloop bench inject at the core output, where v(VOUT)/v(GN) is not the output
+stage's gain. The three stage gains are now node ratios of a third AC run, a closed loop in range -4
+driven from VIN with both probe sources idle, read at 0.1 Hz: stage1 v(OUT1)/(v(INP) - v(INN)), stage2
+v(GN)/v(OUT1) and stage3 v(VOUT)/v(GN). The post script checks each ratio's sign (inverting, non-inverting,
+inverting) and that it is real within 10 deg. Their sum lies within 0.08 dB of the open-loop gain at every
+corner and crossing. From `signoff sim signoff/beadriver.toml openloop --corner C --samples 0 -j 2`, and the
+crossings from `make crossings`:
+
+| corner | stage1 (dB) | stage2 (dB) | stage3 (dB) | sum against a0 (dB) |
+|---|---|---|---|---|
+| tt | 45.37 | 36.64 | 26.85 | 0.05 |
+| ss, 1.62 V, -40 C | 43.80 | 43.41 | 28.74 | 0.05 |
+| ss, 1.62 V, 85 C | 44.84 | 31.92 | 26.37 | 0.05 |
+| ff, 1.98 V, -40 C | 45.76 | 42.18 | 27.31 | 0.06 |
+| ff, 1.62 V, 85 C, fast passives | 44.72 | 20.59 | 25.01 | 0.05 |
+| tt, 85 C | 45.32 | 27.90 | 25.94 | 0.05 |
+| ss, 1.98 V, 85 C, slow passives | 45.70 | 33.69 | 26.63 | 0.04 |
+| ss, 1.62 V, 85 C, fast passives | 44.84 | 31.92 | 26.29 | 0.07 |
+
+Stage2 misses its 35 dB at every hot corner and crossing. The cause is the cascode of stage2's PMOS
+source into GP (pfet_01v8_lvt 58.72/1): the output PMOS needs little Vsg when hot, so GP rises and leaves
+the cascode in triode, with 105 mV across it against a Vds,sat of 189 mV at ss, 1.62 V, 85 C, 70 mV
+against 234 mV at tt, 85 C, and 46 mV against 301 mV at ff, 1.62 V, 85 C. The open-loop gain still meets
+its row there (90.4 dB at ff, 1.62 V, 85 C). Stage2 is not mended yet, and the row stands open.

@@ -1,6 +1,6 @@
-Range switch on-resistance
+Range switch on-resistance and leakage
 
-.param vcm={vdd/2} swing=0.2 probe=1m
+.param vcm={vdd/2} swing=0.2 probe=1m offset=0.3
 
 * supply and range levels
 vsupply vdd 0 {vdd}
@@ -51,6 +51,29 @@ vtapa_m1_high_down tapa_m1_high_down 0 {vcm}
 vtapb_m1_high_down tapb_m1_high_down 0 {vcm+swing}
 vinn_m1_high_down inn_m1_high_down 0 {vcm+swing-probe}
 
+* open gate's leakage: INN and the selected tap at VCM, the open tap 0.3 V below or above
+* The closed gate then carries no channel current, so the current into INN is the open
+* gate's leakage plus the constant reverse current of the closed gate's INN junctions.
+xleak_m4_low vdd 0 range_high vcm_leak_m4_low tapb_leak_m4_low inn_leak_m4_low rangesw
+vtapa_leak_m4_low vcm_leak_m4_low 0 {vcm}
+vtapb_leak_m4_low tapb_leak_m4_low 0 {vcm-offset}
+vinn_leak_m4_low inn_leak_m4_low 0 {vcm}
+
+xleak_m4_high vdd 0 range_high vcm_leak_m4_high tapb_leak_m4_high inn_leak_m4_high rangesw
+vtapa_leak_m4_high vcm_leak_m4_high 0 {vcm}
+vtapb_leak_m4_high tapb_leak_m4_high 0 {vcm+offset}
+vinn_leak_m4_high inn_leak_m4_high 0 {vcm}
+
+xleak_m1_low vdd 0 range_low tapa_leak_m1_low vcm_leak_m1_low inn_leak_m1_low rangesw
+vtapa_leak_m1_low tapa_leak_m1_low 0 {vcm-offset}
+vtapb_leak_m1_low vcm_leak_m1_low 0 {vcm}
+vinn_leak_m1_low inn_leak_m1_low 0 {vcm}
+
+xleak_m1_high vdd 0 range_low tapa_leak_m1_high vcm_leak_m1_high inn_leak_m1_high rangesw
+vtapa_leak_m1_high tapa_leak_m1_high 0 {vcm+offset}
+vtapb_leak_m1_high vcm_leak_m1_high 0 {vcm}
+vinn_leak_m1_high inn_leak_m1_high 0 {vcm}
+
 .control
 op
 
@@ -72,6 +95,18 @@ let pair[0] = rsw_m4_kohm
 let pair[1] = rsw_m1_kohm
 let rsw_kohm = vecmax(pair)
 
+* leakage into INN in pA, the largest magnitude of both signs and both ranges
+let leak_m4_low = -i(vinn_leak_m4_low) / 1p
+let leak_m4_high = -i(vinn_leak_m4_high) / 1p
+let leak_m1_low = -i(vinn_leak_m1_low) / 1p
+let leak_m1_high = -i(vinn_leak_m1_high) / 1p
+let leak = vector(4)
+let leak[0] = abs(leak_m4_low)
+let leak[1] = abs(leak_m4_high)
+let leak[2] = abs(leak_m1_low)
+let leak[3] = abs(leak_m1_high)
+let leak_pa = vecmax(leak)
+
 echo rsw_m4_low_kohm = $&r_m4_low
 echo rsw_m4_high_kohm = $&r_m4_high
 echo rsw_m1_low_kohm = $&r_m1_low
@@ -79,5 +114,10 @@ echo rsw_m1_high_kohm = $&r_m1_high
 echo rsw_m4_kohm = $&rsw_m4_kohm
 echo rsw_m1_kohm = $&rsw_m1_kohm
 echo rsw_kohm = $&rsw_kohm
+echo leak_m4_low_pa = $&leak_m4_low
+echo leak_m4_high_pa = $&leak_m4_high
+echo leak_m1_low_pa = $&leak_m1_low
+echo leak_m1_high_pa = $&leak_m1_high
+echo leak_pa = $&leak_pa
 .endc
 .end

@@ -11,9 +11,9 @@ Cload vout 0 20p
 
 * one chain unit beside an ideal 10k, to show that the kit's resistors make thermal noise
 Vunit unit_top 0 0.1 ac 1
-Xunit unit_top unit_out 0 sky130_fd_pr__res_high_po_2p85 L=86
+Xunit unit_top unit_out 0 sky130_fd_pr__res_high_po_5p73 L=175.26
 Cunit unit_out 0 1p
-Xunit_dc unit_top unit_dc 0 sky130_fd_pr__res_high_po_2p85 L=86
+Xunit_dc unit_top unit_dc 0 sky130_fd_pr__res_high_po_5p73 L=175.26
 Vunit_dc unit_dc 0 0
 Rideal unit_top ideal_out 10k
 Cideal ideal_out 0 1p

@@ -22,4 +22,8 @@ CW6 NBIAS VSS 20f
 CW7 NCAS VSS 20f
 CW8 PBIAS VSS 20f
 CW9 PCAS VSS 20f
+
+* estimated n-well loads of the chain's input and feedback arms, at zero bias
+CW10 VIN VSS 0.5p
+CW11 VOUT VSS 1p
 .ends beadriver_split

@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sizing import acm, composite, kit  # noqa: E402
-from sizing.cells import stage1  # noqa: E402
+from sizing.cells import chain, stage1  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "sizing"
 PHI_T = 0.0258649  # kT/q at 300.15 K
@@ -179,6 +179,37 @@ def test_stage1_offset_in_budget():
     offset = stage1.offset_3sigma_mv()
     print(f"stage1 offset 3 sigma {offset:.2f} mV")
     assert 3.0 < offset <= stage1.OFFSET_3SIGMA_BUDGET_MV
+
+
+# Feedback chain
+
+def test_chain_unit_is_10k():
+    print("chain unit length gives 10 kOhm with its head")
+    length = chain.unit_length()
+    assert chain.HEAD_OHM + chain.BODY_OHM_PER_UM * length == pytest.approx(10e3, abs=1.0)
+    assert chain.unit_length(143.22, 113.9005) == pytest.approx(86.54, abs=1e-9)
+
+
+def test_chain_ratio_sigma_of_the_first_unit():
+    # 2.85 x 86.54 um: body 0.98568 x 2.06% / sqrt(246.6), head 0.01432 x 6.3% / sqrt(2.85),
+    # unit 0.1399%, ratio sqrt(1/2 + 1/8) of it; 30 samples on the dc bench read 0.112%
+    print("ratio sigma of 2.85 um units")
+    assert chain.ratio_sigma_pct(2.85, 143.22, 113.9005) == pytest.approx(0.11060, abs=2e-4)
+
+
+def test_chain_ratio_sigma_area_law():
+    print("ratio sigma without heads follows the body's area")
+    width, ohm_per_um = 5.73, 56.6421
+    length = chain.unit_length(0.0, ohm_per_um)
+    expected = 100 * 0.0206 / math.sqrt(width * length) * math.sqrt(0.625)
+    assert chain.ratio_sigma_pct(width, 0.0, ohm_per_um) == pytest.approx(expected, rel=1e-9)
+    assert chain.ratio_sigma_pct(width / 2, 0.0, 2 * ohm_per_um) == pytest.approx(2 * expected, rel=1e-3)
+
+
+def test_chain_ratio_in_budget():
+    spread = 3 * chain.ratio_sigma_pct()
+    print(f"chain ratio 3 sigma {spread:.3f}%")
+    assert 0.1 < spread <= chain.GAIN_ERROR_BUDGET_PCT / 2
 
 
 # Kit extraction and table

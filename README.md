@@ -43,7 +43,7 @@ inverting input and carries no DC current, so its resistance stays out of the ga
 | stage2 | xschem/stage2.sch | pfet_01v8 transconductor into an NMOS mirror that sinks from GN, fixed sink into GN, cascoded source into GP |
 | stage3 | xschem/stage3.sch | class-AB push-pull output with a floating pair and two reference stacks |
 | bias | xschem/bias.sch | cascoded mirrors from IREF, nothing self-biased |
-| chain | xschem/chain.sch | ten equal 10 kOhm res_high_po units (2 + 3 + 5) |
+| chain | xschem/chain.sch | ten equal 10 kOhm res_high_po_5p73 units (2 + 3 + 5), the input and feedback arms in n-wells at VIN and VOUT |
 | rangesw | xschem/rangesw.sch | two lvt transmission gates with NMOS bodies at VSS and PMOS wells at VDD, and their inverter |
 | core | spice/core.spice | the three stages, Cm1, Cm2 and the nulling NMOS on cap_mim_m3_1, estimated wire loads |
 | beadriver | spice/beadriver.spice | the top level and its estimated wire loads |

@@ -69,3 +69,43 @@ In ngspice's control language a vector made with `let` belongs to the plot in wh
 dc and noise benches lost their figures after the next analysis, and `alter` could not take an
 expression of the supply. The benches now move values across analyses in variables (`set`) and step the
 input through a parameter with `alterparam` and `reset`.
+
+## Range switch bodies at their taps
+
+With each gate's NMOS body and PMOS well on its own tap, the open gate's INN-side junctions are
+forward-biased whenever that tap swings away from INN. In range -1 TAPA swings 0.3 V either side of INN,
+and the thd bench read -92 dBc at ss, 1.62 V, 85 C against -121 dBc cold. The switch bench's leakage
+cases read 1.78 nA into INN at that corner with the bodies on the taps (2 um gates). The fix puts the NMOS
+bodies at VSS and the PMOS wells at VDD: the leakage falls to 1.25 pA at ss, 85 C, and the thd bench
+reads -132 dBc (-1) and -123 dBc (-4) there.
+
+The body effect then raised the closed gate's resistance at ss, 1.62 V, -40 C from 5.6 to 8.7 kOhm
+with 1 um n halves, and the openloop bench's phase margin in range -1 fell from 57.8 to 54.1 deg at
+that corner, under the 55 deg of the plan. Widening the n halves to 2 um (p halves 6.2 um, for equal
+halves at VCM with the bodies at the rails) gives 4.17 kOhm and 57.0 deg; 3 um would buy less than
+1 deg more. The ACM fit of the sizing script has its body at the source and cannot predict a half with
+its body at a rail (it puts the p half almost off), so the p to n ratio comes from a simulation of both
+halves at tt.
+
+## Switch leakage at cold corners
+
+At ss, -40 C and ff, -40 C the switch's junctions leak well under an attoampere, so the switch bench
+prints leak_pa near 1e-5 pA, and signoff took the figure for one printed without its unit's prefix. The
+bench lists leak_pa in as_printed.
+
+## Chain matching against the loop
+
+With 2.85 x 86.54 um units the dc bench read the -4 range gain error at mean -/+ 3 sigma up to 0.391%
+(ff, -40 C: mean -0.054%, 3 sigma 0.336%), over the plan's 0.35%, and the estimate moves by about 13%
+between seed sets. The ratio's sigma follows the kit's mismatch, 2.06% / sqrt(W L) for the body and
+6.3% / sqrt(W) for the head, which the sizing script computes (0.111% for these units, 0.112% read).
+Units of res_high_po_5p73 at 175.26 um have four times the area and give 0.053%.
+
+Over the substrate, their capacitance loads the taps along the chain. The openloop bench gave 46.4 deg
+of phase margin and 10.9 dB of gain margin in range -1 at ss, 1.62 V, -40 C, and the noise bench
+152.97 uVrms at ss, 85 C. The fix places the input arm in an n-well at VIN and the feedback arm in an
+n-well at VOUT, while the middle arm stays on the substrate. Each end arm's capacitance then couples to
+a driven end of the chain, which acts as a phase lead in the feedback factor. The same bench now gives
+63.9 deg and 19.7 dB at that corner, and the noise bench 148.86 uVrms at ss, 85 C, so the noise row holds
+without more supply current. The wells' junctions load VIN and VOUT, estimated at 0.5 pF and 1 pF in the
+top level. The gain error is now at most 0.219% at every corner with three seed sets.

@@ -108,4 +108,6 @@ n-well at VOUT, while the middle arm stays on the substrate. Each end arm's capa
 a driven end of the chain, which acts as a phase lead in the feedback factor. The same bench now gives
 63.9 deg and 19.7 dB at that corner, and the noise bench 148.86 uVrms at ss, 85 C, so the noise row holds
 without more supply current. The wells' junctions load VIN and VOUT, estimated at 0.5 pF and 1 pF in the
-top level. The gain error is now at most 0.219% at every corner with three seed sets.
+top level. Note that the n-well at VIN is reverse-biased only while VIN stays above VSS, which the
+input range of both gains keeps. The gain error is now at most 0.219% at every corner with three seed
+sets.

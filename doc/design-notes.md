@@ -155,11 +155,11 @@ crossings from `make crossings`:
 | ss, 1.98 V, 85 C, slow passives | 45.70 | 33.69 | 26.63 | 0.04 |
 | ss, 1.62 V, 85 C, fast passives | 44.84 | 31.92 | 26.29 | 0.07 |
 
-Stage2 misses its 35 dB at every hot corner and crossing. The cause is the cascode of stage2's PMOS
-source into GP (pfet_01v8_lvt 58.72/1): the output PMOS needs little Vsg when hot, so GP rises and leaves
-the cascode in triode, with 105 mV across it against a Vds,sat of 189 mV at ss, 1.62 V, 85 C, 70 mV
-against 234 mV at tt, 85 C, and 46 mV against 301 mV at ff, 1.62 V, 85 C. The open-loop gain still meets
-its row there (90.4 dB at ff, 1.62 V, 85 C). Stage2 is not mended yet, and the row stands open.
+Stage2 missed its 35 dB at every hot corner and crossing in this form (the table above, before the GP
+source was mended), because the cascode of its PMOS source into GP was in triode when hot. With the plain
+long source (see the section on the middle stage's source), the same benches read stage2 at 38.99 dB at
+ss, 1.62 V, 85 C and at least 35.79 dB at the nine crossings (ff, 1.62 V, 85 C), and the open-loop gain at
+least 105.5 dB there (`make crossings`, recorded in the crossings record).
 
 ## Range switch bodies at their taps
 

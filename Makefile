@@ -11,12 +11,26 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 # Benches and post scripts run the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist sizing kit test clean
+.PHONY: all netlist layout sizing kit test clean
 
 all: netlist $(VENV)/ready
 	signoff sim $(CONFIG) function --corner tt
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/core.spice
+
+# The core and every subcircuit under it, in one file for LVS
+CORE_PARTS := $(addprefix build/netlist/,comp_n.spice comp_p.spice stage1.spice stage2.spice stage3.spice) spice/core.spice
+build/netlist/core.spice: $(CORE_PARTS)
+	cat $^ > $@
+
+# Draw the core with the kit's device generators
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/core.gds
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout/core.log 2>&1 \
+		|| { tail -20 build/layout/core.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/core.log; echo "no GDS written"; exit 1; }
 
 # Netlist each leaf cell as its own subcircuit; symbols of lower cells are primitives.
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc

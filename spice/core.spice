@@ -21,11 +21,4 @@ XC2 Z VOUT sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 XMZ Z VDD GN VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 
-* estimated wire loads
-CW1 OUT1 VSS 20f
-CW2 GN VSS 15f
-CW3 GP VSS 15f
-CW4 VOUT VSS 30f
-CW5 Z VSS 5f
-
 .ends core

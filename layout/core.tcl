@@ -8,6 +8,8 @@
 set out [file normalize [file join [file dirname [info script]] .. build layout]]
 file mkdir $out
 cd $out
+# start from an empty cell, never from a core.mag left on disk
+file delete -force core.mag
 load core -force
 
 
@@ -85,7 +87,7 @@ proc mos {name type x y w l nf} {
 proc gatebar {dev} {
     set strips [dict get $dev strips]
     set pad [dict get $dev pad]
-    rect metal1 [expr {[lindex $strips 0] + 0.2}] [expr {$pad - 0.115}] [expr {[lindex $strips end] - 0.2}] [expr {$pad + 0.115}]
+    rect metal1 [expr {[lindex $strips 0] + 0.2}] [expr {$pad - 0.13}] [expr {[lindex $strips end] - 0.2}] [expr {$pad + 0.13}]
 }
 
 # Connect strips to a bus at height y: via1 on every strip whose index is in the list
@@ -142,6 +144,7 @@ set pairbus {TAIL INNER_A INNER_B OUT1 MIRROR}
 set pairlines {OUT1 MIRROR INNER_A INNER_B TAIL INP INN}
 foreach net $pairlines k {0 1 2 3 4 5 6} {
     set linex($net) [expr {$X0 + 27.4 + 0.9 * $k}]
+    set linex_pair($net) $linex($net)
 }
 
 # Draw a row of single fingers with its buses over the diffusion and its gate tracks above;
@@ -256,3 +259,299 @@ set loadring [list [expr {$X0 - 0.9}] [expr {$L0 - 0.9}] [expr {$X0 + 21.2}] [ex
 nwellring {*}$loadring
 tapvia [lindex $loadring 2] $c0(VDD)
 tapvia [lindex $loadring 2] $c1(VDD)
+
+# ==== Spine ====
+# Vertical metal1 lines of the nets that join the stages, between stage 1 and the devices of stages 2
+# and 3. OUT1, GN and GP sit at the far end from the supplies and VOUT.
+set spinenets {VDD VSS NBIAS NCAS PBIAS PCAS VOUT Z REFP REFN BIASP BIASN SINK2 SOURCE2 SIGNAL TAIL GN GP OUT1}
+set spinex [expr {[lindex $pairdnw 2] + 1.5}]
+foreach net $spinenets {
+    set linex($net) $spinex
+    set spinex [expr {$spinex + 1.0}]
+}
+set BX [expr {$spinex + 1.5}]
+# every via on a spine line, to size the lines at the end
+proc spinevia {net y} {
+    global linex spiney
+    via1 $linex($net) $y
+    lappend spiney($net) $y
+}
+
+# A band is a row of devices of one finger width, left to right from x. Each spec is
+#   name type w l nf source drain gate diode
+# with the source on the even strips, and optionally the gap before the device. Every source and drain net gets a bus over the diffusion and
+# each gate net a track at or above the gate pads, all running left to the spine. A diode joins its
+# gate bar to its drains. Nets in extra get a bus with no strip on it, to tap a well.
+proc band {x y specs {extra {}}} {
+    global linex
+    set devs {}
+    foreach spec $specs {
+        lassign $spec name type w l nf source drain gate diode gap
+        if {$gap ne ""} { set x [expr {$x - 1.0 + $gap}] }
+        set dev [mos $name $type $x $y $w $l $nf]
+        dict set dev nets [list $source $drain $gate $diode]
+        lappend devs $dev
+        set x [expr {[lindex [dict get $dev box] 2] + 1.0}]
+    }
+    set first [lindex $devs 0]
+    set pad [dict get $first pad]
+    # gate tracks, first come first served
+    set tracks {}
+    foreach dev $devs {
+        lassign [dict get $dev nets] source drain gate diode
+        if {!$diode && [lsearch $tracks $gate] < 0} { lappend tracks $gate }
+    }
+    foreach net $tracks k [lsearch -all $tracks *] {
+        set gatey($net) [expr {$pad + 0.7 * $k}]
+    }
+    # buses
+    set buses {}
+    foreach dev $devs {
+        lassign [dict get $dev nets] source drain gate diode
+        foreach net [list $source $drain] {
+            if {$net eq $drain && $diode && [info exists gatey($gate)]} continue
+            if {[lsearch $buses $net] < 0} { lappend buses $net }
+        }
+    }
+    lappend buses {*}$extra
+    set bottom [dict get $first bottom]
+    set top [dict get $first top]
+    set n [llength $buses]
+    set step [expr {$n > 1 ? ($top - $bottom - 0.8) / ($n - 1) : 0}]
+    foreach net $buses k [lsearch -all $buses *] {
+        set busy($net) [expr {$bottom + 0.4 + $k * $step}]
+        set busend($net) [expr {$x - 1.0}]
+    }
+    foreach dev $devs {
+        lassign [dict get $dev nets] source drain gate diode
+        set strips [dict get $dev strips]
+        foreach xs $strips i [lsearch -all $strips *] {
+            set net [expr {$i % 2 ? $drain : $source}]
+            if {[info exists busy($net)] && !($net eq $drain && $diode && [info exists gatey($gate)])} {
+                via1 $xs $busy($net)
+                if {![info exists last($net)] || $xs > $last($net)} { set last($net) $xs }
+            }
+        }
+        gatebar $dev
+        set xg [expr {([lindex $strips 0] + [lindex $strips 1]) / 2}]
+        if {[info exists gatey($gate)]} {
+            if {$gatey($gate) > $pad} { vline $xg $pad $gatey($gate) 0.26 0 }
+            via1 $xg $gatey($gate)
+            if {![info exists last($gate)] || $xg > $last($gate)} { set last($gate) $xg }
+        }
+        if {$diode} {
+            # drains joined to the gate bar
+            foreach xs $strips i [lsearch -all $strips *] {
+                if {$i % 2} {
+                    rect metal1 [expr {$xs - 0.115}] [expr {$top - 0.3}] [expr {$xs + 0.115}] [expr {$pad + 0.13}]
+                    rect metal1 [expr {min($xs, $xg)}] [expr {$pad - 0.13}] [expr {max($xs, $xg)}] [expr {$pad + 0.13}]
+                }
+            }
+        }
+    }
+    foreach net $buses {
+        set end [expr {[info exists last($net)] ? $last($net) : $busend($net)}]
+        hbus $busy($net) $linex($net) $end
+        spinevia $net $busy($net)
+    }
+    foreach net $tracks {
+        hbus $gatey($net) $linex($net) $last($net)
+        spinevia $net $gatey($net)
+    }
+    set result [dict create devs $devs pad $pad top [expr {$pad + 0.7 * max(0, [llength $tracks] - 1) + 0.2}] \
+        bottom [lindex [dict get $first box] 1] right [expr {$x - 1.0}]]
+    foreach net $buses { dict set result bus_$net $busy($net) }
+    return $result
+}
+
+# ==== Stages 2 and 3: NMOS in the substrate, tapped at VSS ====
+proc tapbus {band net x} {
+    tapvia $x [dict get $band bus_$net]
+}
+set y 2.0
+set nbands {}
+foreach specs {
+    {{tail nfet_01v8 3.36 1 1 VSS TAIL NBIAS 0} {sink2 nfet_01v8 3.36 1 1 VSS SINK2 NBIAS 0}
+     {sinkcas2 nfet_01v8 3.36 1 2 SINK2 GN NCAS 0}}
+    {{sink3 nfet_01v8 1.68 1 1 VSS BIASP NBIAS 0}}
+    {{diode2a nfet_01v8 1.68 1 1 VSS SIGNAL SIGNAL 1} {mirror2a nfet_01v8 1.68 1 1 VSS GN SIGNAL 0}
+     {mirror2b nfet_01v8 1.68 1 1 VSS GN SIGNAL 0} {diode2b nfet_01v8 1.68 1 1 VSS SIGNAL SIGNAL 1}}
+    {{refn1 nfet_01v8_lvt 5.63 0.5 1 VSS REFN REFN 1} {outn nfet_01v8_lvt 5.63 0.5 20 VSS VOUT GN 0}}
+    {{mz nfet_01v8_lvt 5 0.5 2 GN Z VDD 0}}
+} {
+    set b [band $BX $y $specs]
+    lappend nbands $b
+    set y [expr {[dict get $b top] + 1.0}]
+}
+set right [tcl::mathfunc::max {*}[lmap b $nbands {dict get $b right}]]
+set nring [list [expr {$BX - 0.9}] 1.1 [expr {$right + 0.9}] [expr {$y - 0.1}]]
+ptapring {*}$nring
+foreach b $nbands {
+    if {[dict exists $b bus_VSS]} { tapbus $b VSS [lindex $nring 0] }
+}
+
+# ==== Stage 3: the floating NMOS and its reference diode ====
+# Two p-well pockets in one deep n-well, at GN and at REFN, parted by n-well; the reference diode
+# sits beside the floating device in the same orientation and finger width.
+set dnwgap 4.4
+set y [expr {[lindex $nring 3] + 4.0}]
+set dband [band [expr {$BX + 2.2}] $y {
+    {refn2 nfet_01v8_lvt 5.63 0.5 1 REFN BIASN BIASN 1}
+    {floatn nfet_01v8_lvt 5.63 0.5 2 GN GP BIASN 0 4.4}
+} {VDD}]
+lassign [dict get $dband devs] refn2 floatn
+foreach dev [list $refn2 $floatn] net {REFN GN} {
+    lassign [dict get $dev box] x1 y1 x2 y2
+    set pocket [list [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]]
+    ptapring {*}$pocket
+    tapbus $dband $net [lindex $pocket 0]
+    lappend pockets $pocket
+}
+set dnw2 [list [expr {[lindex $pockets 0 0] - 2.15}] [expr {[lindex $pockets 0 1] - 2.15}] \
+    [expr {[lindex $pockets 1 2] + 2.15}] [expr {[lindex $pockets 1 3] + 2.15}]]
+at {*}$dnw2
+sky130::deep_nwell_draw
+# n-well between the pockets, joined to the ring
+set mid [expr {([lindex $pockets 0 2] + [lindex $pockets 1 0]) / 2}]
+rect nwell [expr {$mid - 0.6}] [lindex $dnw2 1] [expr {$mid + 0.6}] [lindex $dnw2 3]
+tapbus $dband VDD [expr {[lindex $dnw2 0] - 0.03}]
+
+# ==== Stages 2 and 3: PMOS in an n-well at VDD ====
+set y [expr {[lindex $dnw2 3] + 0.4 + 4.5 + 1.2}]
+set pbands {}
+foreach specs {
+    {{source3 pfet_01v8 3.67 1 1 VDD BIASN PBIAS 0}}
+    {{refp1 pfet_01v8_lvt 6.98 0.35 1 VDD REFP REFP 1} {outp pfet_01v8_lvt 6.98 0.35 20 VDD VOUT GP 0}}
+    {{input2 pfet_01v8 6.595 0.5 4 VDD SIGNAL OUT1 0}}
+    {{source2 pfet_01v8 7.34 1 2 VDD SOURCE2 PBIAS 0} {sourcecas2 pfet_01v8_lvt 7.34 1 8 SOURCE2 GP PCAS 0}}
+} {
+    set b [band $BX $y $specs]
+    lappend pbands $b
+    set y [expr {[dict get $b top] + 1.0}]
+}
+set right [tcl::mathfunc::max {*}[lmap b $pbands {dict get $b right}]]
+set pring [list [expr {$BX - 0.9}] [expr {[dict get [lindex $pbands 0] bottom] - 0.9}] [expr {$right + 0.9}] [expr {$y - 0.1}]]
+nwellring {*}$pring
+foreach b $pbands { tapbus $b VDD [lindex $pring 0] }
+
+# ==== Stage 3: the floating PMOS and its reference diode, each in its own n-well ====
+set y [expr {[lindex $pring 3] + 0.265 + 1.27 + 0.265 + 0.9}]
+set gband [band $BX $y {
+    {refp2 pfet_01v8_lvt 6.98 0.35 1 REFP BIASP BIASP 1}
+    {floatp pfet_01v8_lvt 6.98 0.35 2 GP GN BIASP 0 4.0}
+}]
+foreach dev [dict get $gband devs] net {REFP GP} {
+    lassign [dict get $dev box] x1 y1 x2 y2
+    set well [list [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]]
+    nwellring {*}$well
+    tapbus $gband $net [lindex $well 0]
+}
+set ytop [expr {[lindex $well 3] + 0.4}]
+
+# ==== Miller capacitors on metal3 and metal4 ====
+# Placed over the spine and stages 2 and 3, clear of the input pair. The top plates (metal4) are
+# OUT1 and Z, the bottom plates (metal3) VOUT. Each plate comes down to metal2 through a tab.
+proc mim {name w l nx ny x y} {
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    foreach {key value} [list w $w l $l nx $nx ny $ny] { dict set p $key $value }
+    at $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
+    select cell $name
+    lassign [lmap v [box values] {expr {$v * 0.005}}] x1 y1 x2 y2
+    move e [um [expr {$x - $x1}]]
+    move n [um [expr {$y - $y1}]]
+    select clear
+    return [list [expr {$x + ($x2 - $x1) / 2}] [expr {$y + ($y2 - $y1) / 2}]]
+}
+# metal4 down to metal2 at (x, y): via3 on a metal3 pad, then via2 0.7 um below it
+proc m4tom2 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 1.05}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    m3tom2 $x [expr {$y - 0.7}]
+}
+proc m3tom2 {x y} {
+    at [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    sky130::via2_draw
+}
+
+# Cm1: 2 x 2 plates of 24 x 24 um
+lassign [mim cm1 24 24 2 2 [expr {$linex(VDD) - 1.0}] [expr {[lindex $dnw2 3] + 0.5}]] cx cy
+# top plates joined below the array
+foreach sx {-14.52 12.54} {
+    rect metal4 [expr {$cx + $sx}] [expr {$cy - 26.6}] [expr {$cx + $sx + 0.52}] [expr {$cy - 25.5}]
+}
+rect metal4 [expr {$cx - 14.52}] [expr {$cy - 27.2}] [expr {$cx + 13.06}] [expr {$cy - 26.0}]
+# bottom plates of the two columns joined across the gap
+foreach sy {-20 18} {
+    rect metal3 [expr {$cx - 0.7}] [expr {$cy + $sy}] [expr {$cx + 0.7}] [expr {$cy + $sy + 2}]
+}
+set cm1top [list [expr {$cx + 8.0}] [expr {$cy - 26.6}]]
+rect metal3 [expr {$cx - 8.0}] [expr {$cy - 28.8}] [expr {$cx - 7.0}] [expr {$cy - 24.9}]
+set cm1bottom [list [expr {$cx - 7.5}] [expr {$cy - 28.4}]]
+m4tom2 {*}$cm1top
+set y [expr {[lindex $cm1top 1] - 0.7}]
+hbus $y [lindex $cm1top 0] $linex(OUT1)
+spinevia OUT1 $y
+m3tom2 {*}$cm1bottom
+hbus [lindex $cm1bottom 1] [lindex $cm1bottom 0] $linex(VOUT)
+spinevia VOUT [lindex $cm1bottom 1]
+
+# Cm2, 22 x 22 um, beside the output NMOS and the nulling NMOS, reached by their VOUT and Z buses
+set outnband [lindex $nbands 3]
+set mzband [lindex $nbands 4]
+set yv [dict get $outnband bus_VOUT]
+set yz [dict get $mzband bus_Z]
+set x [expr {[lindex $nring 2] + 2.5}]
+lassign [mim cm2 22 22 1 1 $x [expr {($yv + $yz) / 2 - 11.2}]] cx cy
+set xt [expr {$cx - 13.6}]
+rect metal4 [expr {$xt - 0.3}] [expr {$yz + 0.4}] [expr {$cx - 11.0}] [expr {$yz + 1.0}]
+m4tom2 $xt [expr {$yz + 0.7}]
+hbus $yz [lindex [dict get [lindex [dict get $mzband devs] 0] strips] 0] $xt
+rect metal3 [expr {$xt - 0.3}] [expr {$yv - 0.3}] [expr {$cx - 11.5}] [expr {$yv + 0.3}]
+m3tom2 $xt $yv
+hbus $yv [lindex [dict get [lindex [dict get $outnband devs] 1] strips] 0] $xt
+
+# ==== Stage 1 to the spine ====
+set colx(OUT1) [expr {$X0 + 27.4}]
+set colx(TAIL) [expr {$X0 + 31.0}]
+set colx(VDD) [expr {$X0 + 31.0}]
+# OUT1 across the gap between the island and the load
+set y [expr {[lindex $pairdnw 3] + 3.25}]
+hbus $y $colx(OUT1) $linex(OUT1)
+via1 $colx(OUT1) $y
+spinevia OUT1 $y
+# TAIL from the lower row's bus, VDD from the load's lower row
+hbus $b0(TAIL) $colx(TAIL) $linex(TAIL)
+spinevia TAIL $b0(TAIL)
+hbus $c0(VDD) $colx(VDD) $linex(VDD)
+spinevia VDD $c0(VDD)
+# the island's n-well ring to VDD, level with the tap between the rows
+set y [expr {$Y0 + 15.3}]
+hbus $y [expr {[lindex $pairdnw 2] + 0.03}] $linex(VDD)
+tapvia [expr {[lindex $pairdnw 2] + 0.03}] $y
+spinevia VDD $y
+
+# ==== Spine lines ====
+foreach net $spinenets {
+    set ys [lsort -real $spiney($net)]
+    vline $linex($net) [lindex $ys 0] [lindex $ys end] [expr {$net in {VDD VSS} ? 0.8 : 0.4}]
+}
+
+# ==== Labels ====
+# ports in the schematic's order, then the nets that benches probe
+foreach net {VDD VSS} {
+    netlabel $net metal1 $linex($net) [lindex [lsort -real $spiney($net)] 0] 1
+}
+netlabel INP metal1 $linex_pair(INP) $b0(gate_INP) 1
+netlabel INN metal1 $linex_pair(INN) $b0(gate_INN) 1
+foreach net {VOUT NBIAS NCAS PBIAS PCAS} {
+    netlabel $net metal1 $linex($net) [lindex [lsort -real $spiney($net)] 0] 1
+}
+foreach net {OUT1 GN GP Z TAIL BIASP BIASN} {
+    netlabel $net metal1 $linex($net) [lindex [lsort -real $spiney($net)] 0]
+}
+
+# ==== Write ====
+select top cell
+gds write core.gds
+puts "core: [lmap v [box values] {expr {$v * 0.005}}] um"

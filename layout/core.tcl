@@ -110,11 +110,13 @@ proc ptapring {x1 y1 x2 y2} {
     at $x1 $y1 $x2 $y2
     sky130::subconn_guard_draw
 }
-# straight p-tap across a well, centred on y
-proc ptapline {x1 x2 y} {
-    at $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    sky130::subconn_draw
+# straight tap across a well, centred on y: contact, local interconnect and tap diffusion
+proc tapline {contact diffusion x1 x2 y} {
+    rect $contact $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect locali [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
+    rect $diffusion [expr {$x1 - 0.06}] [expr {$y - 0.085}] [expr {$x2 + 0.06}] [expr {$y + 0.085}]
 }
+proc ptapline {x1 x2 y} { tapline psc psd $x1 $x2 $y }
 proc nwellring {x1 y1 x2 y2} {
     at $x1 $y1 $x2 $y2
     sky130::nwell_draw
@@ -263,7 +265,7 @@ tapvia [lindex $loadring 2] $c1(VDD)
 # ==== Spine ====
 # Vertical metal1 lines of the nets that join the stages, between stage 1 and the devices of stages 2
 # and 3. OUT1, GN and GP sit at the far end from the supplies and VOUT.
-set spinenets {VDD VSS NBIAS NCAS PBIAS PCAS VOUT Z REFP REFN BIASP BIASN SINK2 SOURCE2 SIGNAL TAIL GN GP OUT1}
+set spinenets {VDD VSS NBIAS NCAS PBIAS VOUT Z REFP REFN BIASP BIASN SINK2 FEED PLOCAL SIGNAL TAIL GN GP OUT1}
 set spinex [expr {[lindex $pairdnw 2] + 1.5}]
 foreach net $spinenets {
     set linex($net) $spinex
@@ -373,9 +375,11 @@ set nbands {}
 foreach specs {
     {{tail nfet_01v8 3.36 1 1 VSS TAIL NBIAS 0} {sink2 nfet_01v8 3.36 1 1 VSS SINK2 NBIAS 0}
      {sinkcas2 nfet_01v8 3.36 1 2 SINK2 GN NCAS 0}}
+    {{feedcas2 nfet_01v8 3.36 1 1 FEED PLOCAL NCAS 0}}
+    {{feed2 nfet_01v8 1.68 1 1 VSS FEED NBIAS 0}}
     {{sink3 nfet_01v8 1.68 1 1 VSS BIASP NBIAS 0}}
-    {{diode2a nfet_01v8 1.68 1 1 VSS SIGNAL SIGNAL 1} {mirror2a nfet_01v8 1.68 1 1 VSS GN SIGNAL 0}
-     {mirror2b nfet_01v8 1.68 1 1 VSS GN SIGNAL 0} {diode2b nfet_01v8 1.68 1 1 VSS SIGNAL SIGNAL 1}}
+    {{diode2a nfet_01v8 6.72 4 1 VSS SIGNAL SIGNAL 1} {mirror2a nfet_01v8 6.72 4 1 VSS GN SIGNAL 0}
+     {mirror2b nfet_01v8 6.72 4 1 VSS GN SIGNAL 0} {diode2b nfet_01v8 6.72 4 1 VSS SIGNAL SIGNAL 1}}
     {{refn1 nfet_01v8_lvt 5.63 0.5 1 VSS REFN REFN 1} {outn nfet_01v8_lvt 5.63 0.5 20 VSS VOUT GN 0}}
     {{mz nfet_01v8_lvt 5 0.5 2 GN Z VDD 0}}
 } {
@@ -423,15 +427,23 @@ foreach specs {
     {{source3 pfet_01v8 3.67 1 1 VDD BIASN PBIAS 0}}
     {{refp1 pfet_01v8_lvt 6.98 0.35 1 VDD REFP REFP 1} {outp pfet_01v8_lvt 6.98 0.35 20 VDD VOUT GP 0}}
     {{input2 pfet_01v8 6.595 0.5 4 VDD SIGNAL OUT1 0}}
-    {{source2 pfet_01v8 7.34 1 2 VDD SOURCE2 PBIAS 0} {sourcecas2 pfet_01v8_lvt 7.34 1 8 SOURCE2 GP PCAS 0}}
+    {{source2a pfet_01v8 15.94 2 2 VDD GP PLOCAL 0} {source2b pfet_01v8 15.94 2 2 VDD GP PLOCAL 0}
+     {local2 pfet_01v8 15.94 2 2 VDD PLOCAL PLOCAL 1}
+     {source2c pfet_01v8 15.94 2 2 VDD GP PLOCAL 0} {source2d pfet_01v8 15.94 2 2 VDD GP PLOCAL 0}}
 } {
     set b [band $BX $y $specs]
     lappend pbands $b
     set y [expr {[dict get $b top] + 1.0}]
+    # an n-tap between bands keeps every finger within 15 um of a tap
+    lappend taplines $y
+    set y [expr {$y + 1.0}]
 }
 set right [tcl::mathfunc::max {*}[lmap b $pbands {dict get $b right}]]
-set pring [list [expr {$BX - 0.9}] [expr {[dict get [lindex $pbands 0] bottom] - 0.9}] [expr {$right + 0.9}] [expr {$y - 0.1}]]
+set pring [list [expr {$BX - 0.9}] [expr {[dict get [lindex $pbands 0] bottom] - 0.9}] [expr {$right + 0.9}] [expr {$y - 1.1}]]
 nwellring {*}$pring
+foreach ty [lrange $taplines 0 end-1] {
+    tapline nsc nsd [lindex $pring 0] [lindex $pring 2] $ty
+}
 foreach b $pbands { tapbus $b VDD [lindex $pring 0] }
 
 # ==== Stage 3: the floating PMOS and its reference diode, each in its own n-well ====
@@ -497,8 +509,10 @@ hbus [lindex $cm1bottom 1] [lindex $cm1bottom 0] $linex(VOUT)
 spinevia VOUT [lindex $cm1bottom 1]
 
 # Cm2, 22 x 22 um, beside the output NMOS and the nulling NMOS, reached by their VOUT and Z buses
-set outnband [lindex $nbands 3]
-set mzband [lindex $nbands 4]
+foreach b $nbands {
+    if {[dict exists $b bus_VOUT]} { set outnband $b }
+    if {[dict exists $b bus_Z]} { set mzband $b }
+}
 set yv [dict get $outnband bus_VOUT]
 set yz [dict get $mzband bus_Z]
 set x [expr {[lindex $nring 2] + 2.5}]
@@ -544,7 +558,7 @@ foreach net {VDD VSS} {
 }
 netlabel INP metal1 $linex_pair(INP) $b0(gate_INP) 1
 netlabel INN metal1 $linex_pair(INN) $b0(gate_INN) 1
-foreach net {VOUT NBIAS NCAS PBIAS PCAS} {
+foreach net {VOUT NBIAS NCAS PBIAS} {
     netlabel $net metal1 $linex($net) [lindex [lsort -real $spiney($net)] 0] 1
 }
 foreach net {OUT1 GN GP Z TAIL BIASP BIASN} {

@@ -11,7 +11,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 # Benches and post scripts run the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist layout sizing kit test clean
+.PHONY: all netlist layout plot sizing kit test clean
 
 all: netlist $(VENV)/ready
 	signoff sim $(CONFIG) function --corner tt
@@ -24,6 +24,7 @@ build/netlist/core.spice: $(CORE_PARTS)
 	cat $^ > $@
 
 # Draw the core with the kit's device generators
+PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/core.gds
 build/layout/core.gds: layout/core.tcl
@@ -31,6 +32,10 @@ build/layout/core.gds: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout/core.log 2>&1 \
 		|| { tail -20 build/layout/core.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/core.log; echo "no GDS written"; exit 1; }
+
+# The layout's picture in the documents
+plot: build/layout/core.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
 
 # Netlist each leaf cell as its own subcircuit; symbols of lower cells are primitives.
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
@@ -50,7 +55,7 @@ sizing: $(VENV)/ready
 kit: $(VENV)/ready
 	python3 -m sizing.kit
 
-test: netlist $(VENV)/ready
+test: netlist layout $(VENV)/ready
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \

@@ -266,7 +266,9 @@ tapvia [lindex $loadring 2] $c1(VDD)
 # Vertical metal1 lines of the nets that join the stages, between stage 1 and the devices of stages 2
 # and 3. OUT1, GN and GP sit at the far end from the supplies and VOUT.
 set spinenets {VDD VSS NBIAS NCAS PBIAS VOUT Z REFP REFN BIASP BIASN SINK2 FEED PLOCAL SIGNAL TAIL GN GP OUT1}
-set spinex [expr {[lindex $pairdnw 2] + 1.5}]
+# the tail sits between the island and the spine
+set tailx [expr {[lindex $pairdnw 2] + 1.9}]
+set spinex [expr {$tailx + 1.58 + 2.1}]
 foreach net $spinenets {
     set linex($net) $spinex
     set spinex [expr {$spinex + 1.0}]
@@ -366,15 +368,22 @@ proc band {x y specs {extra {}}} {
     return $result
 }
 
-# ==== Stages 2 and 3: NMOS in the substrate, tapped at VSS ====
+# ==== Stage 1: the tail, beside the island ====
+# Its TAIL bus is level with the island's lower TAIL bus, which runs through it to the spine.
 proc tapbus {band net x} {
     tapvia $x [dict get $band bus_$net]
 }
+set tailband [band $tailx [expr {$b0(TAIL) - 0.13 - 2.96}] {{tail nfet_01v8 3.36 1 1 VSS TAIL NBIAS 0}}]
+lassign [dict get [lindex [dict get $tailband devs] 0] box] x1 y1 x2 y2
+set tailring [list [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]]
+ptapring {*}$tailring
+tapbus $tailband VSS [lindex $tailring 2]
+
+# ==== Stages 2 and 3: NMOS in the substrate, tapped at VSS ====
 set y 2.0
 set nbands {}
 foreach specs {
-    {{tail nfet_01v8 3.36 1 1 VSS TAIL NBIAS 0} {sink2 nfet_01v8 3.36 1 1 VSS SINK2 NBIAS 0}
-     {sinkcas2 nfet_01v8 3.36 1 2 SINK2 GN NCAS 0}}
+    {{sink2 nfet_01v8 3.36 1 1 VSS SINK2 NBIAS 0} {sinkcas2 nfet_01v8 3.36 1 2 SINK2 GN NCAS 0}}
     {{feedcas2 nfet_01v8 3.36 1 1 FEED PLOCAL NCAS 0}}
     {{feed2 nfet_01v8 1.68 1 1 VSS FEED NBIAS 0}}
     {{sink3 nfet_01v8 1.68 1 1 VSS BIASP NBIAS 0}}
@@ -420,16 +429,33 @@ set mid [expr {([lindex $pockets 0 2] + [lindex $pockets 1 0]) / 2}]
 rect nwell [expr {$mid - 0.6}] [lindex $dnw2 1] [expr {$mid + 0.6}] [lindex $dnw2 3]
 tapbus $dband VDD [expr {[lindex $dnw2 0] - 0.03}]
 
+# ==== Stage 3: the floating PMOS and its reference diode, each in its own n-well ====
+# Beside the deep n-well of their NMOS twins, 4.5 um from it, so that GN and GP stay short
+set y [expr {[lindex $dnw2 3] + 0.4 + 4.5 + 0.265 + 0.9}]
+set gband [band $BX $y {
+    {refp2 pfet_01v8_lvt 6.98 0.35 1 REFP BIASP BIASP 1}
+    {floatp pfet_01v8_lvt 6.98 0.35 2 GP GN BIASP 0 4.0}
+}]
+foreach dev [dict get $gband devs] net {REFP GP} {
+    lassign [dict get $dev box] x1 y1 x2 y2
+    set well [list [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]]
+    nwellring {*}$well
+    tapbus $gband $net [lindex $well 0]
+}
+set gtop [expr {[lindex $well 3] + 0.265}]
+
 # ==== Stages 2 and 3: PMOS in an n-well at VDD ====
-set y [expr {[lindex $dnw2 3] + 0.4 + 4.5 + 1.2}]
+# GP's devices first, nearest the floating pair. Stage 2's source into GP: the four units and their
+# diode interdigitated, the diode in the middle.
+set y [expr {$gtop + 1.27 + 0.265 + 0.9}]
 set pbands {}
 foreach specs {
-    {{source3 pfet_01v8 3.67 1 1 VDD BIASN PBIAS 0}}
-    {{refp1 pfet_01v8_lvt 6.98 0.35 1 VDD REFP REFP 1} {outp pfet_01v8_lvt 6.98 0.35 20 VDD VOUT GP 0}}
-    {{input2 pfet_01v8 6.595 0.5 4 VDD SIGNAL OUT1 0}}
     {{source2a pfet_01v8 15.94 2 2 VDD GP PLOCAL 0} {source2b pfet_01v8 15.94 2 2 VDD GP PLOCAL 0}
      {local2 pfet_01v8 15.94 2 2 VDD PLOCAL PLOCAL 1}
      {source2c pfet_01v8 15.94 2 2 VDD GP PLOCAL 0} {source2d pfet_01v8 15.94 2 2 VDD GP PLOCAL 0}}
+    {{refp1 pfet_01v8_lvt 6.98 0.35 1 VDD REFP REFP 1} {outp pfet_01v8_lvt 6.98 0.35 20 VDD VOUT GP 0}}
+    {{source3 pfet_01v8 3.67 1 1 VDD BIASN PBIAS 0}}
+    {{input2 pfet_01v8 6.595 0.5 4 VDD SIGNAL OUT1 0}}
 } {
     set b [band $BX $y $specs]
     lappend pbands $b
@@ -446,19 +472,6 @@ foreach ty [lrange $taplines 0 end-1] {
 }
 foreach b $pbands { tapbus $b VDD [lindex $pring 0] }
 
-# ==== Stage 3: the floating PMOS and its reference diode, each in its own n-well ====
-set y [expr {[lindex $pring 3] + 0.265 + 1.27 + 0.265 + 0.9}]
-set gband [band $BX $y {
-    {refp2 pfet_01v8_lvt 6.98 0.35 1 REFP BIASP BIASP 1}
-    {floatp pfet_01v8_lvt 6.98 0.35 2 GP GN BIASP 0 4.0}
-}]
-foreach dev [dict get $gband devs] net {REFP GP} {
-    lassign [dict get $dev box] x1 y1 x2 y2
-    set well [list [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]]
-    nwellring {*}$well
-    tapbus $gband $net [lindex $well 0]
-}
-set ytop [expr {[lindex $well 3] + 0.4}]
 
 # ==== Miller capacitors on metal3 and metal4 ====
 # Placed over the spine and stages 2 and 3, clear of the input pair. The top plates (metal4) are

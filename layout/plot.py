@@ -2,7 +2,8 @@
 
 import pya
 
-# Draw the top cell of a GDS into a PNG with the kit's layer colours where known.
+# Draw the top cell of a GDS into a PNG. The capacitors' layers are drawn as outlines only, so that
+# the devices under them show.
 LAYERS = {
     (64, 18): ("deep n-well", 0x8080ff, 1),
     (64, 20): ("n-well", 0x40c040, 1),
@@ -11,9 +12,9 @@ LAYERS = {
     (67, 20): ("local interconnect", 0x9060c0, 1),
     (68, 20): ("metal1", 0x3060ff, 1),
     (69, 20): ("metal2", 0xe08000, 1),
-    (70, 20): ("metal3", 0x00b0b0, 1),
-    (89, 44): ("MIM", 0xc000c0, 1),
-    (71, 20): ("metal4", 0x808080, 1),
+    (70, 20): ("metal3", 0x00b0b0, 0),
+    (89, 44): ("MIM", 0xc000c0, 0),
+    (71, 20): ("metal4", 0x808080, 0),
 }
 
 
@@ -22,7 +23,8 @@ def main(gds, png, width=900):
     view.load_layout(gds, True)
     view.max_hier()
     layout = view.cellview(0).layout()
-    for (layer, datatype), (name, colour, _) in LAYERS.items():
+    view.clear_layers()
+    for (layer, datatype), (name, colour, filled) in LAYERS.items():
         if layout.find_layer(layer, datatype) is None:
             continue
         node = pya.LayerPropertiesNode()
@@ -30,7 +32,8 @@ def main(gds, png, width=900):
         node.name = name
         node.fill_color = colour
         node.frame_color = colour
-        node.dither_pattern = 5
+        node.dither_pattern = 5 if filled else 1
+        node.width = 1 if filled else 2
         view.insert_layer(view.end_layers(), node)
     view.set_config("background-color", "#ffffff")
     view.zoom_fit()

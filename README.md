@@ -45,7 +45,7 @@ inverting input and carries no DC current, so its resistance stays out of the ga
 | bias | xschem/bias.sch | cascoded mirrors from IREF, nothing self-biased |
 | chain | xschem/chain.sch | ten equal 10 kOhm res_high_po units (2 + 3 + 5) |
 | rangesw | xschem/rangesw.sch | two lvt transmission gates with bodies at their taps, and their inverter |
-| core | spice/core.spice | the three stages, Cm1, Cm2 and the nulling NMOS on cap_mim_m3_1, estimated wire loads |
+| core | spice/core.spice, layout/core.tcl | the three stages, Cm1, Cm2 and the nulling NMOS on cap_mim_m3_1; drawn in Magic Tcl |
 | beadriver | spice/beadriver.spice | the top level and its estimated wire loads |
 
 The leaf cells are xschem schematics, and the two levels above them are hand-written SPICE. Every device
@@ -124,9 +124,34 @@ block, run one bench at one corner with `signoff sim signoff/beadriver.toml BENC
 `signoff` is a tool that the project needs; it is not part of the project. Only a run whose last line
 reads SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN: every failure is on the list in
 `signoff/pending`, which also names every part not built yet (the Verilog-A model and its bench, the
-core's layout and its configuration, the planted faults, the THD sweeps, the crossings outside CI and
-the datasheet). The locked corners and rows are in `signoff/beadriver.limits.toml`, which
+extracted core in the driver's benches, the planted circuit faults, the THD sweeps, the crossings
+outside CI and the datasheet). The locked corners and rows are in `signoff/beadriver.limits.toml`, which
 `signoff/beadriver.toml` includes and extends with the cells, the benches and the project's own rows.
+
+## The drawn core
+
+`make layout` draws the core with the kit's Magic device generators (`layout/core.tcl`) into
+`build/layout/core.gds`, and `make plot` draws `doc/core_layout.png`. The input pair is common-centroid
+in two rows of single fingers inside its own deep n-well, whose p-well is tapped at TAIL; the source
+units sit in the centre as a cross-quad, with a dummy at each end of each row. The mirror load repeats
+the pattern in its n-well at VDD. Stage 2's diode and mirror are interdigitated, and stage 3's reference
+devices sit beside the devices that they copy, at the same finger width. The floating NMOS and its
+reference diode have p-well pockets at GN and REFN in a second deep n-well. Cm1 is four 24 x 24 um plates
+over stages 2 and 3, and Cm2 stands beside the output NMOS.
+
+![core layout](doc/core_layout.png)
+
+`signoff run signoff/core.toml` checks DRC (KLayout's deck and Magic's full rules), LVS and the one
+locked row on the extracted core (capacitance only), with the bias cell, chain and range switch from
+their schematics; the planted layout fault takes Cm1's bottom plates to OUT1, and LVS refuses it.
+Figures from the whole run of the commit that added this section:
+
+| figure | limit | tt | ss, -40 C | ss, 85 C | ff, -40 C |
+|---|---|---|---|---|---|
+| open-loop DC gain, extracted core | >= 85 dB | 113.8 dB | 114.1 dB | 109.9 dB | 117.5 dB |
+
+The core's bounding box is 13,105 um2 (at most 25,000), and Magic finds 1.48 pF of wiring capacitance
+in it.
 
 ## The composite transistor
 

@@ -91,3 +91,38 @@ at those crossings. The -1 range keeps 59.3 deg and 14.2 dB at ss, 1.62 V, -40 C
 near 30 MHz), supply is 0.494 mA at tt, and the noise row reads 147.7 uVrms at ss, 1.62 V, 85 C, because
 the plain source adds less noise at GP than the cascoded pair did. A narrower sink cascode at GN was also
 tried and cost 0.6 dB at ff, 1.62 V, 85 C, so the sink keeps its cascode at the bias density.
+
+## Core layout
+
+The core is drawn by `layout/core.tcl` and judged by `signoff run signoff/core.toml`. These failures were
+met while drawing it, each with its cause and fix.
+
+- **Metal1 notches at the gate stubs (met1.2).** A stub from a gate pad up to its track ran 0.2 um past
+  the via's metal1 pad, and a diode's bridge and gate bar were 0.23 um tall against the via's 0.26 um;
+  both left slots under 0.14 um. The stubs now end at the via and the bars are 0.26 um tall.
+- **Load drains on the gate track.** In the mirror load MIRROR is both a drain bus and the gate track, and
+  one table held both heights, so the drain vias landed at the track, off the strips (met1.2). The gate
+  tracks now have their own table.
+- **Pair fingers too far from a tap (LU.2.1).** The island's centre fingers were 15.4 um from its p-tap
+  ring. A p-tap line between the two rows, 1 um further apart, keeps every finger within 15 um and is
+  the same for both rows.
+- **PMOS fingers too far from a tap (LU.3), then a short n-well overlap (diff/tap.10).** The 30 um wide
+  band of stage 2's GP source was more than 15 um from the n-well's ring. N-tap lines between the bands
+  fixed it; their diffusion first ran 0.12 um past the ring's centre line, leaving 0.145 um of n-well
+  round it against 0.18, and now runs 0.06 um past.
+- **A stale cell read back.** `load core` read a core.mag left by an earlier run that had saved one, so
+  the new drawing lay over the old and DRC found 144 errors. The script deletes core.mag before loading
+  and writes only the GDS.
+- **Cm2's landing pad too near its plate (capm.11).** The metal3 pad under the top plate's via3 was
+  1.22 um from the MIM, against 1.34 um; it moved out to 2.07 um.
+- **Cm2 unconnected (LVS).** The extensions of the VOUT and Z buses out to Cm2 started at the device's
+  last strip, a source strip, 0.39 um short of where each bus ends, so LVS found both plates on nets of
+  their own. They now start at the device's first strip and overlap the bus.
+- **Two OUT1 vias 0.15 um apart (via.2).** Stage 1's OUT1 and Cm1's top plate reached the spine at
+  nearly one height. Stage 1's crossing moved 1.25 um up.
+- **The row judged on schematics.** With the bias cell, the chain and the range switch listed as cells
+  with no layout, signoff judged the row as met only on the schematic and failed it. They now come in
+  as subcircuits through the configuration's SPICE includes, so the row judges the extracted core alone.
+
+The planted layout fault (`tests/faults/cm1_bottom_plate_on_out1.patch`) takes Cm1's bottom plates to
+OUT1; LVS refuses it.

@@ -1,5 +1,5 @@
 # beadriver core layout
-#
+
 # Lengths are in um. Devices come from the kit's generators without guard rings; the script draws
 # the wells and tap rings around groups of them. Wiring: metal1 runs vertically, metal2 horizontally.
 # Each device carries a metal2 bus over its diffusion for each of its nets, which runs out to a
@@ -8,10 +8,9 @@
 set out [file normalize [file join [file dirname [info script]] .. build layout]]
 file mkdir $out
 cd $out
-# start from an empty cell, never from a core.mag left on disk
+# Start from an empty cell: a core.mag left on disk would be read back under the new drawing.
 file delete -force core.mag
 load core -force
-
 
 # ---- Drawing helpers ----
 
@@ -24,19 +23,19 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# via1 centred on (x, y), with its metal1 and metal2 pads
+# Draw via1 with its pads, centred on (x, y)
 proc via1 {x y} {
     at [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     sky130::via1_draw
 }
 
-# local-interconnect tap to metal2: mcon under via1
+# Tap local interconnect up to metal2
 proc tapvia {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     via1 $x $y
 }
 
-# horizontal metal2 bus and vertical metal1 line, 0.4 wide unless given
+# Draw a metal2 bus across, a metal1 line up
 proc hbus {y x1 x2 {w 0.4}} {
     rect metal2 [expr {min($x1, $x2) - 0.2}] [expr {$y - $w / 2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + $w / 2}]
 }
@@ -44,7 +43,7 @@ proc vline {x y1 y2 {w 0.4} {ext 0.2}} {
     rect metal1 [expr {$x - $w / 2}] [expr {min($y1, $y2) - $ext}] [expr {$x + $w / 2}] [expr {max($y1, $y2) + $ext}]
 }
 
-# label a net on metal; ports also get their index
+# Label a net, numbering the ports
 set portindex 0
 proc netlabel {net layer x y {port 0}} {
     global portindex
@@ -80,37 +79,22 @@ proc mos {name type x y w l nf} {
     set bottom [expr {$y + $well + 0.13}]
     set pad [expr {$y2 - ($well > 0 ? 0.18 : 0.165)}]
     return [dict create strips $strips bottom $bottom top [expr {$bottom + $w}] pad $pad \
-        box [list $x $y $x2 $y2] l $l]
+        box [list $x $y $x2 $y2]]
 }
 
-# Join a device's gate pads with one metal1 bar
+# Join a device's gate pads
 proc gatebar {dev} {
     set strips [dict get $dev strips]
     set pad [dict get $dev pad]
     rect metal1 [expr {[lindex $strips 0] + 0.2}] [expr {$pad - 0.13}] [expr {[lindex $strips end] - 0.2}] [expr {$pad + 0.13}]
 }
 
-# Connect strips to a bus at height y: via1 on every strip whose index is in the list
-proc strapvias {dev y indices} {
-    foreach i $indices {
-        via1 [lindex [dict get $dev strips] $i] $y
-    }
-}
-
-# every second strip index from a start
-proc everyother {dev start} {
-    set n [llength [dict get $dev strips]]
-    set list {}
-    for {set i $start} {$i < $n} {incr i 2} { lappend list $i }
-    return $list
-}
-
-# Tap rings: the box is the ring's centre line
+# Draw tap rings round a centre line
 proc ptapring {x1 y1 x2 y2} {
     at $x1 $y1 $x2 $y2
     sky130::subconn_guard_draw
 }
-# straight tap across a well, centred on y: contact, local interconnect and tap diffusion
+# Draw a straight tap across a well
 proc tapline {contact diffusion x1 x2 y} {
     rect $contact $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
     rect locali [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
@@ -143,16 +127,15 @@ set fingernets {
     D  {TAIL TAIL TAIL}
 }
 set pairbus {TAIL INNER_A INNER_B OUT1 MIRROR}
-set pairlines {OUT1 MIRROR INNER_A INNER_B TAIL INP INN}
-foreach net $pairlines k {0 1 2 3 4 5 6} {
-    set linex($net) [expr {$X0 + 27.4 + 0.9 * $k}]
-    set linex_pair($net) $linex($net)
+# lines of stage 1, to the right of the rows
+foreach net {OUT1 MIRROR INNER_A INNER_B TAIL INP INN} k {0 1 2 3 4 5 6} {
+    set colx($net) [expr {$X0 + 27.4 + 0.9 * $k}]
 }
 
-# Draw a row of single fingers with its buses over the diffusion and its gate tracks above;
-# the buses and tracks run right to their nets' lines. Returns the list of tracks and buses.
+# Draw a row of single fingers with its buses over the diffusion and its gate tracks above; the
+# buses and tracks run right to their nets' lines. Returns the heights of the buses and tracks.
 proc fingerrow {prefix type w l pitch x0 y0 kinds nets buses tracks} {
-    global linex
+    global colx
     set i 0
     set devices {}
     foreach kind $kinds {
@@ -163,22 +146,21 @@ proc fingerrow {prefix type w l pitch x0 y0 kinds nets buses tracks} {
     set dev0 [lindex $devices 1]
     set bottom [dict get $dev0 bottom]
     set pad [dict get $dev0 pad]
-    set xend [lindex [dict get [lindex $devices end] strips] end]
-    # buses over the diffusion, spread over its width
+    # Spread the buses over the diffusion
     set step [expr {($w - 2.0) / ([llength $buses] - 1)}]
     set k 0
     foreach net $buses {
         set busy($net) [expr {$bottom + 1.0 + $k * $step}]
-        hbus $busy($net) [lindex [dict get $dev0 strips] 0] $linex($net)
-        via1 $linex($net) $busy($net)
+        hbus $busy($net) [lindex [dict get $dev0 strips] 0] $colx($net)
+        via1 $colx($net) $busy($net)
         incr k
     }
-    # gate tracks above the pads
+    # Run the gate tracks above
     set k 0
     foreach net $tracks {
         set gatey($net) [expr {$pad + 0.75 + 0.7 * $k}]
-        hbus $gatey($net) [lindex [dict get $dev0 strips] 0] $linex($net)
-        via1 $linex($net) $gatey($net)
+        hbus $gatey($net) [lindex [dict get $dev0 strips] 0] $colx($net)
+        via1 $colx($net) $gatey($net)
         incr k
     }
     foreach {kind dev} $devices {
@@ -187,7 +169,7 @@ proc fingerrow {prefix type w l pitch x0 y0 kinds nets buses tracks} {
         via1 $xs $busy($source)
         via1 $xd $busy($drain)
         if {$source eq $drain && $drain eq $gate} {
-            # dummy: gate pad joined to both strips
+            # Tie the dummy's gate and strips
             rect metal1 [expr {$xs - 0.115}] [expr {[dict get $dev top] - 0.3}] [expr {$xd + 0.115}] [expr {$pad + 0.115}]
         } else {
             set xg [expr {($xs + $xd) / 2}]
@@ -204,23 +186,23 @@ foreach kinds $pairrows r {0 1} {
     set pairrow($r) [fingerrow pair${r}_ nfet_01v8_lvt 12.475 1.5 2.7 $X0 [expr {$Y0 + $r * $rowpitch}] \
         $kinds $fingernets $pairbus {INP INN}]
 }
-# lines joining the rows
+# Join the rows
 array set b0 $pairrow(0)
 array set b1 $pairrow(1)
 foreach net {INNER_A INNER_B TAIL} {
-    vline $linex($net) $b0($net) $b1($net)
+    vline $colx($net) $b0($net) $b1($net)
 }
 foreach net {INP INN} {
-    vline $linex($net) $b0(gate_$net) $b1(gate_$net)
+    vline $colx($net) $b0(gate_$net) $b1(gate_$net)
 }
-# p-well tap ring at TAIL, inside the deep n-well
+# Tap the p-well at TAIL
 set ring [list [expr {$X0 - 0.9}] [expr {$Y0 - 0.9}] [expr {$X0 + 33.6}] [expr {$Y0 + 31.6}]]
 ptapring {*}$ring
-# a tap between the rows keeps every finger within 15 um of a tap
+# A tap between the rows keeps every finger within 15 um of a tap.
 ptapline [lindex $ring 0] [lindex $ring 2] [expr {$Y0 + 15.3}]
-rect mcon [expr {$linex(TAIL) - 0.085}] [expr {[lindex $ring 1] - 0.085}] [expr {$linex(TAIL) + 0.085}] [expr {[lindex $ring 1] + 0.085}]
-vline $linex(TAIL) [lindex $ring 1] $b0(TAIL)
-# the island's deep n-well, its n-well ring at VDD
+rect mcon [expr {$colx(TAIL) - 0.085}] [expr {[lindex $ring 1] - 0.085}] [expr {$colx(TAIL) + 0.085}] [expr {[lindex $ring 1] + 0.085}]
+vline $colx(TAIL) [lindex $ring 1] $b0(TAIL)
+# Isolate the island in deep n-well
 set pairdnw [list [expr {[lindex $ring 0] - 2.15}] [expr {[lindex $ring 1] - 2.15}] [expr {[lindex $ring 2] + 2.15}] [expr {[lindex $ring 3] + 2.15}]]
 at {*}$pairdnw
 sky130::deep_nwell_draw
@@ -241,7 +223,7 @@ set loadnets {
     D  {VDD VDD VDD}
 }
 foreach net {INNER_P1 INNER_P2 VDD} k {2 3 4} {
-    set linex($net) [expr {$X0 + 27.4 + 0.9 * $k}]
+    set colx($net) [expr {$X0 + 27.4 + 0.9 * $k}]
 }
 set L0 [expr {[lindex $pairdnw 3] + 4.5 + 1.2}]
 foreach kinds $loadrows r {0 1} {
@@ -251,12 +233,12 @@ foreach kinds $loadrows r {0 1} {
 array set c0 $loadrow(0)
 array set c1 $loadrow(1)
 foreach net {INNER_P1 INNER_P2 VDD} {
-    vline $linex($net) $c0($net) $c1($net)
+    vline $colx($net) $c0($net) $c1($net)
 }
-# drains and gates of both stage-1 halves on one line each
-vline $linex(OUT1) $b0(OUT1) $c1(OUT1)
-vline $linex(MIRROR) $b0(MIRROR) $c1(gate_MIRROR)
-# n-well and its tap ring at VDD, tapped where the VDD buses cross it
+# Join the pair's drains to the load
+vline $colx(OUT1) $b0(OUT1) $c1(OUT1)
+vline $colx(MIRROR) $b0(MIRROR) $c1(gate_MIRROR)
+# Tap the n-well at VDD
 set loadring [list [expr {$X0 - 0.9}] [expr {$L0 - 0.9}] [expr {$X0 + 21.2}] [expr {$L0 + 22.2}]]
 nwellring {*}$loadring
 tapvia [lindex $loadring 2] $c0(VDD)
@@ -266,7 +248,7 @@ tapvia [lindex $loadring 2] $c1(VDD)
 # Vertical metal1 lines of the nets that join the stages, between stage 1 and the devices of stages 2
 # and 3. OUT1, GN and GP sit at the far end from the supplies and VOUT.
 set spinenets {VDD VSS NBIAS NCAS PBIAS VOUT Z REFP REFN BIASP BIASN SINK2 FEED PLOCAL SIGNAL TAIL GN GP OUT1}
-# the tail sits between the island and the spine
+# The tail sits between the island and the spine.
 set tailx [expr {[lindex $pairdnw 2] + 1.9}]
 set spinex [expr {$tailx + 1.58 + 2.1}]
 foreach net $spinenets {
@@ -274,7 +256,7 @@ foreach net $spinenets {
     set spinex [expr {$spinex + 1.0}]
 }
 set BX [expr {$spinex + 1.5}]
-# every via on a spine line, to size the lines at the end
+# Note each spine via
 proc spinevia {net y} {
     global linex spiney
     via1 $linex($net) $y
@@ -282,10 +264,10 @@ proc spinevia {net y} {
 }
 
 # A band is a row of devices of one finger width, left to right from x. Each spec is
-#   name type w l nf source drain gate diode
-# with the source on the even strips, and optionally the gap before the device. Every source and drain net gets a bus over the diffusion and
-# each gate net a track at or above the gate pads, all running left to the spine. A diode joins its
-# gate bar to its drains. Nets in extra get a bus with no strip on it, to tap a well.
+#   name type w l nf source drain gate diode [gap before the device]
+# with the source on the even strips. Every source and drain net gets a bus over the diffusion and
+# each gate net a track at or above the gate pads, all running to the spine. A diode joins its gate
+# bar to its drains. Nets in extra get a bus with no strip on it, to tap a well.
 proc band {x y specs {extra {}}} {
     global linex
     set devs {}
@@ -299,7 +281,7 @@ proc band {x y specs {extra {}}} {
     }
     set first [lindex $devs 0]
     set pad [dict get $first pad]
-    # gate tracks, first come first served
+    # Assign the gate tracks
     set tracks {}
     foreach dev $devs {
         lassign [dict get $dev nets] source drain gate diode
@@ -308,7 +290,7 @@ proc band {x y specs {extra {}}} {
     foreach net $tracks k [lsearch -all $tracks *] {
         set gatey($net) [expr {$pad + 0.7 * $k}]
     }
-    # buses
+    # Assign the buses
     set buses {}
     foreach dev $devs {
         lassign [dict get $dev nets] source drain gate diode
@@ -344,7 +326,7 @@ proc band {x y specs {extra {}}} {
             if {![info exists last($gate)] || $xg > $last($gate)} { set last($gate) $xg }
         }
         if {$diode} {
-            # drains joined to the gate bar
+            # Join the drains to the gate
             foreach xs $strips i [lsearch -all $strips *] {
                 if {$i % 2} {
                     rect metal1 [expr {$xs - 0.115}] [expr {$top - 0.3}] [expr {$xs + 0.115}] [expr {$pad + 0.13}]
@@ -406,7 +388,6 @@ foreach b $nbands {
 # ==== Stage 3: the floating NMOS and its reference diode ====
 # Two p-well pockets in one deep n-well, at GN and at REFN, parted by n-well; the reference diode
 # sits beside the floating device in the same orientation and finger width.
-set dnwgap 4.4
 set y [expr {[lindex $nring 3] + 4.0}]
 set dband [band [expr {$BX + 2.2}] $y {
     {refn2 nfet_01v8_lvt 5.63 0.5 1 REFN BIASN BIASN 1}
@@ -424,7 +405,7 @@ set dnw2 [list [expr {[lindex $pockets 0 0] - 2.15}] [expr {[lindex $pockets 0 1
     [expr {[lindex $pockets 1 2] + 2.15}] [expr {[lindex $pockets 1 3] + 2.15}]]
 at {*}$dnw2
 sky130::deep_nwell_draw
-# n-well between the pockets, joined to the ring
+# Part the pockets with n-well
 set mid [expr {([lindex $pockets 0 2] + [lindex $pockets 1 0]) / 2}]
 rect nwell [expr {$mid - 0.6}] [lindex $dnw2 1] [expr {$mid + 0.6}] [lindex $dnw2 3]
 tapbus $dband VDD [expr {[lindex $dnw2 0] - 0.03}]
@@ -460,7 +441,7 @@ foreach specs {
     set b [band $BX $y $specs]
     lappend pbands $b
     set y [expr {[dict get $b top] + 1.0}]
-    # an n-tap between bands keeps every finger within 15 um of a tap
+    # An n-tap between bands keeps every finger within 15 um of a tap.
     lappend taplines $y
     set y [expr {$y + 1.0}]
 }
@@ -488,7 +469,7 @@ proc mim {name w l nx ny x y} {
     select clear
     return [list [expr {$x + ($x2 - $x1) / 2}] [expr {$y + ($y2 - $y1) / 2}]]
 }
-# metal4 down to metal2 at (x, y): via3 on a metal3 pad, then via2 0.7 um below it
+# Step metal4 down to metal2
 proc m4tom2 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect metal3 [expr {$x - 0.25}] [expr {$y - 1.05}] [expr {$x + 0.25}] [expr {$y + 0.25}]
@@ -501,12 +482,12 @@ proc m3tom2 {x y} {
 
 # Cm1: 2 x 2 plates of 24 x 24 um
 lassign [mim cm1 24 24 2 2 [expr {$linex(VDD) - 1.0}] [expr {[lindex $dnw2 3] + 0.5}]] cx cy
-# top plates joined below the array
+# Join the top plates below
 foreach sx {-14.52 12.54} {
     rect metal4 [expr {$cx + $sx}] [expr {$cy - 26.6}] [expr {$cx + $sx + 0.52}] [expr {$cy - 25.5}]
 }
 rect metal4 [expr {$cx - 14.52}] [expr {$cy - 27.2}] [expr {$cx + 13.06}] [expr {$cy - 26.0}]
-# bottom plates of the two columns joined across the gap
+# Join the bottom plates across
 foreach sy {-20 18} {
     rect metal3 [expr {$cx - 0.7}] [expr {$cy + $sy}] [expr {$cx + 0.7}] [expr {$cy + $sy + 2}]
 }
@@ -539,20 +520,17 @@ m3tom2 $xt $yv
 hbus $yv [lindex [dict get [lindex [dict get $outnband devs] 1] strips] 0] $xt
 
 # ==== Stage 1 to the spine ====
-set colx(OUT1) [expr {$X0 + 27.4}]
-set colx(TAIL) [expr {$X0 + 31.0}]
-set colx(VDD) [expr {$X0 + 31.0}]
-# OUT1 across the gap between the island and the load
+# Take OUT1 across the gap
 set y [expr {[lindex $pairdnw 3] + 3.25}]
 hbus $y $colx(OUT1) $linex(OUT1)
 via1 $colx(OUT1) $y
 spinevia OUT1 $y
-# TAIL from the lower row's bus, VDD from the load's lower row
+# Take TAIL and VDD across
 hbus $b0(TAIL) $colx(TAIL) $linex(TAIL)
 spinevia TAIL $b0(TAIL)
 hbus $c0(VDD) $colx(VDD) $linex(VDD)
 spinevia VDD $c0(VDD)
-# the island's n-well ring to VDD, level with the tap between the rows
+# Tie the island's ring to VDD
 set y [expr {$Y0 + 15.3}]
 hbus $y [expr {[lindex $pairdnw 2] + 0.03}] $linex(VDD)
 tapvia [expr {[lindex $pairdnw 2] + 0.03}] $y
@@ -565,12 +543,12 @@ foreach net $spinenets {
 }
 
 # ==== Labels ====
-# ports in the schematic's order, then the nets that benches probe
+# Label the ports in order, then the probed nets
 foreach net {VDD VSS} {
     netlabel $net metal1 $linex($net) [lindex [lsort -real $spiney($net)] 0] 1
 }
-netlabel INP metal1 $linex_pair(INP) $b0(gate_INP) 1
-netlabel INN metal1 $linex_pair(INN) $b0(gate_INN) 1
+netlabel INP metal1 $colx(INP) $b0(gate_INP) 1
+netlabel INN metal1 $colx(INN) $b0(gate_INN) 1
 foreach net {VOUT NBIAS NCAS PBIAS} {
     netlabel $net metal1 $linex($net) [lindex [lsort -real $spiney($net)] 0] 1
 }

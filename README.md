@@ -149,8 +149,9 @@ Figures from the whole run of the commit that added this section:
 | figure | limit | tt | ss, -40 C | ss, 85 C | ff, -40 C |
 |---|---|---|---|---|---|
 | open-loop DC gain, extracted core | >= 85 dB | 113.8 dB | 114.1 dB | 109.9 dB | 117.5 dB |
-| phase margin, range -1 (printed, judged in the driver) | >= 45 deg | 64.9 deg | 59.0 deg | 65.8 deg | 63.1 deg |
-| gain margin, range -1 (printed, judged in the driver) | >= 10 dB | 14.2 dB | 13.8 dB | 14.6 dB | 13.9 dB |
+| phase margin, range -1 (printed, judged in the driver) | >= 45 deg | 69.3 deg | 64.9 deg | 70.5 deg | 67.2 deg |
+| gain margin, range -1 (printed, judged in the driver) | >= 10 dB | 17.1 dB | 17.4 dB | 17.7 dB | 17.0 dB |
+| stage 2 gain v(GN)/v(OUT1) (printed, judged in the driver) | >= 35 dB | 41.9 dB | 42.9 dB | 39.2 dB | 44.8 dB |
 
 The core's bounding box is 13,105 um2 (at most 25,000), and Magic finds 1.48 pF of wiring capacitance
 in it.

@@ -1,0 +1,562 @@
+# beadriver core layout
+
+# Lengths are in um. Devices come from the kit's generators without guard rings; the script draws
+# the wells and tap rings around groups of them. Wiring: metal1 runs vertically, metal2 horizontally.
+# Each device carries a metal2 bus over its diffusion for each of its nets, which runs out to a
+# vertical metal1 line of that net in a channel beside it.
+
+set out [file normalize [file join [file dirname [info script]] .. build layout]]
+file mkdir $out
+cd $out
+# Start from an empty cell: a core.mag left on disk would be read back under the new drawing.
+file delete -force core.mag
+load core -force
+
+# ---- Drawing helpers ----
+
+proc um {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
+
+proc at {x1 y1 x2 y2} { box [um $x1] [um $y1] [um $x2] [um $y2] }
+
+proc rect {layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Draw via1 with its pads, centred on (x, y)
+proc via1 {x y} {
+    at [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    sky130::via1_draw
+}
+
+# Tap local interconnect up to metal2
+proc tapvia {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via1 $x $y
+}
+
+# Draw a metal2 bus across, a metal1 line up
+proc hbus {y x1 x2 {w 0.4}} {
+    rect metal2 [expr {min($x1, $x2) - 0.2}] [expr {$y - $w / 2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + $w / 2}]
+}
+proc vline {x y1 y2 {w 0.4} {ext 0.2}} {
+    rect metal1 [expr {$x - $w / 2}] [expr {min($y1, $y2) - $ext}] [expr {$x + $w / 2}] [expr {max($y1, $y2) + $ext}]
+}
+
+# Label a net, numbering the ports
+set portindex 0
+proc netlabel {net layer x y {port 0}} {
+    global portindex
+    at [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $net c $layer
+    if {$port} {
+        port make [incr portindex]
+    }
+}
+
+# ---- Devices ----
+
+# Place one generated MOSFET with the lower-left corner of its box at (x, y). Returns the x of each
+# source/drain strip (left to right), the diffusion's bottom and top, the gate pads' centre line and
+# the box. The gate contacts are on top only. A pfet's box is its own n-well, 0.18 um round the diffusion.
+proc mos {name type x y w l nf} {
+    set p [sky130::sky130_fd_pr__${type}_defaults]
+    foreach {key value} [list w $w l $l nf $nf guard 0 botc 0 topc 1] { dict set p $key $value }
+    at $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$p
+    select cell $name
+    lassign [lmap v [box values] {expr {$v * 0.005}}] x1 y1 x2 y2
+    move e [um [expr {$x - $x1}]]
+    move n [um [expr {$y - $y1}]]
+    select clear
+    set x2 [expr {$x2 - $x1 + $x}]
+    set y2 [expr {$y2 - $y1 + $y}]
+    set well [expr {[string match p* $type] ? 0.18 : 0.0}]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [expr {$x + $well + 0.145 + $i * ($l + 0.29)}]
+    }
+    set bottom [expr {$y + $well + 0.13}]
+    set pad [expr {$y2 - ($well > 0 ? 0.18 : 0.165)}]
+    return [dict create strips $strips bottom $bottom top [expr {$bottom + $w}] pad $pad \
+        box [list $x $y $x2 $y2]]
+}
+
+# Join a device's gate pads
+proc gatebar {dev} {
+    set strips [dict get $dev strips]
+    set pad [dict get $dev pad]
+    rect metal1 [expr {[lindex $strips 0] + 0.2}] [expr {$pad - 0.13}] [expr {[lindex $strips end] - 0.2}] [expr {$pad + 0.13}]
+}
+
+# Draw tap rings round a centre line
+proc ptapring {x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    sky130::subconn_guard_draw
+}
+# Draw a straight tap across a well
+proc tapline {contact diffusion x1 x2 y} {
+    rect $contact $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect locali [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
+    rect $diffusion [expr {$x1 - 0.06}] [expr {$y - 0.085}] [expr {$x2 + 0.06}] [expr {$y + 0.085}]
+}
+proc ptapline {x1 x2 y} { tapline psc psd $x1 $x2 $y }
+proc nwellring {x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    sky130::nwell_draw
+}
+
+# ==== Stage 1: the input pair ====
+# Two rows of ten single fingers, nfet_01v8_lvt 12.475/1.5 (each unit of 24.95 split in two).
+# A and B are the drain units of XN1 (INP) and XN2 (INN), AS and BS their source units, which carry
+# 0.68 of the offset weight and so sit in the centre as a cross-quad; D is a dummy. Every finger has
+# its source on the left strip, so all carry current the same way. Each composite's centroid is at
+# the array's centre in both x and y.
+set X0 4.0
+set Y0 4.0
+set pairrows {
+    {D A B A AS BS B A B D}
+    {D B A B BS AS A B A D}
+}
+# finger kinds: source strip net, drain strip net, gate net
+set fingernets {
+    A  {INNER_A OUT1 INP}
+    AS {TAIL INNER_A INP}
+    B  {INNER_B MIRROR INN}
+    BS {TAIL INNER_B INN}
+    D  {TAIL TAIL TAIL}
+}
+set pairbus {TAIL INNER_A INNER_B OUT1 MIRROR}
+# lines of stage 1, to the right of the rows
+foreach net {OUT1 MIRROR INNER_A INNER_B TAIL INP INN} k {0 1 2 3 4 5 6} {
+    set colx($net) [expr {$X0 + 27.4 + 0.9 * $k}]
+}
+
+# Draw a row of single fingers with its buses over the diffusion and its gate tracks above; the
+# buses and tracks run right to their nets' lines. Returns the heights of the buses and tracks.
+proc fingerrow {prefix type w l pitch x0 y0 kinds nets buses tracks} {
+    global colx
+    set i 0
+    set devices {}
+    foreach kind $kinds {
+        set dev [mos $prefix$i $type [expr {$x0 + $i * $pitch}] $y0 $w $l 1]
+        lappend devices $kind $dev
+        incr i
+    }
+    set dev0 [lindex $devices 1]
+    set bottom [dict get $dev0 bottom]
+    set pad [dict get $dev0 pad]
+    # Spread the buses over the diffusion
+    set step [expr {($w - 2.0) / ([llength $buses] - 1)}]
+    set k 0
+    foreach net $buses {
+        set busy($net) [expr {$bottom + 1.0 + $k * $step}]
+        hbus $busy($net) [lindex [dict get $dev0 strips] 0] $colx($net)
+        via1 $colx($net) $busy($net)
+        incr k
+    }
+    # Run the gate tracks above
+    set k 0
+    foreach net $tracks {
+        set gatey($net) [expr {$pad + 0.75 + 0.7 * $k}]
+        hbus $gatey($net) [lindex [dict get $dev0 strips] 0] $colx($net)
+        via1 $colx($net) $gatey($net)
+        incr k
+    }
+    foreach {kind dev} $devices {
+        lassign [dict get $nets $kind] source drain gate
+        lassign [dict get $dev strips] xs xd
+        via1 $xs $busy($source)
+        via1 $xd $busy($drain)
+        if {$source eq $drain && $drain eq $gate} {
+            # Tie the dummy's gate and strips
+            rect metal1 [expr {$xs - 0.115}] [expr {[dict get $dev top] - 0.3}] [expr {$xd + 0.115}] [expr {$pad + 0.115}]
+        } else {
+            set xg [expr {($xs + $xd) / 2}]
+            vline $xg $pad $gatey($gate) 0.26 0
+            via1 $xg $gatey($gate)
+        }
+    }
+    foreach net $tracks { set busy(gate_$net) $gatey($net) }
+    return [array get busy]
+}
+
+set rowpitch 16.25
+foreach kinds $pairrows r {0 1} {
+    set pairrow($r) [fingerrow pair${r}_ nfet_01v8_lvt 12.475 1.5 2.7 $X0 [expr {$Y0 + $r * $rowpitch}] \
+        $kinds $fingernets $pairbus {INP INN}]
+}
+# Join the rows
+array set b0 $pairrow(0)
+array set b1 $pairrow(1)
+foreach net {INNER_A INNER_B TAIL} {
+    vline $colx($net) $b0($net) $b1($net)
+}
+foreach net {INP INN} {
+    vline $colx($net) $b0(gate_$net) $b1(gate_$net)
+}
+# Tap the p-well at TAIL
+set ring [list [expr {$X0 - 0.9}] [expr {$Y0 - 0.9}] [expr {$X0 + 33.6}] [expr {$Y0 + 31.6}]]
+ptapring {*}$ring
+# A tap between the rows keeps every finger within 15 um of a tap.
+ptapline [lindex $ring 0] [lindex $ring 2] [expr {$Y0 + 15.3}]
+rect mcon [expr {$colx(TAIL) - 0.085}] [expr {[lindex $ring 1] - 0.085}] [expr {$colx(TAIL) + 0.085}] [expr {[lindex $ring 1] + 0.085}]
+vline $colx(TAIL) [lindex $ring 1] $b0(TAIL)
+# Isolate the island in deep n-well
+set pairdnw [list [expr {[lindex $ring 0] - 2.15}] [expr {[lindex $ring 1] - 2.15}] [expr {[lindex $ring 2] + 2.15}] [expr {[lindex $ring 3] + 2.15}]]
+at {*}$pairdnw
+sky130::deep_nwell_draw
+
+# ==== Stage 1: the mirror load ====
+# The same pattern of pfet_01v8 fingers, 8.795/0.5 (each unit of 17.59 split in two), in an n-well at
+# VDD at least 4.5 um from the island's deep n-well. P and Q are the drain units of XP1 (the diode,
+# drain MIRROR) and XP2 (drain OUT1), PS and QS their source units; the dummies are off at VDD.
+set loadrows {
+    {D P Q P PS QS Q P Q D}
+    {D Q P Q QS PS P Q P D}
+}
+set loadnets {
+    P  {INNER_P1 MIRROR MIRROR}
+    PS {VDD INNER_P1 MIRROR}
+    Q  {INNER_P2 OUT1 MIRROR}
+    QS {VDD INNER_P2 MIRROR}
+    D  {VDD VDD VDD}
+}
+foreach net {INNER_P1 INNER_P2 VDD} k {2 3 4} {
+    set colx($net) [expr {$X0 + 27.4 + 0.9 * $k}]
+}
+set L0 [expr {[lindex $pairdnw 3] + 4.5 + 1.2}]
+foreach kinds $loadrows r {0 1} {
+    set loadrow($r) [fingerrow load${r}_ pfet_01v8 8.795 0.5 2.1 $X0 [expr {$L0 + $r * 11.2}] \
+        $kinds $loadnets {VDD INNER_P1 INNER_P2 MIRROR OUT1} {MIRROR}]
+}
+array set c0 $loadrow(0)
+array set c1 $loadrow(1)
+foreach net {INNER_P1 INNER_P2 VDD} {
+    vline $colx($net) $c0($net) $c1($net)
+}
+# Join the pair's drains to the load
+vline $colx(OUT1) $b0(OUT1) $c1(OUT1)
+vline $colx(MIRROR) $b0(MIRROR) $c1(gate_MIRROR)
+# Tap the n-well at VDD
+set loadring [list [expr {$X0 - 0.9}] [expr {$L0 - 0.9}] [expr {$X0 + 21.2}] [expr {$L0 + 22.2}]]
+nwellring {*}$loadring
+tapvia [lindex $loadring 2] $c0(VDD)
+tapvia [lindex $loadring 2] $c1(VDD)
+
+# ==== Spine ====
+# Vertical metal1 lines of the nets that join the stages, between stage 1 and the devices of stages 2
+# and 3. OUT1, GN and GP sit at the far end from the supplies and VOUT.
+set spinenets {VDD VSS NBIAS NCAS PBIAS VOUT Z REFP REFN BIASP BIASN SINK2 FEED PLOCAL SIGNAL TAIL GN GP OUT1}
+# The tail sits between the island and the spine.
+set tailx [expr {[lindex $pairdnw 2] + 1.9}]
+set spinex [expr {$tailx + 1.58 + 2.1}]
+foreach net $spinenets {
+    set linex($net) $spinex
+    set spinex [expr {$spinex + 1.0}]
+}
+set BX [expr {$spinex + 1.5}]
+# Note each spine via
+proc spinevia {net y} {
+    global linex spiney
+    via1 $linex($net) $y
+    lappend spiney($net) $y
+}
+
+# A band is a row of devices of one finger width, left to right from x. Each spec is
+#   name type w l nf source drain gate diode [gap before the device]
+# with the source on the even strips. Every source and drain net gets a bus over the diffusion and
+# each gate net a track at or above the gate pads, all running to the spine. A diode joins its gate
+# bar to its drains. Nets in extra get a bus with no strip on it, to tap a well.
+proc band {x y specs {extra {}}} {
+    global linex
+    set devs {}
+    foreach spec $specs {
+        lassign $spec name type w l nf source drain gate diode gap
+        if {$gap ne ""} { set x [expr {$x - 1.0 + $gap}] }
+        set dev [mos $name $type $x $y $w $l $nf]
+        dict set dev nets [list $source $drain $gate $diode]
+        lappend devs $dev
+        set x [expr {[lindex [dict get $dev box] 2] + 1.0}]
+    }
+    set first [lindex $devs 0]
+    set pad [dict get $first pad]
+    # Assign the gate tracks
+    set tracks {}
+    foreach dev $devs {
+        lassign [dict get $dev nets] source drain gate diode
+        if {!$diode && [lsearch $tracks $gate] < 0} { lappend tracks $gate }
+    }
+    foreach net $tracks k [lsearch -all $tracks *] {
+        set gatey($net) [expr {$pad + 0.7 * $k}]
+    }
+    # Assign the buses
+    set buses {}
+    foreach dev $devs {
+        lassign [dict get $dev nets] source drain gate diode
+        foreach net [list $source $drain] {
+            if {$net eq $drain && $diode && [info exists gatey($gate)]} continue
+            if {[lsearch $buses $net] < 0} { lappend buses $net }
+        }
+    }
+    lappend buses {*}$extra
+    set bottom [dict get $first bottom]
+    set top [dict get $first top]
+    set n [llength $buses]
+    set step [expr {$n > 1 ? ($top - $bottom - 0.8) / ($n - 1) : 0}]
+    foreach net $buses k [lsearch -all $buses *] {
+        set busy($net) [expr {$bottom + 0.4 + $k * $step}]
+        set busend($net) [expr {$x - 1.0}]
+    }
+    foreach dev $devs {
+        lassign [dict get $dev nets] source drain gate diode
+        set strips [dict get $dev strips]
+        foreach xs $strips i [lsearch -all $strips *] {
+            set net [expr {$i % 2 ? $drain : $source}]
+            if {[info exists busy($net)] && !($net eq $drain && $diode && [info exists gatey($gate)])} {
+                via1 $xs $busy($net)
+                if {![info exists last($net)] || $xs > $last($net)} { set last($net) $xs }
+            }
+        }
+        gatebar $dev
+        set xg [expr {([lindex $strips 0] + [lindex $strips 1]) / 2}]
+        if {[info exists gatey($gate)]} {
+            if {$gatey($gate) > $pad} { vline $xg $pad $gatey($gate) 0.26 0 }
+            via1 $xg $gatey($gate)
+            if {![info exists last($gate)] || $xg > $last($gate)} { set last($gate) $xg }
+        }
+        if {$diode} {
+            # Join the drains to the gate
+            foreach xs $strips i [lsearch -all $strips *] {
+                if {$i % 2} {
+                    rect metal1 [expr {$xs - 0.115}] [expr {$top - 0.3}] [expr {$xs + 0.115}] [expr {$pad + 0.13}]
+                    rect metal1 [expr {min($xs, $xg)}] [expr {$pad - 0.13}] [expr {max($xs, $xg)}] [expr {$pad + 0.13}]
+                }
+            }
+        }
+    }
+    foreach net $buses {
+        set end [expr {[info exists last($net)] ? $last($net) : $busend($net)}]
+        hbus $busy($net) $linex($net) $end
+        spinevia $net $busy($net)
+    }
+    foreach net $tracks {
+        hbus $gatey($net) $linex($net) $last($net)
+        spinevia $net $gatey($net)
+    }
+    set result [dict create devs $devs pad $pad top [expr {$pad + 0.7 * max(0, [llength $tracks] - 1) + 0.2}] \
+        bottom [lindex [dict get $first box] 1] right [expr {$x - 1.0}]]
+    foreach net $buses { dict set result bus_$net $busy($net) }
+    return $result
+}
+
+# ==== Stage 1: the tail, beside the island ====
+# Its TAIL bus is level with the island's lower TAIL bus, which runs through it to the spine.
+proc tapbus {band net x} {
+    tapvia $x [dict get $band bus_$net]
+}
+set tailband [band $tailx [expr {$b0(TAIL) - 0.13 - 2.96}] {{tail nfet_01v8 3.36 1 1 VSS TAIL NBIAS 0}}]
+lassign [dict get [lindex [dict get $tailband devs] 0] box] x1 y1 x2 y2
+set tailring [list [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]]
+ptapring {*}$tailring
+tapbus $tailband VSS [lindex $tailring 2]
+
+# ==== Stages 2 and 3: NMOS in the substrate, tapped at VSS ====
+set y 2.0
+set nbands {}
+foreach specs {
+    {{sink2 nfet_01v8 3.36 1 1 VSS SINK2 NBIAS 0} {sinkcas2 nfet_01v8 3.36 1 2 SINK2 GN NCAS 0}}
+    {{feedcas2 nfet_01v8 3.36 1 1 FEED PLOCAL NCAS 0}}
+    {{feed2 nfet_01v8 1.68 1 1 VSS FEED NBIAS 0}}
+    {{sink3 nfet_01v8 1.68 1 1 VSS BIASP NBIAS 0}}
+    {{diode2a nfet_01v8 6.72 4 1 VSS SIGNAL SIGNAL 1} {mirror2a nfet_01v8 6.72 4 1 VSS GN SIGNAL 0}
+     {mirror2b nfet_01v8 6.72 4 1 VSS GN SIGNAL 0} {diode2b nfet_01v8 6.72 4 1 VSS SIGNAL SIGNAL 1}}
+    {{refn1 nfet_01v8_lvt 5.63 0.5 1 VSS REFN REFN 1} {outn nfet_01v8_lvt 5.63 0.5 20 VSS VOUT GN 0}}
+    {{mz nfet_01v8_lvt 5 0.5 2 GN Z VDD 0}}
+} {
+    set b [band $BX $y $specs]
+    lappend nbands $b
+    set y [expr {[dict get $b top] + 1.0}]
+}
+set right [tcl::mathfunc::max {*}[lmap b $nbands {dict get $b right}]]
+set nring [list [expr {$BX - 0.9}] 1.1 [expr {$right + 0.9}] [expr {$y - 0.1}]]
+ptapring {*}$nring
+foreach b $nbands {
+    if {[dict exists $b bus_VSS]} { tapbus $b VSS [lindex $nring 0] }
+}
+
+# ==== Stage 3: the floating NMOS and its reference diode ====
+# Two p-well pockets in one deep n-well, at GN and at REFN, parted by n-well; the reference diode
+# sits beside the floating device in the same orientation and finger width.
+set y [expr {[lindex $nring 3] + 4.0}]
+set dband [band [expr {$BX + 2.2}] $y {
+    {refn2 nfet_01v8_lvt 5.63 0.5 1 REFN BIASN BIASN 1}
+    {floatn nfet_01v8_lvt 5.63 0.5 2 GN GP BIASN 0 4.4}
+} {VDD}]
+lassign [dict get $dband devs] refn2 floatn
+foreach dev [list $refn2 $floatn] net {REFN GN} {
+    lassign [dict get $dev box] x1 y1 x2 y2
+    set pocket [list [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]]
+    ptapring {*}$pocket
+    tapbus $dband $net [lindex $pocket 0]
+    lappend pockets $pocket
+}
+set dnw2 [list [expr {[lindex $pockets 0 0] - 2.15}] [expr {[lindex $pockets 0 1] - 2.15}] \
+    [expr {[lindex $pockets 1 2] + 2.15}] [expr {[lindex $pockets 1 3] + 2.15}]]
+at {*}$dnw2
+sky130::deep_nwell_draw
+# Part the pockets with n-well
+set mid [expr {([lindex $pockets 0 2] + [lindex $pockets 1 0]) / 2}]
+rect nwell [expr {$mid - 0.6}] [lindex $dnw2 1] [expr {$mid + 0.6}] [lindex $dnw2 3]
+tapbus $dband VDD [expr {[lindex $dnw2 0] - 0.03}]
+
+# ==== Stage 3: the floating PMOS and its reference diode, each in its own n-well ====
+# Beside the deep n-well of their NMOS twins, 4.5 um from it, so that GN and GP stay short
+set y [expr {[lindex $dnw2 3] + 0.4 + 4.5 + 0.265 + 0.9}]
+set gband [band $BX $y {
+    {refp2 pfet_01v8_lvt 6.98 0.35 1 REFP BIASP BIASP 1}
+    {floatp pfet_01v8_lvt 6.98 0.35 2 GP GN BIASP 0 4.0}
+}]
+foreach dev [dict get $gband devs] net {REFP GP} {
+    lassign [dict get $dev box] x1 y1 x2 y2
+    set well [list [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]]
+    nwellring {*}$well
+    tapbus $gband $net [lindex $well 0]
+}
+set gtop [expr {[lindex $well 3] + 0.265}]
+
+# ==== Stages 2 and 3: PMOS in an n-well at VDD ====
+# GP's devices first, nearest the floating pair. Stage 2's source into GP: the four units and their
+# diode interdigitated, the diode in the middle.
+set y [expr {$gtop + 1.27 + 0.265 + 0.9}]
+set pbands {}
+foreach specs {
+    {{source2a pfet_01v8 15.94 2 2 VDD GP PLOCAL 0} {source2b pfet_01v8 15.94 2 2 VDD GP PLOCAL 0}
+     {local2 pfet_01v8 15.94 2 2 VDD PLOCAL PLOCAL 1}
+     {source2c pfet_01v8 15.94 2 2 VDD GP PLOCAL 0} {source2d pfet_01v8 15.94 2 2 VDD GP PLOCAL 0}}
+    {{refp1 pfet_01v8_lvt 6.98 0.35 1 VDD REFP REFP 1} {outp pfet_01v8_lvt 6.98 0.35 20 VDD VOUT GP 0}}
+    {{source3 pfet_01v8 3.67 1 1 VDD BIASN PBIAS 0}}
+    {{input2 pfet_01v8 6.595 0.5 4 VDD SIGNAL OUT1 0}}
+} {
+    set b [band $BX $y $specs]
+    lappend pbands $b
+    set y [expr {[dict get $b top] + 1.0}]
+    # An n-tap between bands keeps every finger within 15 um of a tap.
+    lappend taplines $y
+    set y [expr {$y + 1.0}]
+}
+set right [tcl::mathfunc::max {*}[lmap b $pbands {dict get $b right}]]
+set pring [list [expr {$BX - 0.9}] [expr {[dict get [lindex $pbands 0] bottom] - 0.9}] [expr {$right + 0.9}] [expr {$y - 1.1}]]
+nwellring {*}$pring
+foreach ty [lrange $taplines 0 end-1] {
+    tapline nsc nsd [lindex $pring 0] [lindex $pring 2] $ty
+}
+foreach b $pbands { tapbus $b VDD [lindex $pring 0] }
+
+
+# ==== Miller capacitors on metal3 and metal4 ====
+# Placed over the spine and stages 2 and 3, clear of the input pair. The top plates (metal4) are
+# OUT1 and Z, the bottom plates (metal3) VOUT. Each plate comes down to metal2 through a tab.
+proc mim {name w l nx ny x y} {
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    foreach {key value} [list w $w l $l nx $nx ny $ny] { dict set p $key $value }
+    at $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
+    select cell $name
+    lassign [lmap v [box values] {expr {$v * 0.005}}] x1 y1 x2 y2
+    move e [um [expr {$x - $x1}]]
+    move n [um [expr {$y - $y1}]]
+    select clear
+    return [list [expr {$x + ($x2 - $x1) / 2}] [expr {$y + ($y2 - $y1) / 2}]]
+}
+# Step metal4 down to metal2
+proc m4tom2 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 1.05}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    m3tom2 $x [expr {$y - 0.7}]
+}
+proc m3tom2 {x y} {
+    at [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    sky130::via2_draw
+}
+
+# Cm1: 2 x 2 plates of 24 x 24 um
+lassign [mim cm1 24 24 2 2 [expr {$linex(VDD) - 1.0}] [expr {[lindex $dnw2 3] + 0.5}]] cx cy
+# Join the top plates below
+foreach sx {-14.52 12.54} {
+    rect metal4 [expr {$cx + $sx}] [expr {$cy - 26.6}] [expr {$cx + $sx + 0.52}] [expr {$cy - 25.5}]
+}
+rect metal4 [expr {$cx - 14.52}] [expr {$cy - 27.2}] [expr {$cx + 13.06}] [expr {$cy - 26.0}]
+# Join the bottom plates across
+foreach sy {-20 18} {
+    rect metal3 [expr {$cx - 0.7}] [expr {$cy + $sy}] [expr {$cx + 0.7}] [expr {$cy + $sy + 2}]
+}
+set cm1top [list [expr {$cx + 8.0}] [expr {$cy - 26.6}]]
+rect metal3 [expr {$cx - 8.0}] [expr {$cy - 28.8}] [expr {$cx - 7.0}] [expr {$cy - 24.9}]
+set cm1bottom [list [expr {$cx - 7.5}] [expr {$cy - 28.4}]]
+m4tom2 {*}$cm1top
+set y [expr {[lindex $cm1top 1] - 0.7}]
+hbus $y [lindex $cm1top 0] $linex(OUT1)
+spinevia OUT1 $y
+m3tom2 {*}$cm1bottom
+hbus [lindex $cm1bottom 1] [lindex $cm1bottom 0] $linex(VOUT)
+spinevia VOUT [lindex $cm1bottom 1]
+
+# Cm2, 22 x 22 um, beside the output NMOS and the nulling NMOS, reached by their VOUT and Z buses
+foreach b $nbands {
+    if {[dict exists $b bus_VOUT]} { set outnband $b }
+    if {[dict exists $b bus_Z]} { set mzband $b }
+}
+set yv [dict get $outnband bus_VOUT]
+set yz [dict get $mzband bus_Z]
+set x [expr {[lindex $nring 2] + 2.5}]
+lassign [mim cm2 22 22 1 1 $x [expr {($yv + $yz) / 2 - 11.2}]] cx cy
+set xt [expr {$cx - 13.6}]
+rect metal4 [expr {$xt - 0.3}] [expr {$yz + 0.4}] [expr {$cx - 11.0}] [expr {$yz + 1.0}]
+m4tom2 $xt [expr {$yz + 0.7}]
+hbus $yz [lindex [dict get [lindex [dict get $mzband devs] 0] strips] 0] $xt
+rect metal3 [expr {$xt - 0.3}] [expr {$yv - 0.3}] [expr {$cx - 11.5}] [expr {$yv + 0.3}]
+m3tom2 $xt $yv
+hbus $yv [lindex [dict get [lindex [dict get $outnband devs] 1] strips] 0] $xt
+
+# ==== Stage 1 to the spine ====
+# Take OUT1 across the gap
+set y [expr {[lindex $pairdnw 3] + 3.25}]
+hbus $y $colx(OUT1) $linex(OUT1)
+via1 $colx(OUT1) $y
+spinevia OUT1 $y
+# Take TAIL and VDD across
+hbus $b0(TAIL) $colx(TAIL) $linex(TAIL)
+spinevia TAIL $b0(TAIL)
+hbus $c0(VDD) $colx(VDD) $linex(VDD)
+spinevia VDD $c0(VDD)
+# Tie the island's ring to VDD
+set y [expr {$Y0 + 15.3}]
+hbus $y [expr {[lindex $pairdnw 2] + 0.03}] $linex(VDD)
+tapvia [expr {[lindex $pairdnw 2] + 0.03}] $y
+spinevia VDD $y
+
+# ==== Spine lines ====
+foreach net $spinenets {
+    set ys [lsort -real $spiney($net)]
+    vline $linex($net) [lindex $ys 0] [lindex $ys end] [expr {$net in {VDD VSS} ? 0.8 : 0.4}]
+}
+
+# ==== Labels ====
+# Label the ports in order, then the probed nets
+foreach net {VDD VSS} {
+    netlabel $net metal1 $linex($net) [lindex [lsort -real $spiney($net)] 0] 1
+}
+netlabel INP metal1 $colx(INP) $b0(gate_INP) 1
+netlabel INN metal1 $colx(INN) $b0(gate_INN) 1
+foreach net {VOUT NBIAS NCAS PBIAS} {
+    netlabel $net metal1 $linex($net) [lindex [lsort -real $spiney($net)] 0] 1
+}
+foreach net {OUT1 GN GP Z TAIL BIASP BIASN} {
+    netlabel $net metal1 $linex($net) [lindex [lsort -real $spiney($net)] 0]
+}
+
+# ==== Write ====
+select top cell
+gds write core.gds
+puts "core: [lmap v [box values] {expr {$v * 0.005}}] um"

@@ -11,7 +11,6 @@ Xdut vdd 0 iref vcm vin vout range beadriver
 Rload vout vcm 10k
 Cload vout 0 20p
 
-.include spice/core.spice
 .include spice/beadriver.spice
 
 * Replicas of core devices

@@ -18,7 +18,6 @@ Vunit_dc unit_dc 0 0
 Rideal unit_top ideal_out 10k
 Cideal ideal_out 0 1p
 
-.include spice/core.spice
 .include spice/beadriver.spice
 
 .control

@@ -14,7 +14,6 @@ Cload vout 0 20p
 Vprobe x vout dc 0 ac 1
 Iprobe 0 x dc 0 ac 0
 
-.include spice/core.spice
 .include spice/beadriver.spice
 
 .control

@@ -10,7 +10,6 @@ Xdut vdd 0 iref vcm vin vout range beadriver
 Rload vout vcm 10k
 Cload vout 0 20p
 
-.include spice/core.spice
 .include spice/beadriver.spice
 
 * Replicas of the floating pair

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The review of the plan found DR1 to DR9, and the review of the first cut on the schematic, at the four
+locked corners and at the crossings, found DR10 to DR15. Each row gives the failing case, its severity, the
+fix and the test or run that covers it, with its figure at the worst corner.
+
+Unless a row says otherwise, figures are from the whole run ``signoff run signoff/beadriver.toml`` of the
+commit that last changed this table. That run simulates the core drawn and extracted (capacitance only),
+with the bias cell, the chain and the range switch as schematics. "Crossings" are from ``make crossings``,
+recorded in the crossings record (``doc/crossings.md``). The core's own configuration,
+``signoff run signoff/core.toml``, gives DRC, LVS and its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 28 38
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, figure
+   * - DR1: with pfet_01v8 the class-AB reference stacks need 2.1 to 2.5 V at tt, idle, so the floating
+       pair cuts off
+     - high
+     - PMOS half of the output stage in pfet_01v8_lvt, floating devices and upper diodes in source-tied
+       wells
+     - dc bench, rows class_ab_margin_p and class_ab_margin_n (at least 100 mV): 165.2 and 131.3 mV at ss,
+       1.62 V, -40 C; stretch row output_quiescent: 191.6 to 401.3 uA
+   * - DR2: a nulling NMOS beside GP, or with a regular threshold, turns off with the signal at 1 Vpp
+     - high
+     - lvt NMOS between Cm2 and GN, gate at VDD
+     - dc bench, stretch row nulling_resistance over the 1 Vpp swing, from a replica of the device:
+       0.60 kOhm at most, ss, 1.62 V, 85 C
+   * - DR3: the tail is crushed at ss, 1.62 V, -40 C with short units and the body at VSS
+     - high
+     - pair units of 1.5 um in a deep-n-well p-well with the body at the common source
+     - dc bench, row tail_headroom (at least 50 mV), from a replica of the tail: 65.1 mV at ss, 1.62 V,
+       -40 C
+   * - DR4: regular transmission gates are off at mid-supply, a pole at the -1 range's crossover
+     - high
+     - lvt gates, L = 0.5 um, n halves 2 um and p halves 6.2 um (bodies at the rails since DR10)
+     - switch bench, row switch_resistance (at most 20 kOhm): 4.17 kOhm at ss, 1.62 V, -40 C
+   * - DR5: the composite's offset is set by its heaviest unit, so 25 um2 gives about 11 mV at 3 sigma
+     - medium
+     - the sizing script weighs each unit and sizes the pair for 3 sigma at most 7 mV
+     - sizing tests (a uniform channel returns the area law; weights 0.80 and 0.68); dc bench, row offset
+       (at most 9 mV): 4.93 mV, mean and 3 sigma of 30 samples at tt
+   * - DR6: the THD budget used the loop gain at 10 kHz for every harmonic, so HD3 read -63.5 dBc at ss hot
+     - medium
+     - harmonics budgeted at their own frequency: open-loop HD2 at most -45 dBc and HD3 at most -49 dBc
+     - stage3_hd bench at ss, 1.62 V, 85 C: HD2 -47.3 dBc (met), HD3 -43.1 dBc (open, five sizings in the
+       design notes); thd rows: -128.5 dBc (-1) and -120.1 dBc (-4) at ss, 1.62 V, 85 C
+   * - DR7: one unit at the drain gives the composite only 4/3 of a unit's Early voltage
+     - low
+     - three units at the drain and one at the source, chosen on the composite bench
+     - composite bench, stretch rows composite_early_n and composite_early_p: 2.98 to 3.30 times the
+       unit's (n), 3.55 to 3.59 (p), at the corners and the crossings
+   * - DR8: Cm2 can take the whole current of stage2's fixed side in a step
+     - medium
+     - Cm2 from the real gm2; a fixed sink of half the floating current bypasses the signal mirror
+     - settle bench, both directions, row settling_m4: 1.07 us at worst (row 2.5, plan 1.8); stretch row
+       floating_current from replicas: 7.4 uA at least, ff, 1.98 V, -40 C
+   * - DR9: a sample-by-sample comparison reads the loop's phase at 10 kHz as 0.8 to 1.25% of gain error
+     - medium
+     - gain from fitted sine amplitudes over whole settled periods
+     - measurement tests (a sine lagging 0.7 deg with a gain of exactly -4 reads under 0.01%); function
+       bench: 0.053% at worst, ff, 1.98 V, -40 C
+   * - DR10: a switch body at its tap forward-biases the open gate's INN junction, so THD in -1 reads
+       -92 dBc at 85 C
+     - medium
+     - NMOS bodies at VSS, PMOS wells at VDD
+     - switch bench, row switch_leakage (at most 20 pA): 1.25 pA at ss, 1.62 V, 85 C; the fault
+       switch_bodies_at_taps fails the row (1.78 nA at ss, 1.62 V, 85 C in a single bench run); thd rows as DR6
+   * - DR11: stage2's cascoded GP source is in triode when hot, so stage2 reads 20.6 dB at ff, 1.62 V,
+       85 C and the open-loop gain 90.4 dB
+     - medium
+     - four plain pfet_01v8 units of 31.88/2 um at i_f 5 with their own diode, and a signal mirror of 4 um
+     - openloop bench, row stage2_gain (at least 35 dB): 39.2 dB at ss, 1.62 V, 85 C; crossings: 35.8 dB
+       and an open-loop gain of 105.5 dB at ff, 1.62 V, 85 C (schematic core)
+   * - DR12: the dc and settle benches read devices inside the core by name, which extraction renumbers
+     - high
+     - node-only benches; headroom, quiescent current, nulling resistance and floating current from
+       bench-side replicas driven from the labelled nodes TAIL, BIASP, BIASN, GP, GN and Z
+     - the whole run prints every row at every corner and sample with the core extracted; replica
+       figures equal the device figures to five digits at the four corners (design notes); a test keeps
+       the replicas' sizes and nets equal to the sizing and the netlists
+   * - DR13: the floating NMOS and its reference diode need isolated p-wells, or LVS fails and the NMOS
+       stack margin drops to about -15 mV at ss, -40 C
+     - medium
+     - a second deep n-well with two p-well pockets (GN, REFN), ringed at VDD
+     - core.toml: LVS match with GN and REFN distinct; dc bench on the extracted core, row
+       class_ab_margin_n: 131.3 mV at ss, 1.62 V, -40 C
+   * - DR14: the kit's MIM generator stops at 30 um, so Cm1 as one 48 um plate can't be drawn
+     - medium
+     - Cm1 as four 24 x 24 um plates in the schematic and a 2 x 2 array in the layout
+     - core.toml: LVS match, the layout fault cm1_bottom_plate_on_out1 fails LVS; openloop bench on the
+       extracted core: 64.9 deg and 17.0 dB at worst in range -1 (rows 45 deg and 10 dB)
+   * - DR15: the loop-probe runs do not give stage3's gain as a node ratio
+     - low
+     - stage gains from a closed-loop AC run driven from VIN at 0.1 Hz
+     - openloop bench, row stage_gain_sum (at most 0.5 dB): the three gains add up to the open-loop gain
+       within 0.061 dB at every corner, 0.081 dB at the crossings

@@ -3,9 +3,9 @@
 * capacitor grounds, so the AC current of the drain source is g_ds at a fixed gate.
 * The n-channel devices sit at VDS 0.5 V with the body at the source, the p-channel devices
 * at VSD = VSG, where the load sits. Unit sizes follow sizing/cells/comp_n.py and comp_p.py.
+* Sizes are typed as numbers, as the cells give them: the kit bins pfet_01v8 at L = 0.5 um, and a
+* length given as an expression can fall in the other bin, whose ss corner differs.
 .param current = 10u
-.param width_n = 24.95 length_n = 1.5
-.param width_p = 17.59 length_p = 0.5
 Vdd vdd 0 {vdd}
 
 * n unit
@@ -14,9 +14,9 @@ Lsn_unit sgn_unit gn_unit 1e12
 Cgn_unit gn_unit 0 1
 Vdn_unit dsn_unit 0 dc 0.5 ac 1
 Vmn_unit dsn_unit dn_unit 0
-Xn_unit dn_unit gn_unit 0 0 sky130_fd_pr__nfet_01v8_lvt L={length_n} W={width_n} nf=1
-+ ad={width_n * 0.29} as={width_n * 0.29} pd={2 * (width_n + 0.29)} ps={2 * (width_n + 0.29)}
-+ nrd={0.29 / width_n} nrs={0.29 / width_n} sa=0 sb=0 sd=0
+Xn_unit dn_unit gn_unit 0 0 sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
++ ad=7.2355 as=7.2355 pd=50.48 ps=50.48
++ nrd=0.011623 nrs=0.011623 sa=0 sb=0 sd=0
 
 * n composite, one unit at the drain and three at the source
 Bsn_d1s3 sgn_d1s3 0 v = 0.55 + 1e8 * ({current} - i(Vmn_d1s3))
@@ -24,37 +24,26 @@ Lsn_d1s3 sgn_d1s3 gn_d1s3 1e12
 Cgn_d1s3 gn_d1s3 0 1
 Vdn_d1s3 dsn_d1s3 0 dc 0.5 ac 1
 Vmn_d1s3 dsn_d1s3 dn_d1s3 0
-Xn_d1s3_1 dn_d1s3 gn_d1s3 in_d1s3 0 sky130_fd_pr__nfet_01v8_lvt L={length_n} W={width_n} nf=1
-+ ad={width_n * 0.29} as={width_n * 0.29} pd={2 * (width_n + 0.29)} ps={2 * (width_n + 0.29)}
-+ nrd={0.29 / width_n} nrs={0.29 / width_n} sa=0 sb=0 sd=0
-Xn_d1s3_2 in_d1s3 gn_d1s3 0 0 sky130_fd_pr__nfet_01v8_lvt L={length_n} W={width_n} nf=1
-+ ad={width_n * 0.29} as={width_n * 0.29} pd={2 * (width_n + 0.29)} ps={2 * (width_n + 0.29)}
-+ nrd={0.29 / width_n} nrs={0.29 / width_n} sa=0 sb=0 sd=0
-Xn_d1s3_3 in_d1s3 gn_d1s3 0 0 sky130_fd_pr__nfet_01v8_lvt L={length_n} W={width_n} nf=1
-+ ad={width_n * 0.29} as={width_n * 0.29} pd={2 * (width_n + 0.29)} ps={2 * (width_n + 0.29)}
-+ nrd={0.29 / width_n} nrs={0.29 / width_n} sa=0 sb=0 sd=0
-Xn_d1s3_4 in_d1s3 gn_d1s3 0 0 sky130_fd_pr__nfet_01v8_lvt L={length_n} W={width_n} nf=1
-+ ad={width_n * 0.29} as={width_n * 0.29} pd={2 * (width_n + 0.29)} ps={2 * (width_n + 0.29)}
-+ nrd={0.29 / width_n} nrs={0.29 / width_n} sa=0 sb=0 sd=0
+Xn_d1s3_1 dn_d1s3 gn_d1s3 in_d1s3 0 sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
++ ad=7.2355 as=7.2355 pd=50.48 ps=50.48
++ nrd=0.011623 nrs=0.011623 sa=0 sb=0 sd=0
+Xn_d1s3_2 in_d1s3 gn_d1s3 0 0 sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
++ ad=7.2355 as=7.2355 pd=50.48 ps=50.48
++ nrd=0.011623 nrs=0.011623 sa=0 sb=0 sd=0
+Xn_d1s3_3 in_d1s3 gn_d1s3 0 0 sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
++ ad=7.2355 as=7.2355 pd=50.48 ps=50.48
++ nrd=0.011623 nrs=0.011623 sa=0 sb=0 sd=0
+Xn_d1s3_4 in_d1s3 gn_d1s3 0 0 sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
++ ad=7.2355 as=7.2355 pd=50.48 ps=50.48
++ nrd=0.011623 nrs=0.011623 sa=0 sb=0 sd=0
 
-* n composite as comp_n draws it, three units at the drain and one at the source
+* n composite cell, three units at the drain and one at the source
 Bsn_d3s1 sgn_d3s1 0 v = 0.55 + 1e8 * ({current} - i(Vmn_d3s1))
 Lsn_d3s1 sgn_d3s1 gn_d3s1 1e12
 Cgn_d3s1 gn_d3s1 0 1
 Vdn_d3s1 dsn_d3s1 0 dc 0.5 ac 1
 Vmn_d3s1 dsn_d3s1 dn_d3s1 0
-Xn_d3s1_1 dn_d3s1 gn_d3s1 in_d3s1 0 sky130_fd_pr__nfet_01v8_lvt L={length_n} W={width_n} nf=1
-+ ad={width_n * 0.29} as={width_n * 0.29} pd={2 * (width_n + 0.29)} ps={2 * (width_n + 0.29)}
-+ nrd={0.29 / width_n} nrs={0.29 / width_n} sa=0 sb=0 sd=0
-Xn_d3s1_2 dn_d3s1 gn_d3s1 in_d3s1 0 sky130_fd_pr__nfet_01v8_lvt L={length_n} W={width_n} nf=1
-+ ad={width_n * 0.29} as={width_n * 0.29} pd={2 * (width_n + 0.29)} ps={2 * (width_n + 0.29)}
-+ nrd={0.29 / width_n} nrs={0.29 / width_n} sa=0 sb=0 sd=0
-Xn_d3s1_3 dn_d3s1 gn_d3s1 in_d3s1 0 sky130_fd_pr__nfet_01v8_lvt L={length_n} W={width_n} nf=1
-+ ad={width_n * 0.29} as={width_n * 0.29} pd={2 * (width_n + 0.29)} ps={2 * (width_n + 0.29)}
-+ nrd={0.29 / width_n} nrs={0.29 / width_n} sa=0 sb=0 sd=0
-Xn_d3s1_4 in_d3s1 gn_d3s1 0 0 sky130_fd_pr__nfet_01v8_lvt L={length_n} W={width_n} nf=1
-+ ad={width_n * 0.29} as={width_n * 0.29} pd={2 * (width_n + 0.29)} ps={2 * (width_n + 0.29)}
-+ nrd={0.29 / width_n} nrs={0.29 / width_n} sa=0 sb=0 sd=0
+Xcn dn_d3s1 gn_d3s1 0 0 comp_n
 
 * p unit, drain follows the gate at DC
 Bsp_unit sgp_unit 0 v = v(vdd) - 0.75 - 1e8 * ({current} - i(Vmp_unit))
@@ -63,9 +52,9 @@ Cgp_unit gp_unit 0 1
 Edp_unit dfp_unit 0 gp_unit 0 1
 Vdp_unit dfp_unit dsp_unit 0 ac 1
 Vmp_unit dp_unit dsp_unit 0
-Xp_unit dp_unit gp_unit vdd vdd sky130_fd_pr__pfet_01v8 L={length_p} W={width_p} nf=1
-+ ad={width_p * 0.29} as={width_p * 0.29} pd={2 * (width_p + 0.29)} ps={2 * (width_p + 0.29)}
-+ nrd={0.29 / width_p} nrs={0.29 / width_p} sa=0 sb=0 sd=0
+Xp_unit dp_unit gp_unit vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=17.59 nf=1
++ ad=5.1011 as=5.1011 pd=35.76 ps=35.76
++ nrd=0.016487 nrs=0.016487 sa=0 sb=0 sd=0
 
 * p composite, one unit at the drain and three at the source
 Bsp_d1s3 sgp_d1s3 0 v = v(vdd) - 0.75 - 1e8 * ({current} - i(Vmp_d1s3))
@@ -74,38 +63,31 @@ Cgp_d1s3 gp_d1s3 0 1
 Edp_d1s3 dfp_d1s3 0 gp_d1s3 0 1
 Vdp_d1s3 dfp_d1s3 dsp_d1s3 0 ac 1
 Vmp_d1s3 dp_d1s3 dsp_d1s3 0
-Xp_d1s3_1 dp_d1s3 gp_d1s3 ip_d1s3 vdd sky130_fd_pr__pfet_01v8 L={length_p} W={width_p} nf=1
-+ ad={width_p * 0.29} as={width_p * 0.29} pd={2 * (width_p + 0.29)} ps={2 * (width_p + 0.29)}
-+ nrd={0.29 / width_p} nrs={0.29 / width_p} sa=0 sb=0 sd=0
-Xp_d1s3_2 ip_d1s3 gp_d1s3 vdd vdd sky130_fd_pr__pfet_01v8 L={length_p} W={width_p} nf=1
-+ ad={width_p * 0.29} as={width_p * 0.29} pd={2 * (width_p + 0.29)} ps={2 * (width_p + 0.29)}
-+ nrd={0.29 / width_p} nrs={0.29 / width_p} sa=0 sb=0 sd=0
-Xp_d1s3_3 ip_d1s3 gp_d1s3 vdd vdd sky130_fd_pr__pfet_01v8 L={length_p} W={width_p} nf=1
-+ ad={width_p * 0.29} as={width_p * 0.29} pd={2 * (width_p + 0.29)} ps={2 * (width_p + 0.29)}
-+ nrd={0.29 / width_p} nrs={0.29 / width_p} sa=0 sb=0 sd=0
-Xp_d1s3_4 ip_d1s3 gp_d1s3 vdd vdd sky130_fd_pr__pfet_01v8 L={length_p} W={width_p} nf=1
-+ ad={width_p * 0.29} as={width_p * 0.29} pd={2 * (width_p + 0.29)} ps={2 * (width_p + 0.29)}
-+ nrd={0.29 / width_p} nrs={0.29 / width_p} sa=0 sb=0 sd=0
+Xp_d1s3_1 dp_d1s3 gp_d1s3 ip_d1s3 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=17.59 nf=1
++ ad=5.1011 as=5.1011 pd=35.76 ps=35.76
++ nrd=0.016487 nrs=0.016487 sa=0 sb=0 sd=0
+Xp_d1s3_2 ip_d1s3 gp_d1s3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=17.59 nf=1
++ ad=5.1011 as=5.1011 pd=35.76 ps=35.76
++ nrd=0.016487 nrs=0.016487 sa=0 sb=0 sd=0
+Xp_d1s3_3 ip_d1s3 gp_d1s3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=17.59 nf=1
++ ad=5.1011 as=5.1011 pd=35.76 ps=35.76
++ nrd=0.016487 nrs=0.016487 sa=0 sb=0 sd=0
+Xp_d1s3_4 ip_d1s3 gp_d1s3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=17.59 nf=1
++ ad=5.1011 as=5.1011 pd=35.76 ps=35.76
++ nrd=0.016487 nrs=0.016487 sa=0 sb=0 sd=0
 
-* p composite as comp_p draws it, three units at the drain and one at the source
+* p composite cell, three units at the drain and one at the source
 Bsp_d3s1 sgp_d3s1 0 v = v(vdd) - 0.75 - 1e8 * ({current} - i(Vmp_d3s1))
 Lsp_d3s1 sgp_d3s1 gp_d3s1 1e12
 Cgp_d3s1 gp_d3s1 0 1
 Edp_d3s1 dfp_d3s1 0 gp_d3s1 0 1
 Vdp_d3s1 dfp_d3s1 dsp_d3s1 0 ac 1
 Vmp_d3s1 dp_d3s1 dsp_d3s1 0
-Xp_d3s1_1 dp_d3s1 gp_d3s1 ip_d3s1 vdd sky130_fd_pr__pfet_01v8 L={length_p} W={width_p} nf=1
-+ ad={width_p * 0.29} as={width_p * 0.29} pd={2 * (width_p + 0.29)} ps={2 * (width_p + 0.29)}
-+ nrd={0.29 / width_p} nrs={0.29 / width_p} sa=0 sb=0 sd=0
-Xp_d3s1_2 dp_d3s1 gp_d3s1 ip_d3s1 vdd sky130_fd_pr__pfet_01v8 L={length_p} W={width_p} nf=1
-+ ad={width_p * 0.29} as={width_p * 0.29} pd={2 * (width_p + 0.29)} ps={2 * (width_p + 0.29)}
-+ nrd={0.29 / width_p} nrs={0.29 / width_p} sa=0 sb=0 sd=0
-Xp_d3s1_3 dp_d3s1 gp_d3s1 ip_d3s1 vdd sky130_fd_pr__pfet_01v8 L={length_p} W={width_p} nf=1
-+ ad={width_p * 0.29} as={width_p * 0.29} pd={2 * (width_p + 0.29)} ps={2 * (width_p + 0.29)}
-+ nrd={0.29 / width_p} nrs={0.29 / width_p} sa=0 sb=0 sd=0
-Xp_d3s1_4 ip_d3s1 gp_d3s1 vdd vdd sky130_fd_pr__pfet_01v8 L={length_p} W={width_p} nf=1
-+ ad={width_p * 0.29} as={width_p * 0.29} pd={2 * (width_p + 0.29)} ps={2 * (width_p + 0.29)}
-+ nrd={0.29 / width_p} nrs={0.29 / width_p} sa=0 sb=0 sd=0
+Xcp dp_d3s1 gp_d3s1 vdd vdd comp_p
+
+* The composites are not listed cells since the core is drawn, so their netlists come in here.
+.include build/netlist/comp_n.spice
+.include build/netlist/comp_p.spice
 
 .control
 op

@@ -175,6 +175,8 @@ def test_composite_bench_units():
     print("the composite bench's typed-in units equal the composite cells'")
     from sizing.cells import comp_n, comp_p
     text = (ROOT / "benches" / "composite.sp").read_text()
-    typed = {key: float(value) for key, value in re.findall(r"(width_[np]|length_[np]) = (\S+)", text)}
-    assert typed == {"width_n": comp_n.unit()[0], "length_n": comp_n.unit()[1],
-                     "width_p": comp_p.unit()[0], "length_p": comp_p.unit()[1]}
+    typed = {}
+    for polarity, length, width in re.findall(r"^X([np])_\S+ .* L=(\S+) W=(\S+)", text, re.M):
+        typed.setdefault(polarity, set()).add((float(width), float(length)))
+    assert typed == {"n": {comp_n.unit()}, "p": {comp_p.unit()}}
+    assert len(re.findall(r"^X[np]_", text, re.M)) == 10

@@ -237,3 +237,15 @@ met while drawing it, each with its cause and fix.
 
 The planted layout fault (`tests/faults/cm1_bottom_plate_on_out1.patch`) takes Cm1's bottom plates to
 OUT1; LVS refuses it.
+
+## Composite bench and the kit's length bins
+
+When the core was drawn, the composite cells stopped being listed cells, and the composite bench first
+built the three-at-the-drain orientation from kit devices with sizes given as parameters. Its pfet_01v8
+composite then read an Early voltage of 36.7 V at ss, 1.62 V, -40 C against 32.1 V for the cell. The
+kit bins pfet_01v8 at L = 0.5 um exactly, and a length given as an expression fell into the other bin,
+whose ss corner differs (the same deck with the length typed as a number reads 32.1 V again, and tt is
+unchanged). The bench now includes the cells' netlists for that orientation and types every size as a
+number, as the cells and the extracted core give them; a test reads those numbers back against the
+sizing. The unit pfet_01v8 moved with it, from 10.28 to 9.81 V at ss, 1.62 V, -40 C, and the ratio of
+the p composite now reads 3.28 to 3.67 over the corners.

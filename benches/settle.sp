@@ -23,7 +23,7 @@ Efloatp_g floatp_g 0 xdut.x1.xcore.biasp 0 1
 Efloatp_s floatp_s 0 xdut.x1.xcore.gp 0 1
 Efloatp_d floatp_drive 0 xdut.x1.xcore.gn 0 1
 Vfloatp floatp_d floatp_drive 0
-Xreplica_stage3_mfloatp floatp_d floatp_g floatp_s floatp_s sky130_fd_pr__pfet_01v8_lvt L=0.35 W=13.96 nf=1
+Xreplica_stage3_mfloatp floatp_d floatp_g floatp_s floatp_s sky130_fd_pr__pfet_01v8_lvt L=0.35 W=27.92 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
 

@@ -45,43 +45,37 @@ C {lab_pin.sym} 120 80 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 120 110 0 1 {name=l20 lab=VSS}
 T {two n units, half the floating current} 160 70 0 0 0.2 0.2 {}
 T {Source into GP: plain and long, so it fits one output Vsg under VDD} 600 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -360 0 0 {name=MLOCAL L=2 W=31.88 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -360 0 0 {name=MLOCAL L=2 W=63.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 1 {name=l21 lab=PLOCAL}
 C {lab_pin.sym} 680 -360 0 0 {name=l22 lab=PLOCAL}
 C {lab_pin.sym} 720 -360 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 720 -390 0 1 {name=l24 lab=VDD}
-T {source diode, i_f 5} 760 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -240 0 0 {name=MFEEDCAS L=1 W=3.36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -270 0 1 {name=l25 lab=PLOCAL}
-C {lab_pin.sym} 680 -240 0 0 {name=l26 lab=NCAS}
-C {lab_pin.sym} 720 -240 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 720 -210 0 1 {name=l28 lab=FEED}
-T {cascode at the bias density} 760 -250 0 0 0.2 0.2 {}
+T {source diode, i_f 2.5} 760 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -120 0 0 {name=MFEED L=1 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -150 0 1 {name=l29 lab=FEED}
+C {lab_pin.sym} 720 -150 0 1 {name=l29 lab=PLOCAL}
 C {lab_pin.sym} 680 -120 0 0 {name=l30 lab=NBIAS}
 C {lab_pin.sym} 720 -120 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 720 -90 0 1 {name=l32 lab=VSS}
 T {one n unit feeds the diode} 760 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -360 0 0 {name=MSOURCE1 L=2 W=31.88 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -360 0 0 {name=MSOURCE1 L=2 W=63.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l33 lab=GP}
 C {lab_pin.sym} 980 -360 0 0 {name=l34 lab=PLOCAL}
 C {lab_pin.sym} 1020 -360 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 1020 -390 0 1 {name=l36 lab=VDD}
 T {copy of the diode, 1 of 4} 1060 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -360 0 0 {name=MSOURCE2 L=2 W=31.88 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -360 0 0 {name=MSOURCE2 L=2 W=63.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -330 0 1 {name=l37 lab=GP}
 C {lab_pin.sym} 1280 -360 0 0 {name=l38 lab=PLOCAL}
 C {lab_pin.sym} 1320 -360 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 1320 -390 0 1 {name=l40 lab=VDD}
 T {copy of the diode, 2 of 4} 1360 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -360 0 0 {name=MSOURCE3 L=2 W=31.88 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -360 0 0 {name=MSOURCE3 L=2 W=63.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 1 {name=l41 lab=GP}
 C {lab_pin.sym} 1580 -360 0 0 {name=l42 lab=PLOCAL}
 C {lab_pin.sym} 1620 -360 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 1620 -390 0 1 {name=l44 lab=VDD}
 T {copy of the diode, 3 of 4} 1660 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -360 0 0 {name=MSOURCE4 L=2 W=31.88 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -360 0 0 {name=MSOURCE4 L=2 W=63.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -330 0 1 {name=l45 lab=GP}
 C {lab_pin.sym} 1880 -360 0 0 {name=l46 lab=PLOCAL}
 C {lab_pin.sym} 1920 -360 0 1 {name=l47 lab=VDD}

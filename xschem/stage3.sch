@@ -28,7 +28,7 @@ C {lab_pin.sym} 120 -240 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 120 -210 0 1 {name=l8 lab=VSS}
 T {20x the reference: quiescent current} 160 -250 0 0 0.2 0.2 {}
 T {Floating pair} 0 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -60 0 0 {name=MFLOATP L=0.35 W=13.96 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -60 0 0 {name=MFLOATP L=0.35 W=27.92 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -90 0 1 {name=l9 lab=GP}
 C {lab_pin.sym} 80 -60 0 0 {name=l10 lab=BIASP}
 C {lab_pin.sym} 120 -60 0 1 {name=l11 lab=GP}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 680 -360 0 0 {name=l18 lab=REFP}
 C {lab_pin.sym} 720 -360 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 720 -330 0 1 {name=l20 lab=REFP}
 T {i_f 5: stack headroom} 760 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -240 0 0 {name=MREFP2 L=0.35 W=6.98 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -240 0 0 {name=MREFP2 L=0.35 W=13.96 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -270 0 1 {name=l21 lab=REFP}
 C {lab_pin.sym} 680 -240 0 0 {name=l22 lab=BIASP}
 C {lab_pin.sym} 720 -240 0 1 {name=l23 lab=REFP}

@@ -20,11 +20,13 @@ SINK_UNITS = 2
 SIGNAL_LENGTH_UM = 4.0
 
 # Source into GP: plain long devices at a low inversion level, with their own diode fed
-# by one cascoded n unit. GP sits only one output-device Vsg under VDD (0.29 V at ff,
-# 1.62 V, 85 C), where a cascoded source at the bias lines' density is in triode.
+# by one n unit. GP sits only one output-device Vsg under VDD (0.23 V at fs, 1.62 V, 85 C
+# at the swing's peak), where a cascoded source at the bias lines' density is in triode.
+# The feed has no cascode: its drain is the diode's fixed level, and a cascode there has
+# no room at 1.62 V when cold.
 SOURCE_MODEL = bias.PMOS
 SOURCE_LENGTH_UM = 2.0
-SOURCE_LEVEL = 5.0
+SOURCE_LEVEL = 2.5
 SOURCE_UNITS = 4
 
 
@@ -54,8 +56,6 @@ def devices():
         Device(CELL, "MSINKCAS", bias.CASCODE_MODEL[bias.NMOS],
                acm.snap(SINK_UNITS * bias.cascode_width(bias.NMOS)), unit, "cascode at the bias density"),
         Device(CELL, "MFEED", bias.NMOS, unit_n, unit, "one n unit feeds the source diode"),
-        Device(CELL, "MFEEDCAS", bias.CASCODE_MODEL[bias.NMOS], bias.cascode_width(bias.NMOS), unit,
-               "cascode at the bias density"),
         Device(CELL, "MLOCAL", SOURCE_MODEL, source, SOURCE_LENGTH_UM, f"source diode, i_f {SOURCE_LEVEL:g}"),
     ]
     for place in range(SOURCE_UNITS):

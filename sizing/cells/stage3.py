@@ -16,6 +16,12 @@ N_MODEL = "nfet_01v8_lvt"
 N_LENGTH_UM = 0.5
 N_LEVEL = acm.inversion_level(0.0)
 
+# The floating PMOS and its reference diode are twice as wide as the output pair's density
+# (i_f 2.5), in fingers of the output's width. Both move together, so the translinear loop
+# keeps its current, while the PMOS stack gains about 45 mV of room under VDD at sf, 1.62 V,
+# -40 C.
+P_FLOATING_WIDENING = 2
+
 # Floating devices carry twice, output devices twenty times the reference current
 FLOATING_RATIO = 2
 OUTPUT_RATIO = 20
@@ -28,18 +34,21 @@ def reference_width(model, length, level):
 
 def devices():
     reference_p = reference_width(P_MODEL, P_LENGTH_UM, P_LEVEL)
+    floating_p = acm.snap(P_FLOATING_WIDENING * reference_p)
+    floating_level = P_LEVEL / P_FLOATING_WIDENING
     reference_n = reference_width(N_MODEL, N_LENGTH_UM, N_LEVEL)
     return [
         Device(CELL, "MOUTP", P_MODEL, acm.snap(OUTPUT_RATIO * reference_p), P_LENGTH_UM,
                f"{OUTPUT_RATIO}x the reference: quiescent current"),
         Device(CELL, "MOUTN", N_MODEL, acm.snap(OUTPUT_RATIO * reference_n), N_LENGTH_UM,
                f"{OUTPUT_RATIO}x the reference: quiescent current"),
-        Device(CELL, "MFLOATP", P_MODEL, acm.snap(FLOATING_RATIO * reference_p), P_LENGTH_UM,
-               "2x the reference, well at its source"),
+        Device(CELL, "MFLOATP", P_MODEL, acm.snap(FLOATING_RATIO * floating_p), P_LENGTH_UM,
+               f"2x its diode, i_f {floating_level:g}, well at its source"),
         Device(CELL, "MFLOATN", N_MODEL, acm.snap(FLOATING_RATIO * reference_n), N_LENGTH_UM,
                "2x the reference, deep n-well at its source"),
         Device(CELL, "MREFP1", P_MODEL, reference_p, P_LENGTH_UM, f"i_f {P_LEVEL:g}: stack headroom"),
-        Device(CELL, "MREFP2", P_MODEL, reference_p, P_LENGTH_UM, "matches the floating device"),
+        Device(CELL, "MREFP2", P_MODEL, floating_p, P_LENGTH_UM,
+               f"matches the floating device, {P_FLOATING_WIDENING}x wide"),
         Device(CELL, "MSINK", bias.NMOS, bias.unit_width(bias.NMOS), bias.UNIT_LENGTH_UM, "one n unit"),
         Device(CELL, "MSOURCE", bias.PMOS, bias.unit_width(bias.PMOS), bias.UNIT_LENGTH_UM, "one p unit"),
         Device(CELL, "MREFN1", N_MODEL, reference_n, N_LENGTH_UM, "Vp-Vs 0: stack headroom"),

@@ -247,7 +247,7 @@ tapvia [lindex $loadring 2] $c1(VDD)
 # ==== Spine ====
 # Vertical metal1 lines of the nets that join the stages, between stage 1 and the devices of stages 2
 # and 3. OUT1, GN and GP sit at the far end from the supplies and VOUT.
-set spinenets {VDD VSS NBIAS NCAS PBIAS VOUT Z REFP REFN BIASP BIASN SINK2 FEED PLOCAL SIGNAL TAIL GN GP OUT1}
+set spinenets {VDD VSS NBIAS NCAS PBIAS VOUT Z REFP REFN BIASP BIASN SINK2 PLOCAL SIGNAL TAIL GN GP OUT1}
 # The tail sits between the island and the spine.
 set tailx [expr {[lindex $pairdnw 2] + 1.9}]
 set spinex [expr {$tailx + 1.58 + 2.1}]
@@ -366,8 +366,7 @@ set y 2.0
 set nbands {}
 foreach specs {
     {{sink2 nfet_01v8 3.36 1 1 VSS SINK2 NBIAS 0} {sinkcas2 nfet_01v8 3.36 1 2 SINK2 GN NCAS 0}}
-    {{feedcas2 nfet_01v8 3.36 1 1 FEED PLOCAL NCAS 0}}
-    {{feed2 nfet_01v8 1.68 1 1 VSS FEED NBIAS 0}}
+    {{feed2 nfet_01v8 1.68 1 1 VSS PLOCAL NBIAS 0}}
     {{sink3 nfet_01v8 1.68 1 1 VSS BIASP NBIAS 0}}
     {{diode2a nfet_01v8 6.72 4 1 VSS SIGNAL SIGNAL 1} {mirror2a nfet_01v8 6.72 4 1 VSS GN SIGNAL 0}
      {mirror2b nfet_01v8 6.72 4 1 VSS GN SIGNAL 0} {diode2b nfet_01v8 6.72 4 1 VSS SIGNAL SIGNAL 1}}
@@ -414,8 +413,8 @@ tapbus $dband VDD [expr {[lindex $dnw2 0] - 0.03}]
 # Beside the deep n-well of their NMOS twins, 4.5 um from it, so that GN and GP stay short
 set y [expr {[lindex $dnw2 3] + 0.4 + 4.5 + 0.265 + 0.9}]
 set gband [band $BX $y {
-    {refp2 pfet_01v8_lvt 6.98 0.35 1 REFP BIASP BIASP 1}
-    {floatp pfet_01v8_lvt 6.98 0.35 2 GP GN BIASP 0 4.0}
+    {refp2 pfet_01v8_lvt 6.98 0.35 2 REFP BIASP BIASP 1}
+    {floatp pfet_01v8_lvt 6.98 0.35 4 GP GN BIASP 0 4.0}
 }]
 foreach dev [dict get $gband devs] net {REFP GP} {
     lassign [dict get $dev box] x1 y1 x2 y2
@@ -431,9 +430,9 @@ set gtop [expr {[lindex $well 3] + 0.265}]
 set y [expr {$gtop + 1.27 + 0.265 + 0.9}]
 set pbands {}
 foreach specs {
-    {{source2a pfet_01v8 15.94 2 2 VDD GP PLOCAL 0} {source2b pfet_01v8 15.94 2 2 VDD GP PLOCAL 0}
-     {local2 pfet_01v8 15.94 2 2 VDD PLOCAL PLOCAL 1}
-     {source2c pfet_01v8 15.94 2 2 VDD GP PLOCAL 0} {source2d pfet_01v8 15.94 2 2 VDD GP PLOCAL 0}}
+    {{source2a pfet_01v8 15.94 2 4 VDD GP PLOCAL 0} {source2b pfet_01v8 15.94 2 4 VDD GP PLOCAL 0}
+     {local2 pfet_01v8 15.94 2 4 VDD PLOCAL PLOCAL 1}
+     {source2c pfet_01v8 15.94 2 4 VDD GP PLOCAL 0} {source2d pfet_01v8 15.94 2 4 VDD GP PLOCAL 0}}
     {{refp1 pfet_01v8_lvt 6.98 0.35 1 VDD REFP REFP 1} {outp pfet_01v8_lvt 6.98 0.35 20 VDD VOUT GP 0}}
     {{source3 pfet_01v8 3.67 1 1 VDD BIASN PBIAS 0}}
     {{input2 pfet_01v8 6.595 0.5 4 VDD SIGNAL OUT1 0}}
@@ -520,8 +519,8 @@ m3tom2 $xt $yv
 hbus $yv [lindex [dict get [lindex [dict get $outnband devs] 1] strips] 0] $xt
 
 # ==== Stage 1 to the spine ====
-# Take OUT1 across the gap
-set y [expr {[lindex $pairdnw 3] + 3.25}]
+# Take OUT1 across between the NMOS ring and the floating NMOS's deep n-well, where no bus runs
+set y [expr {[lindex $nring 3] + 2.0}]
 hbus $y $colx(OUT1) $linex(OUT1)
 via1 $colx(OUT1) $y
 spinevia OUT1 $y

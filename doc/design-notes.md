@@ -43,7 +43,7 @@ The design review budgets the output stage at HD2 <= -45 dBc and HD3 <= -49 dBc 
 stage3_hd bench reads -44.98 dBc and -40.8 dBc there. The DC transfer shows why: the pfet_01v8_lvt output
 device at 0.35 um has so low an output resistance that its current hardly changes over the swing, so the
 NMOS half carries the signal alone, and at 1.62 V both devices come within 0.2 V of triode at the ends of
-the swing. Four sizings were run on the whole driver at the four corners (HD2 / HD3 at ss, 85 C):
+the swing. The first four sizings were run on the whole driver at the four corners (HD2 / HD3 at ss, 85 C):
 
 | sizing | HD2 | HD3 | other effect |
 |---|---|---|---|
@@ -53,11 +53,16 @@ the swing. Four sizings were run on the whole driver at the four corners (HD2 / 
 | both halves at twice the density | -34.2 | -36.1 | NMOS stack margin 43 mV at ss, -40 C |
 
 The middle stage's new GP source (below) raised GN's and GP's impedance, and the kept sizing then read
--51.8 dBc for HD2, which meets its row, and -41.6 dBc for HD3 at ss, 1.62 V, 85 C. None of the five runs
-meets the HD3 figure, so that row stays open with the kept sizing's figure. The closed-loop THD
-rows hold at -92 dBc or lower at every corner, because the Cm2 loop around the output stage suppresses
-its distortion far more than the budget assumed. A longer PMOS half at the same headroom would need
-a lower inversion level and a gate several times wider, which loads GP; this is left for the corners step.
+-51.8 dBc for HD2, which met its row, and -41.6 dBc for HD3 at ss, 1.62 V, 85 C on the schematic; with
+the core extracted it read -47.3 and -43.1 dBc. The floating PMOS and its diode were then widened for the
+PMOS stack's room at sf, 1.62 V, -40 C (below). That sixth run reads -54.0 and -41.8 dBc on the schematic
+and -40.1 and -43.0 dBc with the core extracted. HD2 moves by 14 dB between the two netlists because the
+bench reads it from GN in the closed loop, where it is the small difference of the stage's own second
+harmonic and what Cm2's current adds at GN, so both rows stand open with the extracted figures. The
+closed-loop THD rows hold at -119 dBc or lower at every locked corner and -105 dBc or lower at every
+crossing, because the Cm2 loop around the output stage suppresses its distortion far more than the
+budget assumed. A longer PMOS half at the same headroom would need a lower inversion level and a gate
+several times wider, which loads GP.
 
 ## Middle stage mirror
 
@@ -249,3 +254,32 @@ unchanged). The bench now includes the cells' netlists for that orientation and 
 number, as the cells and the extracted core give them; a test reads those numbers back against the
 sizing. The unit pfet_01v8 moved with it, from 10.28 to 9.81 V at ss, 1.62 V, -40 C, and the ratio of
 the p composite now reads 3.28 to 3.67 over the corners.
+
+## Second review: the skewed processes at 1.62 V
+
+A review of the changed stage2, switch and chain, by a reviewer with no part in them, worked the kit's
+skewed processes (sf and fs) at 1.62 V through them, which the crossings had left out. Its figures, on
+the schematic with the source at i_f 5:
+
+| case | figure | limit or plan |
+|---|---|---|
+| stage2 gain at fs, 1.62 V, 85 C | 33.2 dB | own row 35 dB |
+| stage2 gain at fs, 1.8 V, 85 C | 34.7 dB | own row 35 dB |
+| PMOS reference stack at sf, 1.62 V, -40 C | 85.6 mV | own row 100 mV |
+| feed cascode of the GP source's diode, Vds - Vds,sat at ss, 1.62 V, -40 C | -48 mV | 100 mV of room |
+| GN sink cascode, Vds - Vds,sat at sf, 1.62 V, 85 C, output at +0.6 V | -51 mV | no row |
+
+At fs when hot the output PMOS needs only 0.234 V of Vsg at the swing's peak, which leaves the GP source
+0.09 V over its Vds,sat, and its output conductance (5.0 uS) becomes the largest at GN. Longer units at
+the same level bought 1.4 dB, twice the width at i_f 2.5 bought 2.5 dB. The fixes kept:
+- the GP source units and their diode at i_f 2.5 (63.75/2 um), and no cascode on the feed, whose drain
+  is the diode's fixed level;
+- the floating PMOS and its diode twice as wide (i_f 2.5, in fingers of the output's width), which moves
+  both sides of the translinear loop together, so the quiescent current stays, and gives the PMOS stack
+  about 45 mV more room under VDD.
+The crossings now include sf and fs at 1.62 V at both temperatures, and every row holds there with the
+core extracted: stage2 reads 38.7 dB at fs, 1.62 V, 85 C, the PMOS stack 127.2 mV at sf, 1.62 V, -40 C,
+and the NMOS stack 111.1 mV at fs, 1.62 V, -40 C (`make crossings`). The GN sink's cascode still touches
+its Vds,sat when hot at the swing's peak; no row depends on it, because the stage's gain is set by the
+mirror and the source at GN. Supply current at tt is 0.484 mA, over the plan's 0.45 mA target and under
+the specification's 0.6 mA.

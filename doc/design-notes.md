@@ -205,8 +205,9 @@ a driven end of the chain, which acts as a phase lead in the feedback factor. Th
 63.9 deg and 19.7 dB at that corner, and the noise bench 148.86 uVrms at ss, 85 C, so the noise row holds
 without more supply current. The wells' junctions load VIN and VOUT, estimated at 0.5 pF and 1 pF in the
 top level. Note that the n-well at VIN is reverse-biased only while VIN stays above VSS, which the
-input range of both gains keeps. The gain error is now at most 0.219% at every corner with three seed
-sets.
+input range of both gains keeps. With three seed sets the dc bench read at most 0.219% at every corner
+(schematic core, before the second review's changes); the whole sign-off run with the core extracted
+reads -0.198% to 0.186% for mean -/+ 3 sigma of 30 samples over the four corners.
 
 ## Core layout
 

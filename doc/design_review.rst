@@ -24,8 +24,8 @@ recorded in the crossings record (``doc/crossings.md``). The core's own configur
      - high
      - PMOS half of the output stage in pfet_01v8_lvt, floating devices and upper diodes in source-tied
        wells
-     - dc bench, rows class_ab_margin_p and class_ab_margin_n (at least 100 mV): 165.2 and 131.3 mV at ss,
-       1.62 V, -40 C; stretch row output_quiescent: 191.6 to 401.3 uA
+     - dc bench, rows class_ab_margin_p and class_ab_margin_n (at least 100 mV): 208.7 and 131.3 mV at ss,
+       1.62 V, -40 C; stretch row output_quiescent: 191.7 to 399.6 uA
    * - DR2: a nulling NMOS beside GP, or with a regular threshold, turns off with the signal at 1 Vpp
      - high
      - lvt NMOS between Cm2 and GN, gate at VDD
@@ -34,7 +34,7 @@ recorded in the crossings record (``doc/crossings.md``). The core's own configur
    * - DR3: the tail is crushed at ss, 1.62 V, -40 C with short units and the body at VSS
      - high
      - pair units of 1.5 um in a deep-n-well p-well with the body at the common source
-     - dc bench, row tail_headroom (at least 50 mV), from a replica of the tail: 65.1 mV at ss, 1.62 V,
+     - dc bench, row tail_headroom (at least 50 mV), from a replica of the tail: 65.0 mV at ss, 1.62 V,
        -40 C
    * - DR4: regular transmission gates are off at mid-supply, a pole at the -1 range's crossover
      - high
@@ -44,22 +44,22 @@ recorded in the crossings record (``doc/crossings.md``). The core's own configur
      - medium
      - the sizing script weighs each unit and sizes the pair for 3 sigma at most 7 mV
      - sizing tests (a uniform channel returns the area law; weights 0.80 and 0.68); dc bench, row offset
-       (at most 9 mV): 4.93 mV, mean and 3 sigma of 30 samples at tt
+       (at most 9 mV): 5.66 mV, mean and 3 sigma of 30 samples at tt
    * - DR6: the THD budget used the loop gain at 10 kHz for every harmonic, so HD3 read -63.5 dBc at ss hot
      - medium
      - harmonics budgeted at their own frequency: open-loop HD2 at most -45 dBc and HD3 at most -49 dBc
-     - stage3_hd bench at ss, 1.62 V, 85 C: HD2 -47.3 dBc (met), HD3 -43.1 dBc (open, five sizings in the
-       design notes); thd rows: -128.5 dBc (-1) and -120.1 dBc (-4) at ss, 1.62 V, 85 C
+     - stage3_hd bench at ss, 1.62 V, 85 C: HD2 -40.1 dBc and HD3 -43.0 dBc, both open (six sizings in the
+       design notes); thd rows: -127.7 dBc (-1) and -119.4 dBc (-4) at ss, 1.62 V, 85 C
    * - DR7: one unit at the drain gives the composite only 4/3 of a unit's Early voltage
      - low
      - three units at the drain and one at the source, chosen on the composite bench
      - composite bench, stretch rows composite_early_n and composite_early_p: 2.98 to 3.30 times the
-       unit's (n), 3.55 to 3.59 (p), at the corners and the crossings
+       unit's (n), 3.28 to 3.68 (p), at the corners and the crossings
    * - DR8: Cm2 can take the whole current of stage2's fixed side in a step
      - medium
      - Cm2 from the real gm2; a fixed sink of half the floating current bypasses the signal mirror
      - settle bench, both directions, row settling_m4: 1.07 us at worst (row 2.5, plan 1.8); stretch row
-       floating_current from replicas: 7.4 uA at least, ff, 1.98 V, -40 C
+       floating_current from replicas: 7.2 uA at least, ff, 1.98 V, -40 C
    * - DR9: a sample-by-sample comparison reads the loop's phase at 10 kHz as 0.8 to 1.25% of gain error
      - medium
      - gain from fitted sine amplitudes over whole settled periods
@@ -74,9 +74,9 @@ recorded in the crossings record (``doc/crossings.md``). The core's own configur
    * - DR11: stage2's cascoded GP source is in triode when hot, so stage2 reads 20.6 dB at ff, 1.62 V,
        85 C and the open-loop gain 90.4 dB
      - medium
-     - four plain pfet_01v8 units of 31.88/2 um at i_f 5 with their own diode, and a signal mirror of 4 um
-     - openloop bench, row stage2_gain (at least 35 dB): 39.2 dB at ss, 1.62 V, 85 C; crossings: 35.8 dB
-       and an open-loop gain of 105.5 dB at ff, 1.62 V, 85 C (schematic core)
+     - four plain pfet_01v8 units of 63.75/2 um at i_f 2.5 with their own diode, and a signal mirror of 4 um
+     - openloop bench, row stage2_gain (at least 35 dB): 40.7 dB at ss, 1.62 V, 85 C; crossings: 38.7 dB
+       at fs, 1.62 V, 85 C, and an open-loop gain of at least 103.7 dB
    * - DR12: the dc and settle benches read devices inside the core by name, which extraction renumbers
      - high
      - node-only benches; headroom, quiescent current, nulling resistance and floating current from
@@ -94,9 +94,57 @@ recorded in the crossings record (``doc/crossings.md``). The core's own configur
      - medium
      - Cm1 as four 24 x 24 um plates in the schematic and a 2 x 2 array in the layout
      - core.toml: LVS match, the layout fault cm1_bottom_plate_on_out1 fails LVS; openloop bench on the
-       extracted core: 64.9 deg and 17.0 dB at worst in range -1 (rows 45 deg and 10 dB)
+       extracted core: 65.1 deg and 17.2 dB at worst in range -1 (rows 45 deg and 10 dB)
    * - DR15: the loop-probe runs do not give stage3's gain as a node ratio
      - low
      - stage gains from a closed-loop AC run driven from VIN at 0.1 Hz
      - openloop bench, row stage_gain_sum (at most 0.5 dB): the three gains add up to the open-loop gain
-       within 0.061 dB at every corner, 0.081 dB at the crossings
+       within 0.061 dB at every corner, 0.087 dB at the crossings
+
+Review of the repaired blocks
+-----------------------------
+
+The repairs changed stage2, the range switch and the chain, so they were reviewed again in the same way,
+by a reviewer with no part in them, on the schematic at the locked corners, the crossings and the kit's
+skewed processes. Figures in the last column are from the whole run and from ``make crossings`` after
+the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 28 38
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, figure
+   * - R1: at fs, 1.62 V, 85 C the output PMOS leaves GP 0.23 V of room, the GP source at i_f 5 sits at
+       its knee, and stage2 reads 33.2 dB (34.7 dB at 1.8 V)
+     - medium
+     - the GP source and its diode at i_f 2.5; the floating PMOS widened (R4)
+     - crossings, row stage2_gain: 38.7 dB at fs, 1.62 V, 85 C
+   * - R2: the feed cascode of the GP source's diode is in triode at 1.62 V, -40 C (48 mV short)
+     - low
+     - no cascode on the feed, whose drain is the diode's fixed level
+     - an operating-point run on the schematic (design aid, by device name): the feed keeps 211 mV over
+       its Vds,sat at sf, 1.62 V, -40 C and 236 mV at ss, 1.62 V, -40 C; the GP source keeps 148 mV at
+       fs, 1.62 V, 85 C
+   * - R3: the GN sink's cascode touches its Vds,sat when hot at the swing's peak
+     - low
+     - none: the sink is not the largest conductance at GN, and no row depends on it
+     - crossings, row stage2_gain as R1
+   * - R4: the crossings left out sf and fs, where the PMOS reference stack has 85.6 mV under VDD at sf,
+       1.62 V, -40 C
+     - medium
+     - sf and fs at 1.62 V added to the crossings; the floating PMOS and its diode twice as wide, so the
+       translinear loop keeps its current and the stack gains room
+     - crossings, rows class_ab_margin_p and class_ab_margin_n: 127.2 mV at sf, 1.62 V, -40 C and
+       111.1 mV at fs, 1.62 V, -40 C
+   * - R5: supply current is over the plan's 0.45 mA target
+     - low
+     - none: the specification's 0.6 mA holds, and the quiescent current keeps the output stage's margin
+     - supply row: 0.484 mA at tt
+   * - R6: the records gave gain-error figures that the whole run does not reproduce, and the table lacked
+       DR11 to DR15 and a severity
+     - low
+     - figures in the documents now name the run that made them; this table
+     - gain_error_m4: -0.198% to 0.186%, mean -/+ 3 sigma of 30 samples over the four corners

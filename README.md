@@ -40,13 +40,13 @@ inverting input and carries no DC current, so its resistance stays out of the ga
 |---|---|---|
 | comp_n, comp_p | xschem/comp_n.sch, comp_p.sch | trapezoidal composite, three units at the drain and one at the source |
 | stage1 | xschem/stage1.sch | comp_n pair with its body at the common source, comp_p mirror load, NMOS tail |
-| stage2 | xschem/stage2.sch | pfet_01v8 transconductor into an NMOS mirror that sinks from GN, fixed sink into GN, cascoded source into GP |
+| stage2 | xschem/stage2.sch | pfet_01v8 transconductor into an NMOS mirror that sinks from GN, cascoded fixed sink into GN, plain long PMOS source into GP with its own diode |
 | stage3 | xschem/stage3.sch | class-AB push-pull output with a floating pair and two reference stacks |
 | bias | xschem/bias.sch | cascoded mirrors from IREF, nothing self-biased |
 | chain | xschem/chain.sch | ten equal 10 kOhm res_high_po_5p73 units (2 + 3 + 5), the input and feedback arms in n-wells at VIN and VOUT |
 | rangesw | xschem/rangesw.sch | two lvt transmission gates with NMOS bodies at VSS and PMOS wells at VDD, and their inverter |
-| core | spice/core.spice, layout/core.tcl | the three stages, Cm1, Cm2 and the nulling NMOS on cap_mim_m3_1; drawn in Magic Tcl |
-| beadriver | spice/beadriver.spice | the top level and its estimated wire loads |
+| core | spice/core.spice, layout/core.tcl | the three stages, Cm1 (four plates), Cm2 and the nulling NMOS on cap_mim_m3_1; drawn in Magic Tcl |
+| beadriver | spice/beadriver.spice | the top level, with the estimated wire loads of the parts not drawn |
 
 The leaf cells are xschem schematics, and the two levels above them are hand-written SPICE. Every device
 size comes from the sizing script in `sizing/`, which applies the ACM relations with a slope factor of
@@ -55,25 +55,27 @@ size comes from the sizing script in `sizing/`, which applies the ACM relations 
 
 ## Results
 
-All figures below are from the schematic netlists, with junction areas and estimated wire loads, in the
-whole run `signoff run signoff/beadriver.toml` of the commit that added this table. Each row holds at
-the four locked corners: tt (1.8 V, 27 C), ss at 1.62 V and -40 C, ss at 1.62 V and 85 C, and ff at 1.98 V
-and -40 C. The worst corner is named.
+Every figure below comes from the whole run `signoff run signoff/beadriver.toml` of the commit that last
+changed this section. In that run the core (the three stages, Cm1, Cm2 and the nulling NMOS) is drawn and
+extracted with its capacitances, and the bias cell, the chain and the range switch are simulated from
+their schematics with junction areas and estimated wire loads. Each row holds at the four locked corners:
+tt (1.8 V, 27 C), ss at 1.62 V and -40 C, ss at 1.62 V and 85 C, and ff at 1.98 V and -40 C. The worst
+corner is named.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| open-loop DC gain | >= 85 dB | 103.2 dB | ss, 85 C |
-| phase margin, range -1 | >= 45 deg | 57.6 deg | ss, -40 C |
-| phase margin, range -4 | >= 45 deg | 77.4 deg | ss, -40 C |
-| gain margin, range -1 | >= 10 dB | 13.7 dB | ss, -40 C |
-| settling to 0.1%, 1 V step, range -4 | <= 2.5 us | 1.01 us | ss, 85 C |
-| THD at 1 Vpp, 10 kHz, range -1 | <= -70 dBc | -92.1 dBc | ss, 85 C |
-| THD at 1 Vpp, 10 kHz, range -4 | <= -70 dBc | -112.5 dBc | ss, 85 C |
-| gain error, range -4, mean +/- 3 sigma of 30 samples | <= 0.5% | 0.405% | ss, 85 C |
-| input offset, mean +/- 3 sigma of 30 samples | <= 9 mV | 4.99 mV | tt |
-| supply current | <= 0.6 mA | 0.509 mA | tt |
-| function from power-up, worst gain error | <= 0.5% | 0.052% | ff, -40 C |
-| output noise, range -4, 10 Hz to 1 MHz (stretch) | <= 150 uVrms | 150.4 uVrms | ss, 85 C |
+| open-loop DC gain | >= 85 dB | 110.6 dB | ss, 85 C |
+| phase margin, range -1 | >= 45 deg | 65.1 deg | ss, -40 C |
+| phase margin, range -4 | >= 45 deg | 78.3 deg | ss, -40 C |
+| gain margin, range -1 | >= 10 dB | 17.2 dB | ss, -40 C |
+| settling to 0.1%, 1 V step, range -4 | <= 2.5 us | 1.07 us | ss, 85 C |
+| THD at 1 Vpp, 10 kHz, range -1 | <= -70 dBc | -127.7 dBc | ss, 85 C |
+| THD at 1 Vpp, 10 kHz, range -4 | <= -70 dBc | -119.4 dBc | ss, 85 C |
+| gain error, range -4, mean +/- 3 sigma of 30 samples | <= 0.5% | 0.198% | ff, -40 C |
+| input offset, mean +/- 3 sigma of 30 samples | <= 9 mV | 5.66 mV | tt |
+| supply current | <= 0.6 mA | 0.484 mA | tt |
+| function from power-up, worst gain error | <= 0.5% | 0.053% | ff, -40 C |
+| output noise, range -4, 10 Hz to 1 MHz (stretch) | <= 150 uVrms | 146.3 uVrms | ss, 85 C |
 | model settling against the transistors | <= 15% | not built | |
 
 The open-loop DC gain is the loop gain at 0.1 Hz divided by the feedback factor of the -4 range. THD is
@@ -85,48 +87,78 @@ from `.noise`, and the bench checks that a chain unit makes 4kTR of noise (ratio
 Note that the kit's res_high_po model has no voltage coefficient, so resistor distortion is not
 simulated.
 
-The project's own rows, from the design review:
+The project's own rows, from the design review (`doc/design_review.rst`), in the same run. Headroom,
+quiescent current, nulling resistance and floating current are read from bench-side replicas of the
+core's devices, driven from its labelled nodes, because extraction renumbers the devices.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| class-AB PMOS reference stack, room under VDD | >= 100 mV | 165 mV | ss, -40 C |
-| class-AB NMOS reference stack, room under VDD | >= 100 mV | 132 mV | ss, -40 C |
-| input pair tail, Vds - Vds,sat | >= 50 mV | 66 mV | ss, -40 C |
-| selected range switch at VCM +/- 0.2 V | <= 20 kOhm | 5.6 kOhm | ss, -40 C |
-| output stage HD2, open loop, 1 Vpp | <= -45 dBc | -44.98 dBc (missed) | ss, 85 C |
-| output stage HD3, open loop, 1 Vpp | <= -49 dBc | -40.8 dBc (missed) | ss, 85 C |
-| output quiescent current (stretch) | >= 185 uA | 238 uA | ss, -40 C |
-| nulling NMOS over the swing (stretch) | <= 2 kOhm | 0.61 kOhm | ss, 85 C |
-| least floating-pair current in the steps (stretch) | >= 1 uA | 6.7 uA | ff, -40 C |
+| class-AB PMOS reference stack, room under VDD | >= 100 mV | 208.7 mV | ss, -40 C |
+| class-AB NMOS reference stack, room under VDD | >= 100 mV | 131.3 mV | ss, -40 C |
+| input pair tail, Vds - Vds,sat | >= 50 mV | 65.0 mV | ss, -40 C |
+| middle stage gain v(GN)/v(OUT1), closed loop at 0.1 Hz | >= 35 dB | 40.7 dB | ss, 85 C |
+| three stage gains against the open-loop gain | <= 0.5 dB | 0.061 dB | ss, -40 C |
+| selected range switch at VCM +/- 0.2 V | <= 20 kOhm | 4.17 kOhm | ss, -40 C |
+| open range switch's leakage into INN, tap 0.3 V away | <= 20 pA | 1.25 pA | ss, 85 C |
+| output stage HD2, open loop, 1 Vpp | <= -45 dBc | -40.1 dBc (missed) | ss, 85 C |
+| output stage HD3, open loop, 1 Vpp | <= -49 dBc | -43.0 dBc (missed) | ss, 85 C |
+| output quiescent current (stretch) | >= 185 uA | 191.7 uA | ss, -40 C |
+| nulling NMOS over the swing (stretch) | <= 2 kOhm | 0.60 kOhm | ss, 85 C |
+| least floating-pair current in the steps (stretch) | >= 1 uA | 7.2 uA | ff, -40 C |
 
 The output stage's open-loop distortion misses the budget that the design review set for it. The two
-rows stay open in `signoff/pending` with their figures, and `doc/design-notes.md` records the sizings
-tried. The closed-loop THD rows hold with more than 20 dB to spare, because the inner Miller loop
-suppresses the output stage's distortion far more than the budget assumed.
+rows stay open in `signoff/pending` with their figures, and `doc/design-notes.md` records the six sizings
+tried. The closed-loop THD rows hold with about 50 dB to spare, because the inner Miller loop suppresses
+the output stage's distortion far more than the budget assumed.
+
+### Crossings
+
+`make crossings` runs the shortest bench of each block (composite, switch, dc, openloop, settle, thd)
+once at thirteen corners that CI leaves out: ss at 1.98 V and ff at 1.62 V at both temperatures, tt at
+-40 C and 85 C, the passives against the transistors (ss with low and ff with high resistance and
+capacitance), and sf and fs at 1.62 V at both temperatures. It records what signoff prints in
+`doc/crossings.md`, with the command and commit. In the latest record, with the core extracted, every
+row of those benches holds at every crossing. The tightest are below.
+
+| row | worst at the crossings | where |
+|---|---|---|
+| open-loop DC gain | 103.7 dB | sf, 1.62 V, -40 C |
+| phase margin, range -1 | 60.7 deg | sf, 1.62 V, -40 C |
+| middle stage gain | 38.7 dB | fs, 1.62 V, 85 C |
+| class-AB PMOS reference stack | 127.2 mV | sf, 1.62 V, -40 C |
+| class-AB NMOS reference stack | 111.1 mV | fs, 1.62 V, -40 C |
+| input pair tail | 59.8 mV | fs, 1.62 V, -40 C |
+| settling, range -4 | 1.05 us | ss, 1.98 V, 85 C |
+| THD, range -4 | -105.1 dBc | sf, 1.62 V, -40 C |
 
 ## Getting started
 
-You need the tools that this machine provides: ngspice 45, xschem, Python 3 with venv, the sky130A kit
-under `PDK_ROOT`, and `signoff`, the project's sign-off command. Two commands do all the set-up and
+You need the tools that this machine provides: ngspice 45, xschem, Magic, KLayout, Python 3 with venv,
+the sky130A kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. Two commands do all the set-up and
 running:
 
 ```
 make        # netlists the cells and runs the whole driver at typical (the function bench)
-make test   # runs pytest and then signoff run on each configuration in signoff/
+make test   # draws the core, runs pytest and then signoff run on each configuration in signoff/
 ```
 
 Both create a Python venv in `build/venv` with the packages in `requirements.txt`. `bash .ci/run`
 checks the system packages and tools, prints the open items and calls `make test`. While you work on a
-block, run one bench at one corner with `signoff sim signoff/beadriver.toml BENCH --corner tt`.
+block, run one bench at one corner with `signoff sim signoff/beadriver.toml BENCH --corner tt`
+(`--schematic` simulates the core's schematic in place of its layout). `make crossings` runs the
+crossings, which take about three minutes and stay outside CI.
 
 ## Sign-off
 
 `signoff` is a tool that the project needs; it is not part of the project. Only a run whose last line
-reads SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN: every failure is on the list in
-`signoff/pending`, which also names every part not built yet (the Verilog-A model and its bench, the
-extracted core in the driver's benches, a second planted circuit fault, the THD sweeps and the
-datasheet). The locked corners and rows are in `signoff/beadriver.limits.toml`, which
-`signoff/beadriver.toml` includes and extends with the cells, the benches and the project's own rows.
+reads SIGNOFF PASS is signed off. The current verdict of `signoff/beadriver.toml` is SIGNOFF OPEN: every
+failure is on the list in `signoff/pending`, which also names every part not built yet (the Verilog-A
+model and its bench, the second planted circuit fault, which must move a figure of the model, the THD
+sweeps and the datasheet). The open rows are the output stage's open-loop HD2 and HD3. The locked corners
+and rows are in `signoff/beadriver.limits.toml`, which `signoff/beadriver.toml` includes and extends with
+the cells, the benches, the project's own rows and the planted circuit fault (the range switch's bodies
+back on their taps, which the leakage row catches). `signoff/core.toml` includes the locked
+`signoff/core.limits.toml` and signs off the drawn core alone: its verdict is SIGNOFF PASS.
 
 ## The drawn core
 
@@ -144,32 +176,32 @@ over stages 2 and 3, and Cm2 stands beside the output NMOS.
 `signoff run signoff/core.toml` checks DRC (KLayout's deck and Magic's full rules), LVS and the one
 locked row on the extracted core (capacitance only), with the bias cell, chain and range switch from
 their schematics; the planted layout fault takes Cm1's bottom plates to OUT1, and LVS refuses it.
-Figures from the whole run of the commit that added this section:
+Figures from the whole run `signoff run signoff/core.toml` of the commit that last changed this section:
 
 | figure | limit | tt | ss, -40 C | ss, 85 C | ff, -40 C |
 |---|---|---|---|---|---|
-| open-loop DC gain, extracted core | >= 85 dB | 113.8 dB | 114.1 dB | 109.9 dB | 117.5 dB |
-| phase margin, range -1 (printed, judged in the driver) | >= 45 deg | 69.3 deg | 64.9 deg | 70.5 deg | 67.2 deg |
-| gain margin, range -1 (printed, judged in the driver) | >= 10 dB | 17.1 dB | 17.4 dB | 17.7 dB | 17.0 dB |
-| stage 2 gain v(GN)/v(OUT1) (printed, judged in the driver) | >= 35 dB | 41.9 dB | 42.9 dB | 39.2 dB | 44.8 dB |
+| open-loop DC gain, extracted core | >= 85 dB | 114.5 dB | 114.1 dB | 110.6 dB | 118.0 dB |
+| phase margin, range -1 (printed, judged in the driver) | >= 45 deg | 69.6 deg | 65.1 deg | 70.7 deg | 67.6 deg |
+| gain margin, range -1 (printed, judged in the driver) | >= 10 dB | 17.3 dB | 17.2 dB | 17.7 dB | 17.4 dB |
+| stage 2 gain v(GN)/v(OUT1) (printed, judged in the driver) | >= 35 dB | 43.4 dB | 43.8 dB | 40.7 dB | 45.9 dB |
 
-The core's bounding box is 13,105 um2 (at most 25,000), and Magic finds 1.48 pF of wiring capacitance
-in it.
+The core's bounding box is 13,050 um2 (own row: at most 25,000), and Magic finds 1.63 pF of wiring
+capacitance in it.
 
 ## The composite transistor
 
 The specification describes the composite as one unit at the drain and three at the source. The
 composite bench (`benches/composite.sp`) measures the output conductance and Early voltage of a unit and
 of both orientations at the operating point of the pair (nfet_01v8_lvt, 10 uA, 0.5 V, body at the source)
-and of the mirror load (pfet_01v8, 10 uA, VSD = VSG). Figures are from the same run as the table above.
+and of the mirror load (pfet_01v8, 10 uA, VSD = VSG). Figures are from the same run as the results above.
 
 | Early voltage (V) | tt | ss, -40 C | ss, 85 C | ff, -40 C |
 |---|---|---|---|---|
 | nfet_01v8_lvt unit, L = 1.5 um | 5.38 | 4.46 | 6.17 | 4.42 |
 | one at the drain, three at the source | 7.23 | 5.96 | 8.30 | 5.91 |
 | three at the drain, one at the source | 16.68 | 14.66 | 18.36 | 14.58 |
-| pfet_01v8 unit, L = 0.5 um | 10.24 | 10.28 | 11.20 | 8.83 |
-| one at the drain, three at the source | 14.16 | 14.45 | 15.35 | 12.43 |
+| pfet_01v8 unit, L = 0.5 um | 10.24 | 9.81 | 10.98 | 8.98 |
+| one at the drain, three at the source | 14.16 | 13.54 | 14.94 | 12.72 |
 | three at the drain, one at the source | 36.63 | 32.13 | 38.02 | 32.94 |
 
 One unit at the drain raises the Early voltage by only about 1.35 times, the factor 4/3 of the series

@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all netlist layout plot sizing kit test crossings clean
 
-all: netlist $(VENV)/ready
+all: netlist layout $(VENV)/ready
 	signoff sim $(CONFIG) function --corner tt
 
 netlist: $(NETLISTS) build/netlist/core.spice

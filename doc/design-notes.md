@@ -237,6 +237,10 @@ met while drawing it, each with its cause and fix.
   their own. They now start at the device's first strip and overlap the bus.
 - **Two OUT1 vias 0.15 um apart (via.2).** Stage 1's OUT1 and Cm1's top plate reached the spine at
   nearly one height. Stage 1's crossing moved 1.25 um up.
+- **OUT1 shorted to REFN (LVS).** Dropping the feed cascode's band moved the floating NMOS's pocket
+  down under the height where OUT1 crossed from stage 1 to the spine on metal2, and REFN's bus joined
+  it. The crossing now runs in the gap between the NMOS ring and that deep n-well, where no bus runs
+  whatever the bands' heights.
 - **The row judged on schematics.** With the bias cell, the chain and the range switch listed as cells
   with no layout, signoff judged the row as met only on the schematic and failed it. They now come in
   as subcircuits through the configuration's SPICE includes, so the row judges the extracted core alone.

@@ -1,6 +1,6 @@
 # Crossings
 
-Made by `make crossings` on 2026-12-25 11:40 UTC at commit 3e2c517, with uncommitted changes.
+Made by `make crossings` on 2026-12-25 11:44 UTC at commit 64895e6.
 Each bench ran once at every corner of `crossings/beadriver.toml`. Below each command is what signoff
 printed, unedited, failures included.
 

@@ -98,8 +98,8 @@ core's devices, driven from its labelled nodes, because extraction renumbers the
 | input pair tail, Vds - Vds,sat | >= 50 mV | 65.0 mV | ss, -40 C | extracted core |
 | middle stage gain v(GN)/v(OUT1), closed loop at 0.1 Hz | >= 35 dB | 40.7 dB | ss, 85 C | extracted core |
 | three stage gains against the open-loop gain | <= 0.5 dB | 0.061 dB | ss, -40 C | extracted core |
-| selected range switch at VCM +/- 0.2 V | <= 20 kOhm | 4.17 kOhm | ss, -40 C | extracted core |
-| open range switch's leakage into INN, tap 0.3 V away | <= 20 pA | 1.25 pA | ss, 85 C | extracted core |
+| selected range switch at VCM +/- 0.2 V | <= 20 kOhm | 4.17 kOhm | ss, -40 C | schematic, switch alone |
+| open range switch's leakage into INN, tap 0.3 V away | <= 20 pA | 1.25 pA | ss, 85 C | schematic, switch alone |
 | output stage HD2, open loop, 1 Vpp | <= -45 dBc | -40.1 dBc (missed) | ss, 85 C | extracted core |
 | output stage HD3, open loop, 1 Vpp | <= -49 dBc | -43.0 dBc (missed) | ss, 85 C | extracted core |
 | output quiescent current (stretch) | >= 185 uA | 191.7 uA | ss, -40 C | extracted core |

@@ -63,8 +63,8 @@ test: netlist layout $(VENV)/ready
 	done
 
 # Shortest benches at the crossings outside CI, recorded in doc/crossings.md
-crossings: netlist $(VENV)/ready
+crossings: netlist layout $(VENV)/ready
 	bash crossings/record.sh
 
 clean:
-	rm -rf build/netlist build/signoff
+	rm -rf build/netlist build/layout build/signoff build/crossings

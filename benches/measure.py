@@ -294,6 +294,42 @@ def worst_settling(results):
     return max(results, key=lambda result: result.time)
 
 
+# Linear range
+
+def linear_range(source, output, slope, tolerance, centre):
+    """(low, high) output levels of the stretch of a DC transfer around centre whose incremental gain stays within
+    tolerance of slope; each end is interpolated between the last step inside and the first outside."""
+    source, output = np.asarray(source, dtype=float), np.asarray(output, dtype=float)
+    if len(source) < 3 or len(output) != len(source):
+        raise MeasureError("the transfer needs at least three points of input and output")
+    if np.any(np.diff(source) <= 0):
+        raise MeasureError("the input of the transfer does not increase")
+    if slope == 0 or not math.isfinite(slope):
+        raise MeasureError(f"ideal slope {slope!r} is not usable")
+
+    # Incremental gain error of each step, at the step's middle output level
+    error = np.abs(np.diff(output) / np.diff(source) / slope - 1)
+    level = (output[1:] + output[:-1]) / 2
+    middle = int(np.argmin(np.abs(level - centre)))
+    if error[middle] > tolerance:
+        raise MeasureError(f"the slope at {level[middle]:.4f} V is {100 * error[middle]:.3g}% off the ideal "
+                           f"{slope:.6g}, more than {100 * tolerance:g}%")
+
+    # Walk out both ways to the first step outside the tolerance
+    ends = []
+    for way in (-1, 1):
+        inside = middle
+        while 0 <= inside + way < len(error) and error[inside + way] <= tolerance:
+            inside += way
+        outside = inside + way
+        if not 0 <= outside < len(error):
+            raise MeasureError(f"the slope stays within {100 * tolerance:g}% up to {level[inside]:.4f} V, the end "
+                               "of the sweep, so the end of the linear range is not in it")
+        fraction = (tolerance - error[inside]) / (error[outside] - error[inside])
+        ends.append(float(level[inside] + fraction * (level[outside] - level[inside])))
+    return min(ends), max(ends)
+
+
 # Loop margins
 
 @dataclasses.dataclass

@@ -282,6 +282,74 @@ def test_settling_fails_without_a_step():
         measure.settling(time, np.full_like(time, 0.9), measure.find_steps(time, source))
 
 
+# Linear range
+
+SLOPE = -50e3 / (50e3 + 50)
+
+
+def compressed(source, bends=(0.85, -0.83), curves=(0.5, 1.0), centre=0.9, slope=SLOPE):
+    """An inverting transfer whose slope falls by 3 curve (u - bend)^2 past each bend, u the input from centre."""
+    u = np.asarray(source) - centre
+    output = centre + slope * u
+    for bend, curve, beyond in zip(bends, curves, (u > bends[0], u < bends[1])):
+        output = output + np.where(beyond, curve * (u - bend) ** 3, 0.0)
+    return output
+
+
+def compressed_ends(tolerance=1e-3, bends=(0.85, -0.83), curves=(0.5, 1.0), centre=0.9):
+    """Output levels where the slope error of compressed() reaches the tolerance, low end first."""
+    inputs = [bend + way * math.sqrt(tolerance * abs(SLOPE) / (3 * curve))
+              for bend, curve, way in zip(bends, curves, (1, -1))]
+    return [float(compressed(np.array([centre + u]), bends, curves, centre)[0]) for u in inputs]
+
+
+def cosine_sweep(step=0.008, top=1.8):
+    """Input points as the swing bench sweeps them, closer together towards the rails."""
+    return top / 2 * (1 - np.cos(np.pi * np.linspace(0, 1, int(round(1 / step)) + 1)))
+
+
+@pytest.mark.parametrize("source, accuracy", [(np.linspace(0, 1.8, 1801), 2e-4), (cosine_sweep(), 1e-3)])
+def test_linear_range_of_a_compressed_transfer(source, accuracy):
+    low, high = compressed_ends()
+    print(f"slope within 0.1% from {low:.4f} to {high:.4f} V")
+    found = measure.linear_range(source, compressed(source), SLOPE, 1e-3, 0.9)
+    assert found == pytest.approx((low, high), abs=accuracy)
+
+    # Twice the tolerance moves each end by more than 5 mV
+    wider = compressed_ends(2e-3)
+    assert measure.linear_range(source, compressed(source), SLOPE, 2e-3, 0.9) == pytest.approx(wider, abs=accuracy)
+    assert low - wider[0] > 0.005 and wider[1] - high > 0.005
+
+
+def test_linear_range_ends_in_either_order():
+    print("the bends swapped: the high end now lies nearer its rail than the low end")
+    source = np.linspace(0, 1.8, 1801)
+    output = compressed(source, bends=(0.83, -0.85), curves=(1.0, 0.5))
+    expected = compressed_ends(bends=(0.83, -0.85), curves=(1.0, 0.5))
+    assert measure.linear_range(source, output, SLOPE, 1e-3, 0.9) == pytest.approx(expected, abs=2e-4)
+    assert expected[0] > 1.8 - expected[1]
+
+
+def test_linear_range_of_a_non_inverting_transfer_fails():
+    source = np.linspace(0, 1.8, 181)
+    with pytest.raises(measure.MeasureError, match="200% off the ideal"):
+        measure.linear_range(source, 1.8 - compressed(source), SLOPE, 1e-3, 0.9)
+
+
+def test_linear_range_needs_both_ends_in_the_sweep():
+    source = np.linspace(0, 1.8, 181)
+    with pytest.raises(measure.MeasureError, match="end of the sweep"):
+        measure.linear_range(source, 0.9 + SLOPE * (source - 0.9), SLOPE, 1e-3, 0.9)
+    with pytest.raises(measure.MeasureError, match="end of the sweep"):
+        measure.linear_range(source[:150], compressed(source[:150]), SLOPE, 1e-3, 0.9)
+
+
+def test_linear_range_needs_an_increasing_input():
+    source = np.linspace(1.8, 0, 181)
+    with pytest.raises(measure.MeasureError, match="does not increase"):
+        measure.linear_range(source, compressed(source), SLOPE, 1e-3, 0.9)
+
+
 # Loop margins
 
 def two_pole(frequency, low, first, second):

@@ -217,6 +217,55 @@ def test_stage3_hd_missing_and_garbled(tmp_path):
     fails("stage3_hd", tmp_path, "non-numeric")
 
 
+# swing
+
+def swing_record(path, bends=(0.85, -0.83), curves=(0.5, 1.0), vdd=1.8, slope=M1, supply_step=0.0):
+    """The swing bench's sweep of an inverting transfer whose slope falls by 3 curve (u - bend)^2 past each bend."""
+    sweep = np.linspace(0, 1, 126)
+    source = vdd / 2 * (1 - np.cos(np.pi * sweep))
+    u = source - vdd / 2
+    output = vdd / 2 + slope * u
+    output += np.where(u > bends[0], curves[0] * (u - bends[0]) ** 3, 0.0)
+    output += np.where(u < bends[1], curves[1] * (u - bends[1]) ** 3, 0.0)
+    write_wrdata(path, ("v-sweep", sweep), {"v(src)": source, "v(vdd)": vdd + supply_step * (sweep > 0.5),
+                                             "v(vcm)": np.full_like(sweep, vdd / 2), "v(vout)": output})
+
+
+def swing_end(bend, curve, way, vdd=1.8):
+    u = bend + way * math.sqrt(1e-3 * abs(M1) / (3 * curve))
+    return vdd / 2 + M1 * u + curve * (u - bend) ** 3
+
+
+@pytest.mark.parametrize("bends, curves", [((0.85, -0.83), (0.5, 1.0)), ((0.83, -0.85), (1.0, 0.5))])
+def test_swing(tmp_path, bends, curves):
+    low, high = swing_end(bends[0], curves[0], 1), swing_end(bends[1], curves[1], -1)
+    print(f"slope within 0.1% of the chain's from {low:.4f} to {high:.4f} V")
+    swing_record(tmp_path / "swing.dat", bends, curves)
+    code, figures, _ = run("swing", tmp_path)
+    assert code == 0
+    assert figures["swing_low_v"] == pytest.approx(low, abs=1e-3)
+    assert figures["swing_high_v"] == pytest.approx(high, abs=1e-3)
+    assert figures["swing_from_vdd_v"] == pytest.approx(1.8 - high, abs=1e-3)
+    assert figures["swing_vpp"] == pytest.approx(high - low, abs=1e-3)
+
+
+def test_swing_non_inverting_fails(tmp_path):
+    swing_record(tmp_path / "swing.dat", slope=-M1)
+    fails("swing", tmp_path, "200% off the ideal")
+
+
+def test_swing_moving_supply_fails(tmp_path):
+    swing_record(tmp_path / "swing.dat", supply_step=0.01)
+    fails("swing", tmp_path, "VDD or VCM moves")
+
+
+def test_swing_missing_and_garbled(tmp_path):
+    fails("swing", tmp_path, "swing.dat: missing")
+    swing_record(tmp_path / "swing.dat")
+    garble(tmp_path / "swing.dat")
+    fails("swing", tmp_path, "non-numeric")
+
+
 # settle
 
 def settle_record(folder, first_tau, second_tau, first_up=True, invert=True, stop=12e-6):

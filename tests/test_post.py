@@ -332,6 +332,79 @@ def test_settle_needs_two_steps(tmp_path):
     fails("settle", tmp_path, "not one up and one down")
 
 
+# overload
+
+def overload_record(path, towards, delay, tau, beyond=1.5, invert=True, stop=12e-6):
+    """Range -4 source taking the ideal output beyond times the rail's distance from VCM for 1 to 4 us; the output
+    holds 2 mV inside that rail, then leaves it delay after the release and settles to VCM with tau."""
+    edges = [1e-6, 1e-6 + 10e-9, 4e-6, 4e-6 + 10e-9]
+    time = irregular_grid(stop, 5e-9, seed=16, breakpoints=edges)
+    vcm = 0.9
+    pulse = np.clip((time - 1e-6) / 10e-9, 0, 1) - np.clip((time - 4e-6) / 10e-9, 0, 1)
+    source = vcm + pulse * towards * beyond * vcm / M4
+    sign = 1 if invert else -1
+    rail = vcm + sign * towards * (vcm - 0.002)
+    output = np.where(time < 1e-6, vcm, rail + (vcm - rail) * np.exp(-np.maximum(time - 1e-6, 0) / 50e-9))
+    leaving = time > 4e-6 + delay
+    output[leaving] = vcm + (rail - vcm) * np.exp(-(time[leaving] - 4e-6 - delay) / tau)
+    write_wrdata(path, ("time", time), {"v(src)": source, "v(vcm)": np.full_like(time, vcm), "v(vout)": output})
+
+
+@pytest.mark.parametrize("high, low", [((0.1e-6, 100e-9), (0.3e-6, 150e-9)), ((0.3e-6, 150e-9), (0.1e-6, 100e-9))])
+def test_overload(tmp_path, high, low):
+    print(f"from VDD: {high[0] * 1e6:.1f} us at the rail, tau {high[1] * 1e9:.0f} ns; from VSS: {low[0] * 1e6:.1f} us, "
+          f"tau {low[1] * 1e9:.0f} ns")
+    overload_record(tmp_path / "overload_high.dat", 1, *high)
+    overload_record(tmp_path / "overload_low.dat", -1, *low)
+    code, figures, _ = run("overload", tmp_path)
+    assert code == 0
+
+    # Timed from the start of the release edge: the time at the rail, then 0.1% of an exponential
+    fall, rise = (delay + tau * math.log(1000) for delay, tau in (high, low))
+    assert figures["overload_fall_us"] == pytest.approx(fall * 1e6, rel=0.01)
+    assert figures["overload_rise_us"] == pytest.approx(rise * 1e6, rel=0.01)
+    assert figures["overload_us"] == pytest.approx(max(fall, rise) * 1e6, rel=0.01)
+
+
+def test_overload_inside_the_rails_fails(tmp_path):
+    print("an ideal output 0.9 times the rail's distance from VCM is no overload")
+    overload_record(tmp_path / "overload_high.dat", 1, 0.1e-6, 100e-9)
+    overload_record(tmp_path / "overload_low.dat", -1, 0.1e-6, 100e-9, beyond=0.9)
+    fails("overload", tmp_path, "0.90 times the distance to the rail, not beyond the VSS rail")
+
+
+def test_overload_at_the_wrong_rail_fails(tmp_path):
+    overload_record(tmp_path / "overload_high.dat", -1, 0.1e-6, 100e-9)
+    overload_record(tmp_path / "overload_low.dat", -1, 0.1e-6, 100e-9)
+    fails("overload", tmp_path, "not beyond the VDD rail")
+
+
+def test_overload_non_inverting_fails(tmp_path):
+    overload_record(tmp_path / "overload_high.dat", 1, 0.1e-6, 100e-9, invert=False)
+    overload_record(tmp_path / "overload_low.dat", -1, 0.1e-6, 100e-9)
+    fails("overload", tmp_path, "must invert")
+
+
+def test_overload_without_release_fails(tmp_path):
+    overload_record(tmp_path / "overload_high.dat", 1, 0.1e-6, 100e-9)
+    overload_record(tmp_path / "overload_low.dat", -1, 0.1e-6, 100e-9, stop=3.5e-6)
+    fails("overload", tmp_path, "makes 1 steps, not one there and one back")
+
+
+def test_overload_unsettled_fails(tmp_path):
+    overload_record(tmp_path / "overload_high.dat", 1, 0.1e-6, 2e-6)
+    overload_record(tmp_path / "overload_low.dat", -1, 0.1e-6, 100e-9)
+    fails("overload", tmp_path, "band")
+
+
+def test_overload_missing_and_garbled(tmp_path):
+    overload_record(tmp_path / "overload_high.dat", 1, 0.1e-6, 100e-9)
+    fails("overload", tmp_path, "overload_low.dat: missing")
+    overload_record(tmp_path / "overload_low.dat", -1, 0.1e-6, 100e-9)
+    garble(tmp_path / "overload_low.dat")
+    fails("overload", tmp_path, "non-numeric")
+
+
 # openloop
 
 BETA_M4 = (20e3 + 50) / (100e3 + 50)

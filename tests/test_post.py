@@ -405,6 +405,66 @@ def test_overload_missing_and_garbled(tmp_path):
     fails("overload", tmp_path, "non-numeric")
 
 
+# rangetime
+
+def rangetime_record(path, first_tau, second_tau, first_up=True, gains=(M1, M4), drive=-0.1, stop=12e-6):
+    """Range pin edges at 2 us and 7 us, 10 ns each; the output settles exponentially to VCM + gain x drive."""
+    edges = [2e-6, 2e-6 + 10e-9, 7e-6, 7e-6 + 10e-9]
+    time = irregular_grid(stop, 5e-9, seed=17, breakpoints=edges)
+    pulse = np.clip((time - 2e-6) / 10e-9, 0, 1) - np.clip((time - 7e-6) / 10e-9, 0, 1)
+    high = pulse if first_up else 1 - pulse
+    levels = [0.9 + gain * drive for gain in gains]
+    start = levels[0] if first_up else levels[1]
+    output = np.full_like(time, start)
+    targets = (levels[1], levels[0]) if first_up else (levels[0], levels[1])
+    for at, tau, target in ((2e-6, first_tau, targets[0]), (7e-6, second_tau, targets[1])):
+        after = time > at
+        output[after] = target + (output[after][0] - target) * np.exp(-(time[after] - at) / tau)
+    write_wrdata(path, ("time", time), {"v(range)": 1.8 * high, "v(src)": np.full_like(time, 0.9 + drive),
+                                         "v(vcm)": np.full_like(time, 0.9), "v(vout)": output})
+
+
+@pytest.mark.parametrize("first_up", [True, False])
+@pytest.mark.parametrize("first_tau, second_tau", [(100e-9, 50e-9), (50e-9, 100e-9)])
+def test_rangetime(tmp_path, first_up, first_tau, second_tau):
+    print(f"range pin first {'up' if first_up else 'down'}, taus {first_tau * 1e9:.0f} then {second_tau * 1e9:.0f} ns")
+    rangetime_record(tmp_path / "rangetime.dat", first_tau, second_tau, first_up)
+    code, figures, _ = run("rangetime", tmp_path)
+    assert code == 0
+    up_tau, down_tau = (first_tau, second_tau) if first_up else (second_tau, first_tau)
+    assert figures["range_up_us"] == pytest.approx(up_tau * math.log(1000) * 1e6, rel=0.01)
+    assert figures["range_down_us"] == pytest.approx(down_tau * math.log(1000) * 1e6, rel=0.01)
+    assert figures["range_switch_us"] == pytest.approx(100e-9 * math.log(1000) * 1e6, rel=0.01)
+
+
+def test_rangetime_swapped_ranges_fail(tmp_path):
+    print("a range pin whose high level selects -1 is refused")
+    rangetime_record(tmp_path / "rangetime.dat", 100e-9, 50e-9, gains=(M4, M1))
+    fails("rangetime", tmp_path, "with the range pin low the gain is -3.99")
+
+
+def test_rangetime_non_inverting_fails(tmp_path):
+    rangetime_record(tmp_path / "rangetime.dat", 100e-9, 50e-9, gains=(-M1, -M4))
+    fails("rangetime", tmp_path, "the gain is 0.99")
+
+
+def test_rangetime_source_at_vcm_fails(tmp_path):
+    rangetime_record(tmp_path / "rangetime.dat", 100e-9, 50e-9, drive=0.0)
+    fails("rangetime", tmp_path, "too close")
+
+
+def test_rangetime_unsettled_fails(tmp_path):
+    rangetime_record(tmp_path / "rangetime.dat", 100e-9, 1e-6)
+    fails("rangetime", tmp_path, "band")
+
+
+def test_rangetime_missing_and_garbled(tmp_path):
+    fails("rangetime", tmp_path, "rangetime.dat: missing")
+    rangetime_record(tmp_path / "rangetime.dat", 100e-9, 50e-9)
+    garble(tmp_path / "rangetime.dat")
+    fails("rangetime", tmp_path, "non-numeric")
+
+
 # openloop
 
 BETA_M4 = (20e3 + 50) / (100e3 + 50)

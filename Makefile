@@ -11,9 +11,9 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 # Benches and post scripts run the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist layout plot sizing kit test crossings clean
+.PHONY: all netlist layout model plot sizing kit test crossings clean
 
-all: netlist layout $(VENV)/ready
+all: netlist layout model $(VENV)/ready
 	signoff sim $(CONFIG) function --corner tt
 
 netlist: $(NETLISTS) build/netlist/core.spice
@@ -32,6 +32,12 @@ build/layout/core.gds: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout/core.log 2>&1 \
 		|| { tail -20 build/layout/core.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/core.log; echo "no GDS written"; exit 1; }
+
+# The core's behavioural model
+model: build/models/beadriver.osdi
+build/models/beadriver.osdi: models/beadriver.va
+	@mkdir -p build/models
+	openvaf $< -o $@
 
 # The layout's picture in the documents
 plot: build/layout/core.gds layout/plot.py
@@ -55,7 +61,7 @@ sizing: $(VENV)/ready
 kit: $(VENV)/ready
 	python3 -m sizing.kit
 
-test: netlist layout $(VENV)/ready
+test: netlist layout model $(VENV)/ready
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
@@ -63,8 +69,8 @@ test: netlist layout $(VENV)/ready
 	done
 
 # Shortest benches at the crossings outside CI, recorded in doc/crossings.md
-crossings: netlist layout $(VENV)/ready
+crossings: netlist layout model $(VENV)/ready
 	bash crossings/record.sh
 
 clean:
-	rm -rf build/netlist build/layout build/signoff build/crossings
+	rm -rf build/netlist build/layout build/models build/signoff build/crossings

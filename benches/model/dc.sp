@@ -1,0 +1,19 @@
+* beadriver model bench: DC transfer, range -4, output within VCM -/+ 0.6 V
+Vdd vdd 0 {vdd}
+Vcm vcm 0 {vdd/2}
+Iref vdd iref 10u
+Vdeviation vin vcm 0
+Vrange range 0 {vdd}
+Xdut vdd 0 iref vcm vin vout range beadriver
+Rload vout vcm 10k
+Cload vout 0 20p
+
+* The sweep runs through VIN = VCM exactly, where offset and supply current are read.
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+dc vdeviation -0.15 0.15 2.5m
+let supply = -i(vdd)
+wrdata dc.dat v(vcm) v(vout) v(xdut.x1.inn) supply
+.endc

@@ -71,11 +71,15 @@ def one_pole(frequency, gain, below=1e-3):
     if used.sum() < 5:
         raise MeasureError(f"{used.sum()} points below {limit:g} Hz, fewer than the 5 needed for the dominant pole")
 
-    # 1/A is linear in f: real part 1/a0, imaginary part f/(f1 a0)
+    # 1/A is linear in f: imaginary part f/(f1 a0), real part 1/a0 less terms in f^2/(f1 fn) from the poles
+    # above, so the real part is read only well below the geometric mean of the dominant pole and unity gain.
     inverse = 1 / gain[used]
-    basis = np.array([np.ones(used.sum()), frequency[used]]).T
-    (real_part, _), *_ = np.linalg.lstsq(basis, inverse.real, rcond=None)
-    (_, slope), *_ = np.linalg.lstsq(basis, inverse.imag, rcond=None)
+    slope = float(np.sum(frequency[used] * inverse.imag) / np.sum(frequency[used] ** 2))
+    guess = 1 / (slope * abs(gain[0]))
+    flat = frequency <= np.sqrt(1e-6 * guess * frequency[unity[0]])
+    if flat.sum() < 3:
+        raise MeasureError(f"{flat.sum()} points below the dominant pole, fewer than the 3 needed for the DC gain")
+    real_part = float(np.mean((1 / gain[flat]).real))
     if real_part <= 0 or slope <= 0:
         raise MeasureError("the low-frequency gain does not fit one left-half-plane pole")
     a0 = 1 / real_part
@@ -115,8 +119,8 @@ def open_loop(frequency, gain, top=0.3, bottom=300.0):
 # Output stage polynomial
 
 def output_polynomial(driver, output, middle, span=0.55):
-    """k2 (1/V) and k3 (1/V^2) of output - middle = u + k2 u^2 + k3 u^3, where u is the output stage's linear
-    part, from a DC transfer output(driver) over middle -/+ span."""
+    """Slope, k2 (1/V) and k3 (1/V^2) of output - middle = u + k2 u^2 + k3 u^3, where u = slope x is the output
+    stage's linear part and x the driver's deviation, from a DC transfer output(driver) over middle -/+ span."""
     driver, output = np.asarray(driver, dtype=float), np.asarray(output, dtype=float)
     if driver.shape != output.shape or len(driver) < 10:
         raise MeasureError("the transfer needs at least ten points of driver and output")
@@ -133,7 +137,7 @@ def output_polynomial(driver, output, middle, span=0.55):
     centre = float(np.interp(middle, output[order], driver[order]))
     used = np.abs(output - middle) <= span
     c3, c2, c1, c0 = np.polyfit(driver[used] - centre, output[used] - middle, 3)
-    return float(c2 / c1 ** 2), float(c3 / c1 ** 3)
+    return float(c1), float(c2 / c1 ** 2), float(c3 / c1 ** 3)
 
 
 # Slew

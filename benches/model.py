@@ -18,6 +18,7 @@ TOP = ROOT / "spice" / "beadriver.spice"
 CORE_PORTS = "VDD VSS INP INN VOUT NBIAS NCAS PBIAS"
 SETTLE_TOLERANCE = 1e-3
 KNEES = (1, 1.5, 2, 3, 4, 6)
+REACH = 0.8
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -133,7 +134,7 @@ def main():
                                   min_rows=50)
     driver = measure.read_wrdata(folder / "driver.dat", ["v(xdut.x1.xcore.gn)"], "v-sweep", min_rows=50)
     middle = vdd / 2
-    k2, k3 = fit.output_polynomial(driver["v(xdut.x1.xcore.gn)"], columns["v(vout)"], middle)
+    _, k2, k3 = fit.output_polynomial(driver["v(xdut.x1.xcore.gn)"], columns["v(vout)"], middle)
     centre = int(abs(columns["v-sweep"]).argmin())
     if abs(columns["v-sweep"][centre]) > 1e-9:
         raise MeasureError("the DC sweep misses VIN = VCM")
@@ -142,7 +143,10 @@ def main():
     supply = float(columns["supply"][centre])
     print(f"output stage: k2 {k2:.5g} /V, k3 {k3:.5g} /V2; offset {vos * 1e3:.4f} mV; "
           f"supply {supply * 1e6:.2f} uA")
-    parameters.update(k2=k2, k3=k3, vos=vos, iq=0.0)
+    for deviation in (-REACH, REACH):
+        if 1 + 2 * k2 * deviation + 3 * k3 * deviation ** 2 < 0.2:
+            raise MeasureError(f"the output polynomial flattens within {deviation:+g} V of mid-supply")
+    parameters.update(k2=k2, k3=k3, reach=REACH, vos=vos, iq=0.0)
 
     # Supply current left to the bias and chain, then the core's share
     folder = run_model("dc", parameters)

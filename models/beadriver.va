@@ -30,7 +30,7 @@ module beadriver_core(vdd, vss, inp, inn, out);
     parameter real iq = 480e-6 from [0:inf);        // supply current
 
     // State nodes hold volts through unit-scaled capacitors
-    real scale, w1, wn, w3, mid, drive, rate, x, bend, slope, y;
+    real scale, w1, wn, w3, mid, drive, rate, gain, x, bend, slope, y;
 
     analog begin
         scale = 1e-12;
@@ -48,7 +48,15 @@ module beadriver_core(vdd, vss, inp, inn, out);
             rate = drive / pow(1 + pow(drive / slew_rise, knee), 1 / knee);
         else
             rate = drive / pow(1 + pow(-drive / slew_fall, knee), 1 / knee);
-        I(dominant, vss) <+ scale * (ddt(V(dominant, vss)) - rate);
+
+        // The output polynomial's slope would scale the gain at every frequency; the output stage's Miller
+        // loops keep it out of the gain-bandwidth, so the dominant pole's rate is divided by it.
+        x = V(dominant, vss);
+        if (x > reach || x < -reach)
+            gain = 1 + 2 * k2 * (x > 0 ? reach : -reach) + 3 * k3 * reach * reach;
+        else
+            gain = 1 + 2 * k2 * x + 3 * k3 * x * x;
+        I(dominant, vss) <+ scale * (ddt(V(dominant, vss)) - rate / gain);
 
         // Non-dominant complex pair
         I(pair_slope, vss) <+ scale * (ddt(V(pair_slope, vss)) - wn * (V(dominant, vss) - V(pair, vss))

@@ -288,3 +288,55 @@ and the NMOS stack 111.1 mV at fs, 1.62 V, -40 C (`make crossings`). The GN sink
 its Vds,sat when hot at the swing's peak; no row depends on it, because the stage's gain is set by the
 mirror and the source at GN. Supply current at tt is 0.484 mA, over the plan's 0.45 mA target and under
 the specification's 0.6 mA.
+
+## Behavioural model: the output polynomial's root
+
+The first model put the output stage's cubic after the poles, with k3 negative at every corner. The cubic
+folds back a few volts from mid-supply, and ngspice's operating point settled on the far branch (the
+linear state at -4.8 V at tt), where the output's slope is negative and the loop ran away in the first
+transient step. Past 0.8 V either side of mid-supply the polynomial now goes on as its tangent, so the
+transfer is monotonic and the operating point has one root. The bench refuses a fit whose slope falls
+below 0.2 within that reach.
+
+## Behavioural model: the slew limit at the operating point
+
+A limit on the dominant pole's rate left Newton's steps with almost no gradient when the operating point
+began far from its solution (with an input 0.9 V off, the limit saturates), and the DC sweep of the model
+never converged. The limit has no effect on an operating point, where every rate is zero, so the model
+skips it in static analyses.
+
+## Behavioural model: fitting the loop the model closes
+
+The first fit took the core's gain as -v(VOUT)/v(INN) from a closed-loop AC run. It matched the
+transistors within 0.03 dB and 0.4 deg up to 3 MHz, yet the model settled 6% slower for a small step at
+tt. With the gain matched, the difference lies in the feedback network as each core loads it. The bench
+now fits the loop that matters: the loop gain of the transistors in the -4 range (Tian probe at the core
+output) divided by the feedback network as the model sees it, which a model run with any set of poles
+gives as its loop gain over its own gain.
+
+## Behavioural model: the polynomial and the gain-bandwidth
+
+With the cubic after the poles, its slope at 0.5 V from mid-supply (0.92 at tt, lower at ss, 85 C)
+scaled the whole loop gain there, the unity-gain frequency with it, and the model's settling tail was
+20% slower than the transistors' at ss, 1.62 V, 85 C (settle_err_pct 13.8 against the 15% row). With the
+polynomial taken out, the tail matched within 2%. In the core the Miller loops around the output stage
+keep its gain out of the gain-bandwidth, which stays gm1/Cm1, so the model now divides the dominant
+pole's rate by the polynomial's slope: the DC transfer keeps the output stage's nonlinearity, the
+gain-bandwidth does not. settle_err_pct is 2.4 to 3.6% over the four corners (`signoff sim
+signoff/beadriver.toml model`, core extracted). The price is in distortion: the output stage's harmonics
+are suppressed by the full DC loop gain at every frequency, where the core's Miller loops suppress them
+less as frequency rises, so the model reads THD lower than the transistors (see the THD sweep).
+
+A model built as the core's three stages in nested Miller form (gm1, gm2, gm3, the stage gains from the
+DC sweep, the design's Miller capacitors) was tried for that reason and dropped: with only node
+capacitances free it missed the transistors' phase by up to 9 deg between 1 and 6 MHz at ss, 1.62 V,
+85 C: the transistors carry more phase lag there than three nodes can give, and the fit drove both node
+capacitances to zero trying.
+
+## Behavioural model: the slew limit's knee
+
+A tanh limit, fitted so that the model's 20-80% slope equals the transistors', left the model's steps
+slower where the input pair is only partly switched (a 1 V step in the -4 range puts 0.1 V across the
+pair at first). The limit is now x / (1 + |x / limit|^knee)^(1/knee); the bench tries knees from 1 to 6,
+scales the limits to the transistors' 20-80% slopes for each, and keeps the knee whose step lies closest
+to the transistors' over the whole record (3 at tt and ff, -40 C; 4 at ss).

@@ -340,3 +340,15 @@ slower where the input pair is only partly switched (a 1 V step in the -4 range 
 pair at first). The limit is now x / (1 + |x / limit|^knee)^(1/knee); the bench tries knees from 1 to 6,
 scales the limits to the transistors' 20-80% slopes for each, and keeps the knee whose step lies closest
 to the transistors' over the whole record (3 at tt and ff, -40 C; 4 at ss).
+
+## Planted fault: Miller capacitors swapped
+
+The second planted circuit fault swaps Cm1 and Cm2 between their nodes in the schematic and the layout
+alike, so LVS still matches. The outer Miller capacitor falls from about 4.6 to 1 pF. Run on a patched
+copy with the core extracted (`signoff sim signoff/beadriver.toml openloop` and `model`), the -1 range's
+phase margin falls from 65-71 deg to between -9.6 and 2.9 deg, the model's fitted gain-bandwidth rises
+from 6 MHz to 28 MHz at tt (21 to 38 MHz over the corners), and the model fitted to the slipped core
+misses its settling by 26 to 36%. Two fault entries plant it, one against phase_margin_m1 and one against
+model_settling. Three other slips were tried and left out because no row caught them: the nulling NMOS's
+gate at VSS (the phase margin rose by 2 to 4 deg), one column of Cm1 left open (the unity-gain frequency
+rose 1.8 times and the -1 range kept 51 deg at worst) and Cm2's top plate on GP (no change beyond 0.1 deg).

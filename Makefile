@@ -11,7 +11,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 # Benches and post scripts run the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist layout model plot sizing kit test crossings clean
+.PHONY: all netlist layout model plot plots datasheet-tables sizing kit test crossings clean
 
 all: netlist layout model $(VENV)/ready
 	signoff sim $(CONFIG) function --corner tt
@@ -42,6 +42,15 @@ build/models/beadriver.osdi: models/beadriver.va
 # The layout's picture in the documents
 plot: build/layout/core.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
+
+# Datasheet plots and tables from a whole run; RUNS may name signoff sim folders in its place
+RUNS ?= build/signoff/beadriver
+FIGURES ?=
+plots: $(VENV)/ready
+	python3 doc/plots.py $(RUNS)
+
+datasheet-tables: $(VENV)/ready
+	python3 doc/tables.py $(RUNS) $(if $(FIGURES),--figures $(FIGURES)) --output doc/datasheet-tables.md
 
 # Netlist each leaf cell as its own subcircuit; symbols of lower cells are primitives.
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc

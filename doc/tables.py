@@ -150,7 +150,8 @@ def tables(found, figures, corners, rows, sources):
             results = sampled(figure, row, entries, names)
             for corner, count, mean, sigma in results:
                 both = mean is not None and sigma is not None
-                cells = [corner, str(count), "" if mean is None else number(mean), "" if sigma is None else number(sigma),
+                cells = [corner, str(count), "" if mean is None else number(mean),
+                         "" if sigma is None else number(sigma),
                          number(mean - 3 * sigma) if both else "", number(mean + 3 * sigma) if both else ""]
                 spread.append("| " + " | ".join(common + cells + tail) + " |")
             held = [result[0] for result in results]

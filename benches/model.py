@@ -19,6 +19,8 @@ CORE_PORTS = "VDD VSS INP INN VOUT NBIAS NCAS PBIAS"
 SETTLE_TOLERANCE = 1e-3
 KNEES = (1, 1.5, 2, 3, 4, 6)
 REACH = 0.8
+THD_FREQUENCY = 100e3
+FH_START = 3e6
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -85,6 +87,15 @@ def settle_times(folder):
     if set(times) != {"rise", "fall"}:
         raise MeasureError("the output does not settle on one rising and one falling step")
     return times
+
+
+def distortion(folder):
+    """THD of the output, harmonics 2 to 5, over the record's last two periods."""
+    columns = measure.read_wrdata(folder / "thd.dat", ["v(vcm)", "v(vout)"], "time", min_rows=100)
+    start, stop = measure.last_periods(columns["time"], THD_FREQUENCY, 2)
+    output = measure.fit_sine(columns["time"], columns["v(vout)"] - columns["v(vcm)"], THD_FREQUENCY, start, stop,
+                              10)
+    return measure.thd_dbc(output)
 
 
 def slew_record(folder):
@@ -170,6 +181,17 @@ def main():
         if best is None or distance < best[0]:
             best = distance, trial
     parameters = best[1]
+
+    # Corner of the output stage's local loops, from the transistors' distortion at 100 kHz
+    # Below fh the model's distortion grows as f / fh, so each step scales fh by the distance in dB.
+    thd_transistors = distortion(simulate("thd", "transistors", directory, header, netlist))
+    parameters["fh"] = FH_START
+    for _ in range(3):
+        thd_model = distortion(run_model("thd", parameters))
+        print(f"fh {parameters['fh'] * 1e-6:.4g} MHz: THD at 100 kHz, model {thd_model:.2f} dBc, "
+              f"transistors {thd_transistors:.2f} dBc")
+        parameters["fh"] = min(max(parameters["fh"] * 10 ** ((thd_model - thd_transistors) / 20), 1e4), 1e12)
+    thd_model = distortion(run_model("thd", parameters))
     card.write_text(model_card(parameters))
 
     # Settling in range -4, both views
@@ -195,6 +217,9 @@ def main():
                ("slew_rise_v_us", slew_rise * 1e-6),
                ("slew_fall_v_us", slew_fall * 1e-6),
                ("knee", parameters["knee"]),
+               ("fh_mhz", parameters["fh"] * 1e-6),
+               ("thd_100k_transistor_dbc", thd_transistors),
+               ("thd_100k_model_dbc", thd_model),
                ("k2_per_v", k2),
                ("k3_per_v2", k3),
                ("vos_mv", vos * 1e3),

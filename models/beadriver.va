@@ -6,7 +6,7 @@
 module beadriver_core(vdd, vss, inp, inn, out);
     inout vdd, vss, inp, inn, out;
     electrical vdd, vss, inp, inn, out;
-    electrical dominant, pair_slope, pair, linear;
+    electrical dominant, level, pair_slope, pair, linear;
 
     // open loop, loaded as in the driver
     parameter real a0 = 3e5 from (1:inf);
@@ -22,6 +22,7 @@ module beadriver_core(vdd, vss, inp, inn, out);
     parameter real k2 = 0 from (-inf:inf);          // output polynomial, 1/V
     parameter real k3 = 0 from (-inf:inf);          // output polynomial, 1/V^2
     parameter real reach = 0.8 from (0:inf);        // polynomial's extent either side of mid-supply, V
+    parameter real fh = 1e12 from (0:inf);          // output stage's local loops, Hz
     parameter real vos = 0 from (-inf:inf);         // input offset, V
 
     // ports
@@ -30,13 +31,14 @@ module beadriver_core(vdd, vss, inp, inn, out);
     parameter real iq = 480e-6 from [0:inf);        // supply current
 
     // State nodes hold volts through unit-scaled capacitors
-    real scale, w1, wn, w3, mid, drive, rate, gain, x, bend, slope, y;
+    real scale, w1, wn, w3, wh, mid, drive, rate, gain, x, bend, slope, y;
 
     analog begin
         scale = 1e-12;
         w1 = `M_TWO_PI * f1;
         wn = `M_TWO_PI * fn;
         w3 = `M_TWO_PI * f3;
+        wh = `M_TWO_PI * fh;
         mid = V(vdd, vss) / 2;
 
         // Dominant pole, with the rate limited to the slew in either direction
@@ -49,9 +51,11 @@ module beadriver_core(vdd, vss, inp, inn, out);
         else
             rate = drive / pow(1 + pow(-drive / slew_fall, knee), 1 / knee);
 
-        // The output polynomial's slope would scale the gain at every frequency; the output stage's Miller
-        // loops keep it out of the gain-bandwidth, so the dominant pole's rate is divided by it.
-        x = V(dominant, vss);
+        // The output polynomial's slope would scale the gain at every frequency. The output stage's Miller
+        // loops keep it out of the gain-bandwidth, and suppress the stage's distortion, up to about fh:
+        // the dominant pole's rate is divided by the slope at the output level low-passed at fh.
+        I(level, vss) <+ scale * (ddt(V(level, vss)) - wh * (V(dominant, vss) - V(level, vss)));
+        x = V(level, vss);
         if (x > reach || x < -reach)
             gain = 1 + 2 * k2 * (x > 0 ? reach : -reach) + 3 * k3 * reach * reach;
         else

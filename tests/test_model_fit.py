@@ -141,3 +141,16 @@ def test_settle_times_refuse_a_garbled_record(tmp_path):
     (tmp_path / "settle.dat").write_text("time v(src) v(vout)\n0 0.8 1.4\n1e-9 0.8 garbled\n")
     with pytest.raises(MeasureError):
         model.settle_times(tmp_path)
+
+
+def test_distortion_of_a_known_harmonic(tmp_path):
+    time = np.arange(0, 40e-6 + 1e-12, 10e-9)
+    angle = 2 * np.pi * 100e3 * time
+    vout = 0.9 + 0.5 * np.sin(angle) + 0.5e-3 * np.sin(2 * angle) + 0.25e-3 * np.sin(3 * angle)
+    rows = "\n".join(f"{t:.12e} 0.9 {v:.15e}" for t, v in zip(time, vout))
+    (tmp_path / "thd.dat").write_text("time v(vcm) v(vout)\n" + rows + "\n")
+    expected = 10 * np.log10((0.5e-3**2 + 0.25e-3**2) / 0.5**2)
+    assert model.distortion(tmp_path) == pytest.approx(expected, abs=0.01)
+    (tmp_path / "thd.dat").write_text("time v(vcm) v(vout)\n0 0.9 0.9\n")
+    with pytest.raises(MeasureError):
+        model.distortion(tmp_path)

@@ -1,10 +1,12 @@
 """Sign-off run folders"""
 
 # A run folder of `signoff run` or `signoff sim` holds spec/values.csv and spec/BENCH/POINT/, one folder for
-# each corner or mismatch sample, with the bench's data files, its deck and cells.spice.
+# each corner or mismatch sample, with the bench's data files, its deck and cells.spice, and the logs in which
+# it printed its figures as "name = number".
 
 import datetime
 import json
+import math
 import pathlib
 import re
 
@@ -12,6 +14,12 @@ WHOLE_RUN = "build/signoff/beadriver"
 
 # The Verilog-A module of the core, which a model bench puts in the core's place
 MODEL_MODULE = "beadriver_core"
+
+
+# The logs of a point, in the order in which a printed figure is read from them: the post script's, the command
+# bench's and ngspice's
+LOGS = ("post.log", "command.log", "run.log")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class RunError(Exception):
@@ -46,6 +54,38 @@ def data_file(runs, bench, corner, name):
     if not path.is_file():
         raise RunError(f"{path}: missing")
     return run, path
+
+
+def printed_values(log, name):
+    """Values of the lines 'name = number' of a log, in order; meas lines may go on with from=, at= and the like."""
+    # ngspice may name the plot before the vector (tran1.name); a complex value of no imaginary part is real.
+    line_of = re.compile(rf"\s*(?:(?:const|[a-z]+\d+)\.)?{re.escape(name)}\s*=\s*(\S*).*", re.I)
+    values = []
+    for number, line in enumerate(log.read_text(errors="replace").split("\n"), start=1):
+        if not (match := line_of.fullmatch(line)):
+            continue
+        real = re.fullmatch(rf"({NUMBER})(?:,-?0\.0*e\+00)?", match[1])
+        if not real or not math.isfinite(value := float(real[1])):
+            raise RunError(f"{log}: line {number} prints {name} as {match[1]!r}, not a finite number")
+        values.append(value)
+    return values
+
+
+def printed(runs, bench, corner, name):
+    """(run, value, log) of the last line 'name = number' that a bench printed at a corner's nominal point, from the
+    first of LOGS that holds one; two logs that print it differently are an error."""
+    run, folder = bench_folder(runs, bench)
+    point = folder / corner
+    if not point.is_dir():
+        raise RunError(f"{point}: missing, so {bench}.{name} was not printed at {corner}")
+    logs = [log for log in LOGS if (point / log).is_file()]
+    found = [(log, values[-1]) for log in logs if (values := printed_values(point / log, name))]
+    if not found:
+        raise RunError(f"{point}: no line '{name} = number' in {', '.join(logs) or 'any log, as none is there'}")
+    if len({value for _, value in found}) > 1:
+        both = " and ".join(f"{value:g} in {log}" for log, value in found)
+        raise RunError(f"{point}: {name} is printed as {both}")
+    return run, found[0][1], found[0][0]
 
 
 def describe(run):

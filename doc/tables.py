@@ -2,7 +2,8 @@
 
 # python3 doc/tables.py [RUN ...] [--figures BENCH.NAME ...] [--output FILE]: prints markdown tables of the
 # figures over the configuration's corners, read from spec/values.csv of a whole run (build/signoff/beadriver)
-# or of the signoff sim folders given. A figure is found through the [[spec]] row that judges it.
+# or of the signoff sim folders given. A figure is found through the [[spec]] row that judges it; one that no row
+# judges is read as its bench printed it at each corner's nominal point.
 
 import argparse
 import csv
@@ -22,6 +23,11 @@ FIGURES = ("openloop.a0_db", "openloop.pm_m1_deg", "openloop.pm_m4_deg", "openlo
            "settle.t_settle_us", "thd.thd_m1_dbc", "thd.thd_m4_dbc", "supply.idd_ma", "function.err_pct",
            "noise.vn_uvrms", "dc.err_m4_pct", "dc.vos_mv", "model.settle_err_pct")
 SAMPLED = re.compile(r"(\S+), (mean|sigma|sigma/mean|3sigma) of (\d+) samples")
+PRINTED = "none: printed, not judged by a row"
+
+# Units of printed figures by the ends of their names; the longest end that fits wins
+UNITS = {"_db": "dB", "_deg": "deg", "_mhz": "MHz", "_us": "us", "_v": "V", "_pct": "%", "_mv": "mV", "_ua": "uA",
+         "_ma": "mA", "_uvrms": "uVrms", "_hz": "Hz", "_per_v": "1/V", "_per_v2": "1/V2", "_v_us": "V/us"}
 
 
 class TableError(Exception):
@@ -82,13 +88,8 @@ def number(value):
     return f"{value:.4g}"
 
 
-def choose(figure, rows, found):
+def choose(figure, judging, found):
     """(row, run, entries) of the row that judges the figure, whose values a run holds at the most points."""
-    if not re.fullmatch(r"\w+\.\w+", figure):
-        raise TableError(f"{figure}: a figure is named BENCH.NAME")
-    judging = [row for row in rows if row.get("figure") == figure]
-    if not judging:
-        raise TableError(f"{figure}: no [[spec]] row of the configuration judges it")
     held = [(row, run, entries) for row in judging for run, values in found.items()
             if (entries := values.get(row["name"]))]
     if not held:
@@ -97,6 +98,35 @@ def choose(figure, rows, found):
     if len({id(run) for _, run, _ in held}) > 1:
         raise TableError(f"{figure}: more than one run holds its values")
     return max(held, key=lambda choice: len(choice[2]))
+
+
+def printed_unit(name):
+    ends = [end for end in UNITS if name.endswith(end)]
+    return UNITS[max(ends, key=len)] if ends else ""
+
+
+def bench_corners(bench, names, rows):
+    """The corners at which a run simulates a bench: those of its rows, every corner where a row names none."""
+    asked = [row.get("corners") or names for row in rows if str(row.get("figure", "")).split(".")[0] == bench]
+    wanted = {corner for corners in asked for corner in corners} if asked else set(names)
+    return [name for name in names if name in wanted]
+
+
+def printed(figure, folders, names, rows):
+    """(run, entries) of a figure that no row judges, as its bench printed it at the nominal point of each corner."""
+    bench, name = figure.split(".")
+    corners = bench_corners(bench, names, rows)
+    if not corners:
+        raise TableError(f"{figure}: the rows of bench {bench} name none of the corners {', '.join(names)}")
+    entries, held = [], set()
+    for corner in corners:
+        try:
+            run, value, _ = runs.printed(folders, bench, corner, name)
+        except runs.RunError as error:
+            raise TableError(f"{figure}: no row judges it, and {error}") from None
+        entries.append((corner, value, printed_unit(name)))
+        held.add(run)
+    return held.pop(), entries
 
 
 def corner_of(where, corners):
@@ -137,15 +167,21 @@ def tables(found, figures, corners, rows, sources):
               "| limit | source | run |", "|---" * 12 + "|"]
     short = []
     for figure in figures:
-        row, run, entries = choose(figure, rows, found)
+        if not re.fullmatch(r"\w+\.\w+", figure):
+            raise TableError(f"{figure}: a figure is named BENCH.NAME")
+        if judging := [row for row in rows if row.get("figure") == figure]:
+            row, run, entries = choose(figure, judging, found)
+        else:
+            row = {}
+            run, entries = printed(figure, list(found), names, rows)
         units = {unit for _, _, unit in entries}
         if len(units) != 1:
             raise TableError(f"{figure}: values.csv gives it in {len(units)} units")
         unit = units.pop()
-        about = (row.get("about") or row["name"]).replace("|", r"\|")
+        about = (row.get("about") or row.get("name", "")).replace("|", r"\|")
         source = sources(run, figure.split(".")[0])
         common = [f"`{figure}`", about, unit]
-        tail = [limit_text(row), source, run.name]
+        tail = [limit_text(row) if row else PRINTED, source, run.name]
         if row.get("samples"):
             results = sampled(figure, row, entries, names)
             for corner, count, mean, sigma in results:
@@ -167,7 +203,7 @@ def tables(found, figures, corners, rows, sources):
                                                      f"{number(high[1])} ({high[0]})", ", ".join(held)] + tail) + " |")
 
         # Corners that the row asks for and the runs lack
-        if missing := [name for name in row.get("corners") or names if name not in held]:
+        if row and (missing := [name for name in row.get("corners") or names if name not in held]):
             short.append(f"- `{figure}`: {', '.join(missing)}")
     parts = []
     if len(plain) > 2:
@@ -199,7 +235,10 @@ def document(folders, figures, config, command):
     lines += [f"- {runs.describe(run)}" for run in folders]
     lines += ["", "Corners: " + "; ".join(corner_text(corner) for corner in corners) + ".", "",
               "The source names what the bench simulated: the extracted core (with the bias cell, chain and range "
-              "switch from their schematics), a schematic alone, or the Verilog-A model.", ""]
+              "switch from their schematics), a schematic alone, or the Verilog-A model.", "",
+              "A figure that no [[spec]] row judges is read from the last line 'name = number' that its bench printed "
+              "at the nominal point of each corner it ran at (post.log, command.log or run.log), with the unit that "
+              f"the end of its name gives; its limit reads \"{PRINTED}\".", ""]
     lines.append(tables(found, figures, corners, rows, runs.bench_source))
     return "\n".join(lines)
 

@@ -130,8 +130,8 @@ def test_garbled_value_fails(run, capsys):
 
 
 def test_figure_without_row_or_values_fails(run, capsys):
-    assert make_tables(run, ["openloop.ugf_m1_mhz"]) == 1
-    assert "no [[spec]] row" in capsys.readouterr().err
+    assert make_tables(run, ["openloop.ugf_m9_mhz"]) == 1
+    assert "no row judges it, and" in capsys.readouterr().err
     values = run / "spec" / "values.csv"
     values.write_text("".join(line for line in values.read_text().splitlines(True) if not line.startswith("dc_gain")))
     assert make_tables(run, ["openloop.a0_db"]) == 1
@@ -142,6 +142,91 @@ def test_missing_bench_folder_fails(run, capsys):
     shutil.rmtree(run / "spec" / "supply")
     assert make_tables(run, ["supply.idd_ma"]) == 1
     assert "source of its figures is unknown" in capsys.readouterr().err
+
+
+# Figures that no row judges, read from the logs of each corner's nominal point
+
+def test_printed_figures(run, capsys):
+    assert make_tables(run, ["openloop.ugf_m1_mhz", "openloop.gm_m4_db", "openloop.a0_db"]) == 0
+    text = capsys.readouterr().out
+
+    # The greatest value comes first in the corners' order; typical is the last of two lines in post.log, which
+    # run.log prints equal in another format
+    assert table_rows(text, "openloop.ugf_m1_mhz") == [
+        ["`openloop.ugf_m1_mhz`", "", "MHz", "1.96 (ss_hot)", "2.847", "3.42 (ss_cold)", "tt, ss_cold, ss_hot, ff_cold",
+         tables.PRINTED, "extracted core", run.name]]
+
+    # The smallest value comes first
+    assert table_rows(text, "openloop.gm_m4_db")[0][2:6] == ["dB", "20.1 (ss_cold)", "22.59", "24.8 (ss_hot)"]
+
+    # A row's figure is still read from values.csv
+    assert table_rows(text, "openloop.a0_db")[0][3:8] == ["105 (ff_cold)", "114.4", "118 (ss_hot)",
+                                                          "tt, ss_cold, ss_hot, ff_cold", ">= 85"]
+    assert "## Not in these runs" not in text
+
+
+def test_printed_by_a_command(run, capsys):
+    assert make_tables(run, ["model.gbw_mhz", "model.slew_rise_v_us", "model.knee"]) == 0
+    text = capsys.readouterr().out
+    assert table_rows(text, "model.gbw_mhz")[0][2:9] == ["MHz", "4.87 (ss_hot)", "5.968", "7.02 (ff_cold)",
+                                                        "tt, ss_cold, ss_hot, ff_cold", tables.PRINTED,
+                                                        "model against the extracted core"]
+    assert table_rows(text, "model.slew_rise_v_us")[0][2:6] == ["V/us", "2.64 (ss_hot)", "3.171", "3.9 (ff_cold)"]
+    assert table_rows(text, "model.knee")[0][2:6] == ["", "3 (tt)", "3", "3 (tt)"]
+
+
+def test_printed_at_the_corners_of_the_benchs_rows(run, capsys):
+    # The supply bench's one row holds at typical only, so the bench ran there alone; a meas line goes on after
+    # its value
+    assert make_tables(run, ["supply.idd_m1_ma", "supply.idd_m1"]) == 0
+    text = capsys.readouterr().out
+    assert table_rows(text, "supply.idd_m1_ma")[0][2:7] == ["mA", "0.4843 (tt)", "0.4843", "0.4843 (tt)", "tt"]
+    assert table_rows(text, "supply.idd_m1")[0][2:7] == ["", "-0.0004843 (tt)", "-0.0004843", "-0.0004843 (tt)", "tt"]
+
+
+@pytest.mark.parametrize("name, unit", [("gm_m4_db", "dB"), ("pm_m1_deg", "deg"), ("ugf_m1_mhz", "MHz"),
+                                        ("range_up_us", "us"), ("swing_low_v", "V"), ("err_pct", "%"),
+                                        ("vos_mv", "mV"), ("iq_out_ua", "uA"), ("idd_ma", "mA"),
+                                        ("vn_uvrms", "uVrms"), ("f1_hz", "Hz"), ("k2_per_v", "1/V"),
+                                        ("k3_per_v2", "1/V2"), ("slew_fall_v_us", "V/us"), ("knee", ""),
+                                        ("thd_m1_dbc", ""), ("ratio_v2", "")])
+def test_printed_unit(name, unit):
+    assert tables.printed_unit(name) == unit
+
+
+def test_printed_missing_corner_fails(run, capsys):
+    shutil.rmtree(run / "spec" / "openloop" / "ff_cold")
+    assert make_tables(run, ["openloop.ugf_m1_mhz"]) == 1
+    assert "openloop/ff_cold: missing, so openloop.ugf_m1_mhz was not printed at ff_cold" in capsys.readouterr().err
+
+
+def test_printed_sample_folders_are_not_read(run, capsys):
+    # dc/tt_sample_1 prints iq_out_ua, but the nominal dc/tt is not in the run
+    assert make_tables(run, ["dc.iq_out_ua"]) == 1
+    assert "dc/tt: missing" in capsys.readouterr().err
+
+
+def test_printed_missing_name_fails(run, capsys):
+    log = run / "spec" / "openloop" / "ss_hot" / "post.log"
+    log.write_text(log.read_text().replace("ugf_m1_mhz = 1.96\n", ""))
+    assert make_tables(run, ["openloop.ugf_m1_mhz"]) == 1
+    assert "openloop/ss_hot: no line 'ugf_m1_mhz = number' in post.log, run.log" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("garbled", ["3.4.2", "failed", "nan", "1e999", ""])
+def test_printed_garbled_number_fails(run, capsys, garbled):
+    log = run / "spec" / "openloop" / "ss_cold" / "post.log"
+    log.write_text(log.read_text().replace("ugf_m1_mhz = 3.42", f"ugf_m1_mhz = {garbled}"))
+    assert make_tables(run, ["openloop.ugf_m1_mhz"]) == 1
+    assert f"post.log: line 3 prints ugf_m1_mhz as {garbled!r}, not a finite number" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("log, value", [("run.log", "2.5"), ("command.log", "1.9")])
+def test_printed_logs_disagree_fails(run, capsys, log, value):
+    with open(run / "spec" / "openloop" / "ss_hot" / log, "a") as stream:
+        stream.write(f"ugf_m1_mhz = {value}\n")
+    assert make_tables(run, ["openloop.ugf_m1_mhz"]) == 1
+    assert f"ugf_m1_mhz is printed as 1.96 in post.log and {value} in {log}" in capsys.readouterr().err
 
 
 # Plots

@@ -11,7 +11,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 # Benches and post scripts run the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist layout model plot sizing kit test crossings clean
+.PHONY: all netlist layout model plot sizing kit test crossings thd-sweep clean
 
 all: netlist layout model $(VENV)/ready
 	signoff sim $(CONFIG) function --corner tt
@@ -72,5 +72,9 @@ test: netlist layout model $(VENV)/ready
 crossings: netlist layout model $(VENV)/ready
 	bash crossings/record.sh
 
+# THD over frequency on the model, with transistor points, recorded in doc/thd-sweep.md
+thd-sweep: netlist layout model $(VENV)/ready
+	python3 -m sweeps.thd
+
 clean:
-	rm -rf build/netlist build/layout build/models build/signoff build/crossings
+	rm -rf build/netlist build/layout build/models build/signoff build/crossings build/thd-sweep

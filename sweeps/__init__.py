@@ -1,0 +1,1 @@
+"""Sweeps outside CI, recorded in doc/"""

@@ -361,6 +361,7 @@ def plot(results, path):
 
     found = {result.point: result for result in results}
     colours = dict(zip(CORNERS, ("tab:blue", "tab:orange", "tab:red", "tab:green")))
+    styles = dict(zip(CORNERS, ("-", "--", "-", "-.")))
     figure, axes = pyplot.subplots(1, len(RANGES), figsize=(9, 3.6), sharey=True)
     for axis, (name, (_, gain)) in zip(axes, RANGES.items()):
         for corner in CORNERS:
@@ -371,13 +372,13 @@ def plot(results, path):
                     continue
                 x, y = zip(*read)
                 if view == "model":
-                    axis.plot(x, y, "-", color=colours[corner], label=f"{corner} model")
+                    axis.plot(x, y, styles[corner], color=colours[corner], label=f"{corner} model")
                 else:
                     axis.plot(x, y, "o", color=colours[corner], markerfacecolor="none",
                               label=f"{corner} transistors")
         axis.plot([10e3], [-70], "kv", label="limit at 10 kHz")
         axis.set_xscale("log")
-        axis.set_title(f"range {gain}")
+        axis.set_title(f"range {gain}: model lines, extracted transistors circles", fontsize=9)
         axis.set_xlabel("frequency (Hz)")
         axis.grid(True, which="both", alpha=0.3)
     axes[0].set_ylabel("THD, harmonics 2-5 (dBc)")

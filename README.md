@@ -131,6 +131,26 @@ row of those benches holds at every crossing. The tightest are below.
 | settling, range -4 | 1.05 us | ss, 1.98 V, 85 C |
 | THD, range -4 | -105.1 dBc | sf, 1.62 V, -40 C |
 
+### THD sweeps
+
+`make thd-sweep` fits the Verilog-A model of the core at the four locked corners with the model bench,
+then measures THD (harmonics 2 to 5, 1 Vpp out, wired as the thd bench) on the model at ten frequencies
+from 1 to 200 kHz in both ranges, and on the transistors, with the core extracted, at 10, 50 and 200 kHz.
+It stays outside CI, takes about 2.5 minutes on two cores, and records every point, failures included,
+with its date and commit in the document THD sweeps. At 10 kHz its transistor points equal the thd
+bench's. The model reads 20 to 53 dB more distortion than the transistors wherever both ran, and its THD
+rises 20 dB a decade against their 40: the model's output polynomial follows all its poles, where the
+circuit's output stage also sits inside its own Miller loop (design notes, "Model distortion against the
+transistors"). Until the model places its distortion there, the transistor points are the figures to
+quote.
+
+| range | THD at 200 kHz, worst, transistors | where | model, same corner |
+|---|---|---|---|
+| -1 | -72.9 dBc | ss, 1.62 V, 85 C | -51.3 dBc |
+| -4 | -66.1 dBc | ss, 1.62 V, 85 C | -44.5 dBc |
+
+![THD sweep](doc/thd_sweep.png)
+
 ## Getting started
 
 You need the tools that this machine provides: ngspice 45, xschem, Magic, KLayout, Python 3 with venv,
@@ -146,15 +166,16 @@ Both create a Python venv in `build/venv` with the packages in `requirements.txt
 checks the system packages and tools, prints the open items and calls `make test`. While you work on a
 block, run one bench at one corner with `signoff sim signoff/beadriver.toml BENCH --corner tt`
 (`--schematic` simulates the core's schematic in place of its layout). `make crossings` runs the
-crossings, which take about three minutes and stay outside CI.
+crossings, which take about three minutes, and `make thd-sweep` the THD sweeps, about 2.5 minutes; both
+stay outside CI.
 
 ## Sign-off
 
 `signoff` is a tool that the project needs; it is not part of the project. Only a run whose last line
 reads SIGNOFF PASS is signed off. The current verdict of `signoff/beadriver.toml` is SIGNOFF OPEN: every
 failure is on the list in `signoff/pending`, which also names every part not built yet (the Verilog-A
-model and its bench, the second planted circuit fault, which must move a figure of the model, the THD
-sweeps and the datasheet). The open rows are the output stage's open-loop HD2 and HD3. The locked corners
+model and its bench, the second planted circuit fault, which must move a figure of the model, and the
+datasheet). The open rows are the output stage's open-loop HD2 and HD3. The locked corners
 and rows are in `signoff/beadriver.limits.toml`, which `signoff/beadriver.toml` includes and extends with
 the cells, the benches, the project's own rows and the planted circuit fault (the range switch's bodies
 back on their taps, which the leakage row catches). `signoff/core.toml` includes the locked

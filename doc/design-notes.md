@@ -288,3 +288,19 @@ and the NMOS stack 111.1 mV at fs, 1.62 V, -40 C (`make crossings`). The GN sink
 its Vds,sat when hot at the swing's peak; no row depends on it, because the stage's gain is set by the
 mirror and the source at GN. Supply current at tt is 0.484 mA, over the plan's 0.45 mA target and under
 the specification's 0.6 mA.
+
+## Model distortion against the transistors
+
+The THD sweep (`make thd-sweep`) runs the Verilog-A core, fitted by the model bench at each locked corner,
+inside the transistor chain, switch and bias cell, and the extracted core at 10, 50 and 200 kHz. The model
+reads 20 to 53 dB more distortion than the transistors at every point where both ran, and at ss, 1.62 V,
+85 C in range -4 it reads -69.2 dBc at 10 kHz, against -119.4 dBc on the transistors and the -70 dBc
+limit. Its THD rises 20 dB a decade; the transistors' rises about 40 dB a decade (range -1 at tt: -131.5
+dBc at 10 kHz, -79.8 dBc at 200 kHz). The cause is where the model puts the output stage's nonlinearity:
+its polynomial (k2, k3, from the static transfer of GN to VOUT) follows all three poles, so only the whole
+loop gain suppresses it. At tt in range -4 the polynomial's own HD2 is -40 dBc, and the loop gain at 20
+kHz, from the fitted 5.97 MHz gain-bandwidth and a feedback factor of 0.2, is 35.5 dB, which gives the
+-74.9 dBc of HD2 that the model reads. In the circuit the output stage also sits inside its own Miller
+loop (Cm2 from VOUT to GN), which most likely suppresses its distortion again and gives the steeper slope.
+Not fixed yet: until the model places its distortion inside that loop, its sweep columns overstate the
+distortion, and the transistor points are the figures to quote.

@@ -271,7 +271,7 @@ def record_text(results, context):
         low, high = floor_span(results)
         lines += ["", f"The same fit applied to the ideal source reads {low:.0f} to {high:.0f} dBc."]
 
-    # One table a range
+    # Tabulate each range
     for name, (_, gain) in RANGES.items():
         lines += ["", f"## Range {gain}", "",
                   "| frequency | " + " | ".join(f"{corner} model | {corner} transistors" for corner in CORNERS) + " |",
@@ -282,7 +282,7 @@ def record_text(results, context):
                 row += [cell(found.get(Point(corner, view, name, frequency))) for view in VIEWS]
             lines.append("| " + " | ".join(row) + " |")
 
-    # Model against transistors
+    # Compare model and transistors
     lines += ["", "## Model against transistors", "",
               "THD of the model less THD of the transistors, dB.", "",
               "| range | frequency | " + " | ".join(CORNERS) + " |", "|---" * (2 + len(CORNERS)) + "|"]
@@ -304,7 +304,7 @@ def record_text(results, context):
         lines += ["", f"The model's THD lies {min(apart):+.1f} to {max(apart):+.1f} dB from the transistors' at the "
                       "points read in both views."]
 
-    # Time step
+    # Show the step check
     lines += ["", "## Time step", "",
               f"The same points at tt with half the time step (a period over {2 * POINTS_PER_PERIOD}).", "",
               "| view | range | frequency | THD | THD, half step | difference, dB |", "|---" * 6 + "|"]
@@ -316,7 +316,7 @@ def record_text(results, context):
         lines.append(f"| {view} | {RANGES[name][1]} | {frequency_words(frequency)} | {cell(normal)} | "
                      f"{cell(fine)} | {difference} |")
 
-    # Failures
+    # List the failures
     failed = [result for result in results if not result.reading]
     lines += ["", "## Failed points", ""]
     if failed:
@@ -329,7 +329,7 @@ def record_text(results, context):
     else:
         lines.append("None.")
 
-    # Every point
+    # List every point
     lines += ["", "## Every point", "",
               "Output level, the second and third harmonics, THD, THD's move from the two periods before, and the "
               "run's wall time.", "",
@@ -345,7 +345,7 @@ def record_text(results, context):
                      f"{frequency_words(point.frequency)} | period / {point.points_per_period} | {figures} | "
                      f"{result.seconds:.1f} |")
 
-    # The model fits
+    # Quote the model bench
     lines += ["", "## The model bench", "",
               f"Corners: {'; '.join(CORNER_WORDS[corner] for corner in CORNERS)}. What signoff printed, unedited:",
               "", "```", f"$ {context['signoff_command']}", context["signoff_output"],
@@ -404,7 +404,7 @@ def main():
     signoff_command, status, output, folders = fit_models()
     fitted = clock.monotonic()
 
-    # Points, at most two at a time
+    # Run the points, two at a time
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
         results = list(pool.map(lambda point: simulate(point, folders[point.corner]), points()))
     finished = clock.monotonic()

@@ -322,10 +322,9 @@ scaled the whole loop gain there, the unity-gain frequency with it, and the mode
 polynomial taken out, the tail matched within 2%. In the core the Miller loops around the output stage
 keep its gain out of the gain-bandwidth, which stays gm1/Cm1, so the model now divides the dominant
 pole's rate by the polynomial's slope: the DC transfer keeps the output stage's nonlinearity, the
-gain-bandwidth does not. settle_err_pct is 2.4 to 3.6% over the four corners (`signoff sim
-signoff/beadriver.toml model`, core extracted). The price is in distortion: the output stage's harmonics
-are suppressed by the full DC loop gain at every frequency, where the core's Miller loops suppress them
-less as frequency rises, so the model reads THD lower than the transistors (see the THD sweep).
+gain-bandwidth does not. settle_err_pct was then 2.4 to 3.6% over the four corners (`signoff sim
+signoff/beadriver.toml model`, core extracted). Divided by the instantaneous slope, though, the model
+suppresses the output stage's harmonics by the whole DC loop gain at every frequency (see the next note).
 
 A model built as the core's three stages in nested Miller form (gm1, gm2, gm3, the stage gains from the
 DC sweep, the design's Miller capacitors) was tried for that reason and dropped: with only node
@@ -352,3 +351,19 @@ misses its settling by 26 to 36%. Two fault entries plant it, one against phase_
 model_settling. Three other slips were tried and left out because no row caught them: the nulling NMOS's
 gate at VSS (the phase margin rose by 2 to 4 deg), one column of Cm1 left open (the unity-gain frequency
 rose 1.8 times and the -1 range kept 51 deg at worst) and Cm2's top plate on GP (no change beyond 0.1 deg).
+
+## Behavioural model: distortion over frequency
+
+The first THD sweep ran the model with its polynomial after the poles and no slope division. It read 20
+to 53 dB more distortion than the extracted transistors at every point where both ran (range -4 at ss,
+1.62 V, 85 C: -69.2 dBc at 10 kHz against -119.4 dBc), and its THD rose 20 dB a decade against about 40
+dB a decade on the transistors (range -1 at tt: -131.5 dBc at 10 kHz, -79.8 dBc at 200 kHz). Only the
+whole loop gain suppressed the polynomial's own -40 dBc of HD2, while in the core the output stage also
+sits inside its own Miller loops. Dividing the rate by the instantaneous slope went to the other extreme,
+a suppression by the DC loop gain at every frequency. The model now divides by the slope at the output
+level low-passed at fh, so the Miller loops' suppression fades as f / fh, and the bench sets fh so that
+the model's THD at 100 kHz in range -4 equals the transistors' (one step, because below fh the model's
+distortion scales as 1 / fh). fh comes out at 4.9 MHz at ss, 85 C and 6.9 MHz at tt. In the sweep now
+recorded, the model lies -13.4 to +4.6 dB from the transistors at 10, 50 and 200 kHz, and within 5 dB
+except at 10 kHz at tt and ff, -40 C, where the transistors read 7 to 13 dB above the model;
+settle_err_pct is 2.8 to 3.0% at tt and ss, 85 C.

@@ -76,7 +76,7 @@ corner is named, and "extracted core" marks a figure simulated with the drawn co
 | supply current | <= 0.6 mA | 0.484 mA | tt | extracted core |
 | function from power-up, worst gain error | <= 0.5% | 0.053% | ff, -40 C | extracted core |
 | output noise, range -4, 10 Hz to 1 MHz (stretch) | <= 150 uVrms | 146.3 uVrms | ss, 85 C | extracted core |
-| model settling against the transistors | <= 15% | not built | | |
+| model settling against the transistors | <= 15% | 3.3% | ss, -40 C | model against extracted core |
 
 The open-loop DC gain is the loop gain at 0.1 Hz divided by the feedback factor of the -4 range. THD is
 taken from harmonics 2 to 5 over the last two whole periods of a 300 us record, and the same fit applied
@@ -87,7 +87,7 @@ from `.noise`, and the bench checks that a chain unit makes 4kTR of noise (ratio
 Note that the kit's res_high_po model has no voltage coefficient, so resistor distortion is not
 simulated.
 
-The project's own rows, from the design review (`doc/design_review.rst`), in the same run. Headroom,
+The project's own rows, from the design review table, in the same run. Headroom,
 quiescent current, nulling resistance and floating current are read from bench-side replicas of the
 core's devices, driven from its labelled nodes, because extraction renumbers the devices.
 
@@ -105,9 +105,14 @@ core's devices, driven from its labelled nodes, because extraction renumbers the
 | output quiescent current (stretch) | >= 185 uA | 191.7 uA | ss, -40 C | extracted core |
 | nulling NMOS over the swing (stretch) | <= 2 kOhm | 0.60 kOhm | ss, 85 C | extracted core |
 | least floating-pair current in the steps (stretch) | >= 1 uA | 7.2 uA | ff, -40 C | extracted core |
+| output swing, range -1 DC transfer, slope within 0.1% | >= 1 V | 1.59 Vpp | ss, 85 C | extracted core |
+| supply current at every corner (stretch) | <= 0.6 mA | 0.555 mA | ff, -40 C | extracted core |
+| input-referred PSRR at 1 kHz, range -1 (stretch) | >= 60 dB | 55.9 dB (missed) | ss, -40 C | extracted core |
+| overload recovery to 0.1%, range -4 (stretch) | <= 2.5 us | 1.35 us | ss, 85 C | extracted core |
+| range switching time to 0.1% (stretch) | <= 2.5 us | 1.02 us | ss, 85 C | extracted core |
 
 The output stage's open-loop distortion misses the budget that the design review set for it. The two
-rows stay open in `signoff/pending` with their figures, and `doc/design-notes.md` records the six sizings
+rows stay open in `signoff/pending` with their figures, and the design notes record the six sizings
 tried. The closed-loop THD rows hold with about 50 dB to spare, because the inner Miller loop suppresses
 the output stage's distortion far more than the budget assumed.
 
@@ -117,7 +122,7 @@ the output stage's distortion far more than the budget assumed.
 once at thirteen corners that CI leaves out: ss at 1.98 V and ff at 1.62 V at both temperatures, tt at
 -40 C and 85 C, the passives against the transistors (ss with low and ff with high resistance and
 capacitance), and sf and fs at 1.62 V at both temperatures. It records what signoff prints in
-`doc/crossings.md`, with the command and commit. In the latest record, with the core extracted, every
+the document Crossings, with the command and commit. In the latest record, with the core extracted, every
 row of those benches holds at every crossing. The tightest are below.
 
 | row | worst at the crossings | where |
@@ -136,20 +141,36 @@ row of those benches holds at every crossing. The tightest are below.
 `make thd-sweep` fits the Verilog-A model of the core at the four locked corners with the model bench,
 then measures THD (harmonics 2 to 5, 1 Vpp out, wired as the thd bench) on the model at ten frequencies
 from 1 to 200 kHz in both ranges, and on the transistors, with the core extracted, at 10, 50 and 200 kHz.
-It stays outside CI, takes about 2.5 minutes on two cores, and records every point, failures included,
+It stays outside CI, takes about 3 minutes on two cores, and records every point, failures included,
 with its date and commit in the document THD sweeps. At 10 kHz its transistor points equal the thd
-bench's. The model reads 20 to 53 dB more distortion than the transistors wherever both ran, and its THD
-rises 20 dB a decade against their 40: the model's output polynomial follows all its poles, where the
-circuit's output stage also sits inside its own Miller loop (design notes, "Model distortion against the
-transistors"). Until the model places its distortion there, the transistor points are the figures to
-quote.
+bench's. In the latest record the model lies -13.4 to +4.6 dB from the transistors wherever both ran,
+within 5 dB except at 10 kHz at tt and ff, -40 C, where the transistors read 7 to 13 dB more distortion.
 
 | range | THD at 200 kHz, worst, transistors | where | model, same corner |
 |---|---|---|---|
-| -1 | -72.9 dBc | ss, 1.62 V, 85 C | -51.3 dBc |
-| -4 | -66.1 dBc | ss, 1.62 V, 85 C | -44.5 dBc |
+| -1 | -72.9 dBc | ss, 1.62 V, 85 C | -75.4 dBc |
+| -4 | -66.1 dBc | ss, 1.62 V, 85 C | -68.6 dBc |
 
 ![THD sweep](doc/thd_sweep.png)
+
+## The behavioural model
+
+`make model` compiles `models/beadriver.va` with OpenVAF into `build/models/beadriver.osdi`. The model
+takes the core's place inside the real chain, range switch, bias cell and load, and reads as its
+equations: a DC gain with a dominant pole, a non-dominant complex pair and one real pole above, slew
+limits in both directions with a fitted knee, the output stage's second and third order terms about
+mid-supply, an input offset and the core's supply current. The model bench (`benches/model.py`, a
+command bench of `signoff/beadriver.toml`) fits every parameter at the corner that it is given, from
+runs of the transistors at that corner: the loop gain of range -4 for the gain and poles, a DC sweep for
+the polynomial, offset and current, a 1 V step for the slew, and THD at 100 kHz for the corner above which
+the output stage's Miller loops stop holding its distortion down. It then runs the range -4 settling
+case on the model and on the transistors and prints settle_err_pct, which the locked row model_settling
+holds to 15%. In the whole run it reads 2.8 to 3.3%. The design notes record how the model reached
+this form.
+
+The beadriver datasheet is the user's guide to beadriver, with its figures over the corners,
+its plots and what they leave out; `make plots` and `make datasheet-tables` redraw its plots and
+tables from a whole run.
 
 ## Getting started
 
@@ -166,19 +187,20 @@ Both create a Python venv in `build/venv` with the packages in `requirements.txt
 checks the system packages and tools, prints the open items and calls `make test`. While you work on a
 block, run one bench at one corner with `signoff sim signoff/beadriver.toml BENCH --corner tt`
 (`--schematic` simulates the core's schematic in place of its layout). `make crossings` runs the
-crossings, which take about three minutes, and `make thd-sweep` the THD sweeps, about 2.5 minutes; both
+crossings, which take about three minutes, and `make thd-sweep` the THD sweeps, about 3 minutes; both
 stay outside CI.
 
 ## Sign-off
 
 `signoff` is a tool that the project needs; it is not part of the project. Only a run whose last line
 reads SIGNOFF PASS is signed off. The current verdict of `signoff/beadriver.toml` is SIGNOFF OPEN: every
-failure is on the list in `signoff/pending`, which also names every part not built yet (the Verilog-A
-model and its bench, the second planted circuit fault, which must move a figure of the model, and the
-datasheet). The open rows are the output stage's open-loop HD2 and HD3. The locked corners
-and rows are in `signoff/beadriver.limits.toml`, which `signoff/beadriver.toml` includes and extends with
-the cells, the benches, the project's own rows and the planted circuit fault (the range switch's bodies
-back on their taps, which the leakage row catches). `signoff/core.toml` includes the locked
+failure is on the list in `signoff/pending`. The open rows are the output stage's open-loop HD2 and HD3,
+each marked out of reach with three recorded attempts, one note each on an output stage sizing. The locked corners and rows are
+in `signoff/beadriver.limits.toml`, which `signoff/beadriver.toml` includes and extends with the cells,
+the benches, the project's own rows and three planted circuit faults: the range switch's bodies back on
+their taps, which the leakage row catches, and Cm1 and Cm2 swapped in the core's schematic and layout
+alike, which phase_margin_m1 catches and which also moves the model's fitted gain-bandwidth from 6 to 21
+to 38 MHz, so that model_settling catches it too. `signoff/core.toml` includes the locked
 `signoff/core.limits.toml` and signs off the drawn core alone: its verdict is SIGNOFF PASS.
 
 ## The drawn core

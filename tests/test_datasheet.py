@@ -12,6 +12,8 @@ import numpy as np
 import pytest
 from PIL import Image
 
+from wrdata import write_wrdata
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "datasheet"
 sys.path.insert(0, str(ROOT / "doc"))
@@ -230,21 +232,6 @@ def test_printed_logs_disagree_fails(run, capsys, log, value):
 
 
 # Plots
-
-def write_wrdata(path, scale, columns):
-    """A file as ngspice's wrdata writes it with wr_vecnames and wr_singlescale; complex columns take two."""
-    names, data = [scale[0]], [scale[1]]
-    for name, values in columns.items():
-        if np.iscomplexobj(values):
-            names += [name, name]
-            data += [values.real, values.imag]
-        else:
-            names.append(name)
-            data.append(values)
-    with open(path, "w") as handle:
-        handle.write(" " + "".join(f"{name:<20}" for name in names) + "\n")
-        for row in zip(*data):
-            handle.write(" " + "".join(f"{value: .12e}  " for value in row)[:-1] + "\n")
 
 
 def plot_run(folder):

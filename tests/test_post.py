@@ -13,6 +13,8 @@ import sys
 import numpy as np
 import pytest
 
+from wrdata import write_wrdata
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "measure"
 FREQUENCY = 10e3
@@ -29,22 +31,6 @@ def irregular_grid(stop, longest, seed=1, breakpoints=()):
     time = np.concatenate(([0.0], np.cumsum(steps)))
     inside = [point for point in breakpoints if point < stop]
     return np.unique(np.concatenate((time[time < stop], [stop], inside)))
-
-
-def write_wrdata(path, scale, columns):
-    """A file as ngspice's wrdata writes it with wr_vecnames and wr_singlescale; complex columns take two."""
-    names, data = [scale[0]], [scale[1]]
-    for name, values in columns.items():
-        if np.iscomplexobj(values):
-            names += [name, name]
-            data += [values.real, values.imag]
-        else:
-            names.append(name)
-            data.append(values)
-    with open(path, "w") as handle:
-        handle.write(" " + "".join(f"{name:<20}" for name in names) + "\n")
-        for row in zip(*data):
-            handle.write(" " + "".join(f"{value: .12e}  " for value in row)[:-1] + "\n")
 
 
 def run(script, folder):

@@ -1,15 +1,10 @@
 * beadriver DC gain error, offset and headroom
+.include benches/harness.sp
 .param range_level = 1
 .param input_offset = 0
-Vdd vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
-Iref vdd iref 10u
 Vsrc src 0 {vdd/2 + input_offset}
-Rsrc src vin 50
 Vrange range 0 {range_level * vdd}
-Xdut vdd 0 iref vcm vin vout range beadriver
-Rload vout vcm 10k
-Cload vout 0 20p
+Xdut vdd 0 iref vcm vin vout range en beadriver
 
 .include spice/beadriver.spice
 
@@ -30,7 +25,7 @@ Xreplica_stage3_msink sink_d sink_g 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1.68 nf=1
 Esource_g source_g 0 xdut.x1.pbias 0 1
 Esource_d source_d 0 xdut.x1.xcore.biasn 0 1
 Esource_s source_s 0 vdd 0 1
-Xreplica_stage3_msource source_d source_g source_s source_s sky130_fd_pr__pfet_01v8 L=1 W=3.67 nf=1
+Xreplica_stage3_msource source_d source_g source_s source_s sky130_fd_pr__pfet_01v8_lvt L=1 W=4.76 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
 
@@ -58,6 +53,31 @@ Xreplica_core_mz null_d null_g null_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 n
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
 
+* bias M2, the reference's cascode
+Ecasref_g casref_g 0 xdut.x1.ncas 0 1
+Ecasref_d casref_d 0 iref 0 1
+Ecasref_s casref_s 0 xdut.x1.xbias.reference 0 1
+Xreplica_bias_m2 casref_d casref_g casref_s 0 sky130_fd_pr__nfet_01v8 L=1 W=3.36 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+
+* bias M5, the n cascode under PBIAS
+Ecassink_g cassink_g 0 xdut.x1.ncas 0 1
+Ecassink_d cassink_d 0 xdut.x1.pbias 0 1
+Ecassink_s cassink_s 0 xdut.x1.xbias.sink 0 1
+Xreplica_bias_m5 cassink_d cassink_g cassink_s 0 sky130_fd_pr__nfet_01v8 L=1 W=3.36 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+
+* bias M7, the p cascode of PBIAS
+Ecassource_g cassource_g 0 xdut.x1.pcas 0 1
+Ecassource_d cassource_d 0 xdut.x1.pbias 0 1
+Ecassource_s cassource_s 0 xdut.x1.xbias.source 0 1
+Ecassource_b cassource_b 0 vdd 0 1
+Xreplica_bias_m7 cassource_d cassource_g cassource_s cassource_b sky130_fd_pr__pfet_01v8_lvt L=1 W=19.04 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+
 .control
 op
 
@@ -68,7 +88,7 @@ echo "vos_mv = $&vos_mv"
 
 * class-AB stack margins and quiescent current
 let margin_refp_mv = 1000 * (v(xdut.x1.xcore.biasp) - @m.xreplica_stage3_msink.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_refn_mv = 1000 * (v(vdd) - v(xdut.x1.xcore.biasn) - abs(@m.xreplica_stage3_msource.msky130_fd_pr__pfet_01v8[vdsat]))
+let margin_refn_mv = 1000 * (v(vdd) - v(xdut.x1.xcore.biasn) - abs(@m.xreplica_stage3_msource.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let iq_out_ua = 1e6 * abs(i(voutp))
 echo "margin_refp_mv = $&margin_refp_mv"
 echo "margin_refn_mv = $&margin_refn_mv"
@@ -77,6 +97,19 @@ echo "iq_out_ua = $&iq_out_ua"
 * input pair tail
 let headroom_tail_mv = 1000 * (v(xdut.x1.xcore.tail) - @m.xreplica_stage1_m1.msky130_fd_pr__nfet_01v8[vdsat])
 echo "headroom_tail_mv = $&headroom_tail_mv"
+
+* bias cascodes, the least room over Vds,sat
+let room_m2 = v(iref) - v(xdut.x1.xbias.reference) - @m.xreplica_bias_m2.msky130_fd_pr__nfet_01v8[vdsat]
+let room_m5 = v(xdut.x1.pbias) - v(xdut.x1.xbias.sink) - @m.xreplica_bias_m5.msky130_fd_pr__nfet_01v8[vdsat]
+let room_m7 = v(xdut.x1.xbias.source) - v(xdut.x1.pbias) - abs(@m.xreplica_bias_m7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let headroom_bias_mv = 1000 * room_m2
+if room_m5 < room_m2
+  let headroom_bias_mv = 1000 * room_m5
+end
+if 1000 * room_m7 < headroom_bias_mv
+  let headroom_bias_mv = 1000 * room_m7
+end
+echo "headroom_bias_mv = $&headroom_bias_mv"
 
 * gain in range -4 from two points at VCM -/+ 0.1 V
 alterparam input_offset = -0.1

@@ -287,6 +287,34 @@ def settling(time, values, steps, tolerance=1e-3, final_part=0.1):
     return results
 
 
+def mean_between(time, values, start, stop):
+    """Time average of a record between two times."""
+    return _mean(np.asarray(time, dtype=float), np.asarray(values, dtype=float), start, stop)
+
+
+def time_into_band(time, values, start, band, final_part=0.1):
+    """Time from start until the record stays within +/- band of its final value, the mean of its last part."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if not time[0] < start < time[-1]:
+        raise MeasureError(f"the start {start:g} s is not inside the record")
+    if not band > 0:
+        raise MeasureError("the band must be positive")
+    final = _mean(time, values, time[-1] - final_part * (time[-1] - start), time[-1])
+    after = time >= start
+    t, y = time[after], values[after]
+    outside = np.nonzero(np.abs(y - final) > band)[0]
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    if last == len(t) - 1:
+        raise MeasureError(f"the record never stays within {band:g} of its final value")
+    edge = final + band * np.sign(y[last] - final)
+    entry = _crossing(t[last], t[last + 1], y[last], y[last + 1], edge)
+    if entry > time[-1] - final_part * (time[-1] - start):
+        raise MeasureError("the record is still outside the band in its final-value window")
+    return entry - start
+
+
 def worst_settling(results):
     """The slowest of several settlings."""
     if not results:

@@ -13,6 +13,7 @@ from measure import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
+HARNESS = ROOT / "benches" / "harness.sp"
 OSDI = ROOT / "build" / "models" / "beadriver.osdi"
 TOP = ROOT / "spice" / "beadriver.spice"
 CORE_PORTS = "VDD VSS INP INN VOUT NBIAS NCAS PBIAS"
@@ -63,6 +64,7 @@ def simulate(deck, view, directory, header, cells, extra=""):
     source = folder / f"{deck}.sp"
     source.write_text(f"* beadriver model bench: {deck}, {view}\n"
                       f".include {header}\n"
+                      f".include {HARNESS}\n"
                       f".include {cells}\n"
                       f".include {TOP}\n"
                       f".include {DECKS / (deck + '.sp')}\n"

@@ -1,13 +1,8 @@
 * beadriver output noise, range -4
-Vdd vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
-Iref vdd iref 10u
+.include benches/harness.sp
 Vsrc src 0 {vdd/2} ac 1
-Rsrc src vin 50
 Vrange range 0 {vdd}
-Xdut vdd 0 iref vcm vin vout range beadriver
-Rload vout vcm 10k
-Cload vout 0 20p
+Xdut vdd 0 iref vcm vin vout range en beadriver
 
 * one chain unit beside an ideal 10k, to show that the kit's resistors make thermal noise
 Vunit unit_top 0 0.1 ac 1

@@ -1,14 +1,9 @@
 * beadriver loop gain, both ranges, and stage gains
+.include benches/harness.sp
 .param range_level=0
-Vdd vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
-Iref vdd iref 10u
 Vsrc src 0 dc {vdd/2} ac 0
-Rsrc src vin 50
 Vrange range 0 {range_level*vdd}
-X1 vdd 0 iref vcm vin x vout range beadriver_split
-Rload vout vcm 10k
-Cload vout 0 20p
+X1 vdd 0 iref vcm vin x vout range en beadriver_split
 
 * Tian probe between the core output (x) and the output node
 Vprobe x vout dc 0 ac 1

@@ -1,18 +1,13 @@
 * beadriver overload recovery, range -4, both rails
+.include benches/harness.sp
 * The source holds the output's ideal level 50% beyond a rail (1.5 VDD/2 from VCM) for 3 us, then
 * returns to VCM. Recovery is timed from the start of that edge until the output stays within 0.1%
 * of its step. The first run clips at VDD, the second at VSS.
 .param side = 1
 .param overdrive = {1.5 * vdd / 2 * 20050 / 80000}
-Vdd vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
-Iref vdd iref 10u
 Vsrc src 0 pwl(0 {vdd/2} 1u {vdd/2} 1.01u {vdd/2 - side * overdrive} 4u {vdd/2 - side * overdrive} 4.01u {vdd/2})
-Rsrc src vin 50
 Vrange range 0 {vdd}
-Xdut vdd 0 iref vcm vin vout range beadriver
-Rload vout vcm 10k
-Cload vout 0 20p
+Xdut vdd 0 iref vcm vin vout range en beadriver
 
 .include spice/beadriver.spice
 

@@ -1,17 +1,12 @@
 * beadriver supply rejection, both ranges, 1 kHz and 100 kHz
+.include benches/harness.sp
 * PSRR is referred to the input: 20 log10(|v(VOUT)/v(VIN)| / |v(VOUT)/v(VDD)|), the closed-loop gain
 * from the VIN pin over the gain from the VDD pin, each from its own AC run.
 .param range_level = 0
-Vdd vdd 0 dc {vdd} ac 0
-Iref vdd iref 10u
 Vsrc src 0 dc {vdd/2} ac 0
-Rsrc src vin 50
-Xdut vdd 0 iref vcm vin vout range beadriver
-Rload vout vcm 10k
-Cload vout 0 20p
+Xdut vdd 0 iref vcm vin vout range en beadriver
 
-* VCM is driven from a clean reference, so its source carries no ripple.
-Vcm vcm 0 {vdd/2}
+* VCM and IREF come from clean references, so their sources carry no ripple.
 
 * RANGE high follows VDD, as from a logic gate on the same supply.
 Erange range 0 vdd 0 {range_level}

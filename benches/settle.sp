@@ -1,14 +1,9 @@
 * beadriver settling, range -4, 1 V output steps both ways
+.include benches/harness.sp
 .param step_in = {1 / 3.99 / 2}
-Vdd vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
-Iref vdd iref 10u
 Vsrc src 0 pwl(0 {vdd/2 - step_in} 1u {vdd/2 - step_in} 1.01u {vdd/2 + step_in} 6u {vdd/2 + step_in} 6.01u {vdd/2 - step_in})
-Rsrc src vin 50
 Vrange range 0 {vdd}
-Xdut vdd 0 iref vcm vin vout range beadriver
-Rload vout vcm 10k
-Cload vout 0 20p
+Xdut vdd 0 iref vcm vin vout range en beadriver
 
 .include spice/beadriver.spice
 

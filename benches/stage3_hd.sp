@@ -1,17 +1,12 @@
 * beadriver output stage distortion at 1 Vpp, 10 kHz, into the real load
+.include benches/harness.sp
 * The driver runs in range -4 and its loop makes the output a clean sine, so the output stage's
 * input (GN, with GP following through the floating pair) carries the inverse of the stage's own
 * nonlinearity: its harmonics against its fundamental are the stage's open-loop HD2 and HD3.
 .param amplitude = {0.5 * 20050 / 80000}
-Vdd vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
-Iref vdd iref 10u
 Vsrc src 0 sin({vdd/2} {amplitude} 10k)
-Rsrc src vin 50
 Vrange range 0 {vdd}
-Xdut vdd 0 iref vcm vin vout range beadriver
-Rload vout vcm 10k
-Cload vout 0 20p
+Xdut vdd 0 iref vcm vin vout range en beadriver
 
 .include spice/beadriver.spice
 

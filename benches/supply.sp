@@ -1,14 +1,8 @@
 * beadriver idle supply current, both ranges
-Vdd vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
-Iref iref_supply iref 10u
-Vref iref_supply 0 {vdd}
+.include benches/harness.sp
 Vsrc src 0 {vdd/2}
-Rsrc src vin 50
 Vrange range 0 pwl(0 0 10u 0 10.01u {vdd})
-Xdut vdd 0 iref vcm vin vout range beadriver
-Rload vout vcm 10k
-Cload vout 0 20p
+Xdut vdd 0 iref vcm vin vout range en beadriver
 
 .include spice/beadriver.spice
 

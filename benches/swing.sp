@@ -1,12 +1,7 @@
 * beadriver output swing, range -1, DC transfer
-Vdd vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
-Iref vdd iref 10u
-Rsrc src vin 50
+.include benches/harness.sp
 Vrange range 0 0
-Xdut vdd 0 iref vcm vin vout range beadriver
-Rload vout vcm 10k
-Cload vout 0 20p
+Xdut vdd 0 iref vcm vin vout range en beadriver
 
 * Source from rail to rail, in steps that shrink towards the rails
 * Every point of a DC sweep here falls back to gmin stepping, which costs about 0.2 s, so the

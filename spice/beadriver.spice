@@ -1,14 +1,14 @@
 * beadriver top
 
-.subckt beadriver VDD VSS IREF VCM VIN VOUT RANGE
-X1 VDD VSS IREF VCM VIN VOUT VOUT RANGE beadriver_split
+.subckt beadriver VDD VSS IREF VCM VIN VOUT RANGE EN
+X1 VDD VSS IREF VCM VIN VOUT VOUT RANGE EN beadriver_split
 .ends beadriver
 
 * The core output and the output pin are separate ports here, so that a bench can break the loop
 * between them with a probe; beadriver joins them.
-.subckt beadriver_split VDD VSS IREF VCM VIN COREOUT VOUT RANGE
-Xbias VDD VSS IREF NBIAS NCAS PBIAS PCAS bias
-Xcore VDD VSS VCM INN COREOUT NBIAS NCAS PBIAS core
+.subckt beadriver_split VDD VSS IREF VCM VIN COREOUT VOUT RANGE EN
+Xbias VDD VSS IREF EN NBIAS NCAS PBIAS PCAS PD bias
+Xcore VDD VSS VCM INN COREOUT NBIAS NCAS PBIAS PD core
 Xchain VIN TAPA TAPB VOUT VSS chain
 Xswitch VDD VSS RANGE TAPA TAPB INN rangesw
 
@@ -22,6 +22,7 @@ CW6 NBIAS VSS 20f
 CW7 NCAS VSS 20f
 CW8 PBIAS VSS 20f
 CW9 PCAS VSS 20f
+CW12 PD VSS 20f
 
 * estimated n-well loads of the chain's input and feedback arms, at zero bias
 CW10 VIN VSS 0.5p

@@ -1,6 +1,6 @@
 * beadriver core
 
-.subckt core VDD VSS INP INN VOUT NBIAS NCAS PBIAS
+.subckt core VDD VSS INP INN VOUT NBIAS NCAS PBIAS PD
 
 * stages
 X1 VDD VSS INP INN OUT1 NBIAS TAIL stage1
@@ -20,5 +20,21 @@ XC1D OUT1 VOUT sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
 XC2 Z VOUT sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 XMZ Z VDD GN VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+
+* power-down
+* With PD high both output devices and the floating PMOS are held off, and OUT1 is held high so
+* that stage2's input device carries no current while stage1 has no tail.
+XMINVP ENL PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMINVN ENL PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+XMGPOFF GP ENL VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMBIASPOFF BIASP ENL VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMOUT1OFF OUT1 ENL VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMGNOFF GN PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 .ends core

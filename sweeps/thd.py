@@ -48,6 +48,7 @@ STEP_CHECK = [("tt", view, "m4", frequency) for view in VIEWS for frequency in (
 OUT = ROOT / "build" / "thd-sweep"
 TEMPLATE = ROOT / "sweeps" / "thd.sp"
 TOP = ROOT / "spice" / "beadriver.spice"
+HARNESS = ROOT / "benches" / "harness.sp"
 OSDI = ROOT / "build" / "models" / "beadriver.osdi"
 RECORD = ROOT / "doc" / "thd-sweep.md"
 PLOT = ROOT / "doc" / "thd_sweep.png"
@@ -208,7 +209,7 @@ def deck(point, folder):
         stop=f"{stop:.10g}")
     return (f"* beadriver THD sweep: {point.view}, {point.corner}, range {RANGES[point.range][1]}, "
             f"{frequency_words(point.frequency)}\n"
-            f".include {folder / 'header.spice'}\n{includes}.include {TOP}\n{body}.end\n")
+            f".include {folder / 'header.spice'}\n.include {HARNESS}\n{includes}.include {TOP}\n{body}.end\n")
 
 
 def simulate(point, folder):

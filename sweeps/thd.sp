@@ -5,15 +5,9 @@
 .param range_level = $range_level
 .param frequency = $frequency
 .param amplitude = {range_level > 0.5 ? 0.5 * 20050 / 80000 : 0.5 * 50050 / 50000}
-Vdd vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
-Iref vdd iref 10u
 Vsrc src 0 sin({vdd/2} {amplitude} {frequency})
-Rsrc src vin 50
 Vrange range 0 {range_level * vdd}
-Xdut vdd 0 iref vcm vin vout range beadriver
-Rload vout vcm 10k
-Cload vout 0 20p
+Xdut vdd 0 iref vcm vin vout range en beadriver
 
 .control
 set wr_singlescale

@@ -592,3 +592,45 @@ def test_no_run_folder():
     code, figures, output = run("openloop", "/nonexistent/run")
     assert code != 0 and not figures and "not a folder" in output
 
+
+
+# powerdown
+
+def powerdown_record(path, idd_pd=0.25e-6, tau=200e-9, rising=True, stop=30e-6):
+    time = irregular_grid(stop, 20e-9, breakpoints=(10e-6, 10.01e-6))
+    ramp = np.clip((time - 10e-6) / 10e-9, 0, 1)
+    enable = 1.8 * (ramp if rising else 1 - ramp)
+    after = time > 10e-6
+    vout = np.full_like(time, 0.6)
+    vout[after] = 1.4 - 0.8 * np.exp(-(time[after] - 10e-6) / tau)
+    idd = np.where(after, 400e-6, idd_pd)
+    write_wrdata(path, ("time", time), {"v(en)": enable, "v(vout)": vout, "v(vcm)": np.full_like(time, 0.9),
+                                         "idd": idd})
+
+
+@pytest.mark.parametrize("idd_pd, tau", [(0.25e-6, 200e-9), (0.5e-6, 400e-9)])
+def test_powerdown(tmp_path, idd_pd, tau):
+    print(f"power-down current {idd_pd * 1e6:g} uA, wake-up time constant {tau * 1e9:g} ns")
+    powerdown_record(tmp_path / "powerdown.dat", idd_pd, tau)
+    code, figures, _ = run("powerdown", tmp_path)
+    assert code == 0
+    assert figures["idd_pd_ua"] == pytest.approx(idd_pd * 1e6, rel=1e-3)
+    assert figures["t_wake_us"] == pytest.approx(tau * math.log(0.8 / 1e-3) * 1e6, rel=0.01)
+    assert figures["vout_awake_v"] == pytest.approx(0.5, abs=1e-4)
+
+
+def test_powerdown_falling_enable_fails(tmp_path):
+    powerdown_record(tmp_path / "powerdown.dat", rising=False)
+    fails("powerdown", tmp_path, "not one rising edge")
+
+
+def test_powerdown_unsettled_fails(tmp_path):
+    powerdown_record(tmp_path / "powerdown.dat", tau=5e-6)
+    fails("powerdown", tmp_path, "never stays within")
+
+
+def test_powerdown_missing_and_garbled(tmp_path):
+    fails("powerdown", tmp_path, "powerdown.dat: missing")
+    powerdown_record(tmp_path / "powerdown.dat")
+    garble(tmp_path / "powerdown.dat")
+    fails("powerdown", tmp_path, "non-numeric")

@@ -14,6 +14,7 @@ import sizing  # noqa: E402
 BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "build" / "netlist"
 CORE = ROOT / "spice" / "core.spice"
+TOP = ROOT / "spice" / "beadriver.spice"
 CASES = ROOT / "tests" / "cases" / "replica"
 TOLERANCE_UM = 0.005
 REPLICA = re.compile(r"^Xreplica_([a-z0-9]+)_(\w+)[ \t]+(?:\S+[ \t]+){4}sky130_fd_pr__(\w+)[ \t]+(.*)$", re.M | re.I)
@@ -21,7 +22,8 @@ SIZE = re.compile(r"\b([WLm])=(\S+)")
 
 # Core devices that each bench copies
 EXPECTED = {
-    "dc": {("stage3", "MSINK"), ("stage3", "MSOURCE"), ("stage1", "M1"), ("stage3", "MOUTP"), ("core", "MZ")},
+    "dc": {("stage3", "MSINK"), ("stage3", "MSOURCE"), ("stage1", "M1"), ("stage3", "MOUTP"), ("core", "MZ"),
+           ("bias", "M2"), ("bias", "M5"), ("bias", "M7")},
     "settle": {("stage3", "MFLOATP"), ("stage3", "MFLOATN")},
 }
 
@@ -116,7 +118,7 @@ def replica_terminals(text):
         for prefix in ("xdut.x1.xcore.", "xdut.x1."):
             if node.startswith(prefix):
                 return node[len(prefix):].upper()
-        return {"0": "VSS", "vdd": "VDD", "vout": "VOUT"}.get(node, f"bench node {node}")
+        return {"0": "VSS", "vdd": "VDD", "vout": "VOUT", "iref": "IREF"}.get(node, f"bench node {node}")
 
     terminals = {}
     for line in lines:
@@ -128,8 +130,10 @@ def replica_terminals(text):
 
 
 def core_terminals(cell, device):
-    """Core nets at the drain, gate, source and body of a device of the core or of a stage inside it."""
+    """Nets at the drain, gate, source and body of a device of the core, of a stage inside it, or of a
+    cell of the top level (named by instance, such as XBIAS.SINK, where the net is the cell's own)."""
     core = logical_lines(CORE.read_text())
+    top = logical_lines(TOP.read_text())
     if cell == "core":
         lines, mapping = core, None
     else:
@@ -137,12 +141,14 @@ def core_terminals(cell, device):
         assert path.exists(), f"{path} is missing: run make netlist"
         netlist = logical_lines(path.read_text())
         ports = next(line.split()[2:] for line in netlist if line.lower().startswith(".subckt"))
-        instance = next(line.split() for line in core if line.split()[-1] == cell)
+        in_core = [line.split() for line in core if line.split()[-1] == cell]
+        instance = in_core[0] if in_core else next(line.split() for line in top if line.split()[-1] == cell)
+        inner = (lambda node: f"{cell} inner {node}") if in_core else (lambda node: f"{instance[0]}.{node}")
         mapping = dict(zip((port.upper() for port in ports), instance[1:-1]))
         lines = netlist
     words = next(line.split() for line in lines if line.split()[0].upper() == f"X{device}")
     nodes = [node.upper() for node in words[1:5]]
-    return nodes if mapping is None else [mapping.get(node, f"{cell} inner {node}").upper() for node in nodes]
+    return nodes if mapping is None else [mapping.get(node, inner(node)).upper() for node in nodes]
 
 
 @pytest.mark.parametrize("bench", sorted(EXPECTED))
@@ -174,7 +180,7 @@ def test_case_caught():
     assert set(found) == {("stage3", "MSINK"), ("stage3", "MSOURCE"), ("stage3", "MTAIL"), ("core", "MZ")}
     assert compare(found, sizing.all_devices()) == [
         "stage3 MSINK: W=1.86, sized 1.68",
-        "stage3 MSOURCE: model pfet_01v8_lvt, sized pfet_01v8",
+        "stage3 MSOURCE: model pfet_01v8, sized pfet_01v8_lvt",
         "stage3 MTAIL: copied, not sized",
     ]
     assert DEVICE_READ.findall(text) == ["@m.xdut."]

@@ -60,12 +60,12 @@ C {lab_pin.sym} 720 -120 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 720 -90 0 1 {name=l28 lab=VSS}
 T {one n unit} 760 -130 0 0 0.2 0.2 {}
 T {NMOS reference stack} 600 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 80 0 0 {name=MSOURCE L=1 W=3.67 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 80 0 0 {name=MSOURCE L=1 W=4.76 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 50 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 680 80 0 0 {name=l30 lab=PBIAS}
 C {lab_pin.sym} 720 80 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 720 110 0 1 {name=l32 lab=BIASN}
-T {one p unit} 760 70 0 0 0.2 0.2 {}
+T {one p unit, copies PBIAS} 760 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 200 0 0 {name=MREFN2 L=0.5 W=5.63 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l33 lab=BIASN}
 C {lab_pin.sym} 680 200 0 0 {name=l34 lab=BIASN}

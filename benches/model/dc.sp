@@ -1,12 +1,7 @@
 * beadriver model bench: DC transfer, range -4, output within VCM -/+ 0.6 V
-Vdd vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
-Iref vdd iref 10u
 Vdeviation vin vcm 0
 Vrange range 0 {vdd}
-Xdut vdd 0 iref vcm vin vout range beadriver
-Rload vout vcm 10k
-Cload vout 0 20p
+Xdut vdd 0 iref vcm vin vout range en beadriver
 
 * The sweep runs through VIN = VCM exactly, where offset and supply current are read.
 .control

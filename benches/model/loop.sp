@@ -1,13 +1,7 @@
 * beadriver model bench: loop gain, range -4, Tian probe at the core output
-Vdd vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
-Iref vdd iref 10u
 Vsrc src 0 dc {vdd/2} ac 0
-Rsrc src vin 50
 Vrange range 0 {vdd}
-X1 vdd 0 iref vcm vin x vout range beadriver_split
-Rload vout vcm 10k
-Cload vout 0 20p
+X1 vdd 0 iref vcm vin x vout range en beadriver_split
 Vprobe x vout dc 0 ac 1
 Iprobe 0 x dc 0 ac 0
 

@@ -1,15 +1,9 @@
 * beadriver model bench: slew, range -4, 1 V output steps both ways
 * A fifth of each input step reaches INN through the chain at once, 100 mV past the pair's full switching.
 .param step_in = 0.25
-Vdd vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
-Iref vdd iref 10u
 Vsrc src 0 pwl(0 {vdd/2 - step_in / 2} 1u {vdd/2 - step_in / 2} 1.01u {vdd/2 + step_in / 2} 4u {vdd/2 + step_in / 2} 4.01u {vdd/2 - step_in / 2})
-Rsrc src vin 50
 Vrange range 0 {vdd}
-Xdut vdd 0 iref vcm vin vout range beadriver
-Rload vout vcm 10k
-Cload vout 0 20p
+Xdut vdd 0 iref vcm vin vout range en beadriver
 
 .control
 set wr_singlescale

@@ -1,14 +1,8 @@
 * beadriver model bench: distortion, range -4, 1 Vpp at 100 kHz
 .param amplitude = {0.5 * 20050 / 80000}
-Vdd vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
-Iref vdd iref 10u
 Vsrc src 0 sin({vdd/2} {amplitude} 100k)
-Rsrc src vin 50
 Vrange range 0 {vdd}
-Xdut vdd 0 iref vcm vin vout range beadriver
-Rload vout vcm 10k
-Cload vout 0 20p
+Xdut vdd 0 iref vcm vin vout range en beadriver
 
 .control
 set wr_singlescale

@@ -14,6 +14,10 @@ UNIT_OFFSET_V = 0.1
 NMOS = "nfet_01v8"
 PMOS = "pfet_01v8"
 
+# PBIAS diode in lvt: a regular one sits 1.36 V under VDD at ss, 1.62 V, -40 C, which
+# leaves its cascoded sink 42 mV for its cascode. Every PBIAS mirror copies it in lvt.
+PBIAS_MODEL = "pfet_01v8_lvt"
+
 # Cascodes above the units. The p-channel cascode is low-threshold: a regular one above
 # a unit needs its gate below VSS at ss, 1.62 V, -40 C. Both are wider than the unit,
 # so their lower Vds,sat leaves room for the unit within 0.45 V of the rail.
@@ -36,6 +40,14 @@ ISOLATION_WIDTH_UM = 0.69
 ISOLATION_LENGTH_UM = 4.0
 
 
+# Power-down switches and the EN inverter: minimum-current devices at L = 0.5 um, which
+# leak well under a nanoampere into the lines that they hold
+SWITCH_WIDTH_UM = 2.0
+SWITCH_LENGTH_UM = 0.5
+INVERTER_N_WIDTH_UM = 1.0
+INVERTER_P_WIDTH_UM = 2.0
+
+
 def unit_width(model):
     """Width of a 10 uA mirror unit at L = 1 um and Vp - Vs = 0.1 V."""
     device = kit.parameters(model, UNIT_LENGTH_UM)
@@ -44,7 +56,8 @@ def unit_width(model):
 
 
 def cascode_width(unit_model):
-    return acm.snap(CASCODE_UNITS[unit_model] * unit_width(unit_model))
+    unit = PBIAS_MODEL if unit_model == PMOS else unit_model
+    return acm.snap(CASCODE_UNITS[unit_model] * unit_width(unit))
 
 
 def cascode_diode_level(unit_model):
@@ -70,7 +83,7 @@ def cascode_diode(unit_model):
 
 def devices():
     unit_n = unit_width(NMOS)
-    unit_p = unit_width(PMOS)
+    unit_p = unit_width(PBIAS_MODEL)
     cascode_n = cascode_width(NMOS)
     cascode_p = cascode_width(PMOS)
     unit = UNIT_LENGTH_UM
@@ -84,7 +97,7 @@ def devices():
         Device(CELL, "M4", NMOS, unit_n, unit, "n unit"),
         Device(CELL, "M5", CASCODE_MODEL[NMOS], cascode_n, unit,
                f"n cascode, {CASCODE_UNITS[NMOS]} units wide"),
-        Device(CELL, "M6", PMOS, unit_p, unit, "p unit, Vp-Vs 0.1 V at 10 uA"),
+        Device(CELL, "M6", PBIAS_MODEL, unit_p, unit, "p unit, lvt, Vp-Vs 0.1 V at 10 uA"),
         Device(CELL, "M7", CASCODE_MODEL[PMOS], cascode_p, unit,
                f"p cascode, lvt, {CASCODE_UNITS[PMOS]} units wide"),
     ]
@@ -103,4 +116,16 @@ def devices():
             note = reason if series == 1 else f"{reason}, {place + 1} of {series} in series"
             found.append(Device(CELL, f"M{number}", CASCODE_MODEL[unit_model], width, unit, note))
             number += 1
+
+    # power-down
+    switch = SWITCH_WIDTH_UM
+    short = SWITCH_LENGTH_UM
+    found += [
+        Device(CELL, "MDIVERT", NMOS, switch, short, "IREF to VSS while EN is low"),
+        Device(CELL, "MNCASOFF", NMOS, switch, short, "NCAS to VSS while EN is low"),
+        Device(CELL, "MPBIASOFF", PMOS, switch, short, "PBIAS to VDD while EN is low"),
+        Device(CELL, "MPCASOFF", PMOS, switch, short, "PCAS to VDD while EN is low"),
+        Device(CELL, "MINVN", NMOS, INVERTER_N_WIDTH_UM, short, "EN inverter, makes PD"),
+        Device(CELL, "MINVP", PMOS, INVERTER_P_WIDTH_UM, short, "EN inverter, makes PD"),
+    ]
     return found

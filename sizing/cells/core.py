@@ -13,6 +13,12 @@ NULLING_WIDTH_UM = 10.0
 NULLING_LENGTH_UM = 0.5
 
 
+# Power-down: small switches at L = 0.5 um and a local inverter that makes the enable from PD
+SWITCH_WIDTH_UM = 2.0
+SWITCH_LENGTH_UM = 0.5
+INVERTER_N_WIDTH_UM = 1.0
+
+
 def devices():
     plates = [Device(CELL, f"C1{plate}", "cap_mim_m3_1", MILLER_OUTER_UM, MILLER_OUTER_UM,
                      "a quarter of Cm1, about 4.6 pF: GBW from gm1, margin in -1")
@@ -22,4 +28,16 @@ def devices():
                "Cm2 about 1 pF: second pole above GBW"),
         Device(CELL, "MZ", "nfet_01v8_lvt", NULLING_WIDTH_UM, NULLING_LENGTH_UM,
                "triode, 0.2-0.6 kOhm: nulls the RHP zero"),
+    ] + power_down()
+
+
+def power_down():
+    switch, short = SWITCH_WIDTH_UM, SWITCH_LENGTH_UM
+    return [
+        Device(CELL, "MINVP", "pfet_01v8", switch, short, "PD inverter"),
+        Device(CELL, "MINVN", "nfet_01v8", INVERTER_N_WIDTH_UM, short, "PD inverter"),
+        Device(CELL, "MGPOFF", "pfet_01v8", switch, short, "GP to VDD: output PMOS off"),
+        Device(CELL, "MBIASPOFF", "pfet_01v8", switch, short, "BIASP to VDD: floating PMOS off"),
+        Device(CELL, "MOUT1OFF", "pfet_01v8", switch, short, "OUT1 to VDD: stage2 input off"),
+        Device(CELL, "MGNOFF", "nfet_01v8", switch, short, "GN to VSS: output NMOS off"),
     ]

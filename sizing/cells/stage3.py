@@ -50,7 +50,8 @@ def devices():
         Device(CELL, "MREFP2", P_MODEL, floating_p, P_LENGTH_UM,
                f"matches the floating device, {P_FLOATING_WIDENING}x wide"),
         Device(CELL, "MSINK", bias.NMOS, bias.unit_width(bias.NMOS), bias.UNIT_LENGTH_UM, "one n unit"),
-        Device(CELL, "MSOURCE", bias.PMOS, bias.unit_width(bias.PMOS), bias.UNIT_LENGTH_UM, "one p unit"),
+        Device(CELL, "MSOURCE", bias.PBIAS_MODEL, bias.unit_width(bias.PBIAS_MODEL), bias.UNIT_LENGTH_UM,
+               "one p unit, copies PBIAS"),
         Device(CELL, "MREFN1", N_MODEL, reference_n, N_LENGTH_UM, "Vp-Vs 0: stack headroom"),
         Device(CELL, "MREFN2", N_MODEL, reference_n, N_LENGTH_UM, "matches the floating device"),
     ]

@@ -247,7 +247,7 @@ tapvia [lindex $loadring 2] $c1(VDD)
 # ==== Spine ====
 # Vertical metal1 lines of the nets that join the stages, between stage 1 and the devices of stages 2
 # and 3. OUT1, GN and GP sit at the far end from the supplies and VOUT.
-set spinenets {VDD VSS NBIAS NCAS PBIAS VOUT Z REFP REFN BIASP BIASN SINK2 PLOCAL SIGNAL TAIL GN GP OUT1}
+set spinenets {VDD VSS NBIAS NCAS PBIAS PD ENL VOUT Z REFP REFN BIASP BIASN SINK2 PLOCAL SIGNAL TAIL GN GP OUT1}
 # The tail sits between the island and the spine.
 set tailx [expr {[lindex $pairdnw 2] + 1.9}]
 set spinex [expr {$tailx + 1.58 + 2.1}]
@@ -372,6 +372,7 @@ foreach specs {
      {mirror2b nfet_01v8 6.72 4 1 VSS GN SIGNAL 0} {diode2b nfet_01v8 6.72 4 1 VSS SIGNAL SIGNAL 1}}
     {{refn1 nfet_01v8_lvt 5.63 0.5 1 VSS REFN REFN 1} {outn nfet_01v8_lvt 5.63 0.5 20 VSS VOUT GN 0}}
     {{mz nfet_01v8_lvt 5 0.5 2 GN Z VDD 0}}
+    {{gnoff nfet_01v8 2 0.5 1 VSS GN PD 0} {invn nfet_01v8 2 0.5 1 VSS ENL PD 0}}
 } {
     set b [band $BX $y $specs]
     lappend nbands $b
@@ -434,8 +435,10 @@ foreach specs {
      {local2 pfet_01v8 15.94 2 4 VDD PLOCAL PLOCAL 1}
      {source2c pfet_01v8 15.94 2 4 VDD GP PLOCAL 0} {source2d pfet_01v8 15.94 2 4 VDD GP PLOCAL 0}}
     {{refp1 pfet_01v8_lvt 6.98 0.35 1 VDD REFP REFP 1} {outp pfet_01v8_lvt 6.98 0.35 20 VDD VOUT GP 0}}
-    {{source3 pfet_01v8 3.67 1 1 VDD BIASN PBIAS 0}}
+    {{source3 pfet_01v8_lvt 4.76 1 1 VDD BIASN PBIAS 0}}
     {{input2 pfet_01v8 6.595 0.5 4 VDD SIGNAL OUT1 0}}
+    {{invp pfet_01v8 2 0.5 1 VDD ENL PD 0} {gpoff pfet_01v8 2 0.5 1 VDD GP ENL 0}}
+    {{biaspoff pfet_01v8 2 0.5 1 VDD BIASP ENL 0} {out1off pfet_01v8 2 0.5 1 VDD OUT1 ENL 0}}
 } {
     set b [band $BX $y $specs]
     lappend pbands $b
@@ -548,7 +551,7 @@ foreach net {VDD VSS} {
 }
 netlabel INP metal1 $colx(INP) $b0(gate_INP) 1
 netlabel INN metal1 $colx(INN) $b0(gate_INN) 1
-foreach net {VOUT NBIAS NCAS PBIAS} {
+foreach net {VOUT NBIAS NCAS PBIAS PD} {
     netlabel $net metal1 $linex($net) [lindex [lsort -real $spiney($net)] 0] 1
 }
 foreach net {OUT1 GN GP Z TAIL BIASP BIASN} {

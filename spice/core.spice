@@ -26,8 +26,8 @@ XMZ Z VDD GN VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=1
 * that stage2's input device carries no current while stage1 has no tail.
 XMINVP ENL PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMINVN ENL PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+XMINVN ENL PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XMGPOFF GP ENL VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XMBIASPOFF BIASP ENL VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1

@@ -13,10 +13,9 @@ NULLING_WIDTH_UM = 10.0
 NULLING_LENGTH_UM = 0.5
 
 
-# Power-down: small switches at L = 0.5 um and a local inverter that makes the enable from PD
+# Power-down: switches of one size at L = 0.5 um, and a local inverter that makes the enable from PD
 SWITCH_WIDTH_UM = 2.0
 SWITCH_LENGTH_UM = 0.5
-INVERTER_N_WIDTH_UM = 1.0
 
 
 def devices():
@@ -35,7 +34,7 @@ def power_down():
     switch, short = SWITCH_WIDTH_UM, SWITCH_LENGTH_UM
     return [
         Device(CELL, "MINVP", "pfet_01v8", switch, short, "PD inverter"),
-        Device(CELL, "MINVN", "nfet_01v8", INVERTER_N_WIDTH_UM, short, "PD inverter"),
+        Device(CELL, "MINVN", "nfet_01v8", switch, short, "PD inverter"),
         Device(CELL, "MGPOFF", "pfet_01v8", switch, short, "GP to VDD: output PMOS off"),
         Device(CELL, "MBIASPOFF", "pfet_01v8", switch, short, "BIASP to VDD: floating PMOS off"),
         Device(CELL, "MOUT1OFF", "pfet_01v8", switch, short, "OUT1 to VDD: stage2 input off"),

@@ -367,3 +367,19 @@ distortion scales as 1 / fh). fh comes out at 4.9 MHz at ss, 85 C and 6.9 MHz at
 recorded, the model lies -13.4 to +4.6 dB from the transistors at 10, 50 and 200 kHz, and within 5 dB
 except at 10 kHz at tt and ff, -40 C, where the transistors read 7 to 13 dB above the model;
 settle_err_pct is 2.8 to 3.0% at tt and ss, 85 C.
+
+## PBIAS branch at 1.62 V, -40 C
+
+With a regular pfet_01v8 diode at PBIAS, an operating-point run of the bias cell alone at ss, 1.62 V,
+-40 C put PBIAS 1.36 V under VDD (0.258 V). That left the branch's n cascode (M5) 42 mV of Vds against
+183 mV of Vds,sat, and the branch ran at 9.62 uA for 10. The fix was an lvt diode at PBIAS (pfet_01v8_lvt,
+one 10 uA unit at Vp-Vs 0.1 V, with its cascode four such units wide) and an lvt copy of it in stage3's
+NMOS reference stack. PBIAS then sits at 0.71 V at that corner, and the dc bench reads at least 212 mV
+over Vds,sat on every bias cascode at the four corners.
+
+## Power-down
+
+The first power-down plan pulled only GP to VDD and GN to VSS. The powerdown bench, run on the schematic
+at tt, ss, 85 C and ff, -40 C, gave the same VDD current with and without pulls on OUT1 and BIASP, because
+the floating PMOS's gate rests near VDD and stage2's input device near off when stage1 has no tail. Both
+pulls were kept, so that no node of the core is left to leakage at the hot crossings.

@@ -105,8 +105,7 @@ Review of the repaired blocks
 -----------------------------
 
 The repairs changed stage2, the range switch and the chain, so they were reviewed again in the same way,
-by a reviewer with no part in them, on the schematic at the locked corners, the crossings and the kit's
-skewed processes. Figures in the last column are from the whole run and from ``make crossings`` after
+on the schematic at the locked corners, the crossings and the kit's skewed processes. Figures in the last column are from the whole run and from ``make crossings`` after
 the fixes.
 
 .. list-table::
@@ -148,3 +147,55 @@ the fixes.
      - low
      - figures in the documents now name the run that made them; this table
      - gain_error_m4: -0.198% to 0.186%, mean -/+ 3 sigma of 30 samples over the four corners
+
+Review of the plan for the -16 range
+------------------------------------
+
+The plan for the -16 range, the globally chopped input stage, power-down and the control logic was
+worked through with short ngspice runs of kit standard cells and the schematic netlists. These findings
+shape that plan. Their tests come with the parts that they guard, which are not built yet (the -16
+range, the chopper, its driver and the control logic are listed in ``signoff/pending``), except where a
+row below names one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 28 38
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, figure
+   * - DR20: a clocked register has no defined state in an .op, .ac or .noise run (two chained dfrtp_1
+       flops with CLK held read their reset value whatever D says), so a clocked range select would hold
+       every DC bench in range -1
+     - high
+     - the range decode as static logic in the range switch, the chopper's phases from a self-timed
+       transistor cell, and the AUTO sequencer's output equal to CHOP by a combinational path while AUTO
+       is low
+     - to come: the dc and openloop benches in ranges -4 and -16 with CLK held, and the residual-offset
+       bench in both chopper states, print each range's gain
+   * - DR21: what follows stage1 is not chopped, and stage2's systematic input level (OUT1 - MIRROR,
+       14.8 mV at ss, 1.62 V, -40 C) alone leaves 0.107 mV of residual offset
+     - high
+     - OUT1 - MIRROR within 5 mV at every corner and crossing, for instance with stage2's input built from
+       the load's composite units
+     - to come: own rows for the nominal residual (at most 40 uV at every corner and crossing) and the
+       30-sample residual (at most 0.1 mV); the dc bench prints out1_level_mv today
+   * - DR22: with EN low a running clock costs about 0.84 uA a register at 32 MHz, and the lvt output and
+       floating PMOS leak 2.0 and 0.72 uA at tt, 85 C and 13.4 and 4.8 uA at ff, 1.62 V, 85 C
+     - medium
+     - the clock gated by EN with the kit's clock-gate cell; the 1 uA row at the locked corners, the hot
+       figures in the crossings and the datasheet
+     - powerdown bench, row powerdown_current (at most 1 uA, no logic yet): see the power-down row above;
+       the crossings record the hot figures; the clock's share comes with the logic
+   * - DR23: 20 held dfrtp flops as transistors took the thd deck at ss hot from 10.5 to 50.5 s
+     - medium
+     - about 12 registers and 300 transistors in the logic, and 30 minutes for the whole CI run
+     - to come: CI's own time, printed by ``.ci/run``
+   * - DR24: a chopper toggle that crosses the input before the drains runs stage1 in positive feedback
+       for a moment, and the drain overlap that joins OUT1 to MIRROR ramps VOUT at about 1.3 V/us
+     - medium
+     - a self-timed driver that opens the input chopper, swaps the drain choppers make-before-break,
+       then closes the input chopper on the new phase
+     - to come: the chop-settling row at every corner from a CHOP edge, and the switch-order check of the
+       driver's own bench

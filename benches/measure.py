@@ -294,6 +294,73 @@ def worst_settling(results):
     return max(results, key=lambda result: result.time)
 
 
+# Small steps
+
+@dataclasses.dataclass
+class SmallStep:
+    """One small step of a closed loop against the size it should have: the time to stay within the band (None
+    when the output is still outside it in the final-value window), the overshoot and the ringing left at the end
+    of the hold, both in % of the size."""
+
+    step: Step
+    size: float
+    initial: float
+    final: float
+    time: float | None
+    overshoot_pct: float
+    ringing_pct: float
+
+
+def small_steps(time, values, steps, sizes, tolerance=0.01, final_part=0.1, tail_part=0.2):
+    """Settling, overshoot and ringing of each step against its expected signed size. The final value is the mean
+    of the interval's last final_part, the ringing the largest distance from it over the last tail_part."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if len(sizes) != len(steps):
+        raise MeasureError(f"{len(steps)} steps and {len(sizes)} expected sizes")
+    starts = [step.start for step in steps]
+    if any(b <= a for a, b in zip(starts, starts[1:])) or starts[0] <= time[0] or starts[-1] >= time[-1]:
+        raise MeasureError("the steps are not in order inside the record")
+    bounds = [float(time[0]), *starts, float(time[-1])]
+    levels = [_mean(time, values, end - final_part * (end - begin), end) for begin, end in zip(bounds, bounds[1:])]
+
+    results = []
+    for index, (step, size) in enumerate(zip(steps, sizes)):
+        if not size:
+            raise MeasureError(f"the expected size of the step at {step.start:g} s is zero")
+        begin, end = bounds[index + 1], bounds[index + 2]
+        initial, final = levels[index], levels[index + 1]
+        inside = (time > begin) & (time < end)
+        t, y = time[inside], values[inside]
+        distance = np.abs(y - final)
+
+        # Ringing over the hold's tail, overshoot beyond the final value
+        tail = t >= end - tail_part * (end - begin)
+        if tail.sum() < 2:
+            raise MeasureError(f"fewer than two samples in the tail of the step at {step.start:g} s")
+        ringing = 100 * distance[tail].max() / abs(size)
+        overshoot = 100 * max(0.0, float(np.max((y - final) * np.sign(size)))) / abs(size)
+
+        # A settled output must have made the step expected of it
+        band = tolerance * abs(size)
+        if ringing <= 100 * tolerance and not 0.9 <= (final - initial) / size <= 1.1:
+            raise MeasureError(f"the output steps {1e3 * (final - initial):.4g} mV at {step.start:g} s where "
+                               f"{1e3 * size:.4g} mV is expected")
+
+        # Last entry into the band
+        outside = np.nonzero(distance > band)[0]
+        if not len(outside):
+            raise MeasureError(f"the output never leaves the band after the step at {step.start:g} s")
+        settled = None
+        last = outside[-1]
+        if last < len(t) - 1:
+            edge = final + band * np.sign(y[last] - final)
+            entry = _crossing(t[last], t[last + 1], y[last], y[last + 1], edge)
+            if entry <= end - final_part * (end - begin):
+                settled = entry - step.start
+        results.append(SmallStep(step, size, initial, final, settled, overshoot, ringing))
+    return results
+
+
 # Linear range
 
 def linear_range(source, output, slope, tolerance, centre):
@@ -384,6 +451,59 @@ def loop_margins(frequency, loop_gain, low_phase_deg=45.0):
     fraction = (phase[index] + 180.0) / (phase[index] - phase[index + 1])
     at, where = _log_interpolate(frequency, magnitude, index, fraction)
     return Margins(float(unity), float(margin), float(-at), float(where), float(magnitude[0]), float(phase[0]))
+
+
+# Inner loop margins
+
+@dataclasses.dataclass
+class InnerMargins:
+    """-180 deg crossings of a local loop's return ratio: the least |T| in dB among those above unity (the gain
+    that may be lost) and the least 1/|T| in dB among those below (the gain that may be added), each with its
+    frequency (Hz); None where there is no such crossing."""
+
+    lower_db: float | None
+    lower_frequency: float | None
+    upper_db: float | None
+    upper_frequency: float | None
+
+
+def points_per_decade(frequency):
+    """Density of a logarithmic sweep, from its widest step."""
+    frequency = np.asarray(frequency, dtype=float)
+    if len(frequency) < 2 or frequency[0] <= 0:
+        raise MeasureError("a sweep needs at least two positive frequencies")
+    return float(1 / np.max(np.diff(np.log10(frequency))))
+
+
+def inner_margins(frequency, loop_gain, rise_db=10.0):
+    """Gain margins both ways of a return ratio through a capacitor, which must rise by rise_db over the sweep's
+    first decade, because such a loop vanishes at low frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if len(frequency) < 3 or frequency[0] <= 0 or frequency[-1] < 10 * frequency[0]:
+        raise MeasureError("the return ratio needs a sweep of positive frequencies over at least a decade")
+    magnitude = 20 * np.log10(np.abs(loop_gain))
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    decade = int(np.searchsorted(frequency, 10 * frequency[0]))
+    if magnitude[decade] - magnitude[0] < rise_db:
+        raise MeasureError(f"|T| changes by {magnitude[decade] - magnitude[0]:.2f} dB over the first decade from "
+                           f"{frequency[0]:g} Hz, not a rise of at least {rise_db:g} dB: a return ratio through a "
+                           "capacitor vanishes at low frequency, so the probe is turned round or misplaced")
+
+    # Every crossing of -180 deg modulo 360
+    turns = np.floor((phase + 180.0) / 360.0)
+    lower, upper = [], []
+    for index in np.nonzero(np.diff(turns) != 0)[0]:
+        level = 360.0 * max(turns[index], turns[index + 1]) - 180.0
+        fraction = (level - phase[index]) / (phase[index + 1] - phase[index])
+        at, where = _log_interpolate(frequency, magnitude, index, fraction)
+        (lower if at > 0 else upper).append((float(at), float(where)))
+    if not lower and not upper:
+        raise MeasureError(f"the phase never reaches -180 deg from {frequency[0]:g} to {frequency[-1]:g} Hz")
+    least_lower = min(lower) if lower else (None, None)
+    least_upper = max(upper) if upper else (None, None)
+    return InnerMargins(least_lower[0], least_lower[1],
+                        None if least_upper[0] is None else -least_upper[0], least_upper[1])
 
 
 # Stage gains

@@ -1,18 +1,25 @@
 * beadriver loop gain, both ranges, and stage gains
 .param range_level=0
+.param out_side=0
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vdd/2}
 Iref vdd iref 10u
-Vsrc src 0 dc {vdd/2} ac 0
+Vsrc src 0 dc {vdd/2 - 0.5 * out_side} ac 0
 Rsrc src vin 50
 Vrange range 0 {range_level*vdd}
-X1 vdd 0 iref vcm vin x vout range beadriver_split
+X1 vdd 0 iref vcm vin x vout range inner gn beadriver_split
 Rload vout vcm 10k
 Cload vout 0 20p
 
 * Tian probe between the core output (x) and the output node
 Vprobe x vout dc 0 ac 1
 Iprobe 0 x dc 0 ac 0
+
+* Tian probe in the Cm2 branch, between GN and the nulling NMOS's source (inner)
+* Its positive side and its current go to GN. Turned round, the probe reads a return ratio that stays
+* near -30 dB below 1 MHz, which a loop closed through Cm2 can't have.
+Vinner gn inner dc 0 ac 0
+Iinner 0 gn dc 0 ac 0
 
 .include spice/beadriver.spice
 
@@ -28,11 +35,11 @@ foreach level 0 1
   reset
   alter @vprobe[acmag] = 1
   alter @iprobe[acmag] = 0
-  ac dec 40 0.1 1g
+  ac dec 200 0.1 1g
   set voltage_run = $curplot
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
-  ac dec 40 0.1 1g
+  ac dec 200 0.1 1g
   let vx1 = {$voltage_run}.v(x)
   let iv1 = {$voltage_run}.vprobe#branch
   let d = 2 * (iv1 * v(x) - vx1 * vprobe#branch) + vx1 + vprobe#branch
@@ -44,6 +51,38 @@ foreach level 0 1
   end
 end
 
+* inner loop, range -1, output at VCM - 0.5 V, VCM and VCM + 0.5 V
+* The return ratio is read in the Cm2 branch with the outer probe idle; its resonance is narrow,
+* so the sweep takes 400 points a decade.
+alterparam range_level = 0
+foreach side -1 0 1
+  set name = mid
+  if $side < 0
+    set name = low
+  end
+  if $side > 0
+    set name = high
+  end
+  alterparam out_side = $side
+  reset
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 0
+  alter @vinner[acmag] = 1
+  alter @iinner[acmag] = 0
+  ac dec 400 100k 1g
+  set voltage_run = $curplot
+  alter @vinner[acmag] = 0
+  alter @iinner[acmag] = 1
+  ac dec 400 100k 1g
+  let vx1 = {$voltage_run}.v(gn)
+  let iv1 = {$voltage_run}.vinner#branch
+  let d = 2 * (iv1 * v(gn) - vx1 * vinner#branch) + vx1 + vinner#branch
+  let t = -1 / (1 - 1 / d)
+  wrdata inner_{$name}.dat t
+end
+alter @iinner[acmag] = 0
+alterparam out_side = 0
+
 * stage gains in range -4, closed loop, driven from VIN
 * A loop-probe run injects at the core output, where v(VOUT)/v(GN) is not the output stage's gain,
 * so the stages are read with both probe sources idle.
@@ -53,6 +92,6 @@ alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 0
 alter @vsrc[acmag] = 1
 ac dec 10 0.1 10
-wrdata stages.dat v(vcm) v(x1.inn) v(x1.xcore.out1) v(x1.xcore.gn) v(x)
+wrdata stages.dat v(vcm) v(x1.inn) v(x1.xcore.out1) v(gn) v(x)
 .endc
 .end

@@ -1,14 +1,14 @@
 * beadriver top
 
 .subckt beadriver VDD VSS IREF VCM VIN VOUT RANGE
-X1 VDD VSS IREF VCM VIN VOUT VOUT RANGE beadriver_split
+X1 VDD VSS IREF VCM VIN VOUT VOUT RANGE GN GN beadriver_split
 .ends beadriver
 
 * The core output and the output pin are separate ports here, so that a bench can break the loop
 * between them with a probe; beadriver joins them.
-.subckt beadriver_split VDD VSS IREF VCM VIN COREOUT VOUT RANGE
+.subckt beadriver_split VDD VSS IREF VCM VIN COREOUT VOUT RANGE INNER GN
 Xbias VDD VSS IREF NBIAS NCAS PBIAS PCAS bias
-Xcore VDD VSS VCM INN COREOUT NBIAS NCAS PBIAS core
+Xcore VDD VSS VCM INN COREOUT NBIAS NCAS PBIAS GN INNER core
 Xchain VIN TAPA TAPB VOUT VSS chain
 Xswitch VDD VSS RANGE TAPA TAPB INN rangesw
 

@@ -1,6 +1,6 @@
 * beadriver core
 
-.subckt core VDD VSS INP INN VOUT NBIAS NCAS PBIAS
+.subckt core VDD VSS INP INN VOUT NBIAS NCAS PBIAS GN INNER
 
 * stages
 X1 VDD VSS INP INN OUT1 NBIAS TAIL stage1
@@ -18,7 +18,7 @@ XC1D OUT1 VOUT sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
 * The nulling NMOS sits on the GN side, whose level stays near one Vgs over the whole output
 * swing, and its gate is held at VDD, so it stays in triode at every corner.
 XC2 Z VOUT sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
-XMZ Z VDD GN VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=1
+XMZ Z VDD INNER VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 
 .ends core

@@ -140,12 +140,12 @@ def main():
 
     # Output polynomial, offset and supply current
     folder = simulate("dc", "transistors", directory, header, netlist,
-                      ".control\nwrdata driver.dat v(xdut.x1.xcore.gn)\n.endc\n")
+                      ".control\nwrdata driver.dat v(xdut.gn)\n.endc\n")
     columns = measure.read_wrdata(folder / "dc.dat", ["v(vcm)", "v(vout)", "v(xdut.x1.inn)", "supply"], "v-sweep",
                                   min_rows=50)
-    driver = measure.read_wrdata(folder / "driver.dat", ["v(xdut.x1.xcore.gn)"], "v-sweep", min_rows=50)
+    driver = measure.read_wrdata(folder / "driver.dat", ["v(xdut.gn)"], "v-sweep", min_rows=50)
     middle = vdd / 2
-    _, k2, k3 = fit.output_polynomial(driver["v(xdut.x1.xcore.gn)"], columns["v(vout)"], middle)
+    _, k2, k3 = fit.output_polynomial(driver["v(xdut.gn)"], columns["v(vout)"], middle)
     centre = int(abs(columns["v-sweep"]).argmin())
     if abs(columns["v-sweep"][centre]) > 1e-9:
         raise MeasureError("the DC sweep misses VIN = VCM")

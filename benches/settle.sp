@@ -21,7 +21,7 @@ Cload vout 0 20p
 * stage3 MFLOATP, gate BIASP, source and well GP, drain GN
 Efloatp_g floatp_g 0 xdut.x1.xcore.biasp 0 1
 Efloatp_s floatp_s 0 xdut.x1.xcore.gp 0 1
-Efloatp_d floatp_drive 0 xdut.x1.xcore.gn 0 1
+Efloatp_d floatp_drive 0 xdut.gn 0 1
 Vfloatp floatp_d floatp_drive 0
 Xreplica_stage3_mfloatp floatp_d floatp_g floatp_s floatp_s sky130_fd_pr__pfet_01v8_lvt L=0.35 W=27.92 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
@@ -29,7 +29,7 @@ Xreplica_stage3_mfloatp floatp_d floatp_g floatp_s floatp_s sky130_fd_pr__pfet_0
 
 * stage3 MFLOATN, gate BIASN, source and body GN, drain GP
 Efloatn_g floatn_g 0 xdut.x1.xcore.biasn 0 1
-Efloatn_s floatn_s 0 xdut.x1.xcore.gn 0 1
+Efloatn_s floatn_s 0 xdut.gn 0 1
 Efloatn_d floatn_drive 0 xdut.x1.xcore.gp 0 1
 Vfloatn floatn_drive floatn_d 0
 Xreplica_stage3_mfloatn floatn_d floatn_g floatn_s floatn_s sky130_fd_pr__nfet_01v8_lvt L=0.5 W=11.26 nf=1

@@ -19,9 +19,9 @@ Cload vout 0 20p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save vout vcm xdut.x1.xcore.gn
+save vout vcm xdut.gn
 tran 20n 300u 0 20n
-let gn = v(xdut.x1.xcore.gn)
+let gn = v(xdut.gn)
 wrdata stage3_hd.dat gn v(vout) v(vcm)
 .endc
 .end

@@ -4,8 +4,9 @@
 X1 VDD VSS IREF VCM VIN VOUT VOUT RANGE GN GN beadriver_split
 .ends beadriver
 
-* The core output and the output pin are separate ports here, so that a bench can break the loop
-* between them with a probe; beadriver joins them.
+* The core output and the output pin are separate ports here, and so are GN and the end of the core's
+* Cm2 branch (INNER), so that a bench can break either loop between them with a probe; beadriver joins
+* each pair.
 .subckt beadriver_split VDD VSS IREF VCM VIN COREOUT VOUT RANGE INNER GN
 Xbias VDD VSS IREF NBIAS NCAS PBIAS PCAS bias
 Xcore VDD VSS VCM INN COREOUT NBIAS NCAS PBIAS GN INNER core

@@ -116,7 +116,7 @@ def replica_terminals(text):
         for prefix in ("xdut.x1.xcore.", "xdut.x1."):
             if node.startswith(prefix):
                 return node[len(prefix):].upper()
-        return {"0": "VSS", "vdd": "VDD", "vout": "VOUT"}.get(node, f"bench node {node}")
+        return {"0": "VSS", "vdd": "VDD", "vout": "VOUT", "xdut.gn": "GN"}.get(node, f"bench node {node}")
 
     terminals = {}
     for line in lines:
@@ -128,10 +128,11 @@ def replica_terminals(text):
 
 
 def core_terminals(cell, device):
-    """Core nets at the drain, gate, source and body of a device of the core or of a stage inside it."""
+    """Core nets at the drain, gate, source and body of a device of the core or of a stage inside it; the top level
+    joins INNER, the end of the Cm2 branch, to GN."""
     core = logical_lines(CORE.read_text())
     if cell == "core":
-        lines, mapping = core, None
+        lines, mapping = core, {"INNER": "GN"}
     else:
         path = NETLISTS / f"{cell}.spice"
         assert path.exists(), f"{path} is missing: run make netlist"
@@ -142,7 +143,9 @@ def core_terminals(cell, device):
         lines = netlist
     words = next(line.split() for line in lines if line.split()[0].upper() == f"X{device}")
     nodes = [node.upper() for node in words[1:5]]
-    return nodes if mapping is None else [mapping.get(node, f"{cell} inner {node}").upper() for node in nodes]
+    if cell == "core":
+        return [mapping.get(node, node) for node in nodes]
+    return [mapping.get(node, f"{cell} inner {node}").upper() for node in nodes]
 
 
 @pytest.mark.parametrize("bench", sorted(EXPECTED))

@@ -167,7 +167,7 @@ def test_case_multiplier_refused(tmp_path):
 def test_spice_level_parses():
     print("the core's SPICE devices parse")
     drawn = {d.name: d for d in spice_devices(SPICE / "core.spice")}
-    assert set(drawn) == {"C1A", "C1B", "C1C", "C1D", "C2", "MZ"}
+    assert set(drawn) == {"C1A", "C1B", "C1C", "C1D", "C2A", "C2B", "MZ"}
     assert drawn["MZ"].model == "nfet_01v8_lvt"
 
 

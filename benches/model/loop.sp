@@ -5,7 +5,7 @@ Iref vdd iref 10u
 Vsrc src 0 dc {vdd/2} ac 0
 Rsrc src vin 50
 Vrange range 0 {vdd}
-X1 vdd 0 iref vcm vin x vout range beadriver_split
+X1 vdd 0 iref vcm vin x vout range gn gn beadriver_split
 Rload vout vcm 10k
 Cload vout 0 20p
 Vprobe x vout dc 0 ac 1

@@ -8,18 +8,23 @@ CELL = "core"
 # Cm1 is four 24 um plates (4.67 pF), because the kit's MIM generator stops at 30 um.
 MILLER_OUTER_UM = 24.0
 MILLER_OUTER_PLATES = "ABCD"
-MILLER_INNER_UM = 22.0
-NULLING_WIDTH_UM = 10.0
+
+# Set on the openloop and step benches: the Cm2 loop keeps 12 dB of lower gain margin at ff, 1.98 V,
+# -40 C, its worst corner, and the -1 range still 60 deg at ss, 1.62 V, -40 C. Cm2 is two plates.
+MILLER_INNER_UM = 24.0
+MILLER_INNER_PLATES = "AB"
+NULLING_WIDTH_UM = 4.0
 NULLING_LENGTH_UM = 0.5
 
 
 def devices():
-    plates = [Device(CELL, f"C1{plate}", "cap_mim_m3_1", MILLER_OUTER_UM, MILLER_OUTER_UM,
-                     "a quarter of Cm1, about 4.6 pF: GBW from gm1, margin in -1")
-              for plate in MILLER_OUTER_PLATES]
-    return plates + [
-        Device(CELL, "C2", "cap_mim_m3_1", MILLER_INNER_UM, MILLER_INNER_UM,
-               "Cm2 about 1 pF: second pole above GBW"),
+    outer = [Device(CELL, f"C1{plate}", "cap_mim_m3_1", MILLER_OUTER_UM, MILLER_OUTER_UM,
+                    "a quarter of Cm1, about 4.6 pF: GBW from gm1, margin in -1")
+             for plate in MILLER_OUTER_PLATES]
+    inner = [Device(CELL, f"C2{plate}", "cap_mim_m3_1", MILLER_INNER_UM, MILLER_INNER_UM,
+                    "half of Cm2, about 2.4 pF: inner loop's lower gain margin")
+             for plate in MILLER_INNER_PLATES]
+    return outer + inner + [
         Device(CELL, "MZ", "nfet_01v8_lvt", NULLING_WIDTH_UM, NULLING_LENGTH_UM,
-               "triode, 0.2-0.6 kOhm: nulls the RHP zero"),
+               "triode, 0.6-1.5 kOhm: zero near 50 MHz, under the Cm2 loop's crossing"),
     ]

@@ -451,3 +451,34 @@ def test_stage_gain_off_real_fails():
 def test_stage_gain_unusable_fails(output, drive):
     with pytest.raises(measure.MeasureError):
         measure.stage_gain_db(output, drive, False, "stage")
+
+
+def test_inner_margins_above_unity():
+    print("T = 40 (jf/1 MHz) / ((1 + jf/2 MHz)^2 (1 + jf/20 MHz)^3) reaches -180 deg above unity")
+    frequency = np.logspace(4, 10, 2401)
+    loop = 40 * (1j * frequency / 1e6) / ((1 + 1j * frequency / 2e6) ** 2 * (1 + 1j * frequency / 20e6) ** 3)
+    result = measure.inner_margins(frequency, loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    magnitude = 20 * np.log10(np.abs(loop))
+    crossing = np.interp(-180.0, phase[::-1], frequency[::-1])
+    assert result.lower_frequency == pytest.approx(crossing, rel=1e-3)
+    assert result.lower_db == pytest.approx(np.interp(crossing, frequency, magnitude), abs=0.01)
+    assert result.lower_db > 0
+    assert result.upper_db is None
+
+
+def test_inner_margins_below_unity():
+    frequency = np.logspace(5, 9, 1601)
+    loop = 0.05 * (1j * frequency / 1e6) / (1 + 1j * frequency / 20e6) ** 4
+    result = measure.inner_margins(frequency, loop)
+    assert result.lower_db is None
+    crossing = 20e6 * math.tan(math.radians(67.5))
+    expected = -20 * math.log10(0.05 * crossing / 1e6 * math.cos(math.radians(67.5)) ** 4)
+    assert result.upper_db == pytest.approx(expected, abs=0.01)
+    assert result.upper_frequency == pytest.approx(crossing, rel=1e-3)
+
+
+def test_points_per_decade():
+    assert measure.points_per_decade(np.logspace(-1, 9, 2001)) == pytest.approx(200.0)
+    with pytest.raises(measure.MeasureError, match="two positive"):
+        measure.points_per_decade(np.array([0.0, 1.0]))

@@ -476,7 +476,7 @@ def stages_file(path, gains, start=0.1, pole=20.0):
     vout = gains[2] * gn
     write_wrdata(path, ("frequency", frequency), {"v(vcm)": np.zeros(len(frequency), dtype=complex),
                                                    "v(x1.inn)": inn, "v(x1.xcore.out1)": out1,
-                                                   "v(x1.xcore.gn)": gn, "v(x)": vout})
+                                                   "v(gn)": gn, "v(x)": vout})
 
 
 def stages_for(a0_db, apart_db):
@@ -484,14 +484,29 @@ def stages_for(a0_db, apart_db):
     return (-200.0, 50.0, -10 ** ((a0_db + apart_db) / 20) / (200.0 * 50.0))
 
 
-def loop_and_stages(folder, apart_db=0.0):
-    shutil.copy(CASES / "probe_ac.dat", folder / "loop_m1.dat")
-    loop_file(folder / "loop_m4.dat", 2e4, [100.0, 4e6, 4e6], count=100)
+INNER_POLE = 20e6
+INNER_CROSSING = INNER_POLE * math.tan(math.radians(67.5))
+
+
+def inner_file(path, margin_db, count=400):
+    """T = (jf / f0) / (1 + jf / 20 MHz)^4: +90 deg at low frequency, -180 deg at 20 MHz tan(67.5 deg), where
+    f0 puts |T| at margin_db (above unity when positive)."""
+    frequency = np.logspace(5, 9, 4 * count + 1)
+    f0 = INNER_CROSSING * math.cos(math.radians(67.5)) ** 4 / 10 ** (margin_db / 20)
+    loop = (1j * frequency / f0) / (1 + 1j * frequency / INNER_POLE) ** 4
+    write_wrdata(path, ("frequency", frequency), {"t": loop})
+
+
+def loop_and_stages(folder, apart_db=0.0, inner_db=(14.0, 12.0, 16.0)):
+    loop_file(folder / "loop_m1.dat", 5.0, [1e8, 1e8, 1e8], count=200)
+    loop_file(folder / "loop_m4.dat", 2e4, [100.0, 4e6, 4e6], count=200)
     stages_file(folder / "stages.dat", stages_for(A0_M4_DB, apart_db))
+    for name, margin in zip(["low", "mid", "high"], inner_db):
+        inner_file(folder / f"inner_{name}.dat", margin)
 
 
 def test_openloop(tmp_path):
-    print("-1 range: the ngspice case, 5 / (1 + s/100 MHz)^3; -4 range: 2e4 / ((1 + s/100 Hz)(1 + s/4 MHz)^2)")
+    print("-1 range: 5 / (1 + s/100 MHz)^3; -4 range: 2e4 / ((1 + s/100 Hz)(1 + s/4 MHz)^2)")
     loop_and_stages(tmp_path)
     code, figures, _ = run("openloop", tmp_path)
     assert code == 0
@@ -550,7 +565,7 @@ def test_openloop_stage_frequency_fails(tmp_path):
 def test_openloop_stage_real_column_fails(tmp_path):
     loop_and_stages(tmp_path)
     frequency = np.logspace(-1, 1, 21)
-    real = {name: np.ones(len(frequency)) for name in ["v(vcm)", "v(x1.inn)", "v(x1.xcore.out1)", "v(x1.xcore.gn)",
+    real = {name: np.ones(len(frequency)) for name in ["v(vcm)", "v(x1.inn)", "v(x1.xcore.out1)", "v(gn)",
                                                      "v(x)"]}
     write_wrdata(tmp_path / "stages.dat", ("frequency", frequency), real)
     fails("openloop", tmp_path, "stages.dat: v(vcm) has one column")
@@ -568,7 +583,7 @@ def test_openloop_stages_missing_and_garbled(tmp_path):
 def test_openloop_without_phase_crossing_fails(tmp_path):
     print("two poles never reach -180 deg: no gain margin, so no figures")
     loop_and_stages(tmp_path)
-    loop_file(tmp_path / "loop_m4.dat", 2e4, [100.0, 4e6])
+    loop_file(tmp_path / "loop_m4.dat", 2e4, [100.0, 4e6], count=200)
     fails("openloop", tmp_path, "never reaches -180")
 
 
@@ -583,12 +598,180 @@ def test_openloop_missing_and_garbled(tmp_path):
     loop_and_stages(tmp_path)
     (tmp_path / "loop_m4.dat").unlink()
     fails("openloop", tmp_path, "loop_m4.dat: missing")
-    shutil.copy(CASES / "probe_ac.dat", tmp_path / "loop_m4.dat")
+    loop_file(tmp_path / "loop_m4.dat", 2e4, [100.0, 4e6, 4e6], count=200)
     garble(tmp_path / "loop_m4.dat")
     fails("openloop", tmp_path, "non-numeric")
+
+
+def test_openloop_coarse_loop_fails(tmp_path):
+    print("the ngspice case, 20 points a decade, is refused as a loop run")
+    loop_and_stages(tmp_path)
+    shutil.copy(CASES / "probe_ac.dat", tmp_path / "loop_m1.dat")
+    fails("openloop", tmp_path, "loop_m1.dat: 20 points a decade, fewer than 200")
+
+
+@pytest.mark.parametrize("inner_db", [(14.0, 12.0, 16.0), (12.0, 16.0, 14.0), (16.0, 14.0, 12.0)])
+def test_openloop_inner_margin(tmp_path, inner_db):
+    print(f"inner return ratios with |T| {inner_db} dB at -180 deg: the least of the three is read")
+    loop_and_stages(tmp_path, inner_db=inner_db)
+    code, figures, output = run("openloop", tmp_path)
+    assert code == 0
+    assert figures["inner_gm_db"] == pytest.approx(12.0, abs=0.01)
+    assert figures["inner_lower_gm_db"] == pytest.approx(12.0, abs=0.01)
+    assert figures["inner_f180_mhz"] == pytest.approx(INNER_CROSSING / 1e6, rel=1e-3)
+    assert figures["inner_conditional"] == 1
+    assert "inner_upper_gm_db" not in figures
+    assert "conditionally stable" in output
+
+
+def test_openloop_inner_margin_either_way(tmp_path):
+    print("|T| 15 dB above unity at one level and 9 dB below at another: the nearer, 9 dB, is read")
+    loop_and_stages(tmp_path, inner_db=(15.0, -9.0, 20.0))
+    code, figures, _ = run("openloop", tmp_path)
+    assert code == 0
+    assert figures["inner_gm_db"] == pytest.approx(9.0, abs=0.01)
+    assert figures["inner_lower_gm_db"] == pytest.approx(15.0, abs=0.01)
+    assert figures["inner_upper_gm_db"] == pytest.approx(9.0, abs=0.01)
+
+
+def test_openloop_inner_unconditional(tmp_path):
+    print("|T| below unity at -180 deg at every level: the margin at the crossing, and no conditional stability")
+    loop_and_stages(tmp_path, inner_db=(-12.0, -20.0, -14.0))
+    code, figures, output = run("openloop", tmp_path)
+    assert code == 0
+    assert figures["inner_gm_db"] == pytest.approx(12.0, abs=0.01)
+    assert figures["inner_conditional"] == 0
+    assert "inner_lower_gm_db" not in figures
+    assert "no -180 deg crossing above unity" in output
+
+
+def test_openloop_inner_coarse_fails(tmp_path):
+    loop_and_stages(tmp_path)
+    inner_file(tmp_path / "inner_high.dat", 12.0, count=100)
+    fails("openloop", tmp_path, "inner_high.dat: 100 points a decade, fewer than 200")
+
+
+def test_openloop_inner_probe_turned_round_fails(tmp_path):
+    print("a return ratio flat at -30 dB below 1 MHz, as the probe reads turned round, is refused")
+    loop_and_stages(tmp_path)
+    frequency = np.logspace(5, 9, 1601)
+    loop = -0.03 / (1 + 1j * frequency / 5e6) ** 3
+    write_wrdata(tmp_path / "inner_mid.dat", ("frequency", frequency), {"t": loop})
+    fails("openloop", tmp_path, "the probe is turned round or misplaced")
+
+
+def test_openloop_inner_missing_and_garbled(tmp_path):
+    loop_and_stages(tmp_path)
+    (tmp_path / "inner_low.dat").unlink()
+    fails("openloop", tmp_path, "inner_low.dat: missing")
+    inner_file(tmp_path / "inner_low.dat", 12.0)
+    garble(tmp_path / "inner_low.dat")
+    fails("openloop", tmp_path, "non-numeric")
+    frequency = np.logspace(5, 9, 1601)
+    write_wrdata(tmp_path / "inner_low.dat", ("frequency", frequency), {"t": frequency / 1e6})
+    fails("openloop", tmp_path, "inner_low.dat: t has one column")
 
 
 def test_no_run_folder():
     code, figures, output = run("openloop", "/nonexistent/run")
     assert code != 0 and not figures and "not a folder" in output
 
+
+
+# step
+
+STEP_EDGES = [0.5e-6, 0.501e-6, 3e-6, 3.001e-6]
+STEP_SIZE = 0.02 * 50e3 / (50e3 + 50)
+
+
+def second_order(time, sigma, omega):
+    """Unit step response with poles at -sigma +/- j omega; its overshoot is exp(-pi sigma / omega)."""
+    return 1 - np.exp(-sigma * time) * (np.cos(omega * time) + sigma / omega * np.sin(omega * time))
+
+
+def settle_time(sigma, omega, tolerance=0.01):
+    """Last time the response is outside the band, from a 1 ps grid."""
+    time = np.arange(0, 2e-6, 1e-12)
+    outside = np.nonzero(np.abs(second_order(time, sigma, omega) - 1) > tolerance)[0]
+    return time[outside[-1]]
+
+
+def step_record(path, rise, fall, invert=True, ring=None):
+    """Source 10 mV over VCM, down 20 mV at 0.5 us and back at 3 us; the output answers each edge with the
+    second-order response given as (sigma, omega), or rings on at ring Hz with half the step's amplitude."""
+    time = irregular_grid(5.5e-6, 2e-9, seed=21, breakpoints=STEP_EDGES)
+    fall_part = np.clip((time - 0.5e-6) / 1e-9, 0, 1) - np.clip((time - 3e-6) / 1e-9, 0, 1)
+    source = 0.9 + 0.01 - 0.02 * fall_part
+    sign = 1 if invert else -1
+    output = np.full_like(time, 0.9 - sign * STEP_SIZE / 2)
+    for at, poles, size in ((0.5e-6, rise, STEP_SIZE), (3e-6, fall, -STEP_SIZE)):
+        after = time > at
+        output[after] += sign * size * second_order(time[after] - at, *poles)
+    if ring:
+        after = time > 0.5e-6
+        output[after] += STEP_SIZE / 2 * np.sin(2 * math.pi * ring * (time[after] - 0.5e-6))
+    write_wrdata(path, ("time", time), {"v(src)": source, "v(vout)": output})
+
+
+SLOW = (1 / 80e-9, 2 * math.pi * 4e6)
+FAST = (1 / 40e-9, 2 * math.pi * 6e6)
+RINGY = (1 / 150e-9, 2 * math.pi * 15e6)
+
+
+@pytest.mark.parametrize("order", ["slow first", "fast first"])
+def test_step(tmp_path, order):
+    print(f"20 pF: one slow and one fast step, {order}; 100 pF: a lightly damped ring at 15 MHz both ways")
+    first, second = (SLOW, FAST) if order == "slow first" else (FAST, SLOW)
+    step_record(tmp_path / "step_20p.dat", first, second)
+    step_record(tmp_path / "step_100p.dat", RINGY, FAST)
+    code, figures, _ = run("step", tmp_path)
+    assert code == 0
+    assert figures["t_settle_20p_us"] == pytest.approx(settle_time(*SLOW) * 1e6, rel=0.01)
+    assert figures["overshoot_20p_pct"] == pytest.approx(100 * math.exp(-math.pi * SLOW[0] / SLOW[1]), rel=0.01)
+    assert figures["t_settle_100p_us"] == pytest.approx(settle_time(*RINGY) * 1e6, rel=0.01)
+    assert figures["overshoot_100p_pct"] == pytest.approx(100 * math.exp(-math.pi * RINGY[0] / RINGY[1]), rel=0.01)
+    assert figures["ringing_20p_pct"] < 1e-3
+    assert figures["ringing_100p_pct"] < 1e-3
+
+
+def test_step_sustained_ringing(tmp_path):
+    print("a ring at 24 MHz that never decays: ringing at half the step, settling as long as the hold")
+    step_record(tmp_path / "step_20p.dat", FAST, FAST, ring=24e6)
+    step_record(tmp_path / "step_100p.dat", FAST, FAST)
+    code, figures, output = run("step", tmp_path)
+    assert code == 0
+    assert figures["ringing_20p_pct"] == pytest.approx(50.0, rel=0.02)
+    assert figures["t_settle_20p_us"] == pytest.approx(2.5, rel=1e-3)
+    assert figures["overshoot_20p_pct"] > 50
+    assert "a lower bound" in output
+
+
+def test_step_non_inverting_fails(tmp_path):
+    step_record(tmp_path / "step_20p.dat", FAST, FAST, invert=False)
+    step_record(tmp_path / "step_100p.dat", FAST, FAST)
+    fails("step", tmp_path, "mV is expected")
+
+
+def test_step_dead_output_fails(tmp_path):
+    step_record(tmp_path / "step_20p.dat", FAST, FAST)
+    time = irregular_grid(5.5e-6, 2e-9, seed=22, breakpoints=STEP_EDGES)
+    fall_part = np.clip((time - 0.5e-6) / 1e-9, 0, 1) - np.clip((time - 3e-6) / 1e-9, 0, 1)
+    write_wrdata(tmp_path / "step_100p.dat", ("time", time),
+                 {"v(src)": 0.91 - 0.02 * fall_part, "v(vout)": np.full_like(time, 0.9)})
+    fails("step", tmp_path, "the output steps 0 mV")
+
+
+def test_step_one_edge_fails(tmp_path):
+    step_record(tmp_path / "step_20p.dat", FAST, FAST)
+    time = irregular_grid(5.5e-6, 2e-9, seed=23, breakpoints=STEP_EDGES)
+    source = 0.91 - 0.02 * np.clip((time - 0.5e-6) / 1e-9, 0, 1)
+    write_wrdata(tmp_path / "step_100p.dat", ("time", time), {"v(src)": source, "v(vout)": 1.8 - source})
+    fails("step", tmp_path, "not one up and one down")
+
+
+def test_step_missing_and_garbled(tmp_path):
+    step_record(tmp_path / "step_20p.dat", FAST, FAST)
+    fails("step", tmp_path, "step_100p.dat: missing")
+    step_record(tmp_path / "step_100p.dat", FAST, FAST)
+    garble(tmp_path / "step_100p.dat")
+    fails("step", tmp_path, "non-numeric")

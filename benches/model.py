@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "models" / "beadriver.osdi"
 TOP = ROOT / "spice" / "beadriver.spice"
-CORE_PORTS = "VDD VSS INP INN VOUT NBIAS NCAS PBIAS"
+CORE_PORTS = "VDD VSS INP INN VOUT NBIAS NCAS PBIAS GN INNER"
 SETTLE_TOLERANCE = 1e-3
 KNEES = (1, 1.5, 2, 3, 4, 6)
 REACH = 0.8
@@ -52,6 +52,8 @@ def model_card(parameters):
     return (f".model core_fit beadriver_core {values}\n"
             f".subckt core {CORE_PORTS}\n"
             "N1 VDD VSS INP INN VOUT core_fit\n"
+            "* GN and the Cm2 branch's end carry nothing in the model; a resistor keeps their net defined\n"
+            "RGN GN VSS 1meg\n"
             ".ends core\n")
 
 

@@ -26,5 +26,5 @@ def devices():
              for plate in MILLER_INNER_PLATES]
     return outer + inner + [
         Device(CELL, "MZ", "nfet_01v8_lvt", NULLING_WIDTH_UM, NULLING_LENGTH_UM,
-               "triode, 0.6-1.5 kOhm: zero near 50 MHz, under the Cm2 loop's crossing"),
+               "triode, 0.5-1.6 kOhm: nulling zero at 40-140 MHz"),
     ]

@@ -45,7 +45,7 @@ inverting input and carries no DC current, so its resistance stays out of the ga
 | bias | xschem/bias.sch | cascoded mirrors from IREF, nothing self-biased |
 | chain | xschem/chain.sch | ten equal 10 kOhm res_high_po_5p73 units (2 + 3 + 5), the input and feedback arms in n-wells at VIN and VOUT |
 | rangesw | xschem/rangesw.sch | two lvt transmission gates with NMOS bodies at VSS and PMOS wells at VDD, and their inverter |
-| core | spice/core.spice, layout/core.tcl | the three stages, Cm1 (four plates), Cm2 and the nulling NMOS on cap_mim_m3_1; drawn in Magic Tcl |
+| core | spice/core.spice, layout/core.tcl | the three stages, Cm1 (four plates), Cm2 (two plates) and the nulling NMOS on cap_mim_m3_1, with GN and the Cm2 branch's end as two ports that the top level joins; drawn in Magic Tcl |
 | beadriver | spice/beadriver.spice | the top level, with the estimated wire loads of the parts not drawn |
 
 The leaf cells are xschem schematics, and the two levels above them are hand-written SPICE. Every device
@@ -197,10 +197,11 @@ reads SIGNOFF PASS is signed off. The current verdict of `signoff/beadriver.toml
 failure is on the list in `signoff/pending`. The open rows are the output stage's open-loop HD2 and HD3,
 each marked out of reach with three recorded attempts, one note each on an output stage sizing. The locked corners and rows are
 in `signoff/beadriver.limits.toml`, which `signoff/beadriver.toml` includes and extends with the cells,
-the benches, the project's own rows and three planted circuit faults: the range switch's bodies back on
-their taps, which the leakage row catches, and Cm1 and Cm2 swapped in the core's schematic and layout
+the benches, the project's own rows and four planted circuit faults: the range switch's bodies back on
+their taps, which the leakage row catches, Cm1 and Cm2 swapped in the core's schematic and layout
 alike, which phase_margin_m1 catches and which also moves the model's fitted gain-bandwidth from 6 to 21
-to 38 MHz, so that model_settling catches it too. `signoff/core.toml` includes the locked
+to 38 MHz, so that model_settling catches it too, and the nulling NMOS's gate at VSS, which the small
+step's ringing row catches. `signoff/core.toml` includes the locked
 `signoff/core.limits.toml` and signs off the drawn core alone: its verdict is SIGNOFF PASS.
 
 ## The drawn core

@@ -367,3 +367,50 @@ distortion scales as 1 / fh). fh comes out at 4.9 MHz at ss, 85 C and 6.9 MHz at
 recorded, the model lies -13.4 to +4.6 dB from the transistors at 10, 50 and 200 kHz, and within 5 dB
 except at 10 kHz at tt and ff, -40 C, where the transistors read 7 to 13 dB above the model;
 settle_err_pct is 2.8 to 3.0% at tt and ss, 85 C.
+
+## Inner Miller loop and the load capacitance
+
+With Cm2 a single 22 um plate (about 1 pF) and a 10/0.5 um nulling NMOS, the Cm2 loop around the output
+stage was stable only conditionally. Its return ratio, with a probe between GN and the end of the Cm2
+branch, rises above unity only between about 23 and 46 MHz and crosses -180 deg inside that band, so
+losing a few dB of its gain makes the driver oscillate. The outer loop's margins could not show it. On
+the schematic the openloop bench read |T| at the crossing as 4.30 dB at tt, 5.27 dB at ss, 1.62 V, -40 C,
+5.88 dB at ss, 1.62 V, 85 C and 2.88 dB at ff, 1.98 V, -40 C (the least of the three output levels). The
+same resonance set the load it can drive. With 100 pF the step bench's 20 mV step in range -1 took
+0.63 us to settle within 1% at tt and still rang by 2% of the step at the end of a 2.5 us hold at ff,
+1.98 V, -40 C.
+
+The lower gain margin is |T| at the crossing, and it grows quickly with Cm2, while a larger Cm2 pulls the
+outer loop's second pole down. The nulling NMOS's resistance adds lower gain margin with little cost to
+the outer loop. The sweep, at the worst output level of each corner, on the schematic:
+
+| Cm2 | nulling NMOS | inner margin, least (dB) | phase margin -1, least (deg) | 100 pF step: settling (us) / overshoot (%), worst |
+|---|---|---|---|---|
+| 1 x 22 um | 10/0.5 um | 2.88 | 65.6 | 2.5 or more / 9.4 |
+| 1 x 30 um | 10/0.5 um | 8.08 | 62.0 | 0.246 / 5.4 |
+| 1 x 30 um | 4/0.5 um | 9.26 | 62.1 | 0.240 / 4.9 |
+| 2 x 22 um | 4/0.5 um | 10.1 | 61.5 | 0.243 / 5.1 |
+| 2 x 24 um | 10/0.5 um | 10.3 | 59.9 | 0.259 / 5.4 |
+| 2 x 24 um | 4/0.5 um (kept) | 12.0 | 60.1 | 0.263 / 5.8 |
+| 2 x 24 um | 3/0.5 um | 13.1 | 60.2 | 0.267 / 6.0 |
+| 2 x 26 um | 5/0.5 um | 13.2 | 58.5 | 0.270 / 7.4 |
+| 2 x 30 um | 10/0.5 um | 14.8 | 54.9 | 0.287 / 15.2 |
+
+The fix is Cm2 as two 24 um plates (about 2.4 pF) and a 4/0.5 um nulling NMOS, whose 0.46 to 1.57 kOhm
+over the corners and the swing put the nulling zero between about 40 and 140 MHz. The 3 um device would
+give 1 dB more, but scaled from the 4 um device's 1.57 kOhm at ss, 1.62 V, 85 C it would reach about
+2.1 kOhm there, over the 2 kOhm of the nulling_resistance row. The inner
+margin is least at ff, 1.98 V, -40 C with the output at VCM + 0.5 V, where the output stage's gm is
+highest. The core grows by about 700 um2 of MIM.
+
+Note that the probe's orientation matters in this loop, because the Cm2 branch carries signal both ways.
+With the probe's positive side and its injected current at GN, the first design's return ratio rose by
+37 dB over the decade from 100 kHz, as a loop closed through a capacitor must. Turned round, the same probe reads about
+-30 dB flat below 1 MHz. A return ratio taken from a current-controlled copy of the branch current
+(the branch ending on a voltage follower of GN, and a test current into GN) gave the same lower margin
+within 0.25 dB at ss, 1.62 V, -40 C on the first design, at a crossing 4.7 MHz higher.
+
+The stage3_hd bench reads its HD2 at GN in the closed loop, where Cm2's current adds to the stage's own
+second harmonic, so it moves with Cm2. On the schematic it reads -34.3 dBc at ss, 1.62 V, -40 C with the
+larger Cm2. That row was already open with out_of_reach records, and the closed-loop THD rows hold at
+-119.6 dBc or lower.

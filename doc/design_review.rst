@@ -101,6 +101,39 @@ recorded in the crossings record (``doc/crossings.md``). The core's own configur
      - openloop bench, row stage_gain_sum (at most 0.5 dB): the three gains add up to the open-loop gain
        within 0.061 dB at every corner, 0.087 dB at the crossings
 
+Review of the landed design
+---------------------------
+
+The review of the landed driver with its core drawn found DR16 to DR19, and the review of the extension
+plan DR20 to DR25. The rows below are those that the inner loop's repair covers. Their figures are on the
+schematic at the four locked corners (``signoff sim signoff/beadriver.toml openloop step --schematic``),
+because the core's layout does not yet draw the two-plate Cm2, the 4 um nulling NMOS and the INNER port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 28 38
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, figure
+   * - DR16: the Cm2 loop is stable only conditionally. Its return ratio crosses -180 deg only 2.9 to
+       5.9 dB above unity (schematic, the least of three output levels at each corner), so a small loss of
+       inner gain makes the driver oscillate, and no row saw it
+     - high
+     - Cm2 as two 24 um plates (about 2.4 pF) and a 4/0.5 um nulling NMOS; GN and the Cm2 branch's end
+       are two ports of the core, joined at the top level, so that a probe reaches the loop
+     - openloop bench, row inner_loop_margin (at least 10 dB) at VCM and 0.5 V either side, 400 points a
+       decade: 12.0 dB at ff, 1.98 V, -40 C, output at VCM + 0.5 V; step bench, row step_ringing_20p (at
+       most 1%): under 1e-7 % at every corner; the fault nulling_gate_at_vss fails that row (5,700 to
+       7,600%, rail to rail at 18 to 24 MHz)
+   * - DR25: with 100 pF in place of 20 pF the same resonance leaves 3.7 dB of gain margin (ff, -40 C) and
+       a 20 mV step rings for about 2 us
+     - medium
+     - the DR16 repair
+     - step bench, rows step_settling_100p (at most 0.5 us) and step_overshoot_100p (at most 10%): 0.263 us
+       at ss, 1.62 V, 85 C and 5.8% at ss, 1.62 V, -40 C; loop runs at 200 points a decade or more
+
 Review of the repaired blocks
 -----------------------------
 

@@ -16,7 +16,7 @@ DECKS = ROOT / "benches" / "model"
 HARNESS = ROOT / "benches" / "harness.sp"
 OSDI = ROOT / "build" / "models" / "beadriver.osdi"
 TOP = ROOT / "spice" / "beadriver.spice"
-CORE_PORTS = "VDD VSS INP INN VOUT NBIAS NCAS PBIAS PD"
+CORE_PORTS = "VDD VSS INP INN VOUT NBIAS NCAS PBIAS PD GN INNER"
 SETTLE_TOLERANCE = 1e-3
 KNEES = (1, 1.5, 2, 3, 4, 6)
 REACH = 0.8
@@ -53,6 +53,8 @@ def model_card(parameters):
     return (f".model core_fit beadriver_core {values}\n"
             f".subckt core {CORE_PORTS}\n"
             "N1 VDD VSS INP INN VOUT core_fit\n"
+            "* GN and the Cm2 branch's end carry nothing in the model; a resistor keeps their net defined\n"
+            "RGN GN VSS 1meg\n"
             ".ends core\n")
 
 
@@ -142,12 +144,12 @@ def main():
 
     # Output polynomial, offset and supply current
     folder = simulate("dc", "transistors", directory, header, netlist,
-                      ".control\nwrdata driver.dat v(xdut.x1.xcore.gn)\n.endc\n")
+                      ".control\nwrdata driver.dat v(xdut.gn)\n.endc\n")
     columns = measure.read_wrdata(folder / "dc.dat", ["v(vcm)", "v(vout)", "v(xdut.x1.inn)", "supply"], "v-sweep",
                                   min_rows=50)
-    driver = measure.read_wrdata(folder / "driver.dat", ["v(xdut.x1.xcore.gn)"], "v-sweep", min_rows=50)
+    driver = measure.read_wrdata(folder / "driver.dat", ["v(xdut.gn)"], "v-sweep", min_rows=50)
     middle = vdd / 2
-    _, k2, k3 = fit.output_polynomial(driver["v(xdut.x1.xcore.gn)"], columns["v(vout)"], middle)
+    _, k2, k3 = fit.output_polynomial(driver["v(xdut.gn)"], columns["v(vout)"], middle)
     centre = int(abs(columns["v-sweep"]).argmin())
     if abs(columns["v-sweep"][centre]) > 1e-9:
         raise MeasureError("the DC sweep misses VIN = VCM")

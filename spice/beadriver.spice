@@ -1,14 +1,15 @@
 * beadriver top
 
 .subckt beadriver VDD VSS IREF VCM VIN VOUT RANGE EN
-X1 VDD VSS IREF VCM VIN VOUT VOUT RANGE EN beadriver_split
+X1 VDD VSS IREF VCM VIN VOUT VOUT RANGE EN GN GN beadriver_split
 .ends beadriver
 
-* The core output and the output pin are separate ports here, so that a bench can break the loop
-* between them with a probe; beadriver joins them.
-.subckt beadriver_split VDD VSS IREF VCM VIN COREOUT VOUT RANGE EN
+* The core output and the output pin are separate ports here, and so are GN and the end of the core's
+* Cm2 branch (INNER), so that a bench can break either loop between them with a probe; beadriver joins
+* each pair.
+.subckt beadriver_split VDD VSS IREF VCM VIN COREOUT VOUT RANGE EN INNER GN
 Xbias VDD VSS IREF EN NBIAS NCAS PBIAS PCAS PD bias
-Xcore VDD VSS VCM INN COREOUT NBIAS NCAS PBIAS PD core
+Xcore VDD VSS VCM INN COREOUT NBIAS NCAS PBIAS PD GN INNER core
 Xchain VIN TAPA TAPB VOUT VSS chain
 Xswitch VDD VSS RANGE TAPA TAPB INN rangesw
 

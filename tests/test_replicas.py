@@ -118,7 +118,7 @@ def replica_terminals(text):
         for prefix in ("xdut.x1.xcore.", "xdut.x1."):
             if node.startswith(prefix):
                 return node[len(prefix):].upper()
-        return {"0": "VSS", "vdd": "VDD", "vout": "VOUT", "iref": "IREF"}.get(node, f"bench node {node}")
+        return {"0": "VSS", "vdd": "VDD", "vout": "VOUT", "iref": "IREF", "xdut.gn": "GN"}.get(node, f"bench node {node}")
 
     terminals = {}
     for line in lines:
@@ -131,11 +131,12 @@ def replica_terminals(text):
 
 def core_terminals(cell, device):
     """Nets at the drain, gate, source and body of a device of the core, of a stage inside it, or of a
-    cell of the top level (named by instance, such as XBIAS.SINK, where the net is the cell's own)."""
+    cell of the top level (named by instance, such as XBIAS.SINK, where the net is the cell's own); the top
+    level joins INNER, the end of the Cm2 branch, to GN."""
     core = logical_lines(CORE.read_text())
     top = logical_lines(TOP.read_text())
     if cell == "core":
-        lines, mapping = core, None
+        lines, mapping = core, {"INNER": "GN"}
     else:
         path = NETLISTS / f"{cell}.spice"
         assert path.exists(), f"{path} is missing: run make netlist"
@@ -148,7 +149,9 @@ def core_terminals(cell, device):
         lines = netlist
     words = next(line.split() for line in lines if line.split()[0].upper() == f"X{device}")
     nodes = [node.upper() for node in words[1:5]]
-    return nodes if mapping is None else [mapping.get(node, inner(node)).upper() for node in nodes]
+    if cell == "core":
+        return [mapping.get(node, node) for node in nodes]
+    return [mapping.get(node, inner(node)).upper() for node in nodes]
 
 
 @pytest.mark.parametrize("bench", sorted(EXPECTED))
@@ -192,7 +195,7 @@ def test_case_copied_twice_and_no_width():
     with pytest.raises(ValueError, match="copied twice"):
         replicas(doubled, "doubled")
     with pytest.raises(ValueError, match="numeric W and L"):
-        replicas(text.replace("W=10 ", "W=wide "), "no width")
+        replicas(text.replace("W=4 ", "W=wide "), "no width")
 
 
 def test_replica_reads_pass():

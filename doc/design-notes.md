@@ -383,3 +383,55 @@ The first power-down plan pulled only GP to VDD and GN to VSS. The powerdown ben
 at tt, ss, 85 C and ff, -40 C, gave the same VDD current with and without pulls on OUT1 and BIASP, because
 the floating PMOS's gate rests near VDD and stage2's input device near off when stage1 has no tail. Both
 pulls were kept, so that no node of the core is left to leakage at the hot crossings.
+
+## Inner Miller loop and the load capacitance
+
+With Cm2 a single 22 um plate (about 1 pF) and a 10/0.5 um nulling NMOS, the Cm2 loop around the output
+stage was stable only conditionally. Its return ratio, with a probe between GN and the end of the Cm2
+branch, rises above unity only between about 23 and 46 MHz and crosses -180 deg inside that band, so
+losing a few dB of its gain makes the driver oscillate. The outer loop's margins could not show it. On
+the schematic the openloop bench read |T| at the crossing as 4.30 dB at tt, 5.27 dB at ss, 1.62 V, -40 C,
+5.88 dB at ss, 1.62 V, 85 C and 2.88 dB at ff, 1.98 V, -40 C (the least of the three output levels). The
+same resonance set the load it can drive. With 100 pF the step bench's 20 mV step in range -1 took
+0.63 us to settle within 1% at tt and still rang by 2% of the step at the end of a 2.5 us hold at ff,
+1.98 V, -40 C.
+
+The lower gain margin is |T| at the crossing, and it grows quickly with Cm2, while a larger Cm2 pulls the
+outer loop's second pole down. The nulling NMOS's resistance adds lower gain margin with little cost to
+the outer loop. The sweep, at the worst output level of each corner, on the schematic:
+
+| Cm2 | nulling NMOS | inner margin, least (dB) | phase margin -1, least (deg) | 100 pF step: settling (us) / overshoot (%), worst |
+|---|---|---|---|---|
+| 1 x 22 um | 10/0.5 um | 2.88 | 65.6 | 2.5 or more / 9.4 |
+| 1 x 30 um | 10/0.5 um | 8.08 | 62.0 | 0.246 / 5.4 |
+| 1 x 30 um | 4/0.5 um | 9.26 | 62.1 | 0.240 / 4.9 |
+| 2 x 22 um | 4/0.5 um | 10.1 | 61.5 | 0.243 / 5.1 |
+| 2 x 24 um | 10/0.5 um | 10.3 | 59.9 | 0.259 / 5.4 |
+| 2 x 24 um | 4/0.5 um (kept) | 12.0 | 60.1 | 0.263 / 5.8 |
+| 2 x 24 um | 3/0.5 um | 13.1 | 60.2 | 0.267 / 6.0 |
+| 2 x 26 um | 5/0.5 um | 13.2 | 58.5 | 0.270 / 7.4 |
+| 2 x 30 um | 10/0.5 um | 14.8 | 54.9 | 0.287 / 15.2 |
+
+The fix is Cm2 as two 24 um plates (about 2.4 pF) and a 4/0.5 um nulling NMOS, whose 0.46 to 1.57 kOhm
+over the corners and the swing put the nulling zero between about 40 and 140 MHz. The 3 um device would
+give 1 dB more, but scaled from the 4 um device's 1.57 kOhm at ss, 1.62 V, 85 C it would reach about
+2.1 kOhm there, over the 2 kOhm of the nulling_resistance row. The inner
+margin is least at ff, 1.98 V, -40 C with the output at VCM + 0.5 V, where the output stage's gm is
+highest. The core grows by about 700 um2 of MIM.
+
+Note that the probe's orientation matters in this loop, because the Cm2 branch carries signal both ways.
+With the probe's positive side and its injected current at GN, the first design's return ratio rose by
+37 dB over the decade from 100 kHz, as a loop closed through a capacitor must. Turned round, the same probe reads about
+-30 dB flat below 1 MHz. A return ratio taken from a current-controlled copy of the branch current
+(the branch ending on a voltage follower of GN, and a test current into GN) gave the same lower margin
+within 0.25 dB at ss, 1.62 V, -40 C on the first design, at a crossing 4.7 MHz higher.
+
+The larger Cm2 moved the other benches little on the schematic. The settle bench's worst settling in
+range -4 went from 1.04 to 0.99 us (ss, 1.62 V, 85 C), the stage3_hd and psrr figures stayed within
+0.01 dB at every corner, and the model's settling error is at most 4.5% (ss, 1.62 V, -40 C).
+
+When the output stage changes, its gm moves the Cm2 loop, so the loop is re-tuned with one run of the
+openloop and step benches at each corner, for example
+`signoff sim signoff/beadriver.toml openloop step --corner ff_cold --schematic`. The openloop bench's log
+names the output level and frequency of the least margin, and the step bench's log gives each step's
+settling, overshoot and ringing.

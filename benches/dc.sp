@@ -58,6 +58,24 @@ Xreplica_core_mz null_d null_g null_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 n
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
 
+* stage1 pair drain units
+* One drain unit of each pair composite, from OUT1 or MIRROR to the composite's inner node, gate on
+* its input and body at TAIL. The suffix names the composite in stage1.
+Edrain_out1_d drain_out1_d 0 xdut.x1.xcore.out1 0 1
+Edrain_out1_g drain_out1_g 0 vcm 0 1
+Edrain_out1_s drain_out1_s 0 xdut.x1.xcore.x1.xn1.inner 0 1
+Edrain_out1_b drain_out1_b 0 xdut.x1.xcore.tail 0 1
+Xreplica_comp_n_m1_xn1 drain_out1_d drain_out1_g drain_out1_s drain_out1_b sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+Edrain_mirror_d drain_mirror_d 0 xdut.x1.xcore.x1.mirror 0 1
+Edrain_mirror_g drain_mirror_g 0 xdut.x1.inn 0 1
+Edrain_mirror_s drain_mirror_s 0 xdut.x1.xcore.x1.xn2.inner 0 1
+Edrain_mirror_b drain_mirror_b 0 xdut.x1.xcore.tail 0 1
+Xreplica_comp_n_m1_xn2 drain_mirror_d drain_mirror_g drain_mirror_s drain_mirror_b sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+
 .control
 op
 
@@ -77,6 +95,15 @@ echo "iq_out_ua = $&iq_out_ua"
 * input pair tail
 let headroom_tail_mv = 1000 * (v(xdut.x1.xcore.tail) - @m.xreplica_stage1_m1.msky130_fd_pr__nfet_01v8[vdsat])
 echo "headroom_tail_mv = $&headroom_tail_mv"
+
+* pair drain units, the lesser side, and stage2's input level
+let headroom_sides = vector(2)
+let headroom_sides[0] = 1000 * (v(drain_out1_d) - v(drain_out1_s) - @m.xreplica_comp_n_m1_xn1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let headroom_sides[1] = 1000 * (v(drain_mirror_d) - v(drain_mirror_s) - @m.xreplica_comp_n_m1_xn2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let headroom_drain_mv = vecmin(headroom_sides)
+let out1_level_mv = 1000 * (v(drain_out1_d) - v(drain_mirror_d))
+echo "headroom_drain_mv = $&headroom_drain_mv"
+echo "out1_level_mv = $&out1_level_mv"
 
 * gain in range -4 from two points at VCM -/+ 0.1 V
 alterparam input_offset = -0.1

@@ -4,80 +4,166 @@ K {}
 V {}
 S {}
 E {}
-T {Middle stage} -200 -460 0 0 0.4 0.4 {}
-C {iopin.sym} -200 -380 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -200 -350 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -200 -320 0 0 {name=p3 lab=OUT1}
-C {opin.sym} -200 -290 0 0 {name=p4 lab=GN}
-C {opin.sym} -200 -260 0 0 {name=p5 lab=GP}
-C {ipin.sym} -200 -230 0 0 {name=p6 lab=NBIAS}
-C {ipin.sym} -200 -200 0 0 {name=p7 lab=NCAS}
-T {Transconductor and signal mirror} 0 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -360 0 0 {name=MINPUT L=0.5 W=26.38 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 -330 0 1 {name=l1 lab=SIGNAL}
-C {lab_pin.sym} 80 -360 0 0 {name=l2 lab=OUT1}
-C {lab_pin.sym} 120 -360 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 120 -390 0 1 {name=l4 lab=VDD}
-T {load's density at 2x its current} 160 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -240 0 0 {name=MDIODE L=4 W=13.44 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 -270 0 1 {name=l5 lab=SIGNAL}
-C {lab_pin.sym} 80 -240 0 0 {name=l6 lab=SIGNAL}
-C {lab_pin.sym} 120 -240 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 120 -210 0 1 {name=l8 lab=VSS}
-T {two n units' density, 4x long: mirror gds} 160 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 0 {name=MMIRROR L=4 W=13.44 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -270 0 1 {name=l9 lab=GN}
-C {lab_pin.sym} 280 -240 0 0 {name=l10 lab=SIGNAL}
-C {lab_pin.sym} 320 -240 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 320 -210 0 1 {name=l12 lab=VSS}
-T {1:1 with the diode} 360 -250 0 0 0.2 0.2 {}
-T {Fixed sink into GN, bypassing the signal mirror} 0 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -40 0 0 {name=MSINKCAS L=1 W=6.72 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 -70 0 1 {name=l13 lab=GN}
-C {lab_pin.sym} 80 -40 0 0 {name=l14 lab=NCAS}
-C {lab_pin.sym} 120 -40 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 120 -10 0 1 {name=l16 lab=SINK}
-T {cascode at the bias density} 160 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 80 0 0 {name=MSINK L=1 W=3.36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 50 0 1 {name=l17 lab=SINK}
-C {lab_pin.sym} 80 80 0 0 {name=l18 lab=NBIAS}
-C {lab_pin.sym} 120 80 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 120 110 0 1 {name=l20 lab=VSS}
-T {two n units, half the floating current} 160 70 0 0 0.2 0.2 {}
-T {Source into GP: plain and long, so it fits one output Vsg under VDD} 600 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -360 0 0 {name=MLOCAL L=2 W=63.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -330 0 1 {name=l21 lab=PLOCAL}
-C {lab_pin.sym} 680 -360 0 0 {name=l22 lab=PLOCAL}
-C {lab_pin.sym} 720 -360 0 1 {name=l23 lab=VDD}
-C {lab_pin.sym} 720 -390 0 1 {name=l24 lab=VDD}
-T {source diode, i_f 2.5} 760 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -120 0 0 {name=MFEED L=1 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -150 0 1 {name=l29 lab=PLOCAL}
-C {lab_pin.sym} 680 -120 0 0 {name=l30 lab=NBIAS}
-C {lab_pin.sym} 720 -120 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 720 -90 0 1 {name=l32 lab=VSS}
-T {one n unit feeds the diode} 760 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -360 0 0 {name=MSOURCE1 L=2 W=63.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -330 0 1 {name=l33 lab=GP}
-C {lab_pin.sym} 980 -360 0 0 {name=l34 lab=PLOCAL}
-C {lab_pin.sym} 1020 -360 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 1020 -390 0 1 {name=l36 lab=VDD}
-T {copy of the diode, 1 of 4} 1060 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -360 0 0 {name=MSOURCE2 L=2 W=63.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -330 0 1 {name=l37 lab=GP}
-C {lab_pin.sym} 1280 -360 0 0 {name=l38 lab=PLOCAL}
-C {lab_pin.sym} 1320 -360 0 1 {name=l39 lab=VDD}
-C {lab_pin.sym} 1320 -390 0 1 {name=l40 lab=VDD}
-T {copy of the diode, 2 of 4} 1360 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -360 0 0 {name=MSOURCE3 L=2 W=63.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -330 0 1 {name=l41 lab=GP}
-C {lab_pin.sym} 1580 -360 0 0 {name=l42 lab=PLOCAL}
-C {lab_pin.sym} 1620 -360 0 1 {name=l43 lab=VDD}
-C {lab_pin.sym} 1620 -390 0 1 {name=l44 lab=VDD}
-T {copy of the diode, 3 of 4} 1660 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -360 0 0 {name=MSOURCE4 L=2 W=63.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 -330 0 1 {name=l45 lab=GP}
-C {lab_pin.sym} 1880 -360 0 0 {name=l46 lab=PLOCAL}
-C {lab_pin.sym} 1920 -360 0 1 {name=l47 lab=VDD}
-C {lab_pin.sym} 1920 -390 0 1 {name=l48 lab=VDD}
-T {copy of the diode, 4 of 4} 1960 -370 0 0 0.2 0.2 {}
+T {Middle stage} -400 -620 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -540 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -510 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -480 0 0 {name=p3 lab=OUT1}
+C {opin.sym} -400 -450 0 0 {name=p4 lab=GN}
+C {opin.sym} -400 -420 0 0 {name=p5 lab=GP}
+C {ipin.sym} -400 -390 0 0 {name=p6 lab=NBIAS}
+C {ipin.sym} -400 -360 0 0 {name=p7 lab=NCAS}
+N 120 -480 160 -480 {}
+N 160 -480 270 -480 {}
+N 270 -480 310 -480 {}
+N 310 -480 920 -480 {}
+N 920 -480 950 -480 {}
+N 950 -480 1120 -480 {}
+N 1120 -480 1150 -480 {}
+N 1150 -480 1270 -480 {}
+N 1270 -480 1300 -480 {}
+N 1300 -480 1420 -480 {}
+N 1420 -480 1450 -480 {}
+N 1450 -480 1570 -480 {}
+N 1570 -480 1600 -480 {}
+C {lab_pin.sym} 120 -480 0 0 {name=l1 lab=VDD}
+T {Transconductor: two load composites, and the signal mirror} 0 -560 0 0 0.3 0.3 {}
+C {comp_p.sym} 100 -400 0 0 {name=P1}
+C {comp_p.sym} 250 -400 0 0 {name=P2}
+T {two of the load's composites: its model, length and density} 20 -520 0 0 0.2 0.2 {}
+N 120 -430 120 -480 {}
+N 140 -400 160 -400 {}
+N 160 -400 160 -480 {}
+N 270 -430 270 -480 {}
+N 290 -400 310 -400 {}
+N 310 -400 310 -480 {}
+N 80 -400 40 -400 {}
+N 40 -400 40 -340 {}
+N 230 -400 210 -400 {}
+N 210 -400 210 -340 {}
+N 40 -340 210 -340 {}
+C {lab_pin.sym} 40 -340 0 0 {name=l2 lab=OUT1}
+N 120 -370 120 -300 {}
+N 270 -370 270 -300 {}
+N 120 -300 270 -300 {}
+N 120 -300 120 -260 {}
+N 120 -260 120 -230 {}
+C {lab_pin.sym} 270 -300 0 1 {name=l3 lab=SIGNAL}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=MDIODE L=4 W=13.44 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {two n units' density, 4x long} 160 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=MMIRROR L=4 W=13.44 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1:1 with the diode} 360 -190 0 0 0.2 0.2 {}
+N 80 -200 60 -200 {}
+N 60 -200 60 -260 {}
+N 60 -260 120 -260 {}
+N 120 -260 200 -260 {}
+N 200 -260 200 -200 {}
+N 200 -200 280 -200 {}
+N 120 -170 120 -130 {}
+N 320 -170 320 -130 {}
+N 120 -200 150 -200 {}
+N 150 -200 150 -130 {}
+N 320 -200 350 -200 {}
+N 350 -200 350 -130 {}
+N 120 -130 150 -130 {}
+N 150 -130 320 -130 {}
+N 320 -130 350 -130 {}
+C {lab_pin.sym} 120 -130 0 0 {name=l4 lab=VSS}
+N 320 -230 320 -280 {}
+N 320 -280 520 -280 {}
+T {Fixed sink into GN, past the signal mirror} 480 -340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=MSINKCAS L=1 W=6.72 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cascode at the bias density} 560 -190 0 0 0.2 0.2 {}
+N 520 -230 520 -280 {}
+N 520 -280 600 -280 {}
+C {lab_pin.sym} 600 -280 0 1 {name=l5 lab=GN}
+N 480 -200 440 -200 {}
+C {lab_pin.sym} 440 -200 0 0 {name=l6 lab=NCAS}
+N 520 -200 550 -200 {}
+C {lab_pin.sym} 550 -200 0 1 {name=l7 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -50 0 0 {name=MSINK1 L=1 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {one n unit, 1 of 2: half the floating current} 560 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -50 0 0 {name=MSINK2 L=1 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {one n unit, 2 of 2: half the floating current} 860 -40 0 0 0.2 0.2 {}
+N 520 -170 520 -100 {}
+N 520 -100 520 -80 {}
+N 520 -100 820 -100 {}
+N 820 -100 820 -80 {}
+C {lab_pin.sym} 820 -100 0 1 {name=l8 lab=SINK}
+N 480 -50 440 -50 {}
+N 440 -50 440 10 {}
+N 780 -50 760 -50 {}
+N 760 -50 760 10 {}
+N 440 10 760 10 {}
+C {lab_pin.sym} 440 10 0 0 {name=l9 lab=NBIAS}
+N 520 -20 520 40 {}
+N 820 -20 820 40 {}
+N 520 -50 550 -50 {}
+N 550 -50 550 40 {}
+N 820 -50 850 -50 {}
+N 850 -50 850 40 {}
+N 520 40 550 40 {}
+N 550 40 820 40 {}
+N 820 40 850 40 {}
+C {lab_pin.sym} 520 40 0 0 {name=l10 lab=VSS}
+T {Source into GP: plain and long, so it fits one output Vsg under VDD} 860 -620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=MLOCAL L=2 W=63.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {source diode, i_f 2.5} 960 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -400 0 0 {name=MSOURCE1 L=2 W=63.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {copy of the diode, 1 of 4: signal plus sink} 1160 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 -400 0 0 {name=MSOURCE2 L=2 W=63.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {copy of the diode, 2 of 4: signal plus sink} 1310 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MSOURCE3 L=2 W=63.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {copy of the diode, 3 of 4: signal plus sink} 1460 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 -400 0 0 {name=MSOURCE4 L=2 W=63.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {copy of the diode, 4 of 4: signal plus sink} 1610 -390 0 0 0.2 0.2 {}
+N 920 -430 920 -480 {}
+N 920 -400 950 -400 {}
+N 950 -400 950 -480 {}
+N 1120 -430 1120 -480 {}
+N 1120 -400 1150 -400 {}
+N 1150 -400 1150 -480 {}
+N 1270 -430 1270 -480 {}
+N 1270 -400 1300 -400 {}
+N 1300 -400 1300 -480 {}
+N 1420 -430 1420 -480 {}
+N 1420 -400 1450 -400 {}
+N 1450 -400 1450 -480 {}
+N 1570 -430 1570 -480 {}
+N 1570 -400 1600 -400 {}
+N 1600 -400 1600 -480 {}
+N 920 -370 920 -330 {}
+N 920 -330 920 -230 {}
+N 880 -400 860 -400 {}
+N 860 -400 860 -330 {}
+N 860 -330 920 -330 {}
+N 920 -330 1060 -330 {}
+N 1060 -330 1210 -330 {}
+N 1210 -330 1360 -330 {}
+N 1360 -330 1510 -330 {}
+N 1080 -400 1060 -400 {}
+N 1060 -400 1060 -330 {}
+N 1230 -400 1210 -400 {}
+N 1210 -400 1210 -330 {}
+N 1380 -400 1360 -400 {}
+N 1360 -400 1360 -330 {}
+N 1530 -400 1510 -400 {}
+N 1510 -400 1510 -330 {}
+C {lab_pin.sym} 860 -330 0 0 {name=l11 lab=PLOCAL}
+N 1120 -370 1120 -280 {}
+N 1270 -370 1270 -280 {}
+N 1420 -370 1420 -280 {}
+N 1570 -370 1570 -280 {}
+N 1120 -280 1270 -280 {}
+N 1270 -280 1420 -280 {}
+N 1420 -280 1570 -280 {}
+N 1570 -280 1620 -280 {}
+C {lab_pin.sym} 1620 -280 0 1 {name=l12 lab=GP}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=MFEED L=1 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {one n unit feeds the source diode} 960 -190 0 0 0.2 0.2 {}
+N 880 -200 840 -200 {}
+C {lab_pin.sym} 840 -200 0 0 {name=l13 lab=NBIAS}
+N 920 -170 920 -130 {}
+N 920 -200 950 -200 {}
+N 950 -200 950 -130 {}
+N 920 -130 950 -130 {}
+C {lab_pin.sym} 920 -130 0 0 {name=l14 lab=VSS}

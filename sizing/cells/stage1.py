@@ -11,8 +11,9 @@ CELL = "stage1"
 # Tail of two mirror units
 TAIL_UNITS = 2
 
-# Per-device threshold sigma times sqrt(W L) (the kit's mismatch model)
-AVT_MV_UM = {"nfet_01v8_lvt": 5.5, "pfet_01v8": 5.9}
+# Per-device threshold sigma times sqrt(W L), from the kit's matching constants
+# (sw_mm_vth0_sky130_fd_pr__MODEL among its global model parameters)
+AVT_MV_UM = {"nfet_01v8_lvt": 5.5, "pfet_01v8": 5.9, "pfet_01v8_lvt": 10.9}
 OFFSET_3SIGMA_BUDGET_MV = 7.0
 
 

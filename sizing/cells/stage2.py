@@ -6,11 +6,14 @@ from sizing.device import Device
 
 CELL = "stage2"
 
-# Input device at the load's current density and length, at twice its current
-INPUT_MODEL = comp_p.MODEL
-INPUT_CURRENT_A = 2 * comp_p.CURRENT_A
+# Input: two of the load's composite cells, so that the load and the input share model,
+# length and density and their supply terms cancel. The composite's drain units take the
+# input's larger Vsd, which keeps |OUT1 - MIRROR| within 5 mV.
+INPUT_COMPOSITES = 2
 
-# Mirror units: signal mirror 1:1, fixed sink in whole units
+# Mirror units: signal mirror 1:1, fixed sink in whole units. The sink repeats the
+# feed's one-unit device, because the kit fits a two-unit-wide device in another width
+# bin that carries 5 to 11% more per unit, and the input would lose that against the tail.
 SIGNAL_UNITS = 2
 SINK_UNITS = 2
 
@@ -24,15 +27,13 @@ SIGNAL_LENGTH_UM = 4.0
 # at the swing's peak), where a cascoded source at the bias lines' density is in triode.
 # The feed has no cascode: its drain is the diode's fixed level, and a cascode there has
 # no room at 1.62 V when cold.
+# Kept plain because its supply term is small enough. A 1 kHz ripple on the source's own
+# supply terminals alone reads 66.0 to 70.8 dB input-referred in range -1 (0.29 to 0.50
+# mV/V), and the whole driver's rejection is 67.3 dB or more at the four corners.
 SOURCE_MODEL = bias.PMOS
 SOURCE_LENGTH_UM = 2.0
 SOURCE_LEVEL = 2.5
 SOURCE_UNITS = 4
-
-
-def input_width():
-    device = kit.parameters(INPUT_MODEL, comp_p.LENGTH_UM)
-    return acm.snap(acm.aspect_ratio(INPUT_CURRENT_A, comp_p.LEVEL, device.i_sh) * comp_p.LENGTH_UM)
 
 
 def source_width():
@@ -47,17 +48,16 @@ def devices():
     signal_width = acm.snap(SIGNAL_UNITS * unit_n * SIGNAL_LENGTH_UM / unit)
     source = source_width()
     found = [
-        Device(CELL, "MINPUT", INPUT_MODEL, input_width(), comp_p.LENGTH_UM,
-               "load's density at 2x its current"),
         Device(CELL, "MDIODE", bias.NMOS, signal_width, SIGNAL_LENGTH_UM, "two n units' density, 4x long"),
         Device(CELL, "MMIRROR", bias.NMOS, signal_width, SIGNAL_LENGTH_UM, "1:1 with the diode"),
-        Device(CELL, "MSINK", bias.NMOS, acm.snap(SINK_UNITS * unit_n), unit,
-               "two n units, half the floating current"),
         Device(CELL, "MSINKCAS", bias.CASCODE_MODEL[bias.NMOS],
                acm.snap(SINK_UNITS * bias.cascode_width(bias.NMOS)), unit, "cascode at the bias density"),
         Device(CELL, "MFEED", bias.NMOS, unit_n, unit, "one n unit feeds the source diode"),
         Device(CELL, "MLOCAL", SOURCE_MODEL, source, SOURCE_LENGTH_UM, f"source diode, i_f {SOURCE_LEVEL:g}"),
     ]
+    for place in range(SINK_UNITS):
+        found.append(Device(CELL, f"MSINK{place + 1}", bias.NMOS, unit_n, unit,
+                            f"one n unit, {place + 1} of {SINK_UNITS}: half the floating current"))
     for place in range(SOURCE_UNITS):
         found.append(Device(CELL, f"MSOURCE{place + 1}", SOURCE_MODEL, source, SOURCE_LENGTH_UM,
                             f"copy of the diode, {place + 1} of {SOURCE_UNITS}: signal plus sink"))

@@ -97,10 +97,13 @@ let headroom_tail_mv = 1000 * (v(xdut.x1.xcore.tail) - @m.xreplica_stage1_m1.msk
 echo "headroom_tail_mv = $&headroom_tail_mv"
 
 * pair drain units, the lesser side, and stage2's input level
-let headroom_sides = vector(2)
-let headroom_sides[0] = 1000 * (v(drain_out1_d) - v(drain_out1_s) - @m.xreplica_comp_n_m1_xn1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let headroom_sides[1] = 1000 * (v(drain_mirror_d) - v(drain_mirror_s) - @m.xreplica_comp_n_m1_xn2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let headroom_drain_mv = vecmin(headroom_sides)
+* Without an operating point the lets fail and the figures print empty, so their rows fail.
+let headroom_out1_mv = 1000 * (v(drain_out1_d) - v(drain_out1_s) - @m.xreplica_comp_n_m1_xn1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let headroom_mirror_mv = 1000 * (v(drain_mirror_d) - v(drain_mirror_s) - @m.xreplica_comp_n_m1_xn2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let headroom_drain_mv = headroom_out1_mv
+if headroom_mirror_mv < headroom_drain_mv
+  let headroom_drain_mv = headroom_mirror_mv
+end
 let out1_level_mv = 1000 * (v(drain_out1_d) - v(drain_mirror_d))
 echo "headroom_drain_mv = $&headroom_drain_mv"
 echo "out1_level_mv = $&out1_level_mv"

@@ -16,12 +16,15 @@ NETLISTS = ROOT / "build" / "netlist"
 CORE = ROOT / "spice" / "core.spice"
 CASES = ROOT / "tests" / "cases" / "replica"
 TOLERANCE_UM = 0.005
-REPLICA = re.compile(r"^Xreplica_([a-z0-9]+)_(\w+)[ \t]+(?:\S+[ \t]+){4}sky130_fd_pr__(\w+)[ \t]+(.*)$", re.M | re.I)
+# Xreplica_CELL_DEVICE, or Xreplica_COMPOSITE_DEVICE_INSTANCE for a unit of a composite inside a stage
+REPLICA = re.compile(r"^Xreplica_(comp_[np]|[a-z0-9]+)_(m[a-z0-9]*)(?:_(x[a-z0-9]+))?[ \t]+(?:\S+[ \t]+){4}"
+                     r"sky130_fd_pr__(\w+)[ \t]+(.*)$", re.M | re.I)
 SIZE = re.compile(r"\b([WLm])=(\S+)")
 
 # Core devices that each bench copies
 EXPECTED = {
-    "dc": {("stage3", "MSINK"), ("stage3", "MSOURCE"), ("stage1", "M1"), ("stage3", "MOUTP"), ("core", "MZ")},
+    "dc": {("stage3", "MSINK"), ("stage3", "MSOURCE"), ("stage1", "M1"), ("stage3", "MOUTP"), ("core", "MZ"),
+           ("comp_n", "M1", "XN1"), ("comp_n", "M1", "XN2")},
     "settle": {("stage3", "MFLOATP"), ("stage3", "MFLOATN")},
 }
 
@@ -29,12 +32,18 @@ EXPECTED = {
 DEVICE_READ = re.compile(r"@\w+\.x(?!replica_)\w*\.", re.I)
 
 
+def replica_key(cell, device, instance):
+    """(cell, device), or (composite, device, instance in stage1) for a composite's unit."""
+    key = (cell.lower(), device.upper())
+    return key + (instance.upper(),) if instance else key
+
+
 def replicas(text, where):
-    """Every replica of a deck as {(cell, device): (model, W, L)}."""
+    """Every replica of a deck as {key: (model, W, L)}, keyed as replica_key."""
     found = {}
-    for cell, device, model, rest in REPLICA.findall(text):
+    for cell, device, instance, model, rest in REPLICA.findall(text):
         sizes = dict(SIZE.findall(rest))
-        key = (cell.lower(), device.upper())
+        key = replica_key(cell, device, instance)
         if key in found:
             raise ValueError(f"{where}: {cell} {device} copied twice")
         if sizes.get("m", "1") != "1":
@@ -51,7 +60,7 @@ def compare(found, sized):
     by_key = {(device.cell, device.name): device for device in sized}
     problems = []
     for key, (model, width, length) in sorted(found.items()):
-        want = by_key.get(key)
+        want = by_key.get(key[:2])
         if want is None:
             problems.append(f"{key[0]} {key[1]}: copied, not sized")
             continue
@@ -116,33 +125,57 @@ def replica_terminals(text):
         for prefix in ("xdut.x1.xcore.", "xdut.x1."):
             if node.startswith(prefix):
                 return node[len(prefix):].upper()
-        return {"0": "VSS", "vdd": "VDD", "vout": "VOUT"}.get(node, f"bench node {node}")
+        # The driver feeds the core's INP from its VCM pin.
+        return {"0": "VSS", "vdd": "VDD", "vout": "VOUT", "vcm": "INP"}.get(node, f"bench node {node}")
 
     terminals = {}
     for line in lines:
         match = REPLICA.match(line)
         if match:
             nodes = line.split()[1:5]
-            terminals[(match.group(1).lower(), match.group(2).upper())] = [core_net(node.lower()) for node in nodes]
+            key = replica_key(match.group(1), match.group(2), match.group(3))
+            terminals[key] = [core_net(node.lower()) for node in nodes]
     return terminals
 
 
-def core_terminals(cell, device):
-    """Core nets at the drain, gate, source and body of a device of the core or of a stage inside it."""
+def netlist_lines(cell):
+    path = NETLISTS / f"{cell}.spice"
+    assert path.exists(), f"{path} is missing: run make netlist"
+    return logical_lines(path.read_text())
+
+
+def port_map(cell, instance_words):
+    """A subcircuit's ports against the nets of one instance line."""
+    ports = next(line.split()[2:] for line in netlist_lines(cell) if line.lower().startswith(".subckt"))
+    return dict(zip((port.upper() for port in ports), (net.upper() for net in instance_words[1:-1])))
+
+
+def core_terminals(cell, device, instance=None):
+    """Core nets at the drain, gate, source and body of a device of the core, of a stage inside it, or of a
+    composite instance inside stage1; a net inside a stage reads as its path (X1.MIRROR, X1.XN1.INNER)."""
     core = logical_lines(CORE.read_text())
     if cell == "core":
-        lines, mapping = core, None
+        lines, outer = core, None
+    elif instance is None:
+        lines = netlist_lines(cell)
+        placed = next(line.split() for line in core if line.split()[-1] == cell)
+        outer = port_map(cell, placed)
     else:
-        path = NETLISTS / f"{cell}.spice"
-        assert path.exists(), f"{path} is missing: run make netlist"
-        netlist = logical_lines(path.read_text())
-        ports = next(line.split()[2:] for line in netlist if line.lower().startswith(".subckt"))
-        instance = next(line.split() for line in core if line.split()[-1] == cell)
-        mapping = dict(zip((port.upper() for port in ports), instance[1:-1]))
-        lines = netlist
+        lines = netlist_lines(cell)
+        stage = next(line.split() for line in core if line.split()[-1] == "stage1")
+        placed = next(line.split() for line in netlist_lines("stage1") if line.split()[0].upper() == instance)
+        to_stage = port_map(cell, placed)
+        to_core = port_map("stage1", stage)
+        prefix = stage[0].upper()
+        outer = {}
+        for port, net in to_stage.items():
+            outer[port] = to_core.get(net, f"{prefix}.{net}")
+        for line in lines:
+            for net in line.split()[1:5]:
+                outer.setdefault(net.upper(), f"{prefix}.{instance}.{net.upper()}")
     words = next(line.split() for line in lines if line.split()[0].upper() == f"X{device}")
     nodes = [node.upper() for node in words[1:5]]
-    return nodes if mapping is None else [mapping.get(node, f"{cell} inner {node}").upper() for node in nodes]
+    return nodes if outer is None else [outer.get(node, f"{cell} inner {node}").upper() for node in nodes]
 
 
 @pytest.mark.parametrize("bench", sorted(EXPECTED))
@@ -150,9 +183,9 @@ def test_replicas_sit_on_the_devices_nets(bench):
     print(f"{bench}.sp: each replica's terminals follow its device's nets in the core")
     found = replica_terminals((BENCHES / f"{bench}.sp").read_text())
     assert set(found) == EXPECTED[bench]
-    for (cell, device), nets in sorted(found.items()):
-        print(f"{cell} {device}: d g s b on {' '.join(nets)}")
-        assert nets == core_terminals(cell, device), f"{cell} {device}"
+    for key, nets in sorted(found.items()):
+        print(f"{' '.join(key)}: d g s b on {' '.join(nets)}")
+        assert nets == core_terminals(*key), " ".join(key)
 
 
 def test_case_terminals():

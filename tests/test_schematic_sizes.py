@@ -176,7 +176,18 @@ def test_composite_bench_units():
     from sizing.cells import comp_n, comp_p
     text = (ROOT / "benches" / "composite.sp").read_text()
     typed = {}
-    for polarity, length, width in re.findall(r"^X([np])_\S+ .* L=(\S+) W=(\S+)", text, re.M):
-        typed.setdefault(polarity, set()).add((float(width), float(length)))
-    assert typed == {"n": {comp_n.unit()}, "p": {comp_p.unit()}}
-    assert len(re.findall(r"^X[np]_", text, re.M)) == 10
+    for group, length, width in re.findall(r"^X(n|p|plvt)_\S+ .* L=(\S+) W=(\S+)", text, re.M):
+        typed.setdefault(group, set()).add((float(width), float(length)))
+    assert typed == {"n": {comp_n.unit()}, "p": {comp_p.specified_unit()}, "plvt": {comp_p.unit()}}
+    assert len(re.findall(r"^X(n|p|plvt)_", text, re.M)) == 19
+
+
+def test_stage2_input_is_the_load_composite():
+    print("stage2's input is built from the load's composite cells, on the load's nets")
+    from sizing.cells import stage2
+    path = ROOT / "build" / "netlist" / "stage2.spice"
+    assert path.exists(), f"{path} is missing: run make netlist"
+    composites = [line.split()[1:] for line in path.read_text().splitlines()
+                  if line.startswith("X") and line.split()[-1] == "comp_p"]
+    assert len(composites) == stage2.INPUT_COMPOSITES
+    assert all(nets == ["SIGNAL", "OUT1", "VDD", "VDD", "comp_p"] for nets in composites)

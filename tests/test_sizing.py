@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sizing import acm, composite, kit  # noqa: E402
-from sizing.cells import chain, stage1  # noqa: E402
+from sizing.cells import chain, comp_p, stage1, stage2  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "sizing"
 PHI_T = 0.0258649  # kT/q at 300.15 K
@@ -173,6 +173,51 @@ def test_stage_offset_sigma():
     assert composite.stage_offset_sigma(1.0, 1.0, 1.0) == pytest.approx(2.0, rel=1e-12)
     assert composite.stage_offset_sigma(1.0, 2.0, 0.5) == pytest.approx(2.0, rel=1e-12)
     assert composite.stage_offset_sigma(2.0, 1.0, 0.5) == pytest.approx(math.sqrt(8.5), rel=1e-12)
+
+
+def test_avt_from_the_kit():
+    print("Avt of each composite model against the kit's matching constants")
+    import os
+    import re
+    path = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous/models_global.spice"
+    if not path.exists():
+        pytest.skip("needs the kit")
+    text = path.read_text()
+    for model, avt in stage1.AVT_MV_UM.items():
+        found = re.search(rf"sw_mm_vth0_sky130_fd_pr__{model}\s*=\s*(\S+)", text)
+        assert found, model
+        assert avt == pytest.approx(1000 * float(found.group(1)), rel=0.01), model
+
+
+def test_load_model_and_length():
+    # The load and stage2's input are the same cell, so only the cell's own choices are checked here.
+    print("mirror load: lvt units inside one of the kit's length bins")
+    assert comp_p.MODEL == "pfet_01v8_lvt" and comp_p.SPECIFIED_MODEL == "pfet_01v8"
+    assert 0.5 < comp_p.LENGTH_UM < 1.0
+    width, length = comp_p.unit()
+    assert (width, length) == (pytest.approx(33.44), 0.8)
+    assert comp_p.specified_unit() == (pytest.approx(17.59), 0.5)
+
+
+def test_offset_budget_sets_the_load_length():
+    print("0.5 um lvt units would break the offset budget, 0.8 um keeps it")
+    saved = comp_p.LENGTH_UM
+    try:
+        comp_p.LENGTH_UM = 0.5
+        assert stage1.offset_3sigma_mv() > stage1.OFFSET_3SIGMA_BUDGET_MV
+    finally:
+        comp_p.LENGTH_UM = saved
+    assert stage1.offset_3sigma_mv() < 5.5
+
+
+def test_sink_repeats_the_feed_unit():
+    print("stage2's sink is whole units of the feed's size")
+    devices = {d.name: d for d in stage2.devices()}
+    sinks = [d for name, d in devices.items() if name.startswith("MSINK") and name != "MSINKCAS"]
+    assert len(sinks) == stage2.SINK_UNITS == 2
+    assert all((d.model, d.w, d.l) == (devices["MFEED"].model, devices["MFEED"].w, devices["MFEED"].l)
+               for d in sinks)
+    assert "MINPUT" not in devices
 
 
 def test_stage1_offset_in_budget():

@@ -1,14 +1,14 @@
 """Middle stage sizes"""
 
 from sizing import acm, kit
-from sizing.cells import bias, comp_p
+from sizing.cells import bias
 from sizing.device import Device
 
 CELL = "stage2"
 
 # Input: two of the load's composite cells, so that the load and the input share model,
 # length and density and their supply terms cancel. The composite's drain units take the
-# input's larger Vsd, which keeps |OUT1 - MIRROR| within 5 mV.
+# input's larger Vsd, which with the sink below keeps |OUT1 - MIRROR| within 5 mV.
 INPUT_COMPOSITES = 2
 
 # Mirror units: signal mirror 1:1, fixed sink in whole units. The sink repeats the
@@ -29,7 +29,7 @@ SIGNAL_LENGTH_UM = 4.0
 # no room at 1.62 V when cold.
 # Kept plain because its supply term is small enough. A 1 kHz ripple on the source's own
 # supply terminals alone reads 66.0 to 70.8 dB input-referred in range -1 (0.29 to 0.50
-# mV/V), and the whole driver's rejection is 67.3 dB or more at the four corners.
+# mV/V), and the whole driver's rejection is 67.5 dB or more at the four corners.
 SOURCE_MODEL = bias.PMOS
 SOURCE_LENGTH_UM = 2.0
 SOURCE_LEVEL = 2.5

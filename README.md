@@ -39,8 +39,8 @@ inverting input and carries no DC current, so its resistance stays out of the ga
 | block | file | what it is |
 |---|---|---|
 | comp_n, comp_p | xschem/comp_n.sch, comp_p.sch | trapezoidal composite, three units at the drain and one at the source |
-| stage1 | xschem/stage1.sch | comp_n pair with its body at the common source, comp_p mirror load, NMOS tail |
-| stage2 | xschem/stage2.sch | pfet_01v8 transconductor into an NMOS mirror that sinks from GN, cascoded fixed sink into GN, plain long PMOS source into GP with its own diode |
+| stage1 | xschem/stage1.sch | comp_n pair with its body at the common source, comp_p mirror load of pfet_01v8_lvt units, NMOS tail |
+| stage2 | xschem/stage2.sch | two comp_p cells as transconductor into an NMOS mirror that sinks from GN, cascoded fixed sink into GN, plain long PMOS source into GP with its own diode |
 | stage3 | xschem/stage3.sch | class-AB push-pull output with a floating pair and two reference stacks |
 | bias | xschem/bias.sch | cascoded mirrors from IREF, nothing self-biased |
 | chain | xschem/chain.sch | ten equal 10 kOhm res_high_po_5p73 units (2 + 3 + 5), the input and feedback arms in n-wells at VIN and VOUT |
@@ -236,8 +236,9 @@ capacitance in it.
 The specification describes the composite as one unit at the drain and three at the source. The
 composite bench (`benches/composite.sp`) measures the output conductance and Early voltage of a unit and
 of both orientations at the operating point of the pair (nfet_01v8_lvt, 10 uA, 0.5 V, body at the source)
-and of the mirror load (pfet_01v8, 10 uA, VSD = VSG). Figures are from the same run as the results above,
-on the schematic cells and kit devices (the composite bench holds no drawn part).
+and of the mirror load (10 uA, VSD = VSG), for the specification's pfet_01v8 and for the load's
+pfet_01v8_lvt. Figures are from `signoff sim signoff/beadriver.toml composite --corner CORNER` on the
+schematic cells and kit devices (the composite bench holds no drawn part).
 
 | Early voltage (V) | tt | ss, -40 C | ss, 85 C | ff, -40 C |
 |---|---|---|---|---|
@@ -247,11 +248,18 @@ on the schematic cells and kit devices (the composite bench holds no drawn part)
 | pfet_01v8 unit, L = 0.5 um | 10.24 | 9.81 | 10.98 | 8.98 |
 | one at the drain, three at the source | 14.16 | 13.54 | 14.94 | 12.72 |
 | three at the drain, one at the source | 36.63 | 32.13 | 38.02 | 32.94 |
+| pfet_01v8_lvt unit, L = 0.8 um | 2.80 | 2.58 | 3.06 | 2.49 |
+| one at the drain, three at the source | 4.03 | 3.84 | 4.38 | 3.67 |
+| three at the drain, one at the source | 8.39 | 8.60 | 9.11 | 7.60 |
 
 One unit at the drain raises the Early voltage by only about 1.35 times, the factor 4/3 of the series
 relation, so it behaves like a unit a third longer. Three units at the drain raise it by 3.0 to 3.7 times,
 which is the long-channel output conductance that the specification asks of the composite. beadriver
 therefore uses three units at the drain and one at the source in both comp_n and comp_p. The own
-stretch rows composite_early_n and composite_early_p print the ratio at every corner. In this
+stretch rows composite_early_n, composite_early_p and composite_early_p_lvt print the ratio at every
+corner. The load is built from pfet_01v8_lvt, whose lower threshold leaves the pair's drains over
+0.5 V of room at 1.62 V, and stage2's input is two comp_p cells, so that the load and the input share
+their model, length and density. The lvt unit's Early voltage is about a quarter of the pfet_01v8
+unit's at these lengths, and its composite gains 3.0 to 3.3 times over it. In this
 orientation the source unit carries 0.68 of the composite's threshold mismatch and each drain unit 0.11,
 so the pair is sized from its heaviest unit.

@@ -289,6 +289,43 @@ its Vds,sat when hot at the swing's peak; no row depends on it, because the stag
 mirror and the source at GN. Supply current at tt is 0.484 mA, over the plan's 0.45 mA target and under
 the specification's 0.6 mA.
 
+## Supply rejection at 1.62 V, cold
+
+With the pfet_01v8 mirror load, the psrr bench read 56.4 dB in range -1 at ss, 1.62 V, -40 C on the
+schematic (55.9 dB extracted) against 60 dB. The load took 1.18 V there, so OUT1 and MIRROR sat only
+0.44 and 0.42 V above ground over a TAIL of 0.23 V. The pair's drain units kept 145 to 159 mV of Vds, a
+little over 100 mV above their Vds,sat, and their gm/gds differed between the two sides. The supply terms
+of the load and of stage2's input then stopped cancelling (they leave 0.01 mV/V at tt and 1.18 mV/V at
+that corner).
+
+The load is now a pfet_01v8_lvt composite with 0.8 um units, so it takes about 0.75 V at that corner and
+the drain units keep 535 mV over Vds,sat (dc bench, row drain_headroom). The lvt device has an Avt of
+10.9 mV um against 5.9 for pfet_01v8, so 0.6 um is the shortest unit within the offset budget, and
+0.8 um keeps the 3 sigma offset at the old figure (5.2 mV from the sizing, 4.2 mV from 30 samples at tt).
+
+Stage2's input had to follow the load. A single lvt device at the load's density took a larger Vsd than
+the load, and with its short channel OUT1 - MIRROR grew to 42 to 53 mV (19 to 25 mV with 1 um units).
+The input is now two of the load's composite cells, whose drain units take the difference, which left
+7.8 to 12.0 mV. The rest came from the fixed sink at GN. Built as one device two units wide, it fell in
+another width bin of the kit and sank 5 to 11% more per unit than the feed of the GP source, and the
+input lost that current against the tail. Two repeated unit devices bring OUT1 - MIRROR to 0.5 to
+3.7 mV at the four corners and within 4.8 mV at every crossing (dc bench, out1_level_mv).
+
+| corner | PSRR range -1 before | after | range -4 after | OUT1 - MIRROR before | after |
+|---|---|---|---|---|---|
+| tt | 69.6 dB | 69.6 dB | 73.6 dB | 6.9 mV | 2.2 mV |
+| ss, 1.62 V, -40 C | 56.4 dB | 68.4 dB | 72.4 dB | 14.7 mV | 3.7 mV |
+| ss, 1.62 V, 85 C | 67.4 dB | 67.6 dB | 71.5 dB | 5.2 mV | 0.5 mV |
+| ff, 1.98 V, -40 C | 72.2 dB | 72.2 dB | 76.2 dB | 7.7 mV | 2.0 mV |
+
+The GP source keeps its plain long units. With a 1 kHz ripple on its own supply terminals alone it reads
+66.0 to 70.8 dB input-referred in range -1, and the whole driver holds 67.5 dB or more at the four
+corners and 68.0 dB or more at every crossing, so a cascode, which has no room when GP sits 0.23 V under
+VDD, buys nothing that a row needs. The lvt load's composite has a lower Early voltage than the
+pfet_01v8 one (8.4 against 36.6 V at tt), which costs 5 to 6 dB of stage1's gain and of the open-loop
+gain (114.4 to 108.6 dB at tt). The open-loop gain reads 105.6 dB or more at the four corners and 97.7 dB
+at fs, 1.62 V, 85 C, the lowest crossing.
+
 ## Behavioural model: the output polynomial's root
 
 The first model put the output stage's cubic after the poles, with k3 negative at every corner. The cubic

@@ -78,21 +78,38 @@ Xreplica_bias_m7 cassource_d cassource_g cassource_s cassource_b sky130_fd_pr__p
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
 
-* stage1 pair drain units
-* One drain unit of each pair composite, from OUT1 or MIRROR to the composite's inner node, gate on
-* its input and body at TAIL. The suffix names the composite in stage1.
-Edrain_out1_d drain_out1_d 0 xdut.x1.xcore.out1 0 1
-Edrain_out1_g drain_out1_g 0 vcm 0 1
-Edrain_out1_s drain_out1_s 0 xdut.x1.xcore.x1.xn1.inner 0 1
-Edrain_out1_b drain_out1_b 0 xdut.x1.xcore.tail 0 1
-Xreplica_comp_n_m1_xn1 drain_out1_d drain_out1_g drain_out1_s drain_out1_b sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
+* stage1 pair composites
+* A whole copy of each pair composite (three drain units, one source unit), held at the core's drain,
+* gate and common source. The copy's inner node settles where the composite's does, so the drain units'
+* room is read with no probe inside the composite. The suffix names the composite in stage1.
+Epair_out1_d pair_out1_d 0 xdut.x1.xcore.out1 0 1
+Epair_out1_g pair_out1_g 0 vcm 0 1
+Epair_out1_s pair_out1_s 0 xdut.x1.xcore.tail 0 1
+Xreplica_comp_n_m1_xn1 pair_out1_d pair_out1_g pair_out1_inner pair_out1_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
-Edrain_mirror_d drain_mirror_d 0 xdut.x1.xcore.x1.mirror 0 1
-Edrain_mirror_g drain_mirror_g 0 xdut.x1.inn 0 1
-Edrain_mirror_s drain_mirror_s 0 xdut.x1.xcore.x1.xn2.inner 0 1
-Edrain_mirror_b drain_mirror_b 0 xdut.x1.xcore.tail 0 1
-Xreplica_comp_n_m1_xn2 drain_mirror_d drain_mirror_g drain_mirror_s drain_mirror_b sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
+Xreplica_comp_n_m2_xn1 pair_out1_d pair_out1_g pair_out1_inner pair_out1_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+Xreplica_comp_n_m3_xn1 pair_out1_d pair_out1_g pair_out1_inner pair_out1_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+Xreplica_comp_n_m4_xn1 pair_out1_inner pair_out1_g pair_out1_s pair_out1_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+Epair_mirror_d pair_mirror_d 0 xdut.x1.xcore.mirror 0 1
+Epair_mirror_g pair_mirror_g 0 xdut.x1.inn 0 1
+Epair_mirror_s pair_mirror_s 0 xdut.x1.xcore.tail 0 1
+Xreplica_comp_n_m1_xn2 pair_mirror_d pair_mirror_g pair_mirror_inner pair_mirror_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+Xreplica_comp_n_m2_xn2 pair_mirror_d pair_mirror_g pair_mirror_inner pair_mirror_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+Xreplica_comp_n_m3_xn2 pair_mirror_d pair_mirror_g pair_mirror_inner pair_mirror_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+Xreplica_comp_n_m4_xn2 pair_mirror_inner pair_mirror_g pair_mirror_s pair_mirror_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
 
@@ -131,13 +148,13 @@ echo "headroom_bias_mv = $&headroom_bias_mv"
 
 * pair drain units, the lesser side, and stage2's input level
 * Without an operating point the lets fail and the figures print empty, so their rows fail.
-let headroom_out1_mv = 1000 * (v(drain_out1_d) - v(drain_out1_s) - @m.xreplica_comp_n_m1_xn1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let headroom_mirror_mv = 1000 * (v(drain_mirror_d) - v(drain_mirror_s) - @m.xreplica_comp_n_m1_xn2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let headroom_out1_mv = 1000 * (v(pair_out1_d) - v(pair_out1_inner) - @m.xreplica_comp_n_m1_xn1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let headroom_mirror_mv = 1000 * (v(pair_mirror_d) - v(pair_mirror_inner) - @m.xreplica_comp_n_m1_xn2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let headroom_drain_mv = headroom_out1_mv
 if headroom_mirror_mv < headroom_drain_mv
   let headroom_drain_mv = headroom_mirror_mv
 end
-let out1_level_mv = 1000 * (v(drain_out1_d) - v(drain_mirror_d))
+let out1_level_mv = 1000 * (v(pair_out1_d) - v(pair_mirror_d))
 echo "headroom_drain_mv = $&headroom_drain_mv"
 echo "out1_level_mv = $&out1_level_mv"
 

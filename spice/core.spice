@@ -3,7 +3,7 @@
 .subckt core VDD VSS INP INN VOUT NBIAS NCAS PBIAS PD GN INNER
 
 * stages
-X1 VDD VSS INP INN OUT1 NBIAS TAIL stage1
+X1 VDD VSS INP INN OUT1 NBIAS TAIL MIRROR stage1
 X2 VDD VSS OUT1 GN GP NBIAS NCAS stage2
 X3 VDD VSS GP GN VOUT NBIAS PBIAS BIASP BIASN stage3
 

@@ -3,7 +3,6 @@
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -16,7 +15,7 @@ MODELS = [f"continuous/parameters_{name}.spice" for name in ("fet_tt", "res_nom"
          [f"continuous/models_{name}.spice" for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")] + \
          ["corners/tt.spice", "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
           "rescap/res_typical__cap_typical__lin.spice"]
-VDSAT = "@m.xreplica_comp_n_m1_xn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
+VDSAT = "@m.xreplica_comp_n_m1_{instance}.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
 
 
 def block(text, label):
@@ -36,9 +35,13 @@ def run(tmp_path, out1, mirror, drop=None):
             ".param process_mc_factor=1 mismatch_factor=1"]
     deck += [f".include {PDK / path}" for path in MODELS]
     deck += [".temp 27", f".param out1={out1} mirror={mirror}", nodes,
-             block(bench, "* stage1 pair drain units"),
-             ".control", "op", block(bench, "* pair drain units, the lesser side"),
-             f"let vdsat_mv = 1000 * {VDSAT}", 'echo "vdsat_mv = $&vdsat_mv"', ".endc", ".end"]
+             block(bench, "* stage1 pair composites"),
+             ".control", "op", block(bench, "* pair drain units, the lesser side")]
+    for side, instance in (("out1", "xn1"), ("mirror", "xn2")):
+        deck += [f"let vdsat_{side}_mv = 1000 * {VDSAT.format(instance=instance)}",
+                 f'echo "vdsat_{side}_mv = $&vdsat_{side}_mv"',
+                 f"let inner_{side}_mv = 1000 * v(pair_{side}_inner)", f'echo "inner_{side}_mv = $&inner_{side}_mv"']
+    deck += [".endc", ".end"]
     (tmp_path / "case.sp").write_text("\n".join(deck) + "\n")
     (tmp_path / ".spiceinit").write_text(SETTINGS)
     result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
@@ -51,21 +54,20 @@ def run(tmp_path, out1, mirror, drop=None):
     return figures
 
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or not PDK.exists(), reason="needs ngspice and the kit")
-
-
 @pytest.mark.parametrize("out1, mirror", [(0.9, 0.7), (0.7, 0.9)])
 def test_lesser_side_in_both_orders(tmp_path, out1, mirror):
     print(f"OUT1 {out1} V, MIRROR {mirror} V: the side at 0.7 V sets the figure")
     figures = run(tmp_path, out1, mirror)
-    vdsat = figures["vdsat_mv"]
+    side = "mirror" if mirror < out1 else "out1"
+    vdsat, inner = figures[f"vdsat_{side}_mv"], figures[f"inner_{side}_mv"]
     assert 20 < vdsat < 150
-    assert figures["headroom_drain_mv"] == pytest.approx(1000 * (0.7 - 0.42) - vdsat, abs=0.5)
+    assert 380 < inner < 700
+    assert figures["headroom_drain_mv"] == pytest.approx(700 - inner - vdsat, abs=0.5)
     assert figures["out1_level_mv"] == pytest.approx(1000 * (out1 - mirror), abs=1e-3)
 
 
-def test_missing_inner_node_prints_no_figure(tmp_path):
-    print("an unlabelled inner node leaves no operating point and no figure")
-    figures = run(tmp_path, 0.9, 0.7, drop="Vinner2")
+def test_missing_node_prints_no_figure(tmp_path):
+    print("an unlabelled MIRROR leaves no operating point and no figure")
+    figures = run(tmp_path, 0.9, 0.7, drop="Vmirror")
     assert figures.get("headroom_drain_mv") is None
     assert figures.get("out1_level_mv") is None

@@ -25,7 +25,8 @@ SIZE = re.compile(r"\b([WLm])=(\S+)")
 # Core devices that each bench copies
 EXPECTED = {
     "dc": {("stage3", "MSINK"), ("stage3", "MSOURCE"), ("stage1", "M1"), ("stage3", "MOUTP"), ("core", "MZ"),
-           ("bias", "M2"), ("bias", "M5"), ("bias", "M7"), ("comp_n", "M1", "XN1"), ("comp_n", "M1", "XN2")},
+           ("bias", "M2"), ("bias", "M5"), ("bias", "M7"),
+           *((("comp_n", unit, composite) for unit in ("M1", "M2", "M3", "M4") for composite in ("XN1", "XN2")))},
     "settle": {("stage3", "MFLOATP"), ("stage3", "MFLOATN")},
 }
 
@@ -197,9 +198,29 @@ def test_replicas_sit_on_the_devices_nets(bench):
     print(f"{bench}.sp: each replica's terminals follow its device's nets in the core")
     found = replica_terminals((BENCHES / f"{bench}.sp").read_text())
     assert set(found) == EXPECTED[bench]
+    copied = own_inner_nodes(found)
     for key, nets in sorted(found.items()):
         print(f"{' '.join(key)}: d g s b on {' '.join(nets)}")
-        assert nets == core_terminals(*key), " ".join(key)
+        assert [copied.get((key[2:], net), net) for net in nets] == core_terminals(*key), " ".join(key)
+
+
+def own_inner_nodes(found):
+    """{(composite, bench node): the composite's inner net} for whole copies of a composite, whose four
+    units meet at a bench node of their own where the composite's units meet at its inner net."""
+    seen = {}
+    for key, nets in found.items():
+        if len(key) < 3:
+            continue
+        for net, wanted in zip(nets, core_terminals(*key)):
+            if net.startswith("bench node") and wanted.endswith(".INNER"):
+                seen.setdefault((key[2:], net), set()).add((key[1], wanted))
+    copied = {}
+    for place, units in seen.items():
+        nets = {wanted for _, wanted in units}
+        assert len(nets) == 1, f"{place} stands for {sorted(nets)}"
+        assert {unit for unit, _ in units} == {"M1", "M2", "M3", "M4"}, f"{place} joins {sorted(units)}"
+        copied[place] = nets.pop()
+    return copied
 
 
 def test_case_terminals():

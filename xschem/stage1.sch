@@ -12,6 +12,7 @@ C {ipin.sym} -400 -380 0 0 {name=p4 lab=INN}
 C {opin.sym} -400 -350 0 0 {name=p5 lab=OUT1}
 C {ipin.sym} -400 -320 0 0 {name=p6 lab=NBIAS}
 C {opin.sym} -400 -290 0 0 {name=p7 lab=TAIL}
+C {opin.sym} -400 -260 0 0 {name=p8 lab=MIRROR}
 T {lvt composite mirror load, matched to stage 2's input} -40 -300 0 0 0.3 0.3 {}
 C {comp_p.sym} 0 -150 0 0 {name=P1}
 T {load diode, INN side} -200 -200 0 0 0.2 0.2 {}

@@ -182,6 +182,29 @@ def thd_dbc(fit, first=2, last=5):
     return 10 * math.log10(power / fit.amplitude[1] ** 2)
 
 
+# Supply sweeps
+
+def values_at(scale, values, points, tolerance):
+    """Values of a sweep at each of the points given, each matched by one scale entry within the tolerance."""
+    scale, values = np.asarray(scale, dtype=float), np.asarray(values, dtype=float)
+    found = []
+    for point in points:
+        near = np.nonzero(np.abs(scale - point) <= tolerance)[0]
+        if len(near) != 1:
+            raise MeasureError(f"{len(near)} sweep points within {tolerance:g} of {point:g}, not one")
+        found.append(float(values[near[0]]))
+    return found
+
+
+def spread_pct(values, reference):
+    """The largest |value / reference - 1| in %."""
+    if not reference > 0 or not math.isfinite(reference):
+        raise MeasureError(f"reference {reference!r} is not a positive number")
+    if not values:
+        raise MeasureError("no values to spread")
+    return 100.0 * max(abs(value / reference - 1.0) for value in values)
+
+
 # Settling
 
 @dataclasses.dataclass

@@ -232,6 +232,40 @@ def test_distortion_of_missing_harmonics_fails():
         measure.harmonic_dbc(fit, 4)
 
 
+# Supply sweeps
+
+def test_values_at_supply_points():
+    print("three supplies picked from a sweep with rounding in its scale")
+    scale = [1.62, 1.6200000001, 1.71, 1.7999999999, 1.89, 1.98]
+    values = [1.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    with pytest.raises(measure.MeasureError, match="2 sweep points within"):
+        measure.values_at(scale, values, (1.62, 1.8, 1.98), 1e-3)
+    assert measure.values_at(scale[1:], values[1:], (1.62, 1.8, 1.98), 1e-3) == [1.0, 3.0, 5.0]
+
+
+def test_values_at_missing_point_fails():
+    with pytest.raises(measure.MeasureError, match="0 sweep points within 0.001 of 1.98"):
+        measure.values_at([1.62, 1.8, 1.97], [1, 2, 3], (1.62, 1.8, 1.98), 1e-3)
+
+
+@pytest.mark.parametrize("values, expected", [((160.0, 200.0, 220.0), 20.0), ((190.0, 200.0, 244.0), 22.0),
+                                              ((244.0, 200.0, 190.0), 22.0)])
+def test_spread_picks_the_worst_side(values, expected):
+    print(f"{values} about 200: {expected}%")
+    assert measure.spread_pct(list(values), 200.0) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("reference", [0.0, -1.0, float("nan")])
+def test_spread_needs_a_positive_reference(reference):
+    with pytest.raises(measure.MeasureError, match="not a positive number"):
+        measure.spread_pct([1.0, 2.0], reference)
+
+
+def test_spread_of_nothing_fails():
+    with pytest.raises(measure.MeasureError, match="no values"):
+        measure.spread_pct([], 1.0)
+
+
 # Settling
 
 def step_record(first_tau, second_tau, first_up=True, edge=10e-9, stop=12e-6):

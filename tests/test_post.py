@@ -125,35 +125,66 @@ def test_function_missing_column(tmp_path):
 
 # thd
 
-def distorted(time, levels_dbc, amplitude, vcm=0.9):
+def distorted(time, levels_dbc, amplitude, vcm=0.9, frequency=FREQUENCY):
+    omega = 2 * math.pi * frequency
     phases = [0.0, 0.0, 0.4, -1.1, 2.0, 0.7]
-    values = vcm + amplitude * np.sin(OMEGA * time)
+    values = vcm + amplitude * np.sin(omega * time)
     for n, level in levels_dbc.items():
-        values += amplitude * 10 ** (level / 20) * np.cos(n * OMEGA * time + phases[n])
+        values += amplitude * 10 ** (level / 20) * np.cos(n * omega * time + phases[n])
     return values
 
 
-def thd_record(path, levels, seed):
-    time = irregular_grid(400e-6, 1e-6, seed=seed)
-    source = 0.9 + 0.125 * np.sin(OMEGA * time + math.pi)
+def thd_record(path, levels, seed, frequency=FREQUENCY, stop=None):
+    """A thd bench record: 400 us at 10 kHz, 25 us at 100 kHz, unless stop is given."""
+    if stop is None:
+        stop = 4 / frequency if frequency == FREQUENCY else 2.5 / frequency
+    time = irregular_grid(stop, min(1e-6, 0.01 / frequency), seed=seed)
+    source = 0.9 + 0.125 * np.sin(2 * math.pi * frequency * time + math.pi)
     write_wrdata(path, ("time", time), {"v(src)": source, "v(vcm)": np.full_like(time, 0.9),
-                                         "v(vout)": distorted(time, levels, 0.5)})
+                                         "v(vout)": distorted(time, levels, 0.5, frequency=frequency)})
+
+
+def thd_records(folder, levels):
+    """The four records, {name: levels}, named m1, m4, m1_100k and m4_100k."""
+    for seed, (name, each) in enumerate(levels.items(), start=12):
+        thd_record(folder / f"thd_{name}.dat", each, seed, 100e3 if name.endswith("_100k") else FREQUENCY)
+
+
+def total(*levels):
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels))
+
+
+THD_LEVELS = {"m1": {2: -80.0, 3: -75.0}, "m4": {3: -72.0, 5: -85.0},
+              "m1_100k": {2: -83.0, 4: -95.0}, "m4_100k": {2: -78.0, 3: -88.0}}
 
 
 def test_thd(tmp_path):
-    print("-1 range: HD2 -80, HD3 -75 dBc; -4 range: HD3 -72, HD5 -85 dBc")
-    thd_record(tmp_path / "thd_m1.dat", {2: -80.0, 3: -75.0}, 12)
-    thd_record(tmp_path / "thd_m4.dat", {3: -72.0, 5: -85.0}, 13)
+    print("10 kHz: HD2 -80, HD3 -75 dBc (-1); HD3 -72, HD5 -85 dBc (-4)")
+    print("100 kHz: HD2 -83, HD4 -95 dBc (-1); HD2 -78, HD3 -88 dBc (-4)")
+    thd_records(tmp_path, THD_LEVELS)
     code, figures, _ = run("thd", tmp_path)
     assert code == 0
-    assert figures["thd_m1_dbc"] == pytest.approx(10 * math.log10(10**-8 + 10**-7.5), abs=0.01)
-    assert figures["thd_m4_dbc"] == pytest.approx(10 * math.log10(10**-7.2 + 10**-8.5), abs=0.01)
-    assert figures["thd_floor_m1_dbc"] < -100
-    assert figures["thd_floor_m4_dbc"] < -100
+    assert figures["thd_m1_dbc"] == pytest.approx(total(-80, -75), abs=0.01)
+    assert figures["thd_m4_dbc"] == pytest.approx(total(-72, -85), abs=0.01)
+    assert figures["thd_m1_100k_dbc"] == pytest.approx(total(-83, -95), abs=0.01)
+    assert figures["thd_m4_100k_dbc"] == pytest.approx(total(-78, -88), abs=0.01)
+    for name in ("m1", "m4", "m1_100k", "m4_100k"):
+        assert figures[f"thd_floor_{name}_dbc"] < -100
+
+
+def test_thd_100k_records_are_not_swapped(tmp_path):
+    print("the 100 kHz records swapped between the ranges swap their figures")
+    levels = dict(THD_LEVELS, m1_100k=THD_LEVELS["m4_100k"], m4_100k=THD_LEVELS["m1_100k"])
+    thd_records(tmp_path, levels)
+    code, figures, _ = run("thd", tmp_path)
+    assert code == 0
+    assert figures["thd_m1_100k_dbc"] == pytest.approx(total(-78, -88), abs=0.01)
+    assert figures["thd_m4_100k_dbc"] == pytest.approx(total(-83, -95), abs=0.01)
 
 
 def test_thd_of_the_ngspice_case(tmp_path):
-    print("the ngspice case in both files: THD -59.00 dBc by formula")
+    print("the ngspice case in both 10 kHz files: THD -59.00 dBc by formula")
+    thd_records(tmp_path, {"m1_100k": {2: -90.0}, "m4_100k": {2: -90.0}})
     shutil.copy(CASES / "probe_tran.dat", tmp_path / "thd_m1.dat")
     shutil.copy(CASES / "probe_tran.dat", tmp_path / "thd_m4.dat")
     code, figures, _ = run("thd", tmp_path)
@@ -166,7 +197,7 @@ def test_thd_of_the_ngspice_case(tmp_path):
 
 
 def test_thd_missing_garbled_short(tmp_path):
-    thd_record(tmp_path / "thd_m1.dat", {3: -75.0}, 12)
+    thd_records(tmp_path, {"m1": {3: -75.0}, "m1_100k": {3: -85.0}, "m4_100k": {3: -85.0}})
     fails("thd", tmp_path, "thd_m4.dat: missing")
     thd_record(tmp_path / "thd_m4.dat", {3: -75.0}, 13)
     garble(tmp_path / "thd_m4.dat")
@@ -174,6 +205,54 @@ def test_thd_missing_garbled_short(tmp_path):
     time = irregular_grid(150e-6, 1e-6)
     write_wrdata(tmp_path / "thd_m4.dat", ("time", time), {"v(src)": time, "v(vcm)": time, "v(vout)": time})
     fails("thd", tmp_path, "fewer than 2 whole periods")
+
+
+def test_thd_100k_missing_garbled_short(tmp_path):
+    thd_records(tmp_path, {"m1": {3: -75.0}, "m4": {3: -75.0}, "m1_100k": {3: -85.0}})
+    fails("thd", tmp_path, "thd_m4_100k.dat: missing")
+    thd_record(tmp_path / "thd_m4_100k.dat", {3: -85.0}, 15, 100e3)
+    garble(tmp_path / "thd_m4_100k.dat")
+    fails("thd", tmp_path, "non-numeric")
+    thd_record(tmp_path / "thd_m4_100k.dat", {3: -85.0}, 15, 100e3, stop=15e-6)
+    fails("thd", tmp_path, "fewer than 2 whole periods of 100000 Hz")
+
+
+# iq
+
+def iq_record(path, currents_ua, supplies=(1.62, 1.8, 1.98)):
+    write_wrdata(path, ("v-sweep", np.array(supplies)), {"iq": 1e-6 * np.array(currents_ua)})
+
+
+@pytest.mark.parametrize("currents, spread", [((160.0, 200.0, 220.0), 20.0), ((190.0, 200.0, 244.0), 22.0)])
+def test_iq(tmp_path, currents, spread):
+    print(f"output PMOS {currents} uA at 1.62, 1.80, 1.98 V: spread {spread}%")
+    iq_record(tmp_path / "iq.dat", currents)
+    code, figures, _ = run("iq", tmp_path)
+    assert code == 0
+    assert figures["iq_162_ua"] == pytest.approx(currents[0], rel=1e-6)
+    assert figures["iq_180_ua"] == pytest.approx(currents[1], rel=1e-6)
+    assert figures["iq_198_ua"] == pytest.approx(currents[2], rel=1e-6)
+    assert figures["iq_spread_pct"] == pytest.approx(spread, abs=1e-4)
+
+
+def test_iq_sweep_short_of_a_supply_fails(tmp_path):
+    iq_record(tmp_path / "iq.dat", (160.0, 200.0, 220.0), supplies=(1.62, 1.8, 1.97))
+    fails("iq", tmp_path, "within 0.001 of 1.98")
+
+
+def test_iq_dead_stage_fails(tmp_path):
+    iq_record(tmp_path / "iq.dat", (0.0, 200.0, 220.0))
+    fails("iq", tmp_path, "carries 0 uA at 1.62 V")
+
+
+def test_iq_missing_and_garbled(tmp_path):
+    fails("iq", tmp_path, "iq.dat: missing")
+    iq_record(tmp_path / "iq.dat", (160.0, 200.0, 220.0))
+    path = tmp_path / "iq.dat"
+    lines = path.read_text().split("\n")
+    lines[2] = lines[2].replace("e-04", "e-0x4")
+    path.write_text("\n".join(lines))
+    fails("iq", tmp_path, "non-numeric")
 
 
 # stage3_hd

@@ -23,6 +23,7 @@ SIZE = re.compile(r"\b([WLm])=(\S+)")
 EXPECTED = {
     "dc": {("stage3", "MSINK"), ("stage3", "MSOURCE"), ("stage1", "M1"), ("stage3", "MOUTP"), ("core", "MZ")},
     "settle": {("stage3", "MFLOATP"), ("stage3", "MFLOATN")},
+    "iq": {("stage3", "MOUTP")},
 }
 
 # A read of a device inside the driver, such as @m.xdut.x1.xcore.x3.xmsink...[vdsat]

@@ -18,21 +18,29 @@ Cload vout 0 20p
 * The copies load no node of the driver, and each current is read at the copy's drain source.
 * Instance names give the cell and device copied; sizes follow the sizing package.
 
-* stage3 MFLOATP, gate BIASP, source and well GP, drain GN
+* stage3 MFLOATPS and MFLOATPD, the floating PMOS's two segments: gate BIASP, source and well GP,
+* drain GN; the segments' middle node is the copy's own
 Efloatp_g floatp_g 0 xdut.x1.xcore.biasp 0 1
 Efloatp_s floatp_s 0 xdut.x1.xcore.gp 0 1
 Efloatp_d floatp_drive 0 xdut.x1.xcore.gn 0 1
 Vfloatp floatp_d floatp_drive 0
-Xreplica_stage3_mfloatp floatp_d floatp_g floatp_s floatp_s sky130_fd_pr__pfet_01v8_lvt L=0.35 W=27.92 nf=1
+Xreplica_stage3_mfloatps floatp_m floatp_g floatp_s floatp_s sky130_fd_pr__pfet_01v8_lvt L=0.35 W=55.84 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+Xreplica_stage3_mfloatpd floatp_d floatp_g floatp_m floatp_s sky130_fd_pr__pfet_01v8_lvt L=0.35 W=55.84 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
 
-* stage3 MFLOATN, gate BIASN, source and body GN, drain GP
+* stage3 MFLOATNS and MFLOATND, the floating NMOS's two segments: gate BIASN, source and body GN,
+* drain GP; the segments' middle node is the copy's own
 Efloatn_g floatn_g 0 xdut.x1.xcore.biasn 0 1
 Efloatn_s floatn_s 0 xdut.x1.xcore.gn 0 1
 Efloatn_d floatn_drive 0 xdut.x1.xcore.gp 0 1
 Vfloatn floatn_drive floatn_d 0
-Xreplica_stage3_mfloatn floatn_d floatn_g floatn_s floatn_s sky130_fd_pr__nfet_01v8_lvt L=0.5 W=11.26 nf=1
+Xreplica_stage3_mfloatns floatn_m floatn_g floatn_s floatn_s sky130_fd_pr__nfet_01v8_lvt L=0.5 W=22.52 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+Xreplica_stage3_mfloatnd floatn_d floatn_g floatn_m floatn_s sky130_fd_pr__nfet_01v8_lvt L=0.5 W=22.52 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
 

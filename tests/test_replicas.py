@@ -22,7 +22,7 @@ SIZE = re.compile(r"\b([WLm])=(\S+)")
 # Core devices that each bench copies
 EXPECTED = {
     "dc": {("stage3", "MSINK"), ("stage3", "MSOURCE"), ("stage1", "M1"), ("stage3", "MOUTP"), ("core", "MZ")},
-    "settle": {("stage3", "MFLOATP"), ("stage3", "MFLOATN")},
+    "settle": {("stage3", "MFLOATPS"), ("stage3", "MFLOATPD"), ("stage3", "MFLOATNS"), ("stage3", "MFLOATND")},
     "iq": {("stage3", "MOUTP")},
 }
 
@@ -146,14 +146,46 @@ def core_terminals(cell, device):
     return nodes if mapping is None else [mapping.get(node, f"{cell} inner {node}").upper() for node in nodes]
 
 
+def terminal_problems(found):
+    """Replica terminals that differ from their devices' nets, one line each. A bench node may stand for a net
+    inside a cell (the middle of a stacked device), when it does so for every replica and for one net only."""
+    problems, inner = [], {}
+    for (cell, device), nets in sorted(found.items()):
+        expected = core_terminals(cell, device)
+        print(f"{cell} {device}: d g s b on {' '.join(nets)}")
+        for terminal, got, want in zip("dgsb", nets, expected):
+            if got.startswith("bench node ") and " INNER " in want:
+                if inner.setdefault(got, want) != want:
+                    problems.append(f"{cell} {device} {terminal}: {got} stands for {inner[got]} and {want}")
+            elif got != want:
+                problems.append(f"{cell} {device} {terminal}: on {got}, the device on {want}")
+    stood = list(inner.values())
+    for net in sorted(set(stood)):
+        if stood.count(net) > 1:
+            problems.append(f"{net}: copied by more than one bench node")
+    return problems
+
+
 @pytest.mark.parametrize("bench", sorted(EXPECTED))
 def test_replicas_sit_on_the_devices_nets(bench):
     print(f"{bench}.sp: each replica's terminals follow its device's nets in the core")
     found = replica_terminals((BENCHES / f"{bench}.sp").read_text())
     assert set(found) == EXPECTED[bench]
-    for (cell, device), nets in sorted(found.items()):
-        print(f"{cell} {device}: d g s b on {' '.join(nets)}")
-        assert nets == core_terminals(cell, device), f"{cell} {device}"
+    problems = terminal_problems(found)
+    assert not problems, "\n".join(problems)
+
+
+def test_stacked_replica_middle_nodes():
+    print("a stacked copy's middle node is its own, and a swapped one is caught")
+    text = (BENCHES / "settle.sp").read_text()
+    assert not terminal_problems(replica_terminals(text))
+    swapped = text.replace("Xreplica_stage3_mfloatnd floatn_d floatn_g floatn_m",
+                           "Xreplica_stage3_mfloatnd floatn_d floatn_g floatp_m")
+    problems = terminal_problems(replica_terminals(swapped))
+    assert any("floatp_m stands for" in line and "FLOATPM" in line and "FLOATNM" in line for line in problems)
+    shorted = text.replace("Xreplica_stage3_mfloatpd floatp_d floatp_g floatp_m",
+                           "Xreplica_stage3_mfloatpd floatp_d floatp_g floatp_s")
+    assert any("mfloatpd" in line.lower() and "on GP" in line for line in terminal_problems(replica_terminals(shorted)))
 
 
 def test_case_terminals():

@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sizing import acm, composite, kit  # noqa: E402
-from sizing.cells import chain, stage1  # noqa: E402
+from sizing.cells import chain, stage1, stage3  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "sizing"
 PHI_T = 0.0258649  # kT/q at 300.15 K
@@ -274,3 +274,38 @@ def test_length_not_extracted():
         kit.parameters("nfet_01v8", 0.77)
     with pytest.raises(KeyError):
         kit.parameters("nfet_03v3_nvt", 1.0)
+
+
+# Output stage
+
+def stage3_sizes():
+    return {device.name: device for device in stage3.devices()}
+
+
+def test_stage3_stacks_are_two_equal_segments():
+    print("each floating device and its diode: two equal segments at the output's length")
+    sizes = stage3_sizes()
+    for name, output in (("MFLOATP", "MOUTP"), ("MREFP2", "MOUTP"), ("MFLOATN", "MOUTN"), ("MREFN2", "MOUTN")):
+        source, drain = sizes[f"{name}S"], sizes[f"{name}D"]
+        assert (source.model, source.w, source.l) == (drain.model, drain.w, drain.l)
+        assert source.model == sizes[output].model
+        assert source.l == sizes[output].l
+        assert name not in sizes
+
+
+def test_stage3_translinear_ratios():
+    print("output 20x, floating 2x its diode, stacks at twice the width of one device")
+    sizes = stage3_sizes()
+    assert sizes["MOUTP"].w == pytest.approx(stage3.OUTPUT_RATIO * sizes["MREFP1"].w, abs=0.01)
+    assert sizes["MOUTN"].w == pytest.approx(stage3.OUTPUT_RATIO * sizes["MREFN1"].w, abs=0.01)
+    assert sizes["MFLOATPS"].w == pytest.approx(stage3.FLOATING_RATIO * sizes["MREFP2S"].w, abs=0.01)
+    assert sizes["MFLOATNS"].w == pytest.approx(stage3.FLOATING_RATIO * sizes["MREFN2S"].w, abs=0.01)
+    assert sizes["MREFP2S"].w == pytest.approx(
+        stage3.SEGMENTS * stage3.P_FLOATING_WIDENING * sizes["MREFP1"].w, abs=0.01)
+    assert sizes["MREFN2S"].w == pytest.approx(stage3.SEGMENTS * sizes["MREFN1"].w, abs=0.01)
+
+
+def test_stage3_known_widths():
+    sizes = stage3_sizes()
+    assert (sizes["MFLOATPS"].w, sizes["MREFP2S"].w, sizes["MFLOATNS"].w, sizes["MREFN2S"].w) == \
+        pytest.approx((55.84, 27.92, 22.52, 11.26), abs=0.005)

@@ -26,10 +26,26 @@ P_FLOATING_WIDENING = 2
 FLOATING_RATIO = 2
 OUTPUT_RATIO = 20
 
+# Each floating device and its reference diode is a stack of segments in series on one gate,
+# each segment at the output device's length and as many times wider as there are segments,
+# so the stack keeps the density of one device. The floating devices' Vds is GP - GN, which
+# follows VDD, and the drain-side segment holds the source-side one's Vds nearly still. A
+# single device twice as long would do the same, but the lvt PMOS threshold rises by about
+# 0.13 V from 0.35 to 0.7 um, more than the PMOS stack's room at ss, 1.62 V, -40 C.
+SEGMENTS = 2
+SEGMENT_SIDES = ("S", "D")
+
 
 def reference_width(model, length, level):
     device = kit.parameters(model, length)
     return acm.snap(acm.aspect_ratio(REFERENCE_CURRENT_A, level, device.i_sh) * length)
+
+
+def stack(name, model, width, length, reason):
+    """The segments of a stacked device, source side first."""
+    return [Device(CELL, f"{name}{side}", model, acm.snap(SEGMENTS * width), length,
+                   f"{reason}, {where} segment of {SEGMENTS}")
+            for side, where in zip(SEGMENT_SIDES, ("source", "drain"))]
 
 
 def devices():
@@ -42,15 +58,15 @@ def devices():
                f"{OUTPUT_RATIO}x the reference: quiescent current"),
         Device(CELL, "MOUTN", N_MODEL, acm.snap(OUTPUT_RATIO * reference_n), N_LENGTH_UM,
                f"{OUTPUT_RATIO}x the reference: quiescent current"),
-        Device(CELL, "MFLOATP", P_MODEL, acm.snap(FLOATING_RATIO * floating_p), P_LENGTH_UM,
-               f"2x its diode, i_f {floating_level:g}, well at its source"),
-        Device(CELL, "MFLOATN", N_MODEL, acm.snap(FLOATING_RATIO * reference_n), N_LENGTH_UM,
-               "2x the reference, deep n-well at its source"),
+        *stack("MFLOATP", P_MODEL, FLOATING_RATIO * floating_p, P_LENGTH_UM,
+               f"2x its diode, i_f {floating_level:g}, well at GP"),
+        *stack("MFLOATN", N_MODEL, FLOATING_RATIO * reference_n, N_LENGTH_UM,
+               "2x the reference, p-well at GN"),
         Device(CELL, "MREFP1", P_MODEL, reference_p, P_LENGTH_UM, f"i_f {P_LEVEL:g}: stack headroom"),
-        Device(CELL, "MREFP2", P_MODEL, floating_p, P_LENGTH_UM,
+        *stack("MREFP2", P_MODEL, floating_p, P_LENGTH_UM,
                f"matches the floating device, {P_FLOATING_WIDENING}x wide"),
         Device(CELL, "MSINK", bias.NMOS, bias.unit_width(bias.NMOS), bias.UNIT_LENGTH_UM, "one n unit"),
         Device(CELL, "MSOURCE", bias.PMOS, bias.unit_width(bias.PMOS), bias.UNIT_LENGTH_UM, "one p unit"),
         Device(CELL, "MREFN1", N_MODEL, reference_n, N_LENGTH_UM, "Vp-Vs 0: stack headroom"),
-        Device(CELL, "MREFN2", N_MODEL, reference_n, N_LENGTH_UM, "matches the floating device"),
+        *stack("MREFN2", N_MODEL, reference_n, N_LENGTH_UM, "matches the floating device"),
     ]

@@ -367,3 +367,77 @@ distortion scales as 1 / fh). fh comes out at 4.9 MHz at ss, 85 C and 6.9 MHz at
 recorded, the model lies -13.4 to +4.6 dB from the transistors at 10, 50 and 200 kHz, and within 5 dB
 except at 10 kHz at tt and ff, -40 C, where the transistors read 7 to 13 dB above the model;
 settle_err_pct is 2.8 to 3.0% at tt and ss, 85 C.
+
+## Output stage over the supply and at 100 kHz
+
+The thd bench also runs 25 us records at 100 kHz in both ranges (1 Vpp out, the last two periods
+fitted as at 10 kHz), and the iq bench sweeps the idle driver's supply over 1.62, 1.80 and 1.98 V at
+each corner's process and temperature, reading the output PMOS's current from a bench-side replica.
+Its spread is the largest distance from the 1.80 V value. With the output stage as it stood, the
+schematic netlists gave:
+
+| corner | THD 100 kHz, -1 / -4 (dBc) | Iq at 1.62 / 1.80 / 1.98 V (uA) | spread |
+|---|---|---|---|
+| tt | -97.9 / -90.3 | 305.3 / 354.7 / 402.4 | 13.9% |
+| ss, 1.62 V, -40 C | -93.6 / -85.7 | 207.3 / 256.6 / 300.0 | 19.2% |
+| ss, 1.62 V, 85 C | -88.3 / -80.6 | 297.6 / 341.8 / 384.2 | 12.9% |
+| ff, 1.98 V, -40 C | -104.0 / -96.5 | 303.9 / 359.2 / 413.4 | 15.4% |
+
+With the core extracted as drawn, the -4 range read -79.7 dBc at 100 kHz at ss, 1.62 V, 85 C.
+
+### Quiescent current
+
+The floating devices' Vds is GP - GN, which is VDD less the two output devices' gate voltages, so it
+moves one for one with the supply, while their reference diodes keep Vds = Vgs. The lvt PMOS at
+0.35 um has a strong drain-induced threshold shift, so the floating PMOS carries more at a given gate
+voltage as VDD rises, and the translinear loop hands the output PMOS a larger Vsg. Operating-point
+runs at ss, 1.62 V, -40 C with parts of the stage replaced, one at a time, gave these spreads:
+
+| change | spread |
+|---|---|
+| none | 19.2% |
+| ideal 10 uA sources for both reference stacks | 14.5% |
+| the same, floating devices and their diodes three times as long | 6.9% |
+| the same, output devices and their diodes twice as long | 13.2% |
+| floating NMOS and its diode three times as long | 18.5% |
+
+The rest comes from the reference stacks' currents, which follow PBIAS and NBIAS from the bias cell
+(9.72 uA at 1.62 V against 10.23 uA at 1.80 V in the NMOS stack's source, where the bias cell's PBIAS
+branch is short of room), and from the output devices' own Vds. A single floating PMOS of 0.5 um
+gave 16.2%, but the lvt PMOS threshold rises from 0.39 to 0.48 V between 0.35 and 0.5 um, and the
+PMOS stack's room at ss, 1.62 V, -40 C fell by 83 mV with it. The fix makes each floating device and
+its reference diode a stack of two segments on one gate, each at the output's length and twice the
+width, so the stack keeps the density and the short device's threshold while the drain-side segment
+takes the Vds change. The PMOS stack's room at ss, 1.62 V, -40 C falls by 32 mV to 178 mV. With the bias
+cell as it is, two segments on both halves give 14.7% there. The output devices keep
+their sizes, so their gate capacitances stay, and the quiescent current at 1.80 V falls by 12% at tt.
+
+### Distortion at 100 kHz
+
+The output stage does not set the distortion at 100 kHz. At ss, 1.62 V, 85 C in range -4 the bench
+moved by less than 0.1 dB with the output devices at half or one and a half times their width, the
+output PMOS and its diode twice as long, the floating devices and their diodes twice as wide, the
+nulling NMOS replaced by a linear 600 Ohm resistor, or the chain and switch replaced by ideal 20 and
+80 kOhm resistors. With the input stage replaced by a linear transconductance of the same gm (141 uS)
+and output resistance (1.23 MOhm), the same run read -97.1 dBc, 16.5 dB lower. The error at INN is
+10.4 mV at 100 kHz (the output over the open-loop gain), so the input pair's second harmonic, referred
+to its input and raised by the noise gain, sets the figure. It grows about 40 dB a decade, as the square
+of that error. The output stage's redesign leaves it at -80.5 dBc, on the row's edge.
+
+### Figures after the change
+
+From `signoff sim signoff/beadriver.toml dc openloop settle thd iq supply swing stage3_hd --corner C
+--schematic --samples 0 -j 2`:
+
+| corner | THD 100 kHz, -1 / -4 (dBc) | Iq at 1.62 / 1.80 / 1.98 V (uA) | spread |
+|---|---|---|---|
+| tt | -97.8 / -90.2 | 281.4 / 312.3 / 339.0 | 9.9% |
+| ss, 1.62 V, -40 C | -93.5 / -85.6 | 215.3 / 252.4 / 280.0 | 14.7% |
+| ss, 1.62 V, 85 C | -88.2 / -80.5 | 276.5 / 305.1 / 329.9 | 9.4% |
+| ff, 1.98 V, -40 C | -104.0 / -96.5 | 280.8 / 314.2 / 343.4 | 10.6% |
+
+The PMOS and NMOS stacks keep 178.2 and 130.9 mV at ss, 1.62 V, -40 C, the middle stage 40.3 dB at
+ss, 1.62 V, 85 C, the open-loop gain at least 110.3 dB, the -1 range at least 65.5 deg and 16.4 dB (ff,
+1.98 V, -40 C, down from 17.6 dB), settling at most 1.04 us and THD at 10 kHz at most -118.7 dBc. The
+supply current falls to 0.458 mA at tt and 0.492 mA at ff, 1.98 V, -40 C, and the floating pair's least
+current in the settling steps rises to 9.2 uA.

@@ -27,7 +27,8 @@ EXPECTED = {
     "dc": {("stage3", "MSINK"), ("stage3", "MSOURCE"), ("stage1", "M1"), ("stage3", "MOUTP"), ("core", "MZ"),
            ("bias", "M2"), ("bias", "M5"), ("bias", "M7"),
            *((("comp_n", unit, composite) for unit in ("M1", "M2", "M3", "M4") for composite in ("XN1", "XN2")))},
-    "settle": {("stage3", "MFLOATP"), ("stage3", "MFLOATN")},
+    "settle": {("stage3", "MFLOATPS"), ("stage3", "MFLOATPD"), ("stage3", "MFLOATNS"), ("stage3", "MFLOATND")},
+    "iq": {("stage3", "MOUTP")},
 }
 
 # A read of a device inside the driver, such as @m.xdut.x1.xcore.x3.xmsink...[vdsat]
@@ -193,34 +194,47 @@ def core_terminals(cell, device, instance=None):
     return [outer.get(node, f"{cell} inner {node}").upper() for node in nodes]
 
 
+def terminal_problems(found):
+    """Replica terminals that differ from their devices' nets, one line each. A bench node may stand for a net
+    inside a cell (the middle of a stacked device, or the inner node of a whole copy of a composite), when it
+    does so for every replica and for one net only."""
+    problems, inner = [], {}
+    for key, nets in sorted(found.items()):
+        expected = core_terminals(*key)
+        print(f"{' '.join(key)}: d g s b on {' '.join(nets)}")
+        for terminal, got, want in zip("dgsb", nets, expected):
+            if got.startswith("bench node ") and (" INNER " in want or want.endswith(".INNER")):
+                if inner.setdefault(got, want) != want:
+                    problems.append(f"{' '.join(key)} {terminal}: {got} stands for {inner[got]} and {want}")
+            elif got != want:
+                problems.append(f"{' '.join(key)} {terminal}: on {got}, the device on {want}")
+    stood = list(inner.values())
+    for net in sorted(set(stood)):
+        if stood.count(net) > 1:
+            problems.append(f"{net}: copied by more than one bench node")
+    return problems
+
+
 @pytest.mark.parametrize("bench", sorted(EXPECTED))
 def test_replicas_sit_on_the_devices_nets(bench):
     print(f"{bench}.sp: each replica's terminals follow its device's nets in the core")
     found = replica_terminals((BENCHES / f"{bench}.sp").read_text())
     assert set(found) == EXPECTED[bench]
-    copied = own_inner_nodes(found)
-    for key, nets in sorted(found.items()):
-        print(f"{' '.join(key)}: d g s b on {' '.join(nets)}")
-        assert [copied.get((key[2:], net), net) for net in nets] == core_terminals(*key), " ".join(key)
+    problems = terminal_problems(found)
+    assert not problems, "\n".join(problems)
 
 
-def own_inner_nodes(found):
-    """{(composite, bench node): the composite's inner net} for whole copies of a composite, whose four
-    units meet at a bench node of their own where the composite's units meet at its inner net."""
-    seen = {}
-    for key, nets in found.items():
-        if len(key) < 3:
-            continue
-        for net, wanted in zip(nets, core_terminals(*key)):
-            if net.startswith("bench node") and wanted.endswith(".INNER"):
-                seen.setdefault((key[2:], net), set()).add((key[1], wanted))
-    copied = {}
-    for place, units in seen.items():
-        nets = {wanted for _, wanted in units}
-        assert len(nets) == 1, f"{place} stands for {sorted(nets)}"
-        assert {unit for unit, _ in units} == {"M1", "M2", "M3", "M4"}, f"{place} joins {sorted(units)}"
-        copied[place] = nets.pop()
-    return copied
+def test_stacked_replica_middle_nodes():
+    print("a stacked copy's middle node is its own, and a swapped one is caught")
+    text = (BENCHES / "settle.sp").read_text()
+    assert not terminal_problems(replica_terminals(text))
+    swapped = text.replace("Xreplica_stage3_mfloatnd floatn_d floatn_g floatn_m",
+                           "Xreplica_stage3_mfloatnd floatn_d floatn_g floatp_m")
+    problems = terminal_problems(replica_terminals(swapped))
+    assert any("floatp_m stands for" in line and "FLOATPM" in line and "FLOATNM" in line for line in problems)
+    shorted = text.replace("Xreplica_stage3_mfloatpd floatp_d floatp_g floatp_m",
+                           "Xreplica_stage3_mfloatpd floatp_d floatp_g floatp_s")
+    assert any("mfloatpd" in line.lower() and "on GP" in line for line in terminal_problems(replica_terminals(shorted)))
 
 
 def test_case_terminals():

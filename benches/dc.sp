@@ -49,7 +49,7 @@ Xreplica_stage3_moutp outp_d outp_g outp_s outp_s sky130_fd_pr__pfet_01v8_lvt L=
 Enull_g null_g 0 vdd 0 1
 Enull_d null_d 0 xdut.x1.xcore.z 0 1
 Enull_s null_s 0 xdut.gn 0 1
-Xreplica_core_mz null_d null_g null_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1
+Xreplica_core_mz null_d null_g null_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=3.2 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
 

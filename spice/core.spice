@@ -20,10 +20,10 @@ XC1D OUT1 VOUT sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
 * swing, and its gate is held at VDD, so it stays in triode at every corner.
 * Its source is a port of its own (INNER), joined to GN at the top level, so that a bench can break
 * the Cm2 loop there with a probe on the schematic and the extracted core alike.
-XC2A Z VOUT sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
-XC2B Z VOUT sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
-XMZ Z VDD INNER VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XC2A Z VOUT sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+XC2B Z VOUT sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+XMZ Z VDD INNER VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=3.2 nf=1
++ ad=0.928 as=0.928 pd=6.98 ps=6.98 nrd=0.09063 nrs=0.09063 sa=0 sb=0 sd=0 mult=1 m=1
 
 * power-down
 * With PD high both output devices and the floating PMOS are held off, and OUT1 is held high so

@@ -9,11 +9,12 @@ CELL = "core"
 MILLER_OUTER_UM = 24.0
 MILLER_OUTER_PLATES = "ABCD"
 
-# Set on the openloop and step benches: the Cm2 loop keeps 12 dB of lower gain margin at ff, 1.98 V,
-# -40 C, its worst corner, and the -1 range still 60 deg at ss, 1.62 V, -40 C. Cm2 is two plates.
-MILLER_INNER_UM = 24.0
+# Set on the openloop and step benches at ff, 1.98 V, -40 C, the worst corner of both: the Cm2 loop keeps
+# about 11 dB of lower gain margin and a 20 mV step into 100 pF overshoots by about 7%. A larger Cm2 or a
+# smaller nulling resistance buys inner margin with overshoot. Cm2 is two plates.
+MILLER_INNER_UM = 22.0
 MILLER_INNER_PLATES = "AB"
-NULLING_WIDTH_UM = 4.0
+NULLING_WIDTH_UM = 3.2
 NULLING_LENGTH_UM = 0.5
 
 # Power-down: switches of one size at L = 0.5 um, and a local inverter that makes the enable from PD

@@ -268,7 +268,7 @@ def test_case_copied_twice_and_no_width():
     with pytest.raises(ValueError, match="copied twice"):
         replicas(doubled, "doubled")
     with pytest.raises(ValueError, match="numeric W and L"):
-        replicas(text.replace("W=4 ", "W=wide "), "no width")
+        replicas(text.replace("W=3.2 ", "W=wide "), "no width")
 
 
 def test_replica_reads_pass():

@@ -4,15 +4,15 @@ beadriver is an inverting ADC driver for a 12-bit SAR converter on sky130. One p
 or -4, and the driver delivers 1 Vpp into 10 kOhm in parallel with 20 pF from a 1.62 to 1.98 V supply
 between -40 and 85 C. It is built from transistors throughout: an input stage of trapezoidal composite
 transistors, a nested-Miller three-stage core with a class-AB output, a res_high_po feedback chain and a
-transmission-gate range switch. The bench supplies a 10 uA reference current, the mid-supply common-mode
-voltage and a 50 Ohm signal source.
+transmission-gate range switch. An EN pin powers the driver down. The bench supplies a 10 uA reference
+current, the mid-supply common-mode voltage and a 50 Ohm signal source.
 
 ## Block diagram
 
 ```
                  IREF (10 uA in)
                    |
-                 [bias] -- NBIAS NCAS PBIAS PCAS ---------------------+
+       EN ----> [bias] -- NBIAS NCAS PBIAS PCAS PD ------------------+
                                                                       |
  VIN --- R1 20k ---TAPA--- R2 30k ---TAPB--- R3 50k ---+--- VOUT --> 10 kOhm to VCM, 20 pF to VSS
                     |                |                 |
@@ -21,11 +21,16 @@ voltage and a 50 Ohm signal source.
                          INN --[core]------------------+
                  VCM ----INP   stage1 -> stage2 -> stage3
                                Cm1: VOUT to OUT1, Cm2 and nulling NMOS: VOUT to GN
+                               PD: GP to VDD, GN to VSS
 ```
 
 RANGE high closes gate A, so the input resistor is 20 kOhm and the feedback resistor 80 kOhm (gain -4).
 RANGE low closes gate B for 50 kOhm and 50 kOhm (gain -1). The closed gate joins a tap to the core's
 inverting input and carries no DC current, so its resistance stays out of the gain.
+
+With EN low the bias cell diverts IREF to VSS and holds every bias line at its off rail, and the core
+holds GP at VDD and GN at VSS, so both output devices are off and VOUT is left to the chain. After EN
+rises the driver settles within a few microseconds (the powerdown bench below).
 
 | pin | direction | use |
 |---|---|---|
@@ -35,17 +40,18 @@ inverting input and carries no DC current, so its resistance stays out of the ga
 | VIN | input | signal, from a 50 Ohm source |
 | VOUT | output | 1 Vpp around VCM into 10 kOhm to VCM and 20 pF |
 | RANGE | input | logic level: 1 selects -4, 0 selects -1 |
+| EN | input | logic level: 1 on, 0 power-down |
 
 | block | file | what it is |
 |---|---|---|
 | comp_n, comp_p | xschem/comp_n.sch, comp_p.sch | trapezoidal composite, three units at the drain and one at the source |
 | stage1 | xschem/stage1.sch | comp_n pair with its body at the common source, comp_p mirror load of pfet_01v8_lvt units, NMOS tail |
 | stage2 | xschem/stage2.sch | two comp_p cells as transconductor into an NMOS mirror that sinks from GN, cascoded fixed sink into GN, plain long PMOS source into GP with its own diode |
-| stage3 | xschem/stage3.sch | class-AB push-pull output with a floating pair and two reference stacks |
-| bias | xschem/bias.sch | cascoded mirrors from IREF, nothing self-biased |
+| stage3 | xschem/stage3.sch | class-AB push-pull output with a floating pair and two reference stacks; the floating devices and their diodes in two stacked segments |
+| bias | xschem/bias.sch | cascoded mirrors from IREF, nothing self-biased, an lvt PBIAS diode; power-down switches and the EN inverter that makes PD |
 | chain | xschem/chain.sch | ten equal 10 kOhm res_high_po_5p73 units (2 + 3 + 5), the input and feedback arms in n-wells at VIN and VOUT |
 | rangesw | xschem/rangesw.sch | two lvt transmission gates with NMOS bodies at VSS and PMOS wells at VDD, and their inverter |
-| core | spice/core.spice, layout/core.tcl | the three stages, Cm1 (four plates), Cm2 (two plates) and the nulling NMOS on cap_mim_m3_1, with GN and the Cm2 branch's end as two ports that the top level joins; drawn in Magic Tcl |
+| core | spice/core.spice, layout/core.tcl | the three stages, Cm1 (four plates), Cm2 (two plates) and the nulling NMOS on cap_mim_m3_1, with GN and the Cm2 branch's end as two ports that the top level joins, and the power-down pulls on GP, GN, OUT1 and BIASP; drawn in Magic Tcl |
 | beadriver | spice/beadriver.spice | the top level, with the estimated wire loads of the parts not drawn |
 
 The leaf cells are xschem schematics, and the two levels above them are hand-written SPICE. Every device
@@ -186,7 +192,10 @@ make test   # draws the core, runs pytest and then signoff run on each configura
 Both create a Python venv in `build/venv` with the packages in `requirements.txt`. `bash .ci/run`
 checks the system packages and tools, prints the open items and calls `make test`. While you work on a
 block, run one bench at one corner with `signoff sim signoff/beadriver.toml BENCH --corner tt`
-(`--schematic` simulates the core's schematic in place of its layout). `make crossings` runs the
+(`--schematic` simulates the core's schematic in place of its layout). Every deck includes
+`benches/harness.sp`, which holds the supply, VCM, the reference current from a supply of its own, EN
+through 1 kOhm, the 50 Ohm source resistor and the load; a deck sets its own source, range and defaults.
+`make crossings` runs the
 crossings, which take about three minutes, and `make thd-sweep` the THD sweeps, about 3 minutes; both
 stay outside CI.
 

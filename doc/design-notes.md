@@ -5,6 +5,9 @@ them; all are from the schematic netlists.
 
 ## Nested-Miller compensation, first values
 
+*Superseded: Cm2 and the nulling NMOS were later resized for the inner Miller loop (see the note on
+the inner Miller loop and its re-tune).*
+
 With Cm1 and Cm2 both 40 x 40 um (about 3.2 pF each), the openloop bench gave 44.5 deg of phase margin and
 9.1 dB of gain margin in the -1 range at tt. The cause is the second pole, gm2/Cm2, which a large Cm2 pulls
 down towards the crossover. A sweep on the openloop bench settled on Cm1 48 x 48 um and Cm2 22 x 22 um,
@@ -38,6 +41,9 @@ harmonics of GN, the output stage's input: the loop makes the output a clean sin
 inverse of the stage's own nonlinearity.
 
 ## Output stage open-loop distortion
+
+*Superseded in part: the floating devices and their diodes were later split into two segments (see the
+note on the output stage over the supply), and the figures below are from the single devices.*
 
 The design review budgets the output stage at HD2 <= -45 dBc and HD3 <= -49 dBc at ss, 1.62 V, 85 C. The
 stage3_hd bench reads -44.98 dBc and -40.8 dBc there. The DC transfer shows why: the pfet_01v8_lvt output
@@ -78,6 +84,9 @@ expression of the supply. The benches now move values across analyses in variabl
 input through a parameter with `alterparam` and `reset`.
 
 ## Middle stage source into GP when hot
+
+*Superseded in part: the second review moved the GP source to 63.75/2 um units at i_f 2.5 and dropped
+the feed's cascode (see the note on the skewed processes).*
 
 The cascoded PMOS source into GP (pfet_01v8 unit under a pfet_01v8_lvt cascode, both from the bias lines)
 ran out of room when hot. GP sits one output-device Vsg under VDD, and a closed-loop AC run from VIN at
@@ -262,8 +271,8 @@ the p composite now reads 3.28 to 3.67 over the corners.
 
 ## Second review: the skewed processes at 1.62 V
 
-A review of the changed stage2, switch and chain, by a reviewer with no part in them, worked the kit's
-skewed processes (sf and fs) at 1.62 V through them, which the crossings had left out. Its figures, on
+A second review of the changed stage2, switch and chain worked the kit's skewed processes (sf and fs)
+at 1.62 V through them, which the crossings had left out. Its figures, on
 the schematic with the source at i_f 5:
 
 | case | figure | limit or plan |
@@ -423,6 +432,9 @@ pulls were kept, so that no node of the core is left to leakage at the hot cross
 
 ## Inner Miller loop and the load capacitance
 
+*Superseded in part: the sizes kept below were re-tuned after the load and the output stage changed
+(see the re-tune note at the end).*
+
 With Cm2 a single 22 um plate (about 1 pF) and a 10/0.5 um nulling NMOS, the Cm2 loop around the output
 stage was stable only conditionally. Its return ratio, with a probe between GN and the end of the Cm2
 branch, rises above unity only between about 23 and 46 MHz and crosses -180 deg inside that band, so
@@ -546,3 +558,27 @@ ss, 1.62 V, 85 C, the open-loop gain at least 110.3 dB, the -1 range at least 65
 1.98 V, -40 C, down from 17.6 dB), settling at most 1.04 us and THD at 10 kHz at most -118.7 dBc. The
 supply current falls to 0.458 mA at tt and 0.492 mA at ff, 1.98 V, -40 C, and the floating pair's least
 current in the settling steps rises to 9.2 uA.
+
+## Inner Miller loop re-tuned for the new load and output stage
+
+With the lvt composite load, stage2's composite input and the two-segment floating pair merged, the step
+bench's 20 mV step into 100 pF overshot by 12.2% at ff, 1.98 V, -40 C (row 10%) with Cm2 as two 24 um
+plates and the 4 um nulling NMOS. The -1 range's phase margin there had fallen from 62.8 to 59.4 deg.
+Runs of the openloop, step and thd benches on the schematic at that corner, and of the thd bench at ss,
+1.62 V, 85 C, where the 100 kHz distortion is worst:
+
+| Cm1 plates | Cm2 plates | nulling NMOS | inner margin (dB) | 100 pF overshoot (%) | THD 100 kHz, -4, ss, 85 C (dBc) |
+|---|---|---|---|---|---|
+| 24 um | 2 x 24 um | 4/0.5 um | 12.3 | 12.2 | -81.9 |
+| 26 um | 2 x 24 um | 4/0.5 um | 12.1 | 2.3 | -78.7 |
+| 25 um | 2 x 24 um | 4/0.5 um | 12.2 | 6.5 | -80.3 |
+| 24 um | 3 x 24 um | 4/0.5 um | 17.2 | 22.4 | |
+| 24 um | 2 x 24 um | 2/0.5 um | 14.3 | 10.4 | -81.9 |
+| 24 um | 2 x 23 um | 3/0.5 um | 12.0 | 9.4 | |
+| 24 um | 2 x 22 um | 4/0.5 um | 10.5 | 7.9 | -81.7 |
+| 24 um | 2 x 22 um | 3.2/0.5 um (kept) | 10.9 | 7.4 | -81.7 |
+
+A larger Cm1 cures the overshoot but lowers the gain-bandwidth, and the 100 kHz distortion, which the
+input pair sets, grows as its square. Cm2 and the nulling resistance trade the inner margin against the
+overshoot with the distortion unmoved. The kept sizes leave the nulling NMOS at 1.99 kOhm at most (ss,
+1.62 V, 85 C) against the 2 kOhm of its stretch row.

@@ -208,10 +208,12 @@ at {*}$pairdnw
 sky130::deep_nwell_draw
 
 # ==== Stage 1: the mirror load ====
-# The same pattern of pfet_01v8 fingers, 8.795/0.5 (each unit of 17.59 split in two), in an n-well at
-# VDD at least 4.5 um from the island's deep n-well. P and Q are the drain units of XP1 (the diode,
-# drain MIRROR) and XP2 (drain OUT1), PS and QS their source units; the dummies are off at VDD.
+# The same pattern in four rows of pfet_01v8_lvt fingers, 8.36/0.8 (each unit of 33.44 split in four), in
+# an n-well at VDD at least 4.5 um from the island's deep n-well. P and Q are the drain units of XP1 (the
+# diode, drain MIRROR) and XP2 (drain OUT1), PS and QS their source units; the dummies are off at VDD.
 set loadrows {
+    {D P Q P PS QS Q P Q D}
+    {D Q P Q QS PS P Q P D}
     {D P Q P PS QS Q P Q D}
     {D Q P Q QS PS P Q P D}
 }
@@ -226,28 +228,35 @@ foreach net {INNER_P1 INNER_P2 VDD} k {2 3 4} {
     set colx($net) [expr {$X0 + 27.4 + 0.9 * $k}]
 }
 set L0 [expr {[lindex $pairdnw 3] + 4.5 + 1.2}]
-foreach kinds $loadrows r {0 1} {
-    set loadrow($r) [fingerrow load${r}_ pfet_01v8 8.795 0.5 2.1 $X0 [expr {$L0 + $r * 11.2}] \
+set r 0
+foreach kinds $loadrows {
+    set loadrow($r) [fingerrow load${r}_ pfet_01v8_lvt 8.36 0.8 2.4 $X0 [expr {$L0 + $r * 11.2}] \
         $kinds $loadnets {VDD INNER_P1 INNER_P2 MIRROR OUT1} {MIRROR}]
+    incr r
 }
+set last [expr {$r - 1}]
 array set c0 $loadrow(0)
-array set c1 $loadrow(1)
+array set ctop $loadrow($last)
 foreach net {INNER_P1 INNER_P2 VDD} {
-    vline $colx($net) $c0($net) $c1($net)
+    vline $colx($net) $c0($net) $ctop($net)
 }
 # Join the pair's drains to the load
-vline $colx(OUT1) $b0(OUT1) $c1(OUT1)
-vline $colx(MIRROR) $b0(MIRROR) $c1(gate_MIRROR)
+vline $colx(OUT1) $b0(OUT1) $ctop(OUT1)
+vline $colx(MIRROR) $b0(MIRROR) $ctop(gate_MIRROR)
 # Tap the n-well at VDD
-set loadring [list [expr {$X0 - 0.9}] [expr {$L0 - 0.9}] [expr {$X0 + 21.2}] [expr {$L0 + 22.2}]]
+set loadring [list [expr {$X0 - 0.9}] [expr {$L0 - 0.9}] [expr {$X0 + 9 * 2.4 + 1.74 + 0.9}] \
+    [expr {$L0 + $last * 11.2 + 9.17 + 1.35}]]
 nwellring {*}$loadring
-tapvia [lindex $loadring 2] $c0(VDD)
-tapvia [lindex $loadring 2] $c1(VDD)
+for {set r 0} {$r <= $last} {incr r} {
+    array set row $loadrow($r)
+    tapvia [lindex $loadring 2] $row(VDD)
+}
 
 # ==== Spine ====
 # Vertical metal1 lines of the nets that join the stages, between stage 1 and the devices of stages 2
 # and 3. OUT1, GN and GP sit at the far end from the supplies and VOUT.
-set spinenets {VDD VSS NBIAS NCAS PBIAS PD ENL VOUT Z REFP REFN BIASP BIASN SINK2 PLOCAL SIGNAL TAIL GN GP OUT1}
+set spinenets {VDD VSS NBIAS NCAS PBIAS PD ENL VOUT Z INNER REFP REFN BIASP BIASN SINK PLOCAL SIGNAL
+    INNER2A INNER2B TAIL GN GP OUT1}
 # The tail sits between the island and the spine.
 set tailx [expr {[lindex $pairdnw 2] + 1.9}]
 set spinex [expr {$tailx + 1.58 + 2.1}]
@@ -263,24 +272,61 @@ proc spinevia {net y} {
     lappend spiney($net) $y
 }
 
-# A band is a row of devices of one finger width, left to right from x. Each spec is
-#   name type w l nf source drain gate diode [gap before the device]
+# ==== Sizes ====
+# Device type, total width, length and fingers of each device drawn in a band, as in the schematics.
+array set size {
+    tail     {nfet_01v8 3.36 1 1}
+    sink2    {nfet_01v8 1.68 1 1}
+    sinkcas2 {nfet_01v8 6.72 1 2}
+    feed2    {nfet_01v8 1.68 1 1}
+    diode2   {nfet_01v8 6.72 4 1}
+    mirror2  {nfet_01v8 6.72 4 1}
+    source2  {pfet_01v8 63.75 2 4}
+    local2   {pfet_01v8 63.75 2 4}
+    input2   {pfet_01v8_lvt 16.72 0.8 2}
+    mz       {nfet_01v8_lvt 4 0.5 1}
+    gnoff    {nfet_01v8 2 0.5 1}
+    invn     {nfet_01v8 2 0.5 1}
+    invp     {pfet_01v8 2 0.5 1}
+    gpoff    {pfet_01v8 2 0.5 1}
+    biaspoff {pfet_01v8 2 0.5 1}
+    out1off  {pfet_01v8 2 0.5 1}
+}
+# Stage 3 (xschem/stage3.sch)
+array set size {
+    outp     {pfet_01v8_lvt 139.6 0.35 20}
+    refp1    {pfet_01v8_lvt 6.98 0.35 1}
+    refp2    {pfet_01v8_lvt 13.96 0.35 2}
+    floatp   {pfet_01v8_lvt 27.92 0.35 4}
+    source3  {pfet_01v8_lvt 4.76 1 1}
+    outn     {nfet_01v8_lvt 112.6 0.5 20}
+    refn1    {nfet_01v8_lvt 5.63 0.5 1}
+    refn2    {nfet_01v8_lvt 5.63 0.5 1}
+    floatn   {nfet_01v8_lvt 11.26 0.5 2}
+    sink3    {nfet_01v8 1.68 1 1}
+}
+
+# A band is a row of devices, left to right from x. Each spec is
+#   size source drain gate diode [gap before the device]
 # with the source on the even strips. Every source and drain net gets a bus over the diffusion and
 # each gate net a track at or above the gate pads, all running to the spine. A diode joins its gate
-# bar to its drains. Nets in extra get a bus with no strip on it, to tap a well.
+# bar to its drains. Nets in extra get a bus with no strip on it, to tap a well. Devices of one band
+# may differ in finger width: the buses stay over the narrowest and the tracks above the highest pad.
 proc band {x y specs {extra {}}} {
-    global linex
+    global linex size count
     set devs {}
     foreach spec $specs {
-        lassign $spec name type w l nf source drain gate diode gap
+        lassign $spec key source drain gate diode gap
+        lassign $size($key) type width length fingers
         if {$gap ne ""} { set x [expr {$x - 1.0 + $gap}] }
-        set dev [mos $name $type $x $y $w $l $nf]
+        set finger [expr {round($width / $fingers * 200) / 200.0}]
+        set dev [mos ${key}_[incr count($key)] $type $x $y $finger $length $fingers]
         dict set dev nets [list $source $drain $gate $diode]
         lappend devs $dev
         set x [expr {[lindex [dict get $dev box] 2] + 1.0}]
     }
     set first [lindex $devs 0]
-    set pad [dict get $first pad]
+    set pad [tcl::mathfunc::max {*}[lmap dev $devs {dict get $dev pad}]]
     # Assign the gate tracks
     set tracks {}
     foreach dev $devs {
@@ -301,7 +347,7 @@ proc band {x y specs {extra {}}} {
     }
     lappend buses {*}$extra
     set bottom [dict get $first bottom]
-    set top [dict get $first top]
+    set top [tcl::mathfunc::min {*}[lmap dev $devs {dict get $dev top}]]
     set n [llength $buses]
     set step [expr {$n > 1 ? ($top - $bottom - 0.8) / ($n - 1) : 0}]
     foreach net $buses k [lsearch -all $buses *] {
@@ -311,6 +357,7 @@ proc band {x y specs {extra {}}} {
     foreach dev $devs {
         lassign [dict get $dev nets] source drain gate diode
         set strips [dict get $dev strips]
+        set devpad [dict get $dev pad]
         foreach xs $strips i [lsearch -all $strips *] {
             set net [expr {$i % 2 ? $drain : $source}]
             if {[info exists busy($net)] && !($net eq $drain && $diode && [info exists gatey($gate)])} {
@@ -321,16 +368,17 @@ proc band {x y specs {extra {}}} {
         gatebar $dev
         set xg [expr {([lindex $strips 0] + [lindex $strips 1]) / 2}]
         if {[info exists gatey($gate)]} {
-            if {$gatey($gate) > $pad} { vline $xg $pad $gatey($gate) 0.26 0 }
+            if {$gatey($gate) > $devpad} { vline $xg $devpad $gatey($gate) 0.26 0 }
             via1 $xg $gatey($gate)
             if {![info exists last($gate)] || $xg > $last($gate)} { set last($gate) $xg }
         }
         if {$diode} {
             # Join the drains to the gate
+            set devtop [dict get $dev top]
             foreach xs $strips i [lsearch -all $strips *] {
                 if {$i % 2} {
-                    rect metal1 [expr {$xs - 0.115}] [expr {$top - 0.3}] [expr {$xs + 0.115}] [expr {$pad + 0.13}]
-                    rect metal1 [expr {min($xs, $xg)}] [expr {$pad - 0.13}] [expr {max($xs, $xg)}] [expr {$pad + 0.13}]
+                    rect metal1 [expr {$xs - 0.115}] [expr {$devtop - 0.3}] [expr {$xs + 0.115}] [expr {$devpad + 0.13}]
+                    rect metal1 [expr {min($xs, $xg)}] [expr {$devpad - 0.13}] [expr {max($xs, $xg)}] [expr {$devpad + 0.13}]
                 }
             }
         }
@@ -355,7 +403,7 @@ proc band {x y specs {extra {}}} {
 proc tapbus {band net x} {
     tapvia $x [dict get $band bus_$net]
 }
-set tailband [band $tailx [expr {$b0(TAIL) - 0.13 - 2.96}] {{tail nfet_01v8 3.36 1 1 VSS TAIL NBIAS 0}}]
+set tailband [band $tailx [expr {$b0(TAIL) - 0.13 - 2.96}] {{tail VSS TAIL NBIAS 0}}]
 lassign [dict get [lindex [dict get $tailband devs] 0] box] x1 y1 x2 y2
 set tailring [list [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]]
 ptapring {*}$tailring
@@ -365,14 +413,14 @@ tapbus $tailband VSS [lindex $tailring 2]
 set y 2.0
 set nbands {}
 foreach specs {
-    {{sink2 nfet_01v8 3.36 1 1 VSS SINK2 NBIAS 0} {sinkcas2 nfet_01v8 3.36 1 2 SINK2 GN NCAS 0}}
-    {{feed2 nfet_01v8 1.68 1 1 VSS PLOCAL NBIAS 0}}
-    {{sink3 nfet_01v8 1.68 1 1 VSS BIASP NBIAS 0}}
-    {{diode2a nfet_01v8 6.72 4 1 VSS SIGNAL SIGNAL 1} {mirror2a nfet_01v8 6.72 4 1 VSS GN SIGNAL 0}
-     {mirror2b nfet_01v8 6.72 4 1 VSS GN SIGNAL 0} {diode2b nfet_01v8 6.72 4 1 VSS SIGNAL SIGNAL 1}}
-    {{refn1 nfet_01v8_lvt 5.63 0.5 1 VSS REFN REFN 1} {outn nfet_01v8_lvt 5.63 0.5 20 VSS VOUT GN 0}}
-    {{mz nfet_01v8_lvt 5 0.5 2 GN Z VDD 0}}
-    {{gnoff nfet_01v8 2 0.5 1 VSS GN PD 0} {invn nfet_01v8 2 0.5 1 VSS ENL PD 0}}
+    {{sink2 VSS SINK NBIAS 0} {sink2 VSS SINK NBIAS 0}}
+    {{sinkcas2 SINK GN NCAS 0}}
+    {{feed2 VSS PLOCAL NBIAS 0}}
+    {{sink3 VSS BIASP NBIAS 0}}
+    {{diode2 VSS SIGNAL SIGNAL 1} {mirror2 VSS GN SIGNAL 0} {mirror2 VSS GN SIGNAL 0} {diode2 VSS SIGNAL SIGNAL 1}}
+    {{refn1 VSS REFN REFN 1} {outn VSS VOUT GN 0}}
+    {{mz INNER Z VDD 0}}
+    {{gnoff VSS GN PD 0} {invn VSS ENL PD 0}}
 } {
     set b [band $BX $y $specs]
     lappend nbands $b
@@ -390,8 +438,8 @@ foreach b $nbands {
 # sits beside the floating device in the same orientation and finger width.
 set y [expr {[lindex $nring 3] + 4.0}]
 set dband [band [expr {$BX + 2.2}] $y {
-    {refn2 nfet_01v8_lvt 5.63 0.5 1 REFN BIASN BIASN 1}
-    {floatn nfet_01v8_lvt 5.63 0.5 2 GN GP BIASN 0 4.4}
+    {refn2 REFN BIASN BIASN 1}
+    {floatn GN GP BIASN 0 4.4}
 } {VDD}]
 lassign [dict get $dband devs] refn2 floatn
 foreach dev [list $refn2 $floatn] net {REFN GN} {
@@ -414,8 +462,8 @@ tapbus $dband VDD [expr {[lindex $dnw2 0] - 0.03}]
 # Beside the deep n-well of their NMOS twins, 4.5 um from it, so that GN and GP stay short
 set y [expr {[lindex $dnw2 3] + 0.4 + 4.5 + 0.265 + 0.9}]
 set gband [band $BX $y {
-    {refp2 pfet_01v8_lvt 6.98 0.35 2 REFP BIASP BIASP 1}
-    {floatp pfet_01v8_lvt 6.98 0.35 4 GP GN BIASP 0 4.0}
+    {refp2 REFP BIASP BIASP 1}
+    {floatp GP GN BIASP 0 4.0}
 }]
 foreach dev [dict get $gband devs] net {REFP GP} {
     lassign [dict get $dev box] x1 y1 x2 y2
@@ -428,18 +476,22 @@ set gtop [expr {[lindex $well 3] + 0.265}]
 # ==== Stages 2 and 3: PMOS in an n-well at VDD ====
 # GP's devices first, nearest the floating pair. Stage 2's source into GP: the four units and their
 # diode interdigitated, the diode in the middle.
+set pspecs {
+    {{source2 VDD GP PLOCAL 0} {source2 VDD GP PLOCAL 0} {local2 VDD PLOCAL PLOCAL 1}
+     {source2 VDD GP PLOCAL 0} {source2 VDD GP PLOCAL 0}}
+    {{refp1 VDD REFP REFP 1} {outp VDD VOUT GP 0}}
+    {{source3 VDD BIASN PBIAS 0}}
+}
+# Stage 2's input, XP1 and XP2, as the load's pattern in two rows of half units: A and B are halves of
+# their drain units, AS and BS of their source units, crossed in the centre.
+set inputnets {A {INNER2A SIGNAL} AS {VDD INNER2A} B {INNER2B SIGNAL} BS {VDD INNER2B}}
+foreach kinds {{A B A AS BS B A B} {B A B BS AS A B A}} {
+    lappend pspecs [lmap kind $kinds {list input2 {*}[dict get $inputnets $kind] OUT1 0}]
+}
+lappend pspecs {{invp VDD ENL PD 0} {gpoff VDD GP ENL 0}} {{biaspoff VDD BIASP ENL 0} {out1off VDD OUT1 ENL 0}}
 set y [expr {$gtop + 1.27 + 0.265 + 0.9}]
 set pbands {}
-foreach specs {
-    {{source2a pfet_01v8 15.94 2 4 VDD GP PLOCAL 0} {source2b pfet_01v8 15.94 2 4 VDD GP PLOCAL 0}
-     {local2 pfet_01v8 15.94 2 4 VDD PLOCAL PLOCAL 1}
-     {source2c pfet_01v8 15.94 2 4 VDD GP PLOCAL 0} {source2d pfet_01v8 15.94 2 4 VDD GP PLOCAL 0}}
-    {{refp1 pfet_01v8_lvt 6.98 0.35 1 VDD REFP REFP 1} {outp pfet_01v8_lvt 6.98 0.35 20 VDD VOUT GP 0}}
-    {{source3 pfet_01v8_lvt 4.76 1 1 VDD BIASN PBIAS 0}}
-    {{input2 pfet_01v8 6.595 0.5 4 VDD SIGNAL OUT1 0}}
-    {{invp pfet_01v8 2 0.5 1 VDD ENL PD 0} {gpoff pfet_01v8 2 0.5 1 VDD GP ENL 0}}
-    {{biaspoff pfet_01v8 2 0.5 1 VDD BIASP ENL 0} {out1off pfet_01v8 2 0.5 1 VDD OUT1 ENL 0}}
-} {
+foreach specs $pspecs {
     set b [band $BX $y $specs]
     lappend pbands $b
     set y [expr {[dict get $b top] + 1.0}]
@@ -469,7 +521,7 @@ proc mim {name w l nx ny x y} {
     move e [um [expr {$x - $x1}]]
     move n [um [expr {$y - $y1}]]
     select clear
-    return [list [expr {$x + ($x2 - $x1) / 2}] [expr {$y + ($y2 - $y1) / 2}]]
+    return [list [expr {$x + ($x2 - $x1) / 2}] [expr {$y + ($y2 - $y1) / 2}] [expr {$x + $x2 - $x1}]]
 }
 # Step metal4 down to metal2
 proc m4tom2 {x y} {
@@ -483,7 +535,7 @@ proc m3tom2 {x y} {
 }
 
 # Cm1: 2 x 2 plates of 24 x 24 um
-lassign [mim cm1 24 24 2 2 [expr {$linex(VDD) - 1.0}] [expr {[lindex $dnw2 3] + 0.5}]] cx cy
+lassign [mim cm1 24 24 2 2 [expr {$linex(VDD) - 1.0}] [expr {[lindex $dnw2 3] + 0.5}]] cx cy cm1right
 # Join the top plates below
 foreach sx {-14.52 12.54} {
     rect metal4 [expr {$cx + $sx}] [expr {$cy - 26.6}] [expr {$cx + $sx + 0.52}] [expr {$cy - 25.5}]
@@ -504,20 +556,21 @@ m3tom2 {*}$cm1bottom
 hbus [lindex $cm1bottom 1] [lindex $cm1bottom 0] $linex(VOUT)
 spinevia VOUT [lindex $cm1bottom 1]
 
-# Cm2, 22 x 22 um, beside the output NMOS and the nulling NMOS, reached by their VOUT and Z buses
+# Cm2: a column of two 24 x 24 um plates, which the generator joins, beside the output NMOS and the
+# nulling NMOS and clear of Cm1. Their VOUT and Z buses reach the lower plate from the left.
 foreach b $nbands {
     if {[dict exists $b bus_VOUT]} { set outnband $b }
     if {[dict exists $b bus_Z]} { set mzband $b }
 }
 set yv [dict get $outnband bus_VOUT]
 set yz [dict get $mzband bus_Z]
-set x [expr {[lindex $nring 2] + 2.5}]
-lassign [mim cm2 22 22 1 1 $x [expr {($yv + $yz) / 2 - 11.2}]] cx cy
-set xt [expr {$cx - 13.6}]
-rect metal4 [expr {$xt - 0.3}] [expr {$yz + 0.4}] [expr {$cx - 11.0}] [expr {$yz + 1.0}]
+set x [expr {max([lindex $nring 2], $cm1right) + 2.5}]
+mim cm2 24 24 1 2 $x [expr {($yv + $yz) / 2 - 12.8}]
+set xt [expr {$x - 1.67}]
+rect metal4 [expr {$xt - 0.3}] [expr {$yz + 0.4}] [expr {$x + 0.93}] [expr {$yz + 1.0}]
 m4tom2 $xt [expr {$yz + 0.7}]
 hbus $yz [lindex [dict get [lindex [dict get $mzband devs] 0] strips] 0] $xt
-rect metal3 [expr {$xt - 0.3}] [expr {$yv - 0.3}] [expr {$cx - 11.5}] [expr {$yv + 0.3}]
+rect metal3 [expr {$xt - 0.3}] [expr {$yv - 0.3}] [expr {$x + 0.43}] [expr {$yv + 0.3}]
 m3tom2 $xt $yv
 hbus $yv [lindex [dict get [lindex [dict get $outnband devs] 1] strips] 0] $xt
 
@@ -551,12 +604,13 @@ foreach net {VDD VSS} {
 }
 netlabel INP metal1 $colx(INP) $b0(gate_INP) 1
 netlabel INN metal1 $colx(INN) $b0(gate_INN) 1
-foreach net {VOUT NBIAS NCAS PBIAS PD} {
+foreach net {VOUT NBIAS NCAS PBIAS PD GN INNER} {
     netlabel $net metal1 $linex($net) [lindex [lsort -real $spiney($net)] 0] 1
 }
-foreach net {OUT1 GN GP Z TAIL BIASP BIASN} {
+foreach net {OUT1 GP Z TAIL BIASP BIASN} {
     netlabel $net metal1 $linex($net) [lindex [lsort -real $spiney($net)] 0]
 }
+netlabel MIRROR metal1 $colx(MIRROR) $b0(MIRROR)
 
 # ==== Write ====
 select top cell

@@ -449,8 +449,8 @@ foreach dev [list $refn2 $floatn] net {REFN GN} {
     tapbus $dband $net [lindex $pocket 0]
     lappend pockets $pocket
 }
-set dnw2 [list [expr {[lindex $pockets 0 0] - 2.15}] [expr {[lindex $pockets 0 1] - 2.15}] \
-    [expr {[lindex $pockets 1 2] + 2.15}] [expr {[lindex $pockets 1 3] + 2.15}]]
+set dnw2 [list [expr {[lindex $pockets 0 0] - 2.15}] [expr {min([lindex $pockets 0 1], [lindex $pockets 1 1]) - 2.15}] \
+    [expr {[lindex $pockets 1 2] + 2.15}] [expr {max([lindex $pockets 0 3], [lindex $pockets 1 3]) + 2.15}]]
 at {*}$dnw2
 sky130::deep_nwell_draw
 # Part the pockets with n-well
@@ -470,8 +470,9 @@ foreach dev [dict get $gband devs] net {REFP GP} {
     set well [list [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]]
     nwellring {*}$well
     tapbus $gband $net [lindex $well 0]
+    lappend welltops [lindex $well 3]
 }
-set gtop [expr {[lindex $well 3] + 0.265}]
+set gtop [expr {[tcl::mathfunc::max {*}$welltops] + 0.265}]
 
 # ==== Stages 2 and 3: PMOS in an n-well at VDD ====
 # GP's devices first, nearest the floating pair. Stage 2's source into GP: the four units and their

@@ -228,26 +228,23 @@ foreach net {INNER_P1 INNER_P2 VDD} k {2 3 4} {
     set colx($net) [expr {$X0 + 27.4 + 0.9 * $k}]
 }
 set L0 [expr {[lindex $pairdnw 3] + 4.5 + 1.2}]
-set r 0
-foreach kinds $loadrows {
+foreach kinds $loadrows r {0 1 2 3} {
     set loadrow($r) [fingerrow load${r}_ pfet_01v8_lvt 8.36 0.8 2.4 $X0 [expr {$L0 + $r * 11.2}] \
         $kinds $loadnets {VDD INNER_P1 INNER_P2 MIRROR OUT1} {MIRROR}]
-    incr r
 }
-set last [expr {$r - 1}]
 array set c0 $loadrow(0)
-array set ctop $loadrow($last)
+array set ctop $loadrow(3)
 foreach net {INNER_P1 INNER_P2 VDD} {
     vline $colx($net) $c0($net) $ctop($net)
 }
 # Join the pair's drains to the load
 vline $colx(OUT1) $b0(OUT1) $ctop(OUT1)
 vline $colx(MIRROR) $b0(MIRROR) $ctop(gate_MIRROR)
-# Tap the n-well at VDD
+# Tap the n-well at VDD, round the fingers' boxes (1.74 x 9.17 um) and the top row's gate track
 set loadring [list [expr {$X0 - 0.9}] [expr {$L0 - 0.9}] [expr {$X0 + 9 * 2.4 + 1.74 + 0.9}] \
-    [expr {$L0 + $last * 11.2 + 9.17 + 1.35}]]
+    [expr {$L0 + 3 * 11.2 + 9.17 + 1.35}]]
 nwellring {*}$loadring
-for {set r 0} {$r <= $last} {incr r} {
+foreach r {0 1 2 3} {
     array set row $loadrow($r)
     tapvia [lindex $loadring 2] $row(VDD)
 }
@@ -274,6 +271,7 @@ proc spinevia {net y} {
 
 # ==== Sizes ====
 # Device type, total width, length and fingers of each device drawn in a band, as in the schematics.
+# Stage 2's diode and mirror are drawn in halves, and its input in halves of the composite's units.
 array set size {
     tail     {nfet_01v8 3.36 1 1}
     sink2    {nfet_01v8 1.68 1 1}
@@ -292,7 +290,7 @@ array set size {
     biaspoff {pfet_01v8 2 0.5 1}
     out1off  {pfet_01v8 2 0.5 1}
 }
-# Stage 3 (xschem/stage3.sch)
+# Stage 3
 array set size {
     outp     {pfet_01v8_lvt 139.6 0.35 20}
     refp1    {pfet_01v8_lvt 6.98 0.35 1}

@@ -245,8 +245,59 @@ met while drawing it, each with its cause and fix.
   with no layout, signoff judged the row as met only on the schematic and failed it. They now come in
   as subcircuits through the configuration's SPICE includes, so the row judges the extracted core alone.
 
-The planted layout fault (`tests/faults/cm1_bottom_plate_on_out1.patch`) takes Cm1's bottom plates to
-OUT1; LVS refuses it.
+- **Cm2 under Cm1 (LVS).** Cm2 as a column of two 24 um plates is more than twice as tall as the single
+  22 um plate, and beside the NMOS ring its upper plate reached under Cm1's lower right plate. Metal3 and
+  metal4 joined OUT1 and Z to VOUT. Cm2 now stands to the right of both the ring and Cm1.
+- **A well placed from one device of a pair (nwell.2a, hvi.5).** The PMOS n-well was placed above the
+  floating PMOS's own well, and the deep n-well of the NMOS pockets took its bottom from one pocket and
+  its top from the other. A trial with a floating PMOS narrower than its reference diode (stage 3 resized
+  in the size table) put the two n-wells 1.27 um too close. Both now take the larger extent of the pair.
+
+The load of stage 1 is drawn in four rows of pfet_01v8_lvt fingers, 8.36/0.8 um, each 33.44 um unit of
+the composite split in four, with the source units crossed in the centre of every pair of rows and a
+dummy at each end of each row. Stage 2's input composites (XP1 and XP2) are a matched pair in two rows of
+half units with the same 8.36/0.8 um fingers, their source units crossed in the centre. Each composite's
+inner node has its own bus and spine line. The devices drawn in bands (stages 2 and 3, the tail, the
+nulling NMOS and the power-down devices) take their sizes from one table at the top of the script, in
+which stage 3 has a group of its own. A band accepts devices of different finger widths, so a resized
+stage 3 needs only new entries there. A trial with other output, floating PMOS and floating NMOS sizes
+drew DRC-clean, and LVS reported only those sizes.
+
+The core's ports, in the order of `.subckt core`, are VDD, VSS, INP, INN, VOUT, NBIAS, NCAS, PBIAS, PD, GN
+and INNER. OUT1, GP, Z, TAIL, BIASP, BIASN and MIRROR are labelled in the top cell so that the benches can
+probe them on the extracted core.
+
+Three planted faults patch the script. `tests/faults/cm1_bottom_plate_on_out1.patch` takes Cm1's bottom
+plates to OUT1, and LVS refuses it. `tests/faults/miller_caps_swapped.patch` swaps Cm1 and Cm2 in the
+schematic and the layout alike, and `tests/faults/nulling_gate_at_vss.patch` puts the nulling NMOS's gate
+on VSS in both. Both of those pass DRC and LVS, and are caught by the driver's rows.
+
+The benches were run once at tt on the extracted core (`signoff sim signoff/beadriver.toml BENCH --corner
+tt`) and on the schematic (`--schematic`):
+
+| figure | extracted | schematic |
+|---|---|---|
+| vos_mv | 0.0206 | 0.0220 |
+| iq_out_ua | 349.7 | 364.8 |
+| headroom_tail_mv | 184.6 | 185.1 |
+| headroom_drain_mv | 745.7 | 746.5 |
+| rz_max_kohm | 0.853 | 0.850 |
+| pm_m1_deg | 61.2 | 62.1 |
+| gm_m1_db | 14.5 | 15.3 |
+| ugf_m1_mhz | 2.82 | 2.93 |
+| pm_m4_deg | 77.6 | 77.8 |
+| inner_lower_gm_db | 16.1 | 15.0 |
+| a0_db | 108.6 | 108.6 |
+| t_settle_20p_us | 0.239 | 0.231 |
+| overshoot_20p_pct | 5.57 | 4.91 |
+| overshoot_100p_pct | 6.20 | 3.44 |
+| psrr_m1_100k_db | 30.0 | 30.3 |
+| psrr_m4_100k_db | 33.9 | 34.3 |
+| t_settle_us | 0.786 | 0.758 |
+| idd_pd_ua | 0.108 | 0.112 |
+| t_wake_us | 0.841 | 0.786 |
+
+Every row of these benches is met at tt on the extracted core.
 
 ## Composite bench and the kit's length bins
 

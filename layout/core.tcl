@@ -252,8 +252,8 @@ foreach r {0 1 2 3} {
 # ==== Spine ====
 # Vertical metal1 lines of the nets that join the stages, between stage 1 and the devices of stages 2
 # and 3. OUT1, GN and GP sit at the far end from the supplies and VOUT.
-set spinenets {VDD VSS NBIAS NCAS PBIAS PD ENL VOUT Z INNER REFP REFN BIASP BIASN SINK PLOCAL SIGNAL
-    INNER2A INNER2B TAIL GN GP OUT1}
+set spinenets {VDD VSS NBIAS NCAS PBIAS PD ENL VOUT Z INNER REFP REFN REFPM REFNM BIASP BIASN FLOATPM
+    FLOATNM SINK PLOCAL SIGNAL INNER2A INNER2B TAIL GN GP OUT1}
 # The tail sits between the island and the spine.
 set tailx [expr {[lindex $pairdnw 2] + 1.9}]
 set spinex [expr {$tailx + 1.58 + 2.1}]
@@ -282,7 +282,7 @@ array set size {
     source2  {pfet_01v8 63.75 2 4}
     local2   {pfet_01v8 63.75 2 4}
     input2   {pfet_01v8_lvt 16.72 0.8 2}
-    mz       {nfet_01v8_lvt 4 0.5 1}
+    mz       {nfet_01v8_lvt 3.2 0.5 1}
     gnoff    {nfet_01v8 2 0.5 1}
     invn     {nfet_01v8 2 0.5 1}
     invp     {pfet_01v8 2 0.5 1}
@@ -294,13 +294,17 @@ array set size {
 array set size {
     outp     {pfet_01v8_lvt 139.6 0.35 20}
     refp1    {pfet_01v8_lvt 6.98 0.35 1}
-    refp2    {pfet_01v8_lvt 13.96 0.35 2}
-    floatp   {pfet_01v8_lvt 27.92 0.35 4}
+    refp2s   {pfet_01v8_lvt 27.92 0.35 4}
+    refp2d   {pfet_01v8_lvt 27.92 0.35 4}
+    floatps  {pfet_01v8_lvt 55.84 0.35 8}
+    floatpd  {pfet_01v8_lvt 55.84 0.35 8}
     source3  {pfet_01v8_lvt 4.76 1 1}
     outn     {nfet_01v8_lvt 112.6 0.5 20}
     refn1    {nfet_01v8_lvt 5.63 0.5 1}
-    refn2    {nfet_01v8_lvt 5.63 0.5 1}
-    floatn   {nfet_01v8_lvt 11.26 0.5 2}
+    refn2s   {nfet_01v8_lvt 11.26 0.5 2}
+    refn2d   {nfet_01v8_lvt 11.26 0.5 2}
+    floatns  {nfet_01v8_lvt 22.52 0.5 4}
+    floatnd  {nfet_01v8_lvt 22.52 0.5 4}
     sink3    {nfet_01v8 1.68 1 1}
 }
 
@@ -431,18 +435,28 @@ foreach b $nbands {
     if {[dict exists $b bus_VSS]} { tapbus $b VSS [lindex $nring 0] }
 }
 
+# Draw a ring's box round two devices of a band, with a margin
+proc pairbox {first second margin} {
+    lassign [dict get $first box] x1 y1 - ya
+    lassign [dict get $second box] - yb x2 y2
+    return [list [expr {$x1 - $margin}] [expr {min($y1, $yb) - $margin}] [expr {$x2 + $margin}] \
+        [expr {max($ya, $y2) + $margin}]]
+}
+
 # ==== Stage 3: the floating NMOS and its reference diode ====
 # Two p-well pockets in one deep n-well, at GN and at REFN, parted by n-well; the reference diode
-# sits beside the floating device in the same orientation and finger width.
+# sits beside the floating device in the same orientation and finger width. Each is a stack of two
+# segments on one gate, source segment first.
 set y [expr {[lindex $nring 3] + 4.0}]
 set dband [band [expr {$BX + 2.2}] $y {
-    {refn2 REFN BIASN BIASN 1}
-    {floatn GN GP BIASN 0 4.4}
+    {refn2s REFN REFNM BIASN 0}
+    {refn2d REFNM BIASN BIASN 1}
+    {floatns GN FLOATNM BIASN 0 4.4}
+    {floatnd FLOATNM GP BIASN 0}
 } {VDD}]
-lassign [dict get $dband devs] refn2 floatn
-foreach dev [list $refn2 $floatn] net {REFN GN} {
-    lassign [dict get $dev box] x1 y1 x2 y2
-    set pocket [list [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]]
+lassign [dict get $dband devs] refn2s refn2d floatns floatnd
+foreach pair [list [list $refn2s $refn2d] [list $floatns $floatnd]] net {REFN GN} {
+    set pocket [pairbox {*}$pair 0.9]
     ptapring {*}$pocket
     tapbus $dband $net [lindex $pocket 0]
     lappend pockets $pocket
@@ -460,12 +474,14 @@ tapbus $dband VDD [expr {[lindex $dnw2 0] - 0.03}]
 # Beside the deep n-well of their NMOS twins, 4.5 um from it, so that GN and GP stay short
 set y [expr {[lindex $dnw2 3] + 0.4 + 4.5 + 0.265 + 0.9}]
 set gband [band $BX $y {
-    {refp2 REFP BIASP BIASP 1}
-    {floatp GP GN BIASP 0 4.0}
+    {refp2s REFP REFPM BIASP 0}
+    {refp2d REFPM BIASP BIASP 1}
+    {floatps GP FLOATPM BIASP 0 4.0}
+    {floatpd FLOATPM GN BIASP 0}
 }]
-foreach dev [dict get $gband devs] net {REFP GP} {
-    lassign [dict get $dev box] x1 y1 x2 y2
-    set well [list [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]]
+lassign [dict get $gband devs] refp2s refp2d floatps floatpd
+foreach pair [list [list $refp2s $refp2d] [list $floatps $floatpd]] net {REFP GP} {
+    set well [pairbox {*}$pair 0.9]
     nwellring {*}$well
     tapbus $gband $net [lindex $well 0]
     lappend welltops [lindex $well 3]
@@ -555,7 +571,7 @@ m3tom2 {*}$cm1bottom
 hbus [lindex $cm1bottom 1] [lindex $cm1bottom 0] $linex(VOUT)
 spinevia VOUT [lindex $cm1bottom 1]
 
-# Cm2: a column of two 24 x 24 um plates, which the generator joins, beside the output NMOS and the
+# Cm2: a column of two 22 x 22 um plates, which the generator joins, beside the output NMOS and the
 # nulling NMOS and clear of Cm1. Their VOUT and Z buses reach the lower plate from the left.
 foreach b $nbands {
     if {[dict exists $b bus_VOUT]} { set outnband $b }
@@ -564,7 +580,7 @@ foreach b $nbands {
 set yv [dict get $outnband bus_VOUT]
 set yz [dict get $mzband bus_Z]
 set x [expr {max([lindex $nring 2], $cm1right) + 2.5}]
-mim cm2 24 24 1 2 $x [expr {($yv + $yz) / 2 - 12.8}]
+mim cm2 22 22 1 2 $x [expr {($yv + $yz) / 2 - 11.8}]
 set xt [expr {$x - 1.67}]
 rect metal4 [expr {$xt - 0.3}] [expr {$yz + 0.4}] [expr {$x + 0.93}] [expr {$yz + 1.0}]
 m4tom2 $xt [expr {$yz + 0.7}]

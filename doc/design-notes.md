@@ -440,14 +440,21 @@ to the transistors' over the whole record (3 at tt and ff, -40 C; 4 at ss).
 ## Planted fault: Miller capacitors swapped
 
 The second planted circuit fault swaps Cm1 and Cm2 between their nodes in the schematic and the layout
-alike, so LVS still matches. The outer Miller capacitor falls from about 4.6 to 1 pF. Run on a patched
-copy with the core extracted (`signoff sim signoff/beadriver.toml openloop` and `model`), the -1 range's
-phase margin falls from 65-71 deg to between -9.6 and 2.9 deg, the model's fitted gain-bandwidth rises
-from 6 MHz to 28 MHz at tt (21 to 38 MHz over the corners), and the model fitted to the slipped core
-misses its settling by 26 to 36%. Two fault entries plant it, one against phase_margin_m1 and one against
-model_settling. Three other slips were tried and left out because no row caught them: the nulling NMOS's
-gate at VSS (the phase margin rose by 2 to 4 deg), one column of Cm1 left open (the unity-gain frequency
-rose 1.8 times and the -1 range kept 51 deg at worst) and Cm2's top plate on GP (no change beyond 0.1 deg).
+alike, so LVS still matches. With the first Cm2 (one 22 um plate) the outer Miller capacitor fell from
+about 4.6 to 1 pF. Run on a patched copy with the core extracted (`signoff sim signoff/beadriver.toml
+openloop` and `model`), the -1 range's phase margin fell from 65-71 deg to between -9.6 and 2.9 deg, the
+model's fitted gain-bandwidth rose from 6 MHz to 28 MHz at tt (21 to 38 MHz over the corners), and the
+model fitted to the slipped core missed its settling by 26 to 36%. Two fault entries plant it, one
+against phase_margin_m1 and one against model_settling. Three other slips were tried then and left out
+because no row caught them: the nulling NMOS's gate at VSS (the phase margin rose by 2 to 4 deg), one
+column of Cm1 left open (the unity-gain frequency rose 1.8 times and the -1 range kept 51 deg at worst)
+and Cm2's top plate on GP (no change beyond 0.1 deg).
+
+With Cm2 as two 22 um plates (about 2 pF) the swap halves the outer capacitor instead. The same runs
+on the redrawn core read a phase margin of 14 to 28 deg in range -1, a fitted gain-bandwidth of 11 to
+19 MHz and a settling miss of 21 to 25%, so both entries still catch it. The nulling NMOS's gate at VSS
+is now planted too, because the step bench's ringing row sees what the phase margin could not: the
+output oscillates after a small step, with a swing of 42 to 57 times the step at the end of its hold.
 
 ## Behavioural model: distortion over frequency
 

@@ -640,3 +640,21 @@ A larger Cm1 cures the overshoot but lowers the gain-bandwidth, and the 100 kHz 
 input pair sets, grows as its square. Cm2 and the nulling resistance trade the inner margin against the
 overshoot with the distortion unmoved. The kept sizes leave the nulling NMOS at 1.99 kOhm at most (ss,
 1.62 V, 85 C) against the 2 kOhm of its stretch row.
+
+With the core extracted the same sizes read 12.0 dB of inner margin and 10.9% of overshoot at ff, 1.98 V,
+-40 C: the drawn core's wiring adds about 1 dB to the first and 3.5 points to the second. A ring at
+about 12 MHz rides on the first overshoot, the inner loop's own resonance moved down by the 100 pF, and
+a larger gm3 raises it. Runs of the openloop and step benches on the extracted core at that corner:
+
+| output devices | Cm2 plates | nulling NMOS | inner margin (dB) | 100 pF overshoot (%) | supply at tt / ff, -40 C (mA) |
+|---|---|---|---|---|---|
+| 20x the reference | 2 x 22 um | 3.2/0.5 um | 12.0 | 10.9 | 0.459 / 0.507 |
+| 20x | 2 x 21 um | 2.8/0.5 um | 11.3 | 8.4 | |
+| 20x | 2 x 20 um | 2.6/0.5 um | 10.4 | 6.1 | |
+| 22x | 2 x 21 um | 3.2/0.5 um | 11.1 | 6.1 | |
+| 23x (kept) | 2 x 22 um | 3.2/0.5 um | 12.2 | 7.3 | 0.511 / 0.566 |
+| 24x | 2 x 22 um | 3.2/0.5 um | 12.2 | 6.4 | 0.529 / 0.586 |
+
+The output devices are now 23 times the reference (160.54/0.35 and 129.49/0.5 um), drawn as 23 fingers
+of the reference's width. THD at 100 kHz in range -4 at ss, 1.62 V, 85 C reads -80.7 dBc with the core
+extracted at both 20x and 23x.

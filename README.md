@@ -231,11 +231,13 @@ step's ringing row catches. `signoff/core.toml` includes the locked
 `make layout` draws the core with the kit's Magic device generators (`layout/core.tcl`) into
 `build/layout/core.gds`, and `make plot` draws `doc/core_layout.png`. The input pair is common-centroid
 in two rows of single fingers inside its own deep n-well, whose p-well is tapped at TAIL; the source
-units sit in the centre as a cross-quad, with a dummy at each end of each row. The mirror load repeats
-the pattern in its n-well at VDD. Stage 2's diode and mirror are interdigitated, and stage 3's reference
-devices sit beside the devices that they copy, at the same finger width. The floating NMOS and its
-reference diode have p-well pockets at GN and REFN in a second deep n-well. Cm1 is four 24 x 24 um plates
-over stages 2 and 3, and Cm2 stands beside the output NMOS.
+units sit in the centre as a cross-quad, with a dummy at each end of each row. The lvt mirror load repeats
+the pattern in four rows in its n-well at VDD, and stage 2's two input composites are drawn the same way
+as a matched pair. Stage 2's diode and mirror are interdigitated, and stage 3's reference devices sit
+beside the devices that they copy, at the same finger width. The floating NMOS and its reference diode,
+each two segments, have p-well pockets at GN and REFN in a second deep n-well. Cm1 is four 24 x 24 um
+plates over stages 2 and 3, and Cm2, two 22 x 22 um plates, stands beside the output NMOS. The
+power-down switches and their inverter sit in the NMOS and PMOS groups.
 
 ![core layout](doc/core_layout.png)
 
@@ -246,12 +248,12 @@ Figures from the whole run `signoff run signoff/core.toml` of the commit that la
 
 | figure | limit | tt | ss, -40 C | ss, 85 C | ff, -40 C |
 |---|---|---|---|---|---|
-| open-loop DC gain, extracted core | >= 85 dB | 114.5 dB | 114.1 dB | 110.6 dB | 118.0 dB |
-| phase margin, range -1 (printed, judged in the driver) | >= 45 deg | 69.6 deg | 65.1 deg | 70.7 deg | 67.6 deg |
-| gain margin, range -1 (printed, judged in the driver) | >= 10 dB | 17.3 dB | 17.2 dB | 17.7 dB | 17.4 dB |
-| stage 2 gain v(GN)/v(OUT1) (printed, judged in the driver) | >= 35 dB | 43.4 dB | 43.8 dB | 40.7 dB | 45.9 dB |
+| open-loop DC gain, extracted core | >= 85 dB | 108.5 dB | 112.4 dB | 105.6 dB | 111.7 dB |
+| phase margin, range -1 (printed, judged in the driver) | >= 45 deg | 62.8 deg | 60.8 deg | 64.8 deg | 60.2 deg |
+| gain margin, range -1 (printed, judged in the driver) | >= 10 dB | 15.2 dB | 16.5 dB | 17.0 dB | 13.9 dB |
+| stage 2 gain v(GN)/v(OUT1) (printed, judged in the driver) | >= 35 dB | 41.7 dB | 43.8 dB | 39.9 dB | 43.5 dB |
 
-The core's bounding box is 13,050 um2 (own row: at most 25,000), and Magic finds 1.63 pF of wiring
+The core's bounding box is 17,712 um2 (own row: at most 25,000), and Magic finds 2.31 pF of wiring
 capacitance in it.
 
 ## The composite transistor

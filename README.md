@@ -184,7 +184,7 @@ runs of the transistors at that corner: the loop gain of range -4 for the gain a
 the polynomial, offset and current, a 1 V step for the slew, and THD at 100 kHz for the corner above which
 the output stage's Miller loops stop holding its distortion down. It then runs the range -4 settling
 case on the model and on the transistors and prints settle_err_pct, which the locked row model_settling
-holds to 15%. In the whole run it reads 2.8 to 3.3%. The design notes record how the model reached
+holds to 15%. In the whole run it reads 1.9 to 2.2%. The design notes record how the model reached
 this form.
 
 The beadriver datasheet is the user's guide to beadriver, with its figures over the corners,

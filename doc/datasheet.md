@@ -2,7 +2,7 @@
 
 beadriver drives a 12-bit SAR converter's sampling capacitor from a single-ended signal. It inverts the
 signal with a gain of -1 or -4, chosen by one logic pin, around a common-mode level that you supply, and
-it delivers 1 Vpp into 10 kOhm to VCM in parallel with 20 pF. It runs from 1.62 to 1.98 V between -40 and
+it delivers 1 Vpp into 10 kOhm to VCM in parallel with 20 pF. A second logic pin powers it down. It runs from 1.62 to 1.98 V between -40 and
 85 C on sky130, and is built from transistors throughout: a three-stage nested-Miller core with an input
 pair of composite transistors and a class-AB output, a res_high_po feedback chain and a transmission-gate
 range switch.
@@ -18,6 +18,7 @@ range switch.
 | VIN | input | signal; its input resistance is 20 kOhm in range -4 and 50 kOhm in range -1 |
 | VOUT | output | VCM - G (VIN - VCM), with G = 1 or 4 |
 | RANGE | input | logic level on VDD: 1 selects -4, 0 selects -1 |
+| EN | input | logic level on VDD: 1 on, 0 power-down |
 
 ## Operating conditions
 
@@ -37,7 +38,13 @@ Drive VIN from a source of 50 Ohm or less. The chain's input resistor is part of
 source resistance lowers it: the gain is -80 kOhm / (20 kOhm + Rs) in range -4 and -50 kOhm / (50 kOhm +
 Rs) in range -1. Hold VCM at mid-supply from a reference that can absorb the load's current, since the 10
 kOhm load returns to it. RANGE is a static logic input; after you change it, allow the range switching
-time below before you sample.
+time below before you sample. The driver holds a load of up to 100 pF, with the settling and overshoot
+given below.
+
+Pull EN low to power the driver down. The bias cell then diverts the reference current to VSS, so your
+reference source keeps its compliance, and every bias line and both output devices are held off. VOUT is
+then left to the resistor chain, which ties it to VIN. After EN rises, allow the wake-up time below
+before you sample.
 
 Every figure below comes from simulation of the transistors in ngspice with the kit's models, with the
 core drawn in Magic and extracted with its capacitances, and the bias cell, chain and range switch from
@@ -49,48 +56,56 @@ comes from the Verilog-A model of the core, fitted at the same corner.
 
 Conditions unless stated: the load, source, reference current and VCM of the operating conditions, a 1 V
 output step or a 1 Vpp output. Min and max are taken over the four locked corners, typ at tt. The figures
-come from the whole run `signoff run signoff/beadriver.toml` of commit 247d9bb (2026-12-25, 12:52 UTC).
-"Extracted" marks a figure simulated with the drawn core's extracted netlist, "model" one that comes from
-the Verilog-A model fitted in that run.
+come from the whole run `signoff run signoff/beadriver.toml` of commit c32812e (2026-12-25, 15:45 UTC),
+and the generated tables in the datasheet tables document hold every figure with its corner. "Extracted"
+marks a figure simulated with the drawn core's extracted netlist, "model" one that comes from the
+Verilog-A model fitted in that run.
 
 | parameter | conditions | min | typ | max | unit | from |
 |---|---|---|---|---|---|---|
-| open-loop DC gain | core loaded as in the driver | 110.6 | 114.5 | 118.0 | dB | extracted |
-| gain-bandwidth | fitted to the loop gain, range -4 | 4.63 | 5.97 | 8.05 | MHz | model fit to extracted |
-| unity-gain frequency of the loop | range -1 | 2.21 | 2.85 | 3.81 | MHz | extracted |
+| open-loop DC gain | core loaded as in the driver | 105.6 | 108.5 | 112.4 | dB | extracted |
+| gain-bandwidth | fitted to the loop gain, range -4 | 4.62 | 5.96 | 8.05 | MHz | model fit to extracted |
+| unity-gain frequency of the loop | range -1 | 2.19 | 2.83 | 3.80 | MHz | extracted |
 | unity-gain frequency of the loop | range -4 | 0.92 | 1.19 | 1.61 | MHz | extracted |
-| phase margin | range -1 | 65.1 | 69.6 | 70.7 | deg | extracted |
-| phase margin | range -4 | 78.3 | 81.2 | 81.4 | deg | extracted |
-| gain margin | range -1 | 17.2 | 17.3 | 17.7 | dB | extracted |
-| gain margin | range -4 | 21.7 | 22.6 | 22.9 | dB | extracted |
-| settling to 0.1% | range -4, 1 V step, worse edge | 0.64 | 0.85 | 1.07 | us | extracted |
-| slew rate, rising | range -4, 1 V step, 20 to 80% | 2.52 | 3.17 | 4.02 | V/us | extracted |
-| slew rate, falling | range -4, 1 V step, 20 to 80% | 2.52 | 3.09 | 3.88 | V/us | extracted |
-| THD, harmonics 2 to 5 | range -1, 1 Vpp, 10 kHz | -135.9 | -131.5 | -127.7 | dBc | extracted |
-| THD, harmonics 2 to 5 | range -4, 1 Vpp, 10 kHz | -127.2 | -123.3 | -119.4 | dBc | extracted |
-| THD, harmonics 2 to 5 | range -4, 1 Vpp, 100 kHz | -95.2 | -89.1 | -79.7 | dBc | extracted |
-| gain error, mean | range -4, against -80k / (20k + 50 Ohm) | -0.049 | 0.001 | 0.038 | % | extracted |
-| gain error, sigma | range -4, 30 mismatch samples | 0.049 | 0.050 | 0.050 | % | extracted |
-| gain error, mean -/+ 3 sigma | range -4, worst over the corners | -0.198 | | 0.186 | % | extracted |
-| input offset, mean | tt, 30 mismatch samples | | 0.25 | | mV | extracted |
-| input offset, sigma | tt, 30 mismatch samples | | 1.80 | | mV | extracted |
-| input offset, mean -/+ 3 sigma | tt | -5.16 | | 5.66 | mV | extracted |
-| supply current | no signal | 0.324 | 0.484 | 0.555 | mA | extracted |
-| output noise, 10 Hz to 1 MHz | range -4, estimate from .noise | 101.8 | 125.5 | 146.3 | uVrms | extracted |
-| PSRR, input-referred | range -1, 1 kHz | 55.9 | 69.0 | 71.5 | dB | extracted |
-| PSRR, input-referred | range -1, 100 kHz | 27.8 | 30.0 | 32.7 | dB | extracted |
-| PSRR, input-referred | range -4, 1 kHz | 60.0 | 73.0 | 75.5 | dB | extracted |
-| PSRR, input-referred | range -4, 100 kHz | 31.7 | 34.0 | 36.6 | dB | extracted |
-| output swing, DC | range -1, slope within 0.1% of the chain's | 1.59 | 1.78 | 1.96 | Vpp | extracted |
-| overload recovery to 0.1% | range -4, 3 us at 50% past a rail, worse rail | 0.87 | 1.09 | 1.35 | us | extracted |
-| range switching time to 0.1% | input at VCM - 0.1 V, worse direction | 0.58 | 0.79 | 1.02 | us | extracted |
-| model settling against transistors | range -4, as the settling row | 2.8 | 3.0 | 3.3 | % | model |
+| phase margin | range -1 | 60.2 | 62.8 | 64.8 | deg | extracted |
+| phase margin | range -4 | 76.3 | 78.3 | 78.8 | deg | extracted |
+| gain margin | range -1 | 13.9 | 15.2 | 17.0 | dB | extracted |
+| gain margin | range -4 | 19.2 | 20.0 | 21.1 | dB | extracted |
+| inner Miller loop, lower gain margin | range -1, output at VCM and 0.5 V either side | 12.2 | 14.5 | 19.0 | dB | extracted |
+| settling to 0.1% | range -4, 1 V step, worse edge | 0.60 | 0.80 | 1.02 | us | extracted |
+| settling to 1%, 100 pF load | range -1, 20 mV step | 0.17 | 0.22 | 0.27 | us | extracted |
+| overshoot, 100 pF load | range -1, 20 mV step | 2.0 | 2.2 | 7.8 | % | extracted |
+| slew rate, rising | range -4, 1 V step, 20 to 80% | 2.61 | 3.29 | 4.15 | V/us | extracted |
+| slew rate, falling | range -4, 1 V step, 20 to 80% | 2.60 | 3.19 | 3.97 | V/us | extracted |
+| THD, harmonics 2 to 5 | range -1, 1 Vpp, 10 kHz | -135.0 | -124.8 | -122.7 | dBc | extracted |
+| THD, harmonics 2 to 5 | range -4, 1 Vpp, 10 kHz | -126.7 | -117.0 | -114.9 | dBc | extracted |
+| THD, harmonics 2 to 5 | range -1, 1 Vpp, 100 kHz | -104.3 | -98.4 | -88.4 | dBc | extracted |
+| THD, harmonics 2 to 5 | range -4, 1 Vpp, 100 kHz | -96.8 | -90.9 | -80.7 | dBc | extracted |
+| gain error, mean | range -4, against -80k / (20k + 50 Ohm) | -0.052 | -0.001 | 0.035 | % | extracted |
+| gain error, sigma | range -4, 30 mismatch samples | 0.052 | 0.052 | 0.052 | % | extracted |
+| gain error, mean -/+ 3 sigma | range -4, worst over the corners | -0.208 | | 0.191 | % | extracted |
+| input offset, mean | tt, 30 mismatch samples | | -0.14 | | mV | extracted |
+| input offset, sigma | tt, 30 mismatch samples | | 1.86 | | mV | extracted |
+| input offset, mean -/+ 3 sigma | tt | -5.71 | | 5.42 | mV | extracted |
+| supply current | no signal | 0.383 | 0.506 | 0.560 | mA | extracted |
+| output stage quiescent current | over 1.62 to 1.98 V, from its 1.80 V value | 9.4 | 9.8 | 14.0 | % | extracted |
+| supply current, power-down | EN low | 0.0007 | 0.097 | 0.23 | uA | extracted |
+| wake-up time | EN rising to VOUT within 1 mV, range -4, VOUT at VCM + 0.5 V | 0.68 | 0.84 | 1.05 | us | extracted |
+| output noise, 10 Hz to 1 MHz | range -4, estimate from .noise | 99.7 | 124.2 | 145.4 | uVrms | extracted |
+| PSRR, input-referred | range -1, 1 kHz | 67.3 | 69.3 | 71.9 | dB | extracted |
+| PSRR, input-referred | range -1, 100 kHz | 27.7 | 30.0 | 32.6 | dB | extracted |
+| PSRR, input-referred | range -4, 1 kHz | 71.3 | 73.3 | 75.9 | dB | extracted |
+| PSRR, input-referred | range -4, 100 kHz | 31.7 | 33.9 | 36.6 | dB | extracted |
+| output swing, DC | range -1, slope within 0.1% of the chain's | 1.58 | 1.76 | 1.94 | Vpp | extracted |
+| overload recovery to 0.1% | range -4, 3 us at 50% past a rail, worse rail | 0.79 | 1.00 | 1.23 | us | extracted |
+| range switching time to 0.1% | input at VCM - 0.1 V, worse direction | 0.53 | 0.73 | 0.96 | us | extracted |
+| model settling against transistors | range -4, as the settling row | 1.9 | 2.0 | 2.2 | % | model |
 
-The supply current at each corner is 0.484 mA at tt, 0.324 mA at ss, 1.62 V, -40 C, 0.419 mA at ss,
-1.62 V, 85 C and 0.555 mA at ff, 1.98 V, -40 C. The gain error's mean and sigma over 30 samples at each
-corner are 0.001 and 0.050% at tt, 0.025 and 0.050% at ss, -40 C, 0.038 and 0.049% at ss, 85 C, and
--0.049 and 0.050% at ff, -40 C. The input offset is stated at typical, as the specification states it.
-The DC output swing reaches within 8 to 14 mV of either rail, because at DC the loop's gain still
+The supply current at each corner is 0.506 mA at tt, 0.383 mA at ss, 1.62 V, -40 C, 0.453 mA at ss,
+1.62 V, 85 C and 0.560 mA at ff, 1.98 V, -40 C. The gain error's mean and sigma over 30 samples at each
+corner are -0.001 and 0.052% at tt, 0.023 and 0.052% at ss, -40 C, 0.035 and 0.052% at ss, 85 C, and
+-0.052 and 0.052% at ff, -40 C. The input offset is stated at typical, as the specification states it.
+The DC output swing reaches within 10 to 19 mV of either rail, because at DC the loop's gain still
 holds the transfer where the output devices leave saturation. At speed, plan on the 1 Vpp that the
 distortion figures are given for. The PSRR is the gain from VIN over the gain from VDD, with VCM held
 clean.
@@ -125,8 +140,8 @@ where 12-bit linearity matters. These curves come from `make thd-sweep`, run at 
 ## The behavioural model
 
 `make model` compiles `models/beadriver.va` with OpenVAF. The model stands in for the core (ports VDD,
-VSS, INP, INN, VOUT, with NBIAS, NCAS and PBIAS left to the bias cell) inside the real chain, switch and
-load. It holds an open-loop gain with a dominant pole, a non-dominant complex pair and one real pole
+VSS, INP, INN, VOUT, with NBIAS, NCAS, PBIAS and PD left to the bias cell, and GN and the Cm2 branch's
+end held by a resistor) inside the real chain, switch and load. It holds an open-loop gain with a dominant pole, a non-dominant complex pair and one real pole
 above, slew limits in both directions with a fitted knee, the output stage's second and third order terms
 about mid-supply, an input offset and the core's supply current. The model bench fits every parameter at
 a corner from runs of the transistors at that corner: the loop gain for the gain and poles, a DC sweep
@@ -134,14 +149,15 @@ for the polynomial, offset and current, a large step for the slew, and the THD a
 above which the output stage's Miller loops stop suppressing its distortion. To use the model, run
 `signoff sim signoff/beadriver.toml model --corner CORNER` and take the `.model` card it writes
 (core_model.spice in the bench's run folder). Its settling time in range -4 matches the transistors'
-within 3.3% at every locked corner.
+within 2.2% at every locked corner. The model has no power-down: it stands for the core with EN high.
 
 ## Layout
 
-The core (the three stages, Cm1, Cm2 and the nulling NMOS) is drawn in Magic and measures 13,050 um2. The
-input pair is common-centroid in two rows inside its own deep n-well, Cm1 is four 24 x 24 um plates over
-stages 2 and 3, and Cm2 stands beside the output NMOS. The bias cell, chain and range switch are not
-drawn yet.
+The core (the three stages, Cm1, Cm2, the nulling NMOS and the power-down switches) is drawn in Magic
+and measures 17,712 um2. The input pair is common-centroid in two rows inside its own deep n-well, the
+lvt mirror load in four rows beside it, Cm1 is four 24 x 24 um plates over stages 2 and 3, and Cm2, two
+22 x 22 um plates, stands beside the output NMOS. The bias cell, chain and range switch are not drawn
+yet.
 
 ![core layout](core_layout.png)
 

@@ -69,15 +69,6 @@ Xreplica_bias_m5 cassink_d cassink_g cassink_s 0 sky130_fd_pr__nfet_01v8 L=1 W=3
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
 
-* bias M7, the p cascode of PBIAS
-Ecassource_g cassource_g 0 xdut.x1.pcas 0 1
-Ecassource_d cassource_d 0 xdut.x1.pbias 0 1
-Ecassource_s cassource_s 0 xdut.x1.xbias.source 0 1
-Ecassource_b cassource_b 0 vdd 0 1
-Xreplica_bias_m7 cassource_d cassource_g cassource_s cassource_b sky130_fd_pr__pfet_01v8_lvt L=1 W=19.04 nf=1
-+ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-+ sa=0 sb=0 sd=0
-
 * stage1 pair composites
 * A whole copy of each pair composite (three drain units, one source unit), held at the core's drain,
 * gate and common source. The copy's inner node settles where the composite's does, so the drain units'
@@ -136,13 +127,9 @@ echo "headroom_tail_mv = $&headroom_tail_mv"
 * bias cascodes, the least room over Vds,sat
 let room_m2 = v(iref) - v(xdut.x1.xbias.reference) - @m.xreplica_bias_m2.msky130_fd_pr__nfet_01v8[vdsat]
 let room_m5 = v(xdut.x1.pbias) - v(xdut.x1.xbias.sink) - @m.xreplica_bias_m5.msky130_fd_pr__nfet_01v8[vdsat]
-let room_m7 = v(xdut.x1.xbias.source) - v(xdut.x1.pbias) - abs(@m.xreplica_bias_m7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let headroom_bias_mv = 1000 * room_m2
 if room_m5 < room_m2
   let headroom_bias_mv = 1000 * room_m5
-end
-if 1000 * room_m7 < headroom_bias_mv
-  let headroom_bias_mv = 1000 * room_m7
 end
 echo "headroom_bias_mv = $&headroom_bias_mv"
 

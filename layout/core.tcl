@@ -283,8 +283,9 @@ array set size {
     local2   {pfet_01v8 63.75 2 4}
     input2   {pfet_01v8_lvt 16.72 0.8 2}
     mz       {nfet_01v8_lvt 3.2 0.5 1}
-    gnoff    {nfet_01v8 2 0.5 1}
-    invn     {nfet_01v8 2 0.5 1}
+    gnoff    {nfet_01v8 3 0.5 1}
+    invn     {nfet_01v8 3 0.5 1}
+    biasnoff {nfet_01v8 3 0.5 1}
     invp     {pfet_01v8 2 0.5 1}
     gpoff    {pfet_01v8 2 0.5 1}
     biaspoff {pfet_01v8 2 0.5 1}
@@ -422,7 +423,7 @@ foreach specs {
     {{diode2 VSS SIGNAL SIGNAL 1} {mirror2 VSS GN SIGNAL 0} {mirror2 VSS GN SIGNAL 0} {diode2 VSS SIGNAL SIGNAL 1}}
     {{refn1 VSS REFN REFN 1} {outn VSS VOUT GN 0}}
     {{mz INNER Z VDD 0}}
-    {{gnoff VSS GN PD 0} {invn VSS ENL PD 0}}
+    {{gnoff VSS GN PD 0} {invn VSS ENL PD 0} {biasnoff VSS BIASN PD 0}}
 } {
     set b [band $BX $y $specs]
     lappend nbands $b

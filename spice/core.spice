@@ -26,19 +26,21 @@ XMZ Z VDD INNER VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=3.2 nf=1
 + ad=0.928 as=0.928 pd=6.98 ps=6.98 nrd=0.09063 nrs=0.09063 sa=0 sb=0 sd=0 mult=1 m=1
 
 * power-down
-* With PD high both output devices and the floating PMOS are held off, and OUT1 is held high so
+* With PD high both output devices and the floating pair are held off, and OUT1 is held high so
 * that stage2's input device carries no current while stage1 has no tail.
 XMINVP ENL PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMINVN ENL PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMINVN ENL PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 mult=1 m=1
 XMGPOFF GP ENL VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XMBIASPOFF BIASP ENL VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XMOUT1OFF OUT1 ENL VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMGNOFF GN PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMGNOFF GN PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 mult=1 m=1
+XMBIASNOFF BIASN PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 mult=1 m=1
 
 .ends core

@@ -25,7 +25,7 @@ SIZE = re.compile(r"\b([WLm])=(\S+)")
 # Core devices that each bench copies
 EXPECTED = {
     "dc": {("stage3", "MSINK"), ("stage3", "MSOURCE"), ("stage1", "M1"), ("stage3", "MOUTP"), ("core", "MZ"),
-           ("bias", "M2"), ("bias", "M5"), ("bias", "M7"),
+           ("bias", "M2"), ("bias", "M5"),
            *((("comp_n", unit, composite) for unit in ("M1", "M2", "M3", "M4") for composite in ("XN1", "XN2")))},
     "settle": {("stage3", "MFLOATPS"), ("stage3", "MFLOATPD"), ("stage3", "MFLOATNS"), ("stage3", "MFLOATND")},
     "iq": {("stage3", "MOUTP")},

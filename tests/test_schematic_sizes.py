@@ -168,7 +168,7 @@ def test_spice_level_parses():
     print("the core's SPICE devices parse")
     drawn = {d.name: d for d in spice_devices(SPICE / "core.spice")}
     assert set(drawn) == {"C1A", "C1B", "C1C", "C1D", "C2A", "C2B", "MZ", "MINVP", "MINVN", "MGPOFF",
-                          "MBIASPOFF", "MOUT1OFF", "MGNOFF"}
+                          "MBIASPOFF", "MOUT1OFF", "MGNOFF", "MBIASNOFF"}
     assert drawn["MZ"].model == "nfet_01v8_lvt"
 
 

@@ -50,10 +50,10 @@ N 180 -320 420 -320 {lab=IREF}
 N 420 -320 420 -180 {lab=IREF}
 T {IREF to VSS while EN is low} 440 -170 0 0 0.2 0.2 {}
 T {PCAS} 640 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -450 0 0 {name=M12 L=1 W=1.13 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -450 0 0 {name=M12 L=1 W=4.76 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -480 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 720 -450 0 1 {name=l12 lab=VDD}
-T {PCAS diode, unit Vsd 220 mV} 740 -470 0 0 0.2 0.2 {}
+T {PCAS diode, p unit} 740 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -150 0 0 {name=M3 L=1 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -150 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 720 -120 0 1 {name=l14 lab=VSS}
@@ -77,11 +77,7 @@ T {PBIAS} 1100 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -450 0 0 {name=M6 L=1 W=4.76 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -480 0 1 {name=l20 lab=VDD}
 C {lab_pin.sym} 1220 -450 0 1 {name=l21 lab=VDD}
-T {p unit, lvt, Vp-Vs 0.1 V at 10 uA} 1240 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -360 0 0 {name=M7 L=1 W=19.04 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 -360 0 1 {name=l22 lab=VDD}
-C {lab_pin.sym} 1180 -360 0 0 {name=l23 lab=PCAS}
-T {p cascode, lvt, 4 units wide} 1240 -380 0 0 0.2 0.2 {}
+T {p diode, lvt, Vp-Vs 0.1 V at 10 uA; no cascode, whose room its short Vsg leaves too little of when hot} 1240 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=M5 L=1 W=3.36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -150 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 1180 -150 0 0 {name=l25 lab=NCAS}
@@ -96,8 +92,7 @@ C {lab_pin.sym} 1380 -320 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 1380 -290 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 1340 -290 0 0 {name=l31 lab=EN}
 T {to VDD while EN is low} 1400 -310 0 0 0.2 0.2 {}
-N 1220 -420 1220 -390 {lab=SOURCE}
-N 1220 -330 1220 -240 {lab=PBIAS}
+N 1220 -420 1220 -240 {lab=PBIAS}
 N 1220 -240 1220 -180 {lab=PBIAS}
 N 1220 -120 1220 -90 {lab=SINK}
 N 1220 -30 1220 0 {lab=VSS}
@@ -109,7 +104,7 @@ N 1380 -260 1380 -240 {lab=PBIAS}
 N 1380 -240 1440 -240 {lab=PBIAS}
 C {lab_pin.sym} 1440 -240 0 1 {name=l32 lab=PBIAS}
 T {NCAS} 1600 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -450 0 0 {name=M13 L=1 W=1.13 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -450 0 0 {name=M13 L=1 W=4.76 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 -480 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 1720 -450 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 1680 -450 0 0 {name=l35 lab=PCAS}
@@ -169,7 +164,6 @@ N 2340 -330 2380 -330 {lab=EN}
 N 2280 -390 2340 -390 {lab=EN}
 C {lab_pin.sym} 2280 -390 0 0 {name=l50 lab=EN}
 C {lab_wire.sym} 180 -105 0 0 {name=l51 lab=REFERENCE}
-C {lab_wire.sym} 1220 -405 0 0 {name=l52 lab=SOURCE}
 C {lab_wire.sym} 1220 -105 0 0 {name=l53 lab=SINK}
 C {lab_wire.sym} 1720 -265 0 0 {name=l54 lab=DIODE_1}
 C {lab_wire.sym} 1720 -175 0 0 {name=l55 lab=DIODE_2}

@@ -14,15 +14,15 @@ UNIT_OFFSET_V = 0.1
 NMOS = "nfet_01v8"
 PMOS = "pfet_01v8"
 
-# PBIAS diode in lvt: a regular one sits 1.36 V under VDD at ss, 1.62 V, -40 C, which
-# leaves its cascoded sink 42 mV for its cascode. Every PBIAS mirror copies it in lvt.
+# PBIAS diode in lvt and without a cascode: a regular one sits 1.36 V under VDD at ss, 1.62 V,
+# -40 C, which leaves its cascoded sink 42 mV for its cascode, while the lvt diode's Vsg falls to
+# 0.54 V at fs, 1.62 V, 85 C, too little to share with a p cascode. Every PBIAS mirror copies it in lvt.
 PBIAS_MODEL = "pfet_01v8_lvt"
 
-# Cascodes above the units. The p-channel cascode is low-threshold: a regular one above
-# a unit needs its gate below VSS at ss, 1.62 V, -40 C. Both are wider than the unit,
-# so their lower Vds,sat leaves room for the unit within 0.45 V of the rail.
-CASCODE_MODEL = {NMOS: "nfet_01v8", PMOS: "pfet_01v8_lvt"}
-CASCODE_UNITS = {NMOS: 2, PMOS: 4}
+# Cascodes above the n units, wider than the unit, so their lower Vds,sat leaves room for
+# the unit within 0.45 V of the rail
+CASCODE_MODEL = {NMOS: "nfet_01v8"}
+CASCODE_UNITS = {NMOS: 2}
 
 # Drain of a unit under its cascode, by the ACM relations. The kit's models put it about
 # 110 mV higher, which gives Vds,sat + 50 mV at every corner and still leaves a cascoded
@@ -56,8 +56,7 @@ def unit_width(model):
 
 
 def cascode_width(unit_model):
-    unit = PBIAS_MODEL if unit_model == PMOS else unit_model
-    return acm.snap(CASCODE_UNITS[unit_model] * unit_width(unit))
+    return acm.snap(CASCODE_UNITS[unit_model] * unit_width(unit_model))
 
 
 def cascode_diode_level(unit_model):
@@ -85,7 +84,6 @@ def devices():
     unit_n = unit_width(NMOS)
     unit_p = unit_width(PBIAS_MODEL)
     cascode_n = cascode_width(NMOS)
-    cascode_p = cascode_width(PMOS)
     unit = UNIT_LENGTH_UM
     found = [
         Device(CELL, "R1", ISOLATION_MODEL, ISOLATION_WIDTH_UM, ISOLATION_LENGTH_UM,
@@ -97,25 +95,21 @@ def devices():
         Device(CELL, "M4", NMOS, unit_n, unit, "n unit"),
         Device(CELL, "M5", CASCODE_MODEL[NMOS], cascode_n, unit,
                f"n cascode, {CASCODE_UNITS[NMOS]} units wide"),
-        Device(CELL, "M6", PBIAS_MODEL, unit_p, unit, "p unit, lvt, Vp-Vs 0.1 V at 10 uA"),
-        Device(CELL, "M7", CASCODE_MODEL[PMOS], cascode_p, unit,
-               f"p cascode, lvt, {CASCODE_UNITS[PMOS]} units wide"),
+        Device(CELL, "M6", PBIAS_MODEL, unit_p, unit, "p diode, lvt, Vp-Vs 0.1 V at 10 uA, no cascode"),
     ]
 
-    # cascode gate diodes, then the copy of the PCAS diode that feeds NCAS
-    drop = f"{CASCODE_DROP_V * 1000:.0f} mV"
-    stacks = [
-        (NMOS, f"NCAS diode, unit Vds {drop}"),
-        (PMOS, f"PCAS diode, unit Vsd {drop}"),
-        (PMOS, "copy of PCAS diode, feeds NCAS"),
-    ]
+    # NCAS gate diode, then the PCAS diode and its copy that feeds NCAS
+    reason = f"NCAS diode, unit Vds {CASCODE_DROP_V * 1000:.0f} mV"
+    series, width = cascode_diode(NMOS)
     number = 8
-    for unit_model, reason in stacks:
-        series, width = cascode_diode(unit_model)
-        for place in range(series):
-            note = reason if series == 1 else f"{reason}, {place + 1} of {series} in series"
-            found.append(Device(CELL, f"M{number}", CASCODE_MODEL[unit_model], width, unit, note))
-            number += 1
+    for place in range(series):
+        note = reason if series == 1 else f"{reason}, {place + 1} of {series} in series"
+        found.append(Device(CELL, f"M{number}", CASCODE_MODEL[NMOS], width, unit, note))
+        number += 1
+    found += [
+        Device(CELL, f"M{number}", PBIAS_MODEL, unit_p, unit, "PCAS diode, p unit"),
+        Device(CELL, f"M{number + 1}", PBIAS_MODEL, unit_p, unit, "copy of PCAS diode, feeds NCAS"),
+    ]
 
     # power-down
     switch = SWITCH_WIDTH_UM

@@ -17,8 +17,10 @@ MILLER_INNER_PLATES = "AB"
 NULLING_WIDTH_UM = 3.2
 NULLING_LENGTH_UM = 0.5
 
-# Power-down: switches of one size at L = 0.5 um, and a local inverter that makes the enable from PD
+# Power-down: switches at L = 0.5 um, and a local inverter that makes the enable from PD. The
+# n-channel ones are 3 um wide, so that the drawing's three buses fit over each.
 SWITCH_WIDTH_UM = 2.0
+SWITCH_N_WIDTH_UM = 3.0
 SWITCH_LENGTH_UM = 0.5
 
 
@@ -39,9 +41,10 @@ def power_down():
     switch, short = SWITCH_WIDTH_UM, SWITCH_LENGTH_UM
     return [
         Device(CELL, "MINVP", "pfet_01v8", switch, short, "PD inverter"),
-        Device(CELL, "MINVN", "nfet_01v8", switch, short, "PD inverter"),
+        Device(CELL, "MINVN", "nfet_01v8", SWITCH_N_WIDTH_UM, short, "PD inverter"),
         Device(CELL, "MGPOFF", "pfet_01v8", switch, short, "GP to VDD: output PMOS off"),
         Device(CELL, "MBIASPOFF", "pfet_01v8", switch, short, "BIASP to VDD: floating PMOS off"),
         Device(CELL, "MOUT1OFF", "pfet_01v8", switch, short, "OUT1 to VDD: stage2 input off"),
-        Device(CELL, "MGNOFF", "nfet_01v8", switch, short, "GN to VSS: output NMOS off"),
+        Device(CELL, "MGNOFF", "nfet_01v8", SWITCH_N_WIDTH_UM, short, "GN to VSS: output NMOS off"),
+        Device(CELL, "MBIASNOFF", "nfet_01v8", SWITCH_N_WIDTH_UM, short, "BIASN to VSS: floating NMOS off"),
     ]

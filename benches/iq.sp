@@ -14,7 +14,7 @@ Eoutp_g outp_g 0 xdut.x1.xcore.gp 0 1
 Eoutp_d outp_d 0 vout 0 1
 Eoutp_s outp_supply 0 vdd 0 1
 Voutp outp_supply outp_s 0
-Xreplica_stage3_moutp outp_d outp_g outp_s outp_s sky130_fd_pr__pfet_01v8_lvt L=0.35 W=160.54 nf=1
+Xreplica_stage3_moutp outp_d outp_g outp_s outp_s sky130_fd_pr__pfet_01v8_lvt L=0.35 W=174.5 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
 

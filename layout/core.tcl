@@ -293,14 +293,14 @@ array set size {
 }
 # Stage 3
 array set size {
-    outp     {pfet_01v8_lvt 160.54 0.35 23}
+    outp     {pfet_01v8_lvt 174.5 0.35 25}
     refp1    {pfet_01v8_lvt 6.98 0.35 1}
     refp2s   {pfet_01v8_lvt 27.92 0.35 4}
     refp2d   {pfet_01v8_lvt 27.92 0.35 4}
     floatps  {pfet_01v8_lvt 55.84 0.35 8}
     floatpd  {pfet_01v8_lvt 55.84 0.35 8}
     source3  {pfet_01v8_lvt 4.76 1 1}
-    outn     {nfet_01v8_lvt 129.49 0.5 23}
+    outn     {nfet_01v8_lvt 140.75 0.5 25}
     refn1    {nfet_01v8_lvt 5.63 0.5 1}
     refn2s   {nfet_01v8_lvt 11.26 0.5 2}
     refn2d   {nfet_01v8_lvt 11.26 0.5 2}

@@ -339,7 +339,7 @@ def test_stage3_stacks_are_two_equal_segments():
 
 
 def test_stage3_translinear_ratios():
-    print("output 23x, floating 2x its diode, stacks at twice the width of one device")
+    print("output 25x, floating 2x its diode, stacks at twice the width of one device")
     sizes = stage3_sizes()
     assert sizes["MOUTP"].w == pytest.approx(stage3.OUTPUT_RATIO * sizes["MREFP1"].w, abs=0.01)
     assert sizes["MOUTN"].w == pytest.approx(stage3.OUTPUT_RATIO * sizes["MREFN1"].w, abs=0.01)

@@ -136,8 +136,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -120 0 0 {name=MFLOATPS L=0.35 W=55.84 nf=1
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MFLOATPD L=0.35 W=55.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -120 0 0 {name=MFLOATND L=0.5 W=22.52 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 0 0 0 {name=MFLOATNS L=0.5 W=22.52 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -480 0 0 {name=MOUTP L=0.35 W=160.54 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 440 0 0 {name=MOUTN L=0.5 W=129.49 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -480 0 0 {name=MOUTP L=0.35 W=174.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 440 0 0 {name=MOUTN L=0.5 W=140.75 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -480 0 0 {name=MSOURCE L=1 W=4.76 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 -300 0 0 {name=MREFN2D L=0.5 W=11.26 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 -180 0 0 {name=MREFN2S L=0.5 W=11.26 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -168,8 +168,8 @@ T {2x its diode, i_f 2.5, well at GP, drain segment of 2} 70 -12 0 0 0.15 0.15 {
 T {2x the reference, p-well at GN, drain segment of 2} 490 -132 0 0 0.15 0.15 {}
 T {2x the reference, p-well at GN, source segment of 2} 490 -12 0 0 0.15 0.15 {}
 T {Push-pull output} 760 -720 0 0 0.3 0.3 {}
-T {23x the reference: quiescent current} 910 -492 0 0 0.15 0.15 {}
-T {23x the reference: quiescent current} 910 428 0 0 0.15 0.15 {}
+T {25x the reference: quiescent current} 910 -492 0 0 0.15 0.15 {}
+T {25x the reference: quiescent current} 910 428 0 0 0.15 0.15 {}
 T {NMOS reference stack} 1180 -720 0 0 0.3 0.3 {}
 T {one p unit, copies PBIAS} 1330 -492 0 0 0.15 0.15 {}
 T {matches the floating device, drain segment of 2} 1330 -312 0 0 0.15 0.15 {}

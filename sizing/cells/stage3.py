@@ -22,11 +22,11 @@ N_LEVEL = acm.inversion_level(0.0)
 # -40 C.
 P_FLOATING_WIDENING = 2
 
-# Floating devices carry twice, output devices 23 times the reference current. Three units above the
+# Floating devices carry twice, output devices 25 times the reference current. Five units above the
 # first twenty raise gm3, which keeps the 100 pF step's overshoot within 10% at ff, 1.98 V, -40 C with
 # the core extracted.
 FLOATING_RATIO = 2
-OUTPUT_RATIO = 23
+OUTPUT_RATIO = 25
 
 # Each floating device and its reference diode is a stack of segments in series on one gate,
 # each segment at the output device's length and as many times wider as there are segments,

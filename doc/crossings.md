@@ -1,6 +1,6 @@
 # Crossings
 
-Made by `make crossings` on 2026-12-25 15:52 UTC at commit c32812e.
+Made by `make crossings` on 2026-12-25 16:03 UTC at commit 8e381dd.
 Each bench ran once at every corner of `crossings/beadriver.toml`. Below each command is what signoff
 printed, unedited, failures included.
 
@@ -55,26 +55,26 @@ exit status 0
 
 ```
 $ signoff sim crossings/beadriver.toml dc --corner ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,tt_cold,tt_hot,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,sf_low_cold,sf_low_hot,fs_low_cold,fs_low_hot --samples 0 -j 7 --out build/crossings/dc
-dc ss_high_cold: vos_mv=0.035307, margin_refp_mv=530.22, margin_refn_mv=499.19, iq_out_ua=325.26, headroom_tail_mv=245.27, headroom_bias_mv=418.57, headroom_drain_mv=710.91, out1_level_mv=4.1183, err_m4_pct=0.022743, rz_max_kohm=0.71483, err_m1_pct=0.008355
-dc ss_high_hot: vos_mv=0.023455, margin_refp_mv=878.43, margin_refn_mv=553.66, iq_out_ua=381.51, headroom_tail_mv=247.32, headroom_bias_mv=206.86, headroom_drain_mv=820.46, out1_level_mv=2.3425, err_m4_pct=0.035019, rz_max_kohm=1.1313, err_m1_pct=0.013523
-dc ff_low_cold: vos_mv=0.020739, margin_refp_mv=565.42, margin_refn_mv=216.14, iq_out_ua=327.68, headroom_tail_mv=118.09, headroom_bias_mv=333.7, headroom_drain_mv=663.71, out1_level_mv=2.2374, err_m4_pct=-0.053311, rz_max_kohm=1.0958, err_m1_pct=-0.020889
-dc ff_low_hot: vos_mv=0.0036582, margin_refp_mv=896.92, margin_refn_mv=269.97, iq_out_ua=419.5, headroom_tail_mv=122.56, headroom_bias_mv=39.616, headroom_drain_mv=772.26, out1_level_mv=0.28498, err_m4_pct=-0.039248, rz_max_kohm=1.5336, err_m1_pct=-0.015235
-dc tt_cold: vos_mv=0.026814, margin_refp_mv=548.95, margin_refn_mv=358.49, iq_out_ua=324.91, headroom_tail_mv=181.74, headroom_bias_mv=413.59, headroom_drain_mv=687.67, out1_level_mv=3.011, err_m4_pct=-0.0087345, rz_max_kohm=0.84522, err_m1_pct=-0.0024621
-dc tt_hot: vos_mv=0.012545, margin_refp_mv=890.75, margin_refn_mv=412.58, iq_out_ua=394.13, headroom_tail_mv=185.17, headroom_bias_mv=124.22, headroom_drain_mv=796.7, out1_level_mv=1.1552, err_m4_pct=0.004409, rz_max_kohm=1.2762, err_m1_pct=0.0019115
-dc ss_cold_low_rc: vos_mv=0.031071, margin_refp_mv=175.53, margin_refn_mv=145.77, iq_out_ua=249.34, headroom_tail_mv=66.597, headroom_bias_mv=292.65, headroom_drain_mv=533.77, out1_level_mv=3.5285, err_m4_pct=-0.053931, rz_max_kohm=1.5665, err_m1_pct=-0.021189
-dc ss_hot_low_rc: vos_mv=0.0035757, margin_refp_mv=520.04, margin_refn_mv=199.67, iq_out_ua=318.02, headroom_tail_mv=67.956, headroom_bias_mv=212.5, headroom_drain_mv=643.22, out1_level_mv=0.34896, err_m4_pct=-0.037167, rz_max_kohm=1.9911, err_m1_pct=-0.014866
-dc ff_cold_high_rc: vos_mv=0.017204, margin_refp_mv=922.44, margin_refn_mv=571.2, iq_out_ua=402.81, headroom_tail_mv=297.37, headroom_bias_mv=328.2, headroom_drain_mv=841.27, out1_level_mv=1.9039, err_m4_pct=0.023083, rz_max_kohm=0.5815, err_m1_pct=0.0097092
-dc sf_low_cold: vos_mv=0.012764, margin_refp_mv=91.07, margin_refn_mv=269.63, iq_out_ua=254.83, headroom_tail_mv=122.93, headroom_bias_mv=256.21, headroom_drain_mv=431.92, out1_level_mv=1.4348, err_m4_pct=-0.0087266, rz_max_kohm=1.0078, err_m1_pct=-0.0028478
-dc sf_low_hot: vos_mv=-0.018091, margin_refp_mv=440.21, margin_refn_mv=327.12, iq_out_ua=322.61, headroom_tail_mv=126.79, headroom_bias_mv=227.93, headroom_drain_mv=540.66, out1_level_mv=-1.7866, err_m4_pct=0.0047915, rz_max_kohm=1.4448, err_m1_pct=0.0021669
-dc fs_low_cold: vos_mv=0.042213, margin_refp_mv=655.85, margin_refn_mv=88.525, iq_out_ua=320.7, headroom_tail_mv=61.685, headroom_bias_mv=255.7, headroom_drain_mv=768.85, out1_level_mv=4.6063, err_m4_pct=-0.0084968, rz_max_kohm=1.8137, err_m1_pct=-0.0026864
-dc fs_low_hot: vos_mv=0.050049, margin_refp_mv=975.5, margin_refn_mv=137.95, iq_out_ua=430.46, headroom_tail_mv=63.71, headroom_bias_mv=-39.89, headroom_drain_mv=876.51, out1_level_mv=3.1511, err_m4_pct=3.705e-05, rz_max_kohm=2.2094, err_m1_pct=-2.9396e-06
-row class_ab_margin_p, missed on the schematic: 91.0698 mV (at least 100) at sf_low_cold; 13 values from 91.07 to 975.5, 1 outside
-row class_ab_margin_n, missed on the schematic: 88.5246 mV (at least 100) at fs_low_cold; 13 values from 88.525 to 571.2, 1 outside
-row output_quiescent, met on the schematic: 249.338 uA (at least 185) at ss_cold_low_rc; 13 values from 249.34 to 430.46
-row nulling_resistance, missed on the schematic: 2.20943 kOhm (at most 2) at fs_low_hot; 13 values from 0.5815 to 2.2094, 1 outside
-row tail_headroom, met on the schematic: 61.6846 mV (at least 50) at fs_low_cold; 13 values from 61.685 to 297.37
-row drain_headroom, met on the schematic: 431.922 mV (at least 100) at sf_low_cold; 13 values from 431.92 to 876.51
-row bias_headroom, missed on the schematic: -39.8901 mV (at least 50) at fs_low_hot; 13 values from -39.89 to 418.57, 2 outside
+dc ss_high_cold: vos_mv=0.036287, margin_refp_mv=530.57, margin_refn_mv=522.1, iq_out_ua=297.93, headroom_tail_mv=245.47, headroom_bias_mv=411.76, headroom_drain_mv=710.97, out1_level_mv=4.2333, err_m4_pct=0.022129, rz_max_kohm=0.7112, err_m1_pct=0.0099638
+dc ss_high_hot: vos_mv=0.025665, margin_refp_mv=879.19, margin_refn_mv=570.81, iq_out_ua=366.14, headroom_tail_mv=247.78, headroom_bias_mv=215.06, headroom_drain_mv=820.59, out1_level_mv=2.5638, err_m4_pct=0.034834, rz_max_kohm=1.1282, err_m1_pct=0.014615
+dc ff_low_cold: vos_mv=0.023042, margin_refp_mv=566.1, margin_refn_mv=236.97, iq_out_ua=306.64, headroom_tail_mv=118.46, headroom_bias_mv=400.92, headroom_drain_mv=663.83, out1_level_mv=2.4861, err_m4_pct=-0.052235, rz_max_kohm=1.0881, err_m1_pct=-0.021808
+dc ff_low_hot: vos_mv=0.012723, margin_refp_mv=898.99, margin_refn_mv=284.66, iq_out_ua=407.67, headroom_tail_mv=123.77, headroom_bias_mv=214.21, headroom_drain_mv=772.64, out1_level_mv=0.99526, err_m4_pct=-0.038787, rz_max_kohm=1.5285, err_m1_pct=-0.014923
+dc tt_cold: vos_mv=0.028107, margin_refp_mv=549.37, margin_refn_mv=380.44, iq_out_ua=300.59, headroom_tail_mv=181.97, headroom_bias_mv=406.27, headroom_drain_mv=687.74, out1_level_mv=3.1565, err_m4_pct=-0.0082865, rz_max_kohm=0.84025, err_m1_pct=-0.0029788
+dc tt_hot: vos_mv=0.016397, margin_refp_mv=891.88, margin_refn_mv=428.66, iq_out_ua=380.49, headroom_tail_mv=185.84, headroom_bias_mv=213.62, headroom_drain_mv=796.91, out1_level_mv=1.5107, err_m4_pct=0.0044276, rz_max_kohm=1.2725, err_m1_pct=0.0023357
+dc ss_cold_low_rc: vos_mv=0.033071, margin_refp_mv=176.16, margin_refn_mv=168.94, iq_out_ua=225.9, headroom_tail_mv=66.958, headroom_bias_mv=297.32, headroom_drain_mv=533.87, out1_level_mv=3.7566, err_m4_pct=-0.053932, rz_max_kohm=1.546, err_m1_pct=-0.021992
+dc ss_hot_low_rc: vos_mv=0.011026, margin_refp_mv=522.27, margin_refn_mv=217.17, iq_out_ua=303.6, headroom_tail_mv=69.283, headroom_bias_mv=240, headroom_drain_mv=643.59, out1_level_mv=1.0823, err_m4_pct=-0.03691, rz_max_kohm=1.9791, err_m1_pct=-0.015891
+dc ff_cold_high_rc: vos_mv=0.018629, margin_refp_mv=922.9, margin_refn_mv=591.53, iq_out_ua=380.05, headroom_tail_mv=297.62, headroom_bias_mv=386.35, headroom_drain_mv=841.36, out1_level_mv=2.0618, err_m4_pct=0.023454, rz_max_kohm=0.57976, err_m1_pct=0.0091424
+dc sf_low_cold: vos_mv=0.014188, margin_refp_mv=91.518, margin_refn_mv=295.59, iq_out_ua=225.2, headroom_tail_mv=123.2, headroom_bias_mv=265.7, headroom_drain_mv=432, out1_level_mv=1.5952, err_m4_pct=-0.0083738, rz_max_kohm=0.99682, err_m1_pct=-0.0034231
+dc sf_low_hot: vos_mv=-0.013447, margin_refp_mv=441.81, margin_refn_mv=347.45, iq_out_ua=304.52, headroom_tail_mv=127.77, headroom_bias_mv=202.59, headroom_drain_mv=541.39, out1_level_mv=-1.3293, err_m4_pct=0.0042009, rz_max_kohm=1.4369, err_m1_pct=0.0022257
+dc fs_low_cold: vos_mv=0.045656, margin_refp_mv=656.84, margin_refn_mv=105.99, iq_out_ua=305.54, headroom_tail_mv=62.205, headroom_bias_mv=439.06, headroom_drain_mv=769.02, out1_level_mv=4.9821, err_m4_pct=-0.0093836, rz_max_kohm=1.7986, err_m1_pct=-0.0040594
+dc fs_low_hot: vos_mv=0.06731, margin_refp_mv=978.34, margin_refn_mv=149.57, iq_out_ua=421.68, headroom_tail_mv=65.332, headroom_bias_mv=253.41, headroom_drain_mv=877.01, out1_level_mv=4.2184, err_m4_pct=-0.00080364, rz_max_kohm=2.2015, err_m1_pct=-0.00094054
+row class_ab_margin_p, missed on the schematic: 91.518 mV (at least 100) at sf_low_cold; 13 values from 91.518 to 978.34, 1 outside
+row class_ab_margin_n, met on the schematic: 105.989 mV (at least 100) at fs_low_cold; 13 values from 105.99 to 591.53
+row output_quiescent, met on the schematic: 225.203 uA (at least 185) at sf_low_cold; 13 values from 225.2 to 421.68
+row nulling_resistance, missed on the schematic: 2.20148 kOhm (at most 2) at fs_low_hot; 13 values from 0.57976 to 2.2015, 1 outside
+row tail_headroom, met on the schematic: 62.2052 mV (at least 50) at fs_low_cold; 13 values from 62.205 to 297.62
+row drain_headroom, met on the schematic: 432 mV (at least 100) at sf_low_cold; 13 values from 432 to 877.01
+row bias_headroom, met on the schematic: 202.589 mV (at least 50) at sf_low_hot; 13 values from 202.59 to 439.06
 Not a sign-off. Schematic of bias, chain, rangesw; runs in build/crossings/dc/spec
 exit status 1
 ```
@@ -83,26 +83,26 @@ exit status 1
 
 ```
 $ signoff sim crossings/beadriver.toml openloop --corner ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,tt_cold,tt_hot,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,sf_low_cold,sf_low_hot,fs_low_cold,fs_low_hot --samples 0 -j 7 --out build/crossings/openloop
-openloop ss_high_cold: pm_m1_deg=62.602, gm_m1_db=16.533, ugf_m1_mhz=3.0535, pm_m4_deg=77.213, gm_m4_db=20.137, ugf_m4_mhz=1.3143, a0_db=114.14, a1_db=41.299, a2_db=44.67, a3_db=28.12, sum_err_db=0.047721, inner_gm_db=12.829, inner_f180_mhz=27.842, inner_conditional=1, inner_lower_gm_db=12.829, inner_upper_gm_db=48.233
-openloop ss_high_hot: pm_m1_deg=65.254, gm_m1_db=16.599, ugf_m1_mhz=2.2568, pm_m4_deg=79.025, gm_m4_db=20.89, ugf_m4_mhz=0.94627, a0_db=106.37, a1_db=39.957, a2_db=40.049, a3_db=26.321, sum_err_db=0.045515, inner_gm_db=15.257, inner_f180_mhz=20.652, inner_conditional=1, inner_lower_gm_db=15.257, inner_upper_gm_db=52.996
-openloop ff_low_cold: pm_m1_deg=59.428, gm_m1_db=13.735, ugf_m1_mhz=3.6957, pm_m4_deg=77.162, gm_m4_db=19.108, ugf_m4_mhz=1.5637, a0_db=110.15, a1_db=40.61, a2_db=42.74, a3_db=26.738, sum_err_db=0.06107, inner_gm_db=13.855, inner_f180_mhz=26.452, inner_conditional=1, inner_lower_gm_db=13.855, inner_upper_gm_db=50.498
-openloop ff_low_hot: pm_m1_deg=62.654, gm_m1_db=13.886, ugf_m1_mhz=2.7563, pm_m4_deg=78.815, gm_m4_db=19.874, ugf_m4_mhz=1.1424, a0_db=99.032, a1_db=37.83, a2_db=36.086, a3_db=25.06, sum_err_db=0.056225, inner_gm_db=17.117, inner_f180_mhz=21.857, inner_conditional=1, inner_lower_gm_db=17.117, inner_upper_gm_db=64.658
-openloop tt_cold: pm_m1_deg=61.104, gm_m1_db=15.302, ugf_m1_mhz=3.3518, pm_m4_deg=77.234, gm_m4_db=19.679, ugf_m4_mhz=1.4315, a0_db=112.31, a1_db=40.964, a2_db=43.818, a3_db=27.475, sum_err_db=0.053204, inner_gm_db=12.988, inner_f180_mhz=27.307, inner_conditional=1, inner_lower_gm_db=12.988, inner_upper_gm_db=49.305
-openloop tt_hot: pm_m1_deg=64.006, gm_m1_db=15.306, ugf_m1_mhz=2.4878, pm_m4_deg=78.95, gm_m4_db=20.403, ugf_m4_mhz=1.0375, a0_db=103.57, a1_db=39.254, a2_db=38.514, a3_db=25.748, sum_err_db=0.050135, inner_gm_db=15.611, inner_f180_mhz=20.524, inner_conditional=1, inner_lower_gm_db=15.611, inner_upper_gm_db=55.683
-openloop ss_cold_low_rc: pm_m1_deg=57.946, gm_m1_db=13.502, ugf_m1_mhz=3.7513, pm_m4_deg=76.286, gm_m4_db=18.834, ugf_m4_mhz=1.5982, a0_db=112.38, a1_db=41.061, a2_db=43.784, a3_db=27.459, sum_err_db=0.074501, inner_gm_db=12.136, inner_f180_mhz=27.358, inner_conditional=1, inner_lower_gm_db=12.136, inner_upper_gm_db=46.001
-openloop ss_hot_low_rc: pm_m1_deg=62.644, gm_m1_db=13.877, ugf_m1_mhz=2.8028, pm_m4_deg=78.765, gm_m4_db=19.793, ugf_m4_mhz=1.1623, a0_db=105.5, a1_db=39.812, a2_db=39.936, a3_db=25.683, sum_err_db=0.068618, inner_gm_db=15.155, inner_f180_mhz=20.311, inner_conditional=1, inner_lower_gm_db=15.155, inner_upper_gm_db=44.088
-openloop ff_cold_high_rc: pm_m1_deg=62.454, gm_m1_db=16.744, ugf_m1_mhz=2.9555, pm_m4_deg=77.278, gm_m4_db=20.281, ugf_m4_mhz=1.2715, a0_db=111.75, a1_db=40.837, a2_db=43.502, a3_db=27.372, sum_err_db=0.039628, inner_gm_db=14.412, inner_f180_mhz=27.285, inner_conditional=1, inner_lower_gm_db=14.412, inner_upper_gm_db=51.913
-openloop sf_low_cold: pm_m1_deg=61.237, gm_m1_db=15.237, ugf_m1_mhz=3.2602, pm_m4_deg=77.282, gm_m4_db=19.709, ugf_m4_mhz=1.3894, a0_db=112.25, a1_db=40.978, a2_db=43.204, a3_db=28.005, sum_err_db=0.059344, inner_gm_db=11.44, inner_f180_mhz=27.986, inner_conditional=1, inner_lower_gm_db=11.44, inner_upper_gm_db=47.297
-openloop sf_low_hot: pm_m1_deg=64.43, gm_m1_db=15.376, ugf_m1_mhz=2.4445, pm_m4_deg=79.124, gm_m4_db=20.492, ugf_m4_mhz=1.0179, a0_db=103.63, a1_db=39.838, a2_db=37.915, a3_db=25.825, sum_err_db=0.053895, inner_gm_db=14.793, inner_f180_mhz=20.45, inner_conditional=1, inner_lower_gm_db=14.793, inner_upper_gm_db=52.426
-openloop fs_low_cold: pm_m1_deg=59.461, gm_m1_db=15.603, ugf_m1_mhz=3.2846, pm_m4_deg=76.469, gm_m4_db=19.782, ugf_m4_mhz=1.4126, a0_db=110.01, a1_db=40.704, a2_db=42.704, a3_db=26.546, sum_err_db=0.052035, inner_gm_db=18.841, inner_f180_mhz=25.169, inner_conditional=1, inner_lower_gm_db=18.841, inner_upper_gm_db=49.463
-openloop fs_low_hot: pm_m1_deg=62.987, gm_m1_db=15.751, ugf_m1_mhz=2.4372, pm_m4_deg=78.488, gm_m4_db=20.715, ugf_m4_mhz=1.0212, a0_db=95.867, a1_db=35.824, a2_db=34.902, a3_db=25.095, sum_err_db=0.04698, inner_gm_db=24.249, inner_f180_mhz=21.664, inner_conditional=1, inner_lower_gm_db=24.249
-row dc_gain, met on the schematic: 95.8674 dB (at least 85) at fs_low_hot; 13 values from 95.867 to 114.14
-row phase_margin_m1, met on the schematic: 57.946 deg (at least 45) at ss_cold_low_rc; 13 values from 57.946 to 65.254
-row phase_margin_m4, met on the schematic: 76.2864 deg (at least 45) at ss_cold_low_rc; 13 values from 76.286 to 79.124
-row gain_margin_m1, met on the schematic: 13.5015 dB (at least 10) at ss_cold_low_rc; 13 values from 13.502 to 16.744
-row stage2_gain, missed on the schematic: 34.902 dB (at least 35) at fs_low_hot; 13 values from 34.902 to 44.67, 1 outside
-row stage_gain_sum, met on the schematic: 0.0745006 dB (at most 0.5) at ss_cold_low_rc; 13 values from 0.039628 to 0.074501
-row inner_loop_margin, met on the schematic: 11.4397 dB (at least 10) at sf_low_cold; 13 values from 11.44 to 24.249
+openloop ss_high_cold: pm_m1_deg=62.525, gm_m1_db=16.129, ugf_m1_mhz=3.054, pm_m4_deg=77.197, gm_m4_db=19.926, ugf_m4_mhz=1.313, a0_db=114.05, a1_db=41.3, a2_db=45.364, a3_db=27.338, sum_err_db=0.05038, inner_gm_db=13.072, inner_f180_mhz=25.863, inner_conditional=1, inner_lower_gm_db=13.072, inner_upper_gm_db=46.152
+openloop ss_high_hot: pm_m1_deg=65.214, gm_m1_db=16.415, ugf_m1_mhz=2.2536, pm_m4_deg=79.019, gm_m4_db=20.784, ugf_m4_mhz=0.94439, a0_db=105.84, a1_db=39.957, a2_db=39.891, a3_db=25.948, sum_err_db=0.046642, inner_gm_db=15.482, inner_f180_mhz=19.914, inner_conditional=1, inner_lower_gm_db=15.482, inner_upper_gm_db=51.55
+openloop ff_low_cold: pm_m1_deg=59.349, gm_m1_db=13.477, ugf_m1_mhz=3.6923, pm_m4_deg=77.149, gm_m4_db=18.925, ugf_m4_mhz=1.5603, a0_db=110.21, a1_db=40.61, a2_db=43.38, a3_db=26.159, sum_err_db=0.063387, inner_gm_db=14.13, inner_f180_mhz=24.963, inner_conditional=1, inner_lower_gm_db=14.13, inner_upper_gm_db=48.365
+openloop ff_low_hot: pm_m1_deg=62.619, gm_m1_db=13.761, ugf_m1_mhz=2.7425, pm_m4_deg=78.811, gm_m4_db=19.789, ugf_m4_mhz=1.136, a0_db=98.451, a1_db=37.81, a2_db=35.763, a3_db=24.821, sum_err_db=0.057115, inner_gm_db=17.261, inner_f180_mhz=21.377, inner_conditional=1, inner_lower_gm_db=17.261, inner_upper_gm_db=60.658
+openloop tt_cold: pm_m1_deg=61.025, gm_m1_db=14.971, ugf_m1_mhz=3.3516, pm_m4_deg=77.219, gm_m4_db=19.478, ugf_m4_mhz=1.4297, a0_db=112.3, a1_db=40.965, a2_db=44.491, a3_db=26.787, sum_err_db=0.055712, inner_gm_db=13.238, inner_f180_mhz=25.563, inner_conditional=1, inner_lower_gm_db=13.238, inner_upper_gm_db=47.042
+openloop tt_hot: pm_m1_deg=63.969, gm_m1_db=15.154, ugf_m1_mhz=2.4818, pm_m4_deg=78.944, gm_m4_db=20.307, ugf_m4_mhz=1.0343, a0_db=103.02, a1_db=39.251, a2_db=38.284, a3_db=25.435, sum_err_db=0.051158, inner_gm_db=15.829, inner_f180_mhz=19.869, inner_conditional=1, inner_lower_gm_db=15.829, inner_upper_gm_db=54.103
+openloop ss_cold_low_rc: pm_m1_deg=57.805, gm_m1_db=13.066, ugf_m1_mhz=3.7529, pm_m4_deg=76.262, gm_m4_db=18.525, ugf_m4_mhz=1.5954, a0_db=112.24, a1_db=41.063, a2_db=44.517, a3_db=26.577, sum_err_db=0.078613, inner_gm_db=12.62, inner_f180_mhz=25.185, inner_conditional=1, inner_lower_gm_db=12.62, inner_upper_gm_db=43.959
+openloop ss_hot_low_rc: pm_m1_deg=62.581, gm_m1_db=13.654, ugf_m1_mhz=2.79, pm_m4_deg=78.755, gm_m4_db=19.633, ugf_m4_mhz=1.1557, a0_db=104.67, a1_db=39.812, a2_db=39.499, a3_db=25.291, sum_err_db=0.070317, inner_gm_db=15.464, inner_f180_mhz=19.438, inner_conditional=1, inner_lower_gm_db=15.464, inner_upper_gm_db=44.233
+openloop ff_cold_high_rc: pm_m1_deg=62.408, gm_m1_db=16.514, ugf_m1_mhz=2.9532, pm_m4_deg=77.27, gm_m4_db=20.161, ugf_m4_mhz=1.2696, a0_db=111.84, a1_db=40.838, a2_db=44.108, a3_db=26.856, sum_err_db=0.041131, inner_gm_db=14.603, inner_f180_mhz=25.934, inner_conditional=1, inner_lower_gm_db=14.603, inner_upper_gm_db=49.881
+openloop sf_low_cold: pm_m1_deg=61.103, gm_m1_db=14.666, ugf_m1_mhz=3.2626, pm_m4_deg=77.255, gm_m4_db=19.358, ugf_m4_mhz=1.3876, a0_db=111.99, a1_db=40.98, a2_db=44.053, a3_db=26.89, sum_err_db=0.063828, inner_gm_db=11.836, inner_f180_mhz=25.413, inner_conditional=1, inner_lower_gm_db=11.836, inner_upper_gm_db=45.228
+openloop sf_low_hot: pm_m1_deg=64.37, gm_m1_db=15.11, ugf_m1_mhz=2.4361, pm_m4_deg=79.115, gm_m4_db=20.32, ugf_m4_mhz=1.0133, a0_db=102.48, a1_db=39.84, a2_db=37.259, a3_db=25.321, sum_err_db=0.055715, inner_gm_db=15.15, inner_f180_mhz=19.433, inner_conditional=1, inner_lower_gm_db=15.15, inner_upper_gm_db=50.6
+openloop fs_low_cold: pm_m1_deg=59.4, gm_m1_db=15.36, ugf_m1_mhz=3.2781, pm_m4_deg=76.462, gm_m4_db=19.643, ugf_m4_mhz=1.4083, a0_db=110.11, a1_db=40.703, a2_db=43.225, a3_db=26.13, sum_err_db=0.053486, inner_gm_db=19.359, inner_f180_mhz=24.005, inner_conditional=1, inner_lower_gm_db=19.359, inner_upper_gm_db=48.053
+openloop fs_low_hot: pm_m1_deg=62.958, gm_m1_db=15.623, ugf_m1_mhz=2.4212, pm_m4_deg=78.489, gm_m4_db=20.65, ugf_m4_mhz=1.0138, a0_db=95.615, a1_db=35.754, a2_db=34.875, a3_db=24.939, sum_err_db=0.047529, inner_gm_db=24.468, inner_f180_mhz=21.227, inner_conditional=1, inner_lower_gm_db=24.468
+row dc_gain, met on the schematic: 95.6152 dB (at least 85) at fs_low_hot; 13 values from 95.615 to 114.05
+row phase_margin_m1, met on the schematic: 57.8049 deg (at least 45) at ss_cold_low_rc; 13 values from 57.805 to 65.214
+row phase_margin_m4, met on the schematic: 76.2623 deg (at least 45) at ss_cold_low_rc; 13 values from 76.262 to 79.115
+row gain_margin_m1, met on the schematic: 13.066 dB (at least 10) at ss_cold_low_rc; 13 values from 13.066 to 16.514
+row stage2_gain, missed on the schematic: 34.8754 dB (at least 35) at fs_low_hot; 13 values from 34.875 to 45.364, 1 outside
+row stage_gain_sum, met on the schematic: 0.0786126 dB (at most 0.5) at ss_cold_low_rc; 13 values from 0.041131 to 0.078613
+row inner_loop_margin, met on the schematic: 11.8356 dB (at least 10) at sf_low_cold; 13 values from 11.836 to 24.468
 Not a sign-off. Schematic of bias, chain, rangesw; runs in build/crossings/openloop/spec
 exit status 1
 ```
@@ -111,21 +111,21 @@ exit status 1
 
 ```
 $ signoff sim crossings/beadriver.toml settle --corner ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,tt_cold,tt_hot,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,sf_low_cold,sf_low_hot,fs_low_cold,fs_low_hot --samples 0 -j 7 --out build/crossings/settle
-settle ss_high_cold: t_settle_rise_us=0.70123, t_settle_fall_us=0.71754, t_settle_us=0.71754, ifloat_min_ua=14.477
-settle ss_high_hot: t_settle_rise_us=0.99144, t_settle_fall_us=1.0024, t_settle_us=1.0024, ifloat_min_ua=11.858
-settle ff_low_cold: t_settle_rise_us=0.60138, t_settle_fall_us=0.6115, t_settle_us=0.6115, ifloat_min_ua=10.567
-settle ff_low_hot: t_settle_rise_us=0.8257, t_settle_fall_us=0.83363, t_settle_us=0.83363, ifloat_min_ua=8.3493
-settle tt_cold: t_settle_rise_us=0.65082, t_settle_fall_us=0.66454, t_settle_us=0.66454, ifloat_min_ua=12.615
-settle tt_hot: t_settle_rise_us=0.90735, t_settle_fall_us=0.91693, t_settle_us=0.91693, ifloat_min_ua=10.259
-settle ss_cold_low_rc: t_settle_rise_us=0.57406, t_settle_fall_us=0.57957, t_settle_us=0.57957, ifloat_min_ua=11.398
-settle ss_hot_low_rc: t_settle_rise_us=0.81175, t_settle_fall_us=0.81416, t_settle_us=0.81416, ifloat_min_ua=11.821
-settle ff_cold_high_rc: t_settle_rise_us=0.72935, t_settle_fall_us=0.7467, t_settle_us=0.7467, ifloat_min_ua=10.63
-settle sf_low_cold: t_settle_rise_us=0.67417, t_settle_fall_us=0.68465, t_settle_us=0.68465, ifloat_min_ua=9.6091
-settle sf_low_hot: t_settle_rise_us=0.93072, t_settle_fall_us=0.93758, t_settle_us=0.93758, ifloat_min_ua=12.462
-settle fs_low_cold: t_settle_rise_us=0.64872, t_settle_fall_us=0.65442, t_settle_us=0.65442, ifloat_min_ua=9.5557
-settle fs_low_hot: t_settle_rise_us=0.91224, t_settle_fall_us=0.91761, t_settle_us=0.91761, ifloat_min_ua=7.5185
-row settling_m4, met on the schematic: 0.579568 us (at least 0, at most 2.5) at ss_cold_low_rc; 13 values from 0.57957 to 1.0024
-row floating_current, met on the schematic: 7.51852 uA (at least 1) at fs_low_hot; 13 values from 7.5185 to 14.477
+settle ss_high_cold: t_settle_rise_us=0.70237, t_settle_fall_us=0.71865, t_settle_us=0.71865, ifloat_min_ua=11.969
+settle ss_high_hot: t_settle_rise_us=0.99371, t_settle_fall_us=1.0046, t_settle_us=1.0046, ifloat_min_ua=10.579
+settle ff_low_cold: t_settle_rise_us=0.60315, t_settle_fall_us=0.61322, t_settle_us=0.61322, ifloat_min_ua=8.7958
+settle ff_low_hot: t_settle_rise_us=0.83089, t_settle_fall_us=0.83879, t_settle_us=0.83879, ifloat_min_ua=7.538
+settle tt_cold: t_settle_rise_us=0.65206, t_settle_fall_us=0.66573, t_settle_us=0.66573, ifloat_min_ua=10.45
+settle tt_hot: t_settle_rise_us=0.91048, t_settle_fall_us=0.92002, t_settle_us=0.92002, ifloat_min_ua=9.193
+settle ss_cold_low_rc: t_settle_rise_us=0.57579, t_settle_fall_us=0.58121, t_settle_us=0.58121, ifloat_min_ua=11.986
+settle ss_hot_low_rc: t_settle_rise_us=0.81693, t_settle_fall_us=0.81935, t_settle_us=0.81935, ifloat_min_ua=10.561
+settle ff_cold_high_rc: t_settle_rise_us=0.73081, t_settle_fall_us=0.74814, t_settle_us=0.74814, ifloat_min_ua=8.8606
+settle sf_low_cold: t_settle_rise_us=0.6757, t_settle_fall_us=0.68617, t_settle_us=0.68617, ifloat_min_ua=11.869
+settle sf_low_hot: t_settle_rise_us=0.9355, t_settle_fall_us=0.94232, t_settle_us=0.94232, ifloat_min_ua=10.92
+settle fs_low_cold: t_settle_rise_us=0.65129, t_settle_fall_us=0.65692, t_settle_us=0.65692, ifloat_min_ua=8.2194
+settle fs_low_hot: t_settle_rise_us=0.91951, t_settle_fall_us=0.92509, t_settle_us=0.92509, ifloat_min_ua=6.9527
+row settling_m4, met on the schematic: 0.581214 us (at least 0, at most 2.5) at ss_cold_low_rc; 13 values from 0.58121 to 1.0046
+row floating_current, met on the schematic: 6.95268 uA (at least 1) at fs_low_hot; 13 values from 6.9527 to 11.986
 Not a sign-off. Schematic of bias, chain, rangesw; runs in build/crossings/settle/spec
 exit status 0
 ```
@@ -134,23 +134,23 @@ exit status 0
 
 ```
 $ signoff sim crossings/beadriver.toml thd --corner ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,tt_cold,tt_hot,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,sf_low_cold,sf_low_hot,fs_low_cold,fs_low_hot --samples 0 -j 7 --out build/crossings/thd
-thd ss_high_cold: thd_m1_dbc=-132.28, thd_m4_dbc=-124.34, thd_floor_m1_dbc=-241.53, thd_floor_m4_dbc=-241.56, thd_m1_100k_dbc=-98.876, thd_m4_100k_dbc=-91.585, thd_floor_m1_100k_dbc=-257.01, thd_floor_m4_100k_dbc=-250.88
-thd ss_high_hot: thd_m1_dbc=-122.2, thd_m4_dbc=-114.36, thd_floor_m1_dbc=-241.53, thd_floor_m4_dbc=-241.56, thd_m1_100k_dbc=-95.404, thd_m4_100k_dbc=-88.019, thd_floor_m1_100k_dbc=-257.01, thd_floor_m4_100k_dbc=-250.88
-thd ff_low_cold: thd_m1_dbc=-125.55, thd_m4_dbc=-117.79, thd_floor_m1_dbc=-241.51, thd_floor_m4_dbc=-241.47, thd_m1_100k_dbc=-100.02, thd_m4_100k_dbc=-92.264, thd_floor_m1_100k_dbc=-256.69, thd_floor_m4_100k_dbc=-257.29
-thd ff_low_hot: thd_m1_dbc=-113.06, thd_m4_dbc=-105.39, thd_floor_m1_dbc=-241.51, thd_floor_m4_dbc=-241.47, thd_m1_100k_dbc=-98.504, thd_m4_100k_dbc=-90.451, thd_floor_m1_100k_dbc=-256.69, thd_floor_m4_100k_dbc=-257.29
-thd tt_cold: thd_m1_dbc=-129.18, thd_m4_dbc=-121.32, thd_floor_m1_dbc=-241.53, thd_floor_m4_dbc=-241.44, thd_m1_100k_dbc=-100.24, thd_m4_100k_dbc=-92.763, thd_floor_m1_100k_dbc=-256.96, thd_floor_m4_100k_dbc=-253.13
-thd tt_hot: thd_m1_dbc=-118.41, thd_m4_dbc=-110.66, thd_floor_m1_dbc=-241.53, thd_floor_m4_dbc=-241.44, thd_m1_100k_dbc=-97.285, thd_m4_100k_dbc=-89.601, thd_floor_m1_100k_dbc=-256.96, thd_floor_m4_100k_dbc=-253.13
-thd ss_cold_low_rc: thd_m1_dbc=-131.78, thd_m4_dbc=-123.95, thd_floor_m1_dbc=-241.51, thd_floor_m4_dbc=-241.47, thd_m1_100k_dbc=-96.291, thd_m4_100k_dbc=-88.454, thd_floor_m1_100k_dbc=-256.69, thd_floor_m4_100k_dbc=-257.29
-thd ss_hot_low_rc: thd_m1_dbc=-121.62, thd_m4_dbc=-113.94, thd_floor_m1_dbc=-241.51, thd_floor_m4_dbc=-241.47, thd_m1_100k_dbc=-92.764, thd_m4_100k_dbc=-84.951, thd_floor_m1_100k_dbc=-256.69, thd_floor_m4_100k_dbc=-257.29
-thd ff_cold_high_rc: thd_m1_dbc=-128, thd_m4_dbc=-120.09, thd_floor_m1_dbc=-241.53, thd_floor_m4_dbc=-241.56, thd_m1_100k_dbc=-98.024, thd_m4_100k_dbc=-90.706, thd_floor_m1_100k_dbc=-257.01, thd_floor_m4_100k_dbc=-250.88
-thd sf_low_cold: thd_m1_dbc=-130.78, thd_m4_dbc=-122.84, thd_floor_m1_dbc=-241.51, thd_floor_m4_dbc=-241.47, thd_m1_100k_dbc=-97.639, thd_m4_100k_dbc=-90.027, thd_floor_m1_100k_dbc=-256.69, thd_floor_m4_100k_dbc=-257.29
-thd sf_low_hot: thd_m1_dbc=-118.29, thd_m4_dbc=-110.5, thd_floor_m1_dbc=-241.51, thd_floor_m4_dbc=-241.47, thd_m1_100k_dbc=-94.291, thd_m4_100k_dbc=-86.539, thd_floor_m1_100k_dbc=-256.69, thd_floor_m4_100k_dbc=-257.29
-thd fs_low_cold: thd_m1_dbc=-126.88, thd_m4_dbc=-119.11, thd_floor_m1_dbc=-241.51, thd_floor_m4_dbc=-241.47, thd_m1_100k_dbc=-93.41, thd_m4_100k_dbc=-85.609, thd_floor_m1_100k_dbc=-256.69, thd_floor_m4_100k_dbc=-257.29
-thd fs_low_hot: thd_m1_dbc=-111.86, thd_m4_dbc=-104.15, thd_floor_m1_dbc=-241.51, thd_floor_m4_dbc=-241.47, thd_m1_100k_dbc=-93.453, thd_m4_100k_dbc=-85.643, thd_floor_m1_100k_dbc=-256.69, thd_floor_m4_100k_dbc=-257.29
-row thd_m1, met on the schematic: -111.855 dBc (at most -70) at fs_low_hot; 13 values from -132.28 to -111.86
-row thd_m4, met on the schematic: -104.148 dBc (at most -70) at fs_low_hot; 13 values from -124.34 to -104.15
-row thd_m1_100k, met on the schematic: -92.7641 dBc (at most -80) at ss_hot_low_rc; 13 values from -100.24 to -92.764
-row thd_m4_100k, met on the schematic: -84.9512 dBc (at most -80) at ss_hot_low_rc; 13 values from -92.763 to -84.951
+thd ss_high_cold: thd_m1_dbc=-131.35, thd_m4_dbc=-123.41, thd_floor_m1_dbc=-241.53, thd_floor_m4_dbc=-241.56, thd_m1_100k_dbc=-98.847, thd_m4_100k_dbc=-91.528, thd_floor_m1_100k_dbc=-257.01, thd_floor_m4_100k_dbc=-250.88
+thd ss_high_hot: thd_m1_dbc=-120.81, thd_m4_dbc=-112.99, thd_floor_m1_dbc=-241.53, thd_floor_m4_dbc=-241.56, thd_m1_100k_dbc=-95.416, thd_m4_100k_dbc=-87.973, thd_floor_m1_100k_dbc=-257.01, thd_floor_m4_100k_dbc=-250.88
+thd ff_low_cold: thd_m1_dbc=-124.89, thd_m4_dbc=-117.16, thd_floor_m1_dbc=-241.51, thd_floor_m4_dbc=-241.47, thd_m1_100k_dbc=-99.867, thd_m4_100k_dbc=-92.095, thd_floor_m1_100k_dbc=-256.69, thd_floor_m4_100k_dbc=-257.29
+thd ff_low_hot: thd_m1_dbc=-111.61, thd_m4_dbc=-103.94, thd_floor_m1_dbc=-241.51, thd_floor_m4_dbc=-241.47, thd_m1_100k_dbc=-98.44, thd_m4_100k_dbc=-90.282, thd_floor_m1_100k_dbc=-256.69, thd_floor_m4_100k_dbc=-257.29
+thd tt_cold: thd_m1_dbc=-128.37, thd_m4_dbc=-120.53, thd_floor_m1_dbc=-241.53, thd_floor_m4_dbc=-241.44, thd_m1_100k_dbc=-100.16, thd_m4_100k_dbc=-92.648, thd_floor_m1_100k_dbc=-256.96, thd_floor_m4_100k_dbc=-253.13
+thd tt_hot: thd_m1_dbc=-117.07, thd_m4_dbc=-109.34, thd_floor_m1_dbc=-241.53, thd_floor_m4_dbc=-241.44, thd_m1_100k_dbc=-97.275, thd_m4_100k_dbc=-89.508, thd_floor_m1_100k_dbc=-256.96, thd_floor_m4_100k_dbc=-253.13
+thd ss_cold_low_rc: thd_m1_dbc=-130.2, thd_m4_dbc=-122.42, thd_floor_m1_dbc=-241.51, thd_floor_m4_dbc=-241.47, thd_m1_100k_dbc=-96.148, thd_m4_100k_dbc=-88.306, thd_floor_m1_100k_dbc=-256.69, thd_floor_m4_100k_dbc=-257.29
+thd ss_hot_low_rc: thd_m1_dbc=-119.23, thd_m4_dbc=-111.58, thd_floor_m1_dbc=-241.51, thd_floor_m4_dbc=-241.47, thd_m1_100k_dbc=-92.754, thd_m4_100k_dbc=-84.92, thd_floor_m1_100k_dbc=-256.69, thd_floor_m4_100k_dbc=-257.29
+thd ff_cold_high_rc: thd_m1_dbc=-127.53, thd_m4_dbc=-119.63, thd_floor_m1_dbc=-241.53, thd_floor_m4_dbc=-241.56, thd_m1_100k_dbc=-97.999, thd_m4_100k_dbc=-90.659, thd_floor_m1_100k_dbc=-257.01, thd_floor_m4_100k_dbc=-250.88
+thd sf_low_cold: thd_m1_dbc=-129.13, thd_m4_dbc=-121.21, thd_floor_m1_dbc=-241.51, thd_floor_m4_dbc=-241.47, thd_m1_100k_dbc=-97.494, thd_m4_100k_dbc=-89.849, thd_floor_m1_100k_dbc=-256.69, thd_floor_m4_100k_dbc=-257.29
+thd sf_low_hot: thd_m1_dbc=-116.46, thd_m4_dbc=-108.69, thd_floor_m1_dbc=-241.51, thd_floor_m4_dbc=-241.47, thd_m1_100k_dbc=-94.214, thd_m4_100k_dbc=-86.4, thd_floor_m1_100k_dbc=-256.69, thd_floor_m4_100k_dbc=-257.29
+thd fs_low_cold: thd_m1_dbc=-126.3, thd_m4_dbc=-118.56, thd_floor_m1_dbc=-241.51, thd_floor_m4_dbc=-241.47, thd_m1_100k_dbc=-93.33, thd_m4_100k_dbc=-85.527, thd_floor_m1_100k_dbc=-256.69, thd_floor_m4_100k_dbc=-257.29
+thd fs_low_hot: thd_m1_dbc=-110.73, thd_m4_dbc=-103.03, thd_floor_m1_dbc=-241.51, thd_floor_m4_dbc=-241.47, thd_m1_100k_dbc=-93.674, thd_m4_100k_dbc=-85.823, thd_floor_m1_100k_dbc=-256.69, thd_floor_m4_100k_dbc=-257.29
+row thd_m1, met on the schematic: -110.729 dBc (at most -70) at fs_low_hot; 13 values from -131.35 to -110.73
+row thd_m4, met on the schematic: -103.03 dBc (at most -70) at fs_low_hot; 13 values from -123.41 to -103.03
+row thd_m1_100k, met on the schematic: -92.7543 dBc (at most -80) at ss_hot_low_rc; 13 values from -100.16 to -92.754
+row thd_m4_100k, met on the schematic: -84.9202 dBc (at most -80) at ss_hot_low_rc; 13 values from -92.648 to -84.92
 Not a sign-off. Schematic of bias, chain, rangesw; runs in build/crossings/thd/spec
 exit status 0
 ```
@@ -159,21 +159,21 @@ exit status 0
 
 ```
 $ signoff sim crossings/beadriver.toml psrr --corner ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,tt_cold,tt_hot,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,sf_low_cold,sf_low_hot,fs_low_cold,fs_low_hot --samples 0 -j 7 --out build/crossings/psrr
-psrr ss_high_cold: psrr_m1_1k_db=70.484, psrr_m1_100k_db=30.953, psrr_m4_1k_db=74.412, psrr_m4_100k_db=34.862
-psrr ss_high_hot: psrr_m1_1k_db=67.747, psrr_m1_100k_db=27.938, psrr_m4_1k_db=71.704, psrr_m4_100k_db=31.89
-psrr ff_low_cold: psrr_m1_1k_db=69.101, psrr_m1_100k_db=32.489, psrr_m4_1k_db=73.12, psrr_m4_100k_db=36.415
-psrr ff_low_hot: psrr_m1_1k_db=68.4, psrr_m1_100k_db=29.553, psrr_m4_1k_db=72.393, psrr_m4_100k_db=33.515
-psrr tt_cold: psrr_m1_1k_db=70.607, psrr_m1_100k_db=31.694, psrr_m4_1k_db=74.562, psrr_m4_100k_db=35.609
-psrr tt_hot: psrr_m1_1k_db=68.327, psrr_m1_100k_db=28.728, psrr_m4_1k_db=72.295, psrr_m4_100k_db=32.683
-psrr ss_cold_low_rc: psrr_m1_1k_db=69.303, psrr_m1_100k_db=32.764, psrr_m4_1k_db=73.325, psrr_m4_100k_db=36.692
-psrr ss_hot_low_rc: psrr_m1_1k_db=69.032, psrr_m1_100k_db=29.703, psrr_m4_1k_db=73.014, psrr_m4_100k_db=33.666
-psrr ff_cold_high_rc: psrr_m1_1k_db=70.182, psrr_m1_100k_db=30.657, psrr_m4_1k_db=74.11, psrr_m4_100k_db=34.566
-psrr sf_low_cold: psrr_m1_1k_db=67.915, psrr_m1_100k_db=31.553, psrr_m4_1k_db=71.933, psrr_m4_100k_db=35.471
-psrr sf_low_hot: psrr_m1_1k_db=67.689, psrr_m1_100k_db=28.605, psrr_m4_1k_db=71.67, psrr_m4_100k_db=32.56
-psrr fs_low_cold: psrr_m1_1k_db=69.345, psrr_m1_100k_db=31.633, psrr_m4_1k_db=73.334, psrr_m4_100k_db=35.548
-psrr fs_low_hot: psrr_m1_1k_db=67.846, psrr_m1_100k_db=28.592, psrr_m4_1k_db=71.824, psrr_m4_100k_db=32.547
-row supply_rejection, met on the schematic: 67.6885 dB (at least 60) at sf_low_hot; 13 values from 67.689 to 70.607
-row supply_rejection_m4, met on the schematic: 71.6696 dB (at least 60) at sf_low_hot; 13 values from 71.67 to 74.562
+psrr ss_high_cold: psrr_m1_1k_db=70.472, psrr_m1_100k_db=30.94, psrr_m4_1k_db=74.401, psrr_m4_100k_db=34.85
+psrr ss_high_hot: psrr_m1_1k_db=67.701, psrr_m1_100k_db=27.924, psrr_m4_1k_db=71.66, psrr_m4_100k_db=31.877
+psrr ff_low_cold: psrr_m1_1k_db=68.8, psrr_m1_100k_db=32.478, psrr_m4_1k_db=72.825, psrr_m4_100k_db=36.406
+psrr ff_low_hot: psrr_m1_1k_db=67.57, psrr_m1_100k_db=29.542, psrr_m4_1k_db=71.584, psrr_m4_100k_db=33.508
+psrr tt_cold: psrr_m1_1k_db=70.549, psrr_m1_100k_db=31.681, psrr_m4_1k_db=74.507, psrr_m4_100k_db=35.598
+psrr tt_hot: psrr_m1_1k_db=68.143, psrr_m1_100k_db=28.716, psrr_m4_1k_db=72.117, psrr_m4_100k_db=32.673
+psrr ss_cold_low_rc: psrr_m1_1k_db=68.954, psrr_m1_100k_db=32.755, psrr_m4_1k_db=72.983, psrr_m4_100k_db=36.686
+psrr ss_hot_low_rc: psrr_m1_1k_db=68.378, psrr_m1_100k_db=29.694, psrr_m4_1k_db=72.379, psrr_m4_100k_db=33.66
+psrr ff_cold_high_rc: psrr_m1_1k_db=70.167, psrr_m1_100k_db=30.641, psrr_m4_1k_db=74.096, psrr_m4_100k_db=34.551
+psrr sf_low_cold: psrr_m1_1k_db=67.737, psrr_m1_100k_db=31.543, psrr_m4_1k_db=71.759, psrr_m4_100k_db=35.462
+psrr sf_low_hot: psrr_m1_1k_db=67.273, psrr_m1_100k_db=28.594, psrr_m4_1k_db=71.267, psrr_m4_100k_db=32.552
+psrr fs_low_cold: psrr_m1_1k_db=68.851, psrr_m1_100k_db=31.624, psrr_m4_1k_db=72.853, psrr_m4_100k_db=35.542
+psrr fs_low_hot: psrr_m1_1k_db=66.703, psrr_m1_100k_db=28.575, psrr_m4_1k_db=70.71, psrr_m4_100k_db=32.535
+row supply_rejection, met on the schematic: 66.7025 dB (at least 60) at fs_low_hot; 13 values from 66.703 to 70.549
+row supply_rejection_m4, met on the schematic: 70.7095 dB (at least 60) at fs_low_hot; 13 values from 70.71 to 74.507
 Not a sign-off. Schematic of bias, chain, rangesw; runs in build/crossings/psrr/spec
 exit status 0
 ```
@@ -182,22 +182,22 @@ exit status 0
 
 ```
 $ signoff sim crossings/beadriver.toml step --corner ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,tt_cold,tt_hot,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,sf_low_cold,sf_low_hot,fs_low_cold,fs_low_hot --samples 0 -j 7 --out build/crossings/step
-step ss_high_cold: t_settle_20p_us=0.23902, overshoot_20p_pct=4.6708, ringing_20p_pct=6.2969e-08, t_settle_100p_us=0.22437, overshoot_100p_pct=4.0682, ringing_100p_pct=1.2522e-07
-step ss_high_hot: t_settle_20p_us=0.2935, overshoot_20p_pct=2.7252, ringing_20p_pct=4.8593e-08, t_settle_100p_us=0.26294, overshoot_100p_pct=1.9925, ringing_100p_pct=8.4151e-08
-step ff_low_cold: t_settle_20p_us=0.18303, overshoot_20p_pct=7.2297, ringing_20p_pct=4.8733e-08, t_settle_100p_us=0.18363, overshoot_100p_pct=11.403, ringing_100p_pct=1.4136e-07
-step ff_low_hot: t_settle_20p_us=0.228, overshoot_20p_pct=4.2582, ringing_20p_pct=8.2957e-08, t_settle_100p_us=0.15485, overshoot_100p_pct=6.6248, ringing_100p_pct=1.5265e-07
-step tt_cold: t_settle_20p_us=0.21005, overshoot_20p_pct=5.7588, ringing_20p_pct=2.6205e-08, t_settle_100p_us=0.19498, overshoot_100p_pct=3.6479, ringing_100p_pct=1.1271e-07
-step tt_hot: t_settle_20p_us=0.2598, overshoot_20p_pct=3.3721, ringing_20p_pct=8.4313e-08, t_settle_100p_us=0.2397, overshoot_100p_pct=1.6812, ringing_100p_pct=1.1144e-07
-step ss_cold_low_rc: t_settle_20p_us=0.18276, overshoot_20p_pct=8.5898, ringing_20p_pct=2.7304e-08, t_settle_100p_us=0.22801, overshoot_100p_pct=16.571, ringing_100p_pct=4.4702e-08
-step ss_hot_low_rc: t_settle_20p_us=0.22521, overshoot_20p_pct=4.2396, ringing_20p_pct=5.1567e-08, t_settle_100p_us=0.24511, overshoot_100p_pct=9.4913, ringing_100p_pct=8.9683e-08
-step ff_cold_high_rc: t_settle_20p_us=0.24548, overshoot_20p_pct=4.8314, ringing_20p_pct=9.0894e-08, t_settle_100p_us=0.23386, overshoot_100p_pct=4.2344, ringing_100p_pct=9.0234e-08
-step sf_low_cold: t_settle_20p_us=0.21487, overshoot_20p_pct=5.6349, ringing_20p_pct=2.4856e-08, t_settle_100p_us=0.2007, overshoot_100p_pct=3.792, ringing_100p_pct=2.1108e-08
-step sf_low_hot: t_settle_20p_us=0.2622, overshoot_20p_pct=3.0629, ringing_20p_pct=2.6891e-08, t_settle_100p_us=0.24519, overshoot_100p_pct=1.6753, ringing_100p_pct=2.1727e-08
-step fs_low_cold: t_settle_20p_us=0.21527, overshoot_20p_pct=7.295, ringing_20p_pct=8.0449e-08, t_settle_100p_us=0.19839, overshoot_100p_pct=6.865, ringing_100p_pct=1.125e-07
-step fs_low_hot: t_settle_20p_us=0.2692, overshoot_20p_pct=4.3082, ringing_20p_pct=9.2278e-08, t_settle_100p_us=0.23919, overshoot_100p_pct=3.2479, ringing_100p_pct=9.4216e-08
-row step_settling_100p, met on the schematic: 0.262938 us (at most 0.5) at ss_high_hot; 13 values from 0.15485 to 0.26294
-row step_overshoot_100p, missed on the schematic: 16.5711 % (at most 10) at ss_cold_low_rc; 13 values from 1.6753 to 16.571, 2 outside
-row step_ringing_20p, met on the schematic: 9.22784e-08 % (at most 1) at fs_low_hot; 13 values from 2.4856e-08 to 9.2278e-08
+step ss_high_cold: t_settle_20p_us=0.23873, overshoot_20p_pct=4.658, ringing_20p_pct=2.1036e-08, t_settle_100p_us=0.21753, overshoot_100p_pct=3.897, ringing_100p_pct=8.2512e-08
+step ss_high_hot: t_settle_20p_us=0.29353, overshoot_20p_pct=2.7179, ringing_20p_pct=3.7578e-08, t_settle_100p_us=0.26336, overshoot_100p_pct=1.9549, ringing_100p_pct=1.7974e-07
+step ff_low_cold: t_settle_20p_us=0.18285, overshoot_20p_pct=7.2409, ringing_20p_pct=4.6679e-08, t_settle_100p_us=0.19527, overshoot_100p_pct=13.563, ringing_100p_pct=1.2547e-07
+step ff_low_hot: t_settle_20p_us=0.22866, overshoot_20p_pct=4.2552, ringing_20p_pct=8.551e-08, t_settle_100p_us=0.23075, overshoot_100p_pct=7.433, ringing_100p_pct=5.6616e-08
+step tt_cold: t_settle_20p_us=0.20977, overshoot_20p_pct=5.7537, ringing_20p_pct=2.4878e-08, t_settle_100p_us=0.19939, overshoot_100p_pct=4.6293, ringing_100p_pct=9.4089e-08
+step tt_hot: t_settle_20p_us=0.26002, overshoot_20p_pct=3.3657, ringing_20p_pct=8.5459e-08, t_settle_100p_us=0.24357, overshoot_100p_pct=1.5812, ringing_100p_pct=1.3127e-07
+step ss_cold_low_rc: t_settle_20p_us=0.18217, overshoot_20p_pct=8.6206, ringing_20p_pct=3.5484e-08, t_settle_100p_us=0.25584, overshoot_100p_pct=20.706, ringing_100p_pct=6.8693e-08
+step ss_hot_low_rc: t_settle_20p_us=0.22556, overshoot_20p_pct=4.2329, ringing_20p_pct=3.9173e-08, t_settle_100p_us=0.29605, overshoot_100p_pct=11.208, ringing_100p_pct=8.9522e-08
+step ff_cold_high_rc: t_settle_20p_us=0.24546, overshoot_20p_pct=4.8266, ringing_20p_pct=3.2624e-08, t_settle_100p_us=0.2315, overshoot_100p_pct=4.1405, ringing_100p_pct=1.5396e-07
+step sf_low_cold: t_settle_20p_us=0.21422, overshoot_20p_pct=5.6197, ringing_20p_pct=2.0724e-08, t_settle_100p_us=0.24106, overshoot_100p_pct=7.5856, ringing_100p_pct=3.4576e-08
+step sf_low_hot: t_settle_20p_us=0.26238, overshoot_20p_pct=3.0462, ringing_20p_pct=1.862e-08, t_settle_100p_us=0.25376, overshoot_100p_pct=1.7114, ringing_100p_pct=7.8993e-08
+step fs_low_cold: t_settle_20p_us=0.21537, overshoot_20p_pct=7.3062, ringing_20p_pct=8.0306e-08, t_settle_100p_us=0.1994, overshoot_100p_pct=7.623, ringing_100p_pct=1.3995e-07
+step fs_low_hot: t_settle_20p_us=0.2704, overshoot_20p_pct=4.3063, ringing_20p_pct=5.8448e-08, t_settle_100p_us=0.23862, overshoot_100p_pct=3.4124, ringing_100p_pct=6.4288e-08
+row step_settling_100p, met on the schematic: 0.296045 us (at most 0.5) at ss_hot_low_rc; 13 values from 0.19527 to 0.29605
+row step_overshoot_100p, missed on the schematic: 20.7062 % (at most 10) at ss_cold_low_rc; 13 values from 1.5812 to 20.706, 3 outside
+row step_ringing_20p, met on the schematic: 8.55104e-08 % (at most 1) at ff_low_hot; 13 values from 1.862e-08 to 8.551e-08
 Not a sign-off. Schematic of bias, chain, rangesw; runs in build/crossings/step/spec
 exit status 1
 ```
@@ -206,20 +206,20 @@ exit status 1
 
 ```
 $ signoff sim crossings/beadriver.toml iq --corner ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,tt_cold,tt_hot,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,sf_low_cold,sf_low_hot,fs_low_cold,fs_low_hot --samples 0 -j 7 --out build/crossings/iq
-iq ss_high_cold: iq_162_ua=249.34, iq_180_ua=290.04, iq_198_ua=325.26, iq_spread_pct=14.034
-iq ss_high_hot: iq_162_ua=318.02, iq_180_ua=350.89, iq_198_ua=381.51, iq_spread_pct=9.3688
-iq ff_low_cold: iq_162_ua=327.68, iq_180_ua=366.13, iq_198_ua=402.81, iq_spread_pct=10.502
-iq ff_low_hot: iq_162_ua=419.5, iq_180_ua=455.64, iq_198_ua=490.79, iq_spread_pct=7.9298
-iq tt_cold: iq_162_ua=286.5, iq_180_ua=324.91, iq_198_ua=360.35, iq_spread_pct=11.822
-iq tt_hot: iq_162_ua=360.4, iq_180_ua=394.13, iq_198_ua=426.38, iq_spread_pct=8.5588
-iq ss_cold_low_rc: iq_162_ua=249.34, iq_180_ua=290.04, iq_198_ua=325.26, iq_spread_pct=14.034
-iq ss_hot_low_rc: iq_162_ua=318.02, iq_180_ua=350.89, iq_198_ua=381.51, iq_spread_pct=9.3688
-iq ff_cold_high_rc: iq_162_ua=327.68, iq_180_ua=366.13, iq_198_ua=402.81, iq_spread_pct=10.502
-iq sf_low_cold: iq_162_ua=254.83, iq_180_ua=295.25, iq_198_ua=330.88, iq_spread_pct=13.688
-iq sf_low_hot: iq_162_ua=322.61, iq_180_ua=354.75, iq_198_ua=385.73, iq_spread_pct=9.0592
-iq fs_low_cold: iq_162_ua=320.7, iq_180_ua=362.95, iq_198_ua=399.82, iq_spread_pct=11.642
-iq fs_low_hot: iq_162_ua=430.46, iq_180_ua=468.65, iq_198_ua=504.2, iq_spread_pct=8.1493
-row output_quiescent_spread, met on the schematic: 14.0338 % (at most 25) at ss_high_cold; 13 values from 7.9298 to 14.034
+iq ss_high_cold: iq_162_ua=225.9, iq_180_ua=263.99, iq_198_ua=297.93, iq_spread_pct=14.428
+iq ss_high_hot: iq_162_ua=303.6, iq_180_ua=335.8, iq_198_ua=366.14, iq_spread_pct=9.5885
+iq ff_low_cold: iq_162_ua=306.64, iq_180_ua=343.99, iq_198_ua=380.05, iq_spread_pct=10.857
+iq ff_low_hot: iq_162_ua=407.67, iq_180_ua=443.79, iq_198_ua=478.97, iq_spread_pct=8.1389
+iq tt_cold: iq_162_ua=263.9, iq_180_ua=300.59, iq_198_ua=335.1, iq_spread_pct=12.204
+iq tt_hot: iq_162_ua=347.07, iq_180_ua=380.49, iq_198_ua=412.63, iq_spread_pct=8.7842
+iq ss_cold_low_rc: iq_162_ua=225.9, iq_180_ua=263.99, iq_198_ua=297.93, iq_spread_pct=14.428
+iq ss_hot_low_rc: iq_162_ua=303.6, iq_180_ua=335.8, iq_198_ua=366.14, iq_spread_pct=9.5885
+iq ff_cold_high_rc: iq_162_ua=306.64, iq_180_ua=343.99, iq_198_ua=380.05, iq_spread_pct=10.857
+iq sf_low_cold: iq_162_ua=225.2, iq_180_ua=263.91, iq_198_ua=298.28, iq_spread_pct=14.665
+iq sf_low_hot: iq_162_ua=304.52, iq_180_ua=336.25, iq_198_ua=366.97, iq_spread_pct=9.4352
+iq fs_low_cold: iq_162_ua=305.54, iq_180_ua=345.78, iq_198_ua=381.97, iq_spread_pct=11.636
+iq fs_low_hot: iq_162_ua=421.68, iq_180_ua=459.67, iq_198_ua=495.28, iq_spread_pct=8.2652
+row output_quiescent_spread, met on the schematic: 14.6654 % (at most 25) at sf_low_cold; 13 values from 8.1389 to 14.665
 Not a sign-off. Schematic of bias, chain, rangesw; runs in build/crossings/iq/spec
 exit status 0
 ```
@@ -228,21 +228,21 @@ exit status 0
 
 ```
 $ signoff sim crossings/beadriver.toml powerdown --corner ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,tt_cold,tt_hot,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,sf_low_cold,sf_low_hot,fs_low_cold,fs_low_hot --samples 0 -j 7 --out build/crossings/powerdown
-powerdown ss_high_cold: idd_pd_ua=0.0012669, t_wake_us=0.83108, vout_awake_v=0.50029
-powerdown ss_high_hot: idd_pd_ua=0.26725, t_wake_us=1.0018, vout_awake_v=0.50029
-powerdown ff_low_cold: idd_pd_ua=0.0099077, t_wake_us=0.73429, vout_awake_v=0.49984
-powerdown ff_low_hot: idd_pd_ua=18.033, t_wake_us=0.7983, vout_awake_v=0.49982
-powerdown tt_cold: idd_pd_ua=0.00075213, t_wake_us=0.78068, vout_awake_v=0.50009
-powerdown tt_hot: idd_pd_ua=2.4988, t_wake_us=0.89356, vout_awake_v=0.50008
-powerdown ss_cold_low_rc: idd_pd_ua=0.00074809, t_wake_us=0.75532, vout_awake_v=0.49989
-powerdown ss_hot_low_rc: idd_pd_ua=0.2302, t_wake_us=0.87504, vout_awake_v=0.49983
-powerdown ff_cold_high_rc: idd_pd_ua=0.011849, t_wake_us=0.7874, vout_awake_v=0.5002
-powerdown sf_low_cold: idd_pd_ua=0.0001982, t_wake_us=0.85912, vout_awake_v=0.50002
-powerdown sf_low_hot: idd_pd_ua=0.075307, t_wake_us=0.99362, vout_awake_v=0.49993
-powerdown fs_low_cold: idd_pd_ua=0.099348, t_wake_us=0.7542, vout_awake_v=0.50016
-powerdown fs_low_hot: idd_pd_ua=65.113, t_wake_us=0.81773, vout_awake_v=0.50024
-row powerdown_current, missed on the schematic: 65.113 uA (at most 1) at fs_low_hot; 13 values from 0.0001982 to 65.113, 3 outside
-row wake_time, met on the schematic: 1.0018 us (at most 5) at ss_high_hot; 13 values from 0.73429 to 1.0018
+powerdown ss_high_cold: idd_pd_ua=0.00012182, t_wake_us=0.84645, vout_awake_v=0.50029
+powerdown ss_high_hot: idd_pd_ua=0.26474, t_wake_us=1.0122, vout_awake_v=0.5003
+powerdown ff_low_cold: idd_pd_ua=0.0095745, t_wake_us=0.75245, vout_awake_v=0.49985
+powerdown ff_low_hot: idd_pd_ua=16.553, t_wake_us=0.81558, vout_awake_v=0.49986
+powerdown tt_cold: idd_pd_ua=0.00033104, t_wake_us=0.79615, vout_awake_v=0.5001
+powerdown tt_hot: idd_pd_ua=2.4401, t_wake_us=0.90808, vout_awake_v=0.5001
+powerdown ss_cold_low_rc: idd_pd_ua=9.5133e-05, t_wake_us=0.78102, vout_awake_v=0.4999
+powerdown ss_hot_low_rc: idd_pd_ua=0.2282, t_wake_us=0.90198, vout_awake_v=0.49987
+powerdown ff_cold_high_rc: idd_pd_ua=0.011333, t_wake_us=0.79945, vout_awake_v=0.50021
+powerdown sf_low_cold: idd_pd_ua=9.2224e-05, t_wake_us=0.88408, vout_awake_v=0.50003
+powerdown sf_low_hot: idd_pd_ua=0.075117, t_wake_us=1.0138, vout_awake_v=0.49995
+powerdown fs_low_cold: idd_pd_ua=0.065309, t_wake_us=0.772, vout_awake_v=0.50018
+powerdown fs_low_hot: idd_pd_ua=35.277, t_wake_us=0.83248, vout_awake_v=0.50032
+row powerdown_current, missed on the schematic: 35.277 uA (at most 1) at fs_low_hot; 13 values from 9.2224e-05 to 35.277, 3 outside
+row wake_time, met on the schematic: 1.01385 us (at most 5) at sf_low_hot; 13 values from 0.75245 to 1.0138
 Not a sign-off. Schematic of bias, chain, rangesw; runs in build/crossings/powerdown/spec
 exit status 1
 ```

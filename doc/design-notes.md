@@ -655,6 +655,36 @@ a larger gm3 raises it. Runs of the openloop and step benches on the extracted c
 | 23x (kept) | 2 x 22 um | 3.2/0.5 um | 12.2 | 7.3 | 0.511 / 0.566 |
 | 24x | 2 x 22 um | 3.2/0.5 um | 12.2 | 6.4 | 0.529 / 0.586 |
 
-The output devices are now 23 times the reference (160.54/0.35 and 129.49/0.5 um), drawn as 23 fingers
-of the reference's width. THD at 100 kHz in range -4 at ss, 1.62 V, 85 C reads -80.7 dBc with the core
-extracted at both 20x and 23x.
+The output devices were made 23 times the reference, drawn as fingers of the reference's width. THD at
+100 kHz in range -4 at ss, 1.62 V, 85 C read -80.7 dBc with the core extracted at both 20x and 23x.
+
+The crossings then found the PBIAS branch's p cascode with 40 mV less than its Vds,sat at fs, 1.62 V,
+85 C, where the lvt diode's Vsg falls to 0.54 V (next note). Without that cascode the stage3 NMOS stack's
+copy of PBIAS runs about 5% lower, the output stage's quiescent current with it (343 against 361 uA at
+tt), and the 100 pF overshoot at ff, 1.98 V, -40 C rose to 9.5%. The output devices are now 25 times the
+reference (174.5/0.35 and 140.75/0.5 um), which reads 7.8% there on the extracted core at 0.517 mA of
+supply at tt and 0.570 mA at ff, 1.98 V, -40 C; 27 times gave 6.4% at 0.603 mA, over the 0.6 mA of the
+supply row's stretch.
+
+## PBIAS branch at the hot, fast crossings
+
+*Supersedes the PBIAS branch's cascode in the note on the PBIAS branch at 1.62 V, -40 C.*
+
+With the lvt PBIAS diode under an lvt p cascode, the crossings record read the bias cascodes' least room as
+-39.9 mV at fs, 1.62 V, 85 C and 39.6 mV at ff, 1.62 V, 85 C. An operating point of the bias cell alone
+put the fault in the p cascode: the lvt diode's Vsg is only 0.54 V there, and the unit under the cascode
+took 0.39 V of it, which left the cascode 0.15 V against 0.19 V of Vds,sat. The PBIAS diode is now a
+plain lvt unit with no cascode, since its copies in the stages sit at Vsd of the same order as its Vsg,
+and the PCAS line, which now only feeds NCAS through its copy, became a pair of lvt p units. That copy
+(M13) had been in triode when hot as well (-110 mV at ss, 1.62 V, 85 C); as a p unit it keeps 59 mV or
+more at every corner and crossing run. The remaining cascodes keep 214 mV or more over Vds,sat at every
+crossing.
+
+## Power-down current at the hot crossings
+
+With EN low the lvt output PMOS, whose gate GP is held at VDD, leaks through its short channel: the
+powerdown bench reads 2.4 uA at tt, 85 C, 16.6 uA at ff, 1.62 V, 85 C and 35 uA at fs, 1.62 V, 85 C,
+where the device's threshold at 0.53 V of Vsd falls to 58 mV, against at most 0.23 uA at the locked
+corners. At first the floating NMOS leaked as well, because BIASN rested above VSS with its stack
+unfed, and fs, 1.62 V, 85 C read 65 uA; BIASN is now pulled to VSS with GN. The rest is the output PMOS
+itself, which only a longer output device would cut, at the cost of the output stage's gm and swing.

@@ -25,17 +25,17 @@ recorded in the crossings record (``doc/crossings.md``). The core's own configur
      - high
      - PMOS half of the output stage in pfet_01v8_lvt, floating devices and upper diodes in source-tied
        wells
-     - dc bench, rows class_ab_margin_p and class_ab_margin_n (at least 100 mV): 175.5 and 145.8 mV at ss,
-       1.62 V, -40 C; stretch row output_quiescent: 249.3 to 402.8 uA
+     - dc bench, rows class_ab_margin_p and class_ab_margin_n (at least 100 mV): 176.2 and 168.9 mV at ss,
+       1.62 V, -40 C; stretch row output_quiescent: 245.6 to 413.1 uA
    * - DR2: a nulling NMOS beside GP, or with a regular threshold, turns off with the signal at 1 Vpp
      - high
      - lvt NMOS between Cm2 and GN, gate at VDD
      - dc bench, stretch row nulling_resistance over the 1 Vpp swing, from a replica of the device:
-       1.99 kOhm at most, ss, 1.62 V, 85 C (3.2/0.5 um since DR16)
+       1.97 kOhm at most, ss, 1.62 V, 85 C (3.2/0.5 um since DR16)
    * - DR3: the tail is crushed at ss, 1.62 V, -40 C with short units and the body at VSS
      - high
      - pair units of 1.5 um in a deep-n-well p-well with the body at the common source
-     - dc bench, row tail_headroom (at least 50 mV), from a replica of the tail: 66.6 mV at ss, 1.62 V,
+     - dc bench, row tail_headroom (at least 50 mV), from a replica of the tail: 67.0 mV at ss, 1.62 V,
        -40 C
    * - DR4: regular transmission gates are off at mid-supply, a pole at the -1 range's crossover
      - high
@@ -45,12 +45,12 @@ recorded in the crossings record (``doc/crossings.md``). The core's own configur
      - medium
      - the sizing script weighs each unit and sizes the pair for 3 sigma at most 7 mV
      - sizing tests (a uniform channel returns the area law; weights 0.80 and 0.68); dc bench, row offset
-       (at most 9 mV): 5.71 mV, mean and 3 sigma of 30 samples at tt
+       (at most 9 mV): 4.88 mV, mean and 3 sigma of 30 samples at tt
    * - DR6: the THD budget used the loop gain at 10 kHz for every harmonic, so HD3 read -63.5 dBc at ss hot
      - medium
      - harmonics budgeted at their own frequency: open-loop HD2 at most -45 dBc and HD3 at most -49 dBc
-     - stage3_hd bench at ss, 1.62 V, 85 C: HD2 -42.0 dBc and HD3 -42.9 dBc, both open (six sizings in the
-       design notes); thd rows: -122.7 dBc (-1) and -114.9 dBc (-4) at ss, 1.62 V, 85 C
+     - stage3_hd bench at ss, 1.62 V, 85 C: HD2 -37.6 dBc and HD3 -42.3 dBc, both open (six sizings in the
+       design notes); thd rows: -120.5 dBc (-1) and -112.7 dBc (-4) at ss, 1.62 V, 85 C
    * - DR7: one unit at the drain gives the composite only 4/3 of a unit's Early voltage
      - low
      - three units at the drain and one at the source, chosen on the composite bench
@@ -59,13 +59,13 @@ recorded in the crossings record (``doc/crossings.md``). The core's own configur
    * - DR8: Cm2 can take the whole current of stage2's fixed side in a step
      - medium
      - Cm2 from the real gm2; a fixed sink of half the floating current bypasses the signal mirror
-     - settle bench, both directions, row settling_m4: 1.02 us at worst (row 2.5, plan 1.8); stretch row
-       floating_current from replicas: 10.6 uA at least, ff, 1.98 V, -40 C
+     - settle bench, both directions, row settling_m4: 1.03 us at worst (row 2.5, plan 1.8); stretch row
+       floating_current from replicas: 8.9 uA at least, ff, 1.98 V, -40 C
    * - DR9: a sample-by-sample comparison reads the loop's phase at 10 kHz as 0.8 to 1.25% of gain error
      - medium
      - gain from fitted sine amplitudes over whole settled periods
      - measurement tests (a sine lagging 0.7 deg with a gain of exactly -4 reads under 0.01%); function
-       bench: 0.054% at worst, ff, 1.98 V, -40 C
+       bench: 0.053% at worst, ff, 1.98 V, -40 C
    * - DR10: a switch body at its tap forward-biases the open gate's INN junction, so THD in -1 reads
        -92 dBc at 85 C
      - medium
@@ -76,7 +76,7 @@ recorded in the crossings record (``doc/crossings.md``). The core's own configur
        85 C and the open-loop gain 90.4 dB
      - medium
      - four plain pfet_01v8 units of 63.75/2 um at i_f 2.5 with their own diode, and a signal mirror of 4 um
-     - openloop bench, row stage2_gain (at least 35 dB): 39.9 dB at ss, 1.62 V, 85 C; crossings: 38.7 dB
+     - openloop bench, row stage2_gain (at least 35 dB): 39.5 dB at ss, 1.62 V, 85 C; crossings: 38.7 dB
        at fs, 1.62 V, 85 C, and an open-loop gain of at least 103.7 dB
    * - DR12: the dc and settle benches read devices inside the core by name, which extraction renumbers
      - high
@@ -90,7 +90,7 @@ recorded in the crossings record (``doc/crossings.md``). The core's own configur
      - medium
      - a second deep n-well with two p-well pockets (GN, REFN), ringed at VDD
      - core.toml: LVS match with GN and REFN distinct; dc bench on the extracted core, row
-       class_ab_margin_n: 145.8 mV at ss, 1.62 V, -40 C
+       class_ab_margin_n: 168.9 mV at ss, 1.62 V, -40 C
    * - DR14: the kit's MIM generator stops at 30 um, so Cm1 as one 48 um plate can't be drawn
      - medium
      - Cm1 as four 24 x 24 um plates in the schematic and a 2 x 2 array in the layout
@@ -100,7 +100,7 @@ recorded in the crossings record (``doc/crossings.md``). The core's own configur
      - low
      - stage gains from a closed-loop AC run driven from VIN at 0.1 Hz
      - openloop bench, row stage_gain_sum (at most 0.5 dB): the three gains add up to the open-loop gain
-       within 0.058 dB at every corner, 0.087 dB at the crossings
+       within 0.057 dB at every corner, 0.087 dB at the crossings
 
 Review of the repaired blocks
 -----------------------------
@@ -142,12 +142,12 @@ the fixes.
    * - R5: supply current is over the plan's 0.45 mA target
      - low
      - none: the specification's 0.6 mA holds, and the quiescent current keeps the output stage's margin
-     - supply row: 0.506 mA at tt
+     - supply row: 0.517 mA at tt
    * - R6: the records gave gain-error figures that the whole run does not reproduce, and the table lacked
        DR11 to DR15 and a severity
      - low
      - figures in the documents now name the run that made them; this table
-     - gain_error_m4: -0.208% to 0.191%, mean -/+ 3 sigma of 30 samples over the four corners
+     - gain_error_m4: -0.183% to 0.160%, mean -/+ 3 sigma of 30 samples over the four corners
 
 Review of the driver with its core drawn
 ----------------------------------------
@@ -169,11 +169,11 @@ stress of the load. Figures are from the whole run with the core extracted, as a
        only 3.75 to 6.6 dB above unity, so a small loss of inner gain makes the driver oscillate, while
        the outer loop's Bode margins read 69.5 deg
      - high
-     - Cm2 as two 22 um plates (about 2 pF), a 3.2/0.5 um nulling NMOS and output devices at 23 times
+     - Cm2 as two 22 um plates (about 2 pF), a 3.2/0.5 um nulling NMOS and output devices at 25 times
        the reference; GN and the Cm2 branch's end are two ports of the core that the top level joins,
        so that a probe reaches the loop on the extracted core
      - openloop bench, row inner_loop_margin (at least 10 dB), the least of VCM and 0.5 V either side,
-       400 points a decade: 12.2 dB at ff, 1.98 V, -40 C; step bench, row step_ringing_20p (at most 1%):
+       400 points a decade: 12.5 dB at ff, 1.98 V, -40 C; step bench, row step_ringing_20p (at most 1%):
        under 1e-7 % at every corner; the fault nulling_gate_at_vss fails that row (the output oscillates,
        42 to 57 times the step)
    * - DR17: the pfet_01v8 mirror load takes 1.18 V at ss, 1.62 V, -40 C, the pair's drain units keep 145
@@ -182,9 +182,9 @@ stress of the load. Figures are from the whole run with the core extracted, as a
      - an lvt composite load (33.44/0.8 um units) and stage2's input built from two of the load's
        composite cells, its fixed sink as two unit devices; the GP source stays plain, because its own
        supply terms give 66 dB or more
-     - psrr bench, rows supply_rejection and supply_rejection_m4 (at least 60 dB at 1 kHz): 67.3 and
-       71.3 dB at ss, 1.62 V, 85 C; dc bench, row drain_headroom (at least 100 mV, from whole copies of the
-       pair's composites): 533.8 mV at ss, 1.62 V, -40 C; OUT1 - MIRROR printed, within 4 mV
+     - psrr bench, rows supply_rejection and supply_rejection_m4 (at least 60 dB at 1 kHz): 66.8 and
+       70.8 dB at ss, 1.62 V, 85 C; dc bench, row drain_headroom (at least 100 mV, from whole copies of the
+       pair's composites): 533.9 mV at ss, 1.62 V, -40 C; OUT1 - MIRROR printed, within 4 mV
    * - DR18: the output PMOS's current moves with VOUT and the quiescent current with VDD (208 to 257 uA
        from 1.62 to 1.80 V), and THD returns above 100 kHz (-66.1 dBc at 200 kHz, range -4, ss, 85 C)
      - medium
@@ -192,21 +192,21 @@ stress of the load. Figures are from the whole run with the core extracted, as a
        segment takes the supply's change; the 100 kHz distortion is the input pair's, which the loop
        gain holds down
      - thd bench, rows thd_m1_100k and thd_m4_100k (at most -80 dBc): -88.4 and -80.7 dBc at ss, 1.62 V,
-       85 C; iq bench, row output_quiescent_spread (at most 25% from the 1.80 V value): 14.0% at ss,
-       1.62 V, -40 C; the open-loop HD rows stay printed and open: -42.0 and -42.9 dBc at ss, 1.62 V, 85 C
+       85 C; iq bench, row output_quiescent_spread (at most 25% from the 1.80 V value): 14.4% at ss,
+       1.62 V, -40 C; the open-loop HD rows stay printed and open: -37.6 and -42.3 dBc at ss, 1.62 V, 85 C
    * - DR19: the PBIAS branch's cascode sits in triode at ss, 1.62 V, -40 C (Vds 42 mV, Vds,sat 183 mV)
        and the branch carries 9.62 uA
      - medium
-     - an lvt PBIAS diode and its cascode four lvt units wide, with an lvt copy in stage3's NMOS
-       reference stack
-     - dc bench, row bias_headroom (at least 50 mV on every bias cascode, from replicas): 212.5 mV at
+     - an lvt PBIAS diode with no cascode, whose short Vsg leaves a cascode no room when hot, with an
+       lvt copy in stage3's NMOS reference stack
+     - dc bench, row bias_headroom (at least 50 mV on every bias cascode, from replicas): 240.0 mV at
        ss, 1.62 V, 85 C
    * - DR25: with 100 pF in place of 20 pF the same resonance leaves 3.7 dB of gain margin at ff, 1.98 V,
        -40 C, and a 20 mV step rings for about 2 us
      - medium
      - the DR16 repair, with the output devices' larger gm3 raising the resonance
      - step bench, rows step_settling_100p (at most 0.5 us) and step_overshoot_100p (at most 10%):
-       0.274 us at ss, 1.62 V, 85 C and 7.8% at ff, 1.98 V, -40 C; loop runs at 200 points a decade
+       0.275 us at ss, 1.62 V, 85 C and 7.8% at ff, 1.98 V, -40 C; loop runs at 200 points a decade
 
 Review of the plan for the -16 range
 ------------------------------------
@@ -246,7 +246,7 @@ row below names one.
      - medium
      - the clock gated by EN with the kit's clock-gate cell; the 1 uA row at the locked corners, the hot
        figures in the crossings and the datasheet
-     - powerdown bench, row powerdown_current (at most 1 uA, no logic yet): 0.23 uA at ss, 1.62 V, 85 C;
+     - powerdown bench, row powerdown_current (at most 1 uA, no logic yet): 0.25 uA at ss, 1.62 V, 85 C;
        the crossings record the hot figures; the clock's share comes with the logic
    * - DR23: 20 held dfrtp flops as transistors took the thd deck at ss hot from 10.5 to 50.5 s
      - medium

@@ -70,19 +70,19 @@ corner is named, and "extracted core" marks a figure simulated with the drawn co
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
-| open-loop DC gain | >= 85 dB | 105.6 dB | ss, 85 C | extracted core |
+| open-loop DC gain | >= 85 dB | 104.9 dB | ss, 85 C | extracted core |
 | phase margin, range -1 | >= 45 deg | 60.2 deg | ff, -40 C | extracted core |
 | phase margin, range -4 | >= 45 deg | 76.3 deg | ss, -40 C | extracted core |
 | gain margin, range -1 | >= 10 dB | 13.9 dB | ff, -40 C | extracted core |
-| settling to 0.1%, 1 V step, range -4 | <= 2.5 us | 1.02 us | ss, 85 C | extracted core |
-| THD at 1 Vpp, 10 kHz, range -1 | <= -70 dBc | -122.7 dBc | ss, 85 C | extracted core |
-| THD at 1 Vpp, 10 kHz, range -4 | <= -70 dBc | -114.9 dBc | ss, 85 C | extracted core |
-| gain error, range -4, mean +/- 3 sigma of 30 samples | <= 0.5% | 0.208% | ff, -40 C | extracted core |
-| input offset, mean +/- 3 sigma of 30 samples | <= 9 mV | 5.71 mV | tt | extracted core |
-| supply current | <= 0.6 mA | 0.506 mA | tt | extracted core |
-| function from power-up, worst gain error | <= 0.5% | 0.054% | ff, -40 C | extracted core |
-| output noise, range -4, 10 Hz to 1 MHz (stretch) | <= 150 uVrms | 145.4 uVrms | ss, 85 C | extracted core |
-| model settling against the transistors | <= 15% | 2.2% | ss, 85 C | model against extracted core |
+| settling to 0.1%, 1 V step, range -4 | <= 2.5 us | 1.03 us | ss, 85 C | extracted core |
+| THD at 1 Vpp, 10 kHz, range -1 | <= -70 dBc | -120.5 dBc | ss, 85 C | extracted core |
+| THD at 1 Vpp, 10 kHz, range -4 | <= -70 dBc | -112.7 dBc | ss, 85 C | extracted core |
+| gain error, range -4, mean +/- 3 sigma of 30 samples | <= 0.5% | 0.183% | ff, -40 C | extracted core |
+| input offset, mean +/- 3 sigma of 30 samples | <= 9 mV | 4.88 mV | tt | extracted core |
+| supply current | <= 0.6 mA | 0.517 mA | tt | extracted core |
+| function from power-up, worst gain error | <= 0.5% | 0.053% | ff, -40 C | extracted core |
+| output noise, range -4, 10 Hz to 1 MHz (stretch) | <= 150 uVrms | 145.7 uVrms | ss, 85 C | extracted core |
+| model settling against the transistors | <= 15% | 3.3% | ss, -40 C | model against extracted core |
 
 The open-loop DC gain is the loop gain at 0.1 Hz divided by the feedback factor of the -4 range. THD is
 taken from harmonics 2 to 5 over the last two whole periods of a 300 us record, and the same fit applied
@@ -99,39 +99,39 @@ core's devices, driven from its labelled nodes, because extraction renumbers the
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
-| class-AB PMOS reference stack, room under VDD | >= 100 mV | 175.5 mV | ss, -40 C | extracted core |
-| class-AB NMOS reference stack, room under VDD | >= 100 mV | 145.8 mV | ss, -40 C | extracted core |
-| input pair tail, Vds - Vds,sat | >= 50 mV | 66.6 mV | ss, -40 C | extracted core |
-| input pair's drain units, Vds - Vds,sat | >= 100 mV | 533.8 mV | ss, -40 C | extracted core |
-| bias cell cascodes, least Vds - Vds,sat | >= 50 mV | 212.5 mV | ss, 85 C | extracted core, bias schematic |
-| middle stage gain v(GN)/v(OUT1), closed loop at 0.1 Hz | >= 35 dB | 39.9 dB | ss, 85 C | extracted core |
-| three stage gains against the open-loop gain | <= 0.5 dB | 0.058 dB | ff, -40 C | extracted core |
-| inner Miller loop's lower gain margin, VCM and +/- 0.5 V | >= 10 dB | 12.2 dB | ff, -40 C | extracted core |
-| 20 mV step into 100 pF, range -1, settling to 1% | <= 0.5 us | 0.274 us | ss, 85 C | extracted core |
+| class-AB PMOS reference stack, room under VDD | >= 100 mV | 176.2 mV | ss, -40 C | extracted core |
+| class-AB NMOS reference stack, room under VDD | >= 100 mV | 168.9 mV | ss, -40 C | extracted core |
+| input pair tail, Vds - Vds,sat | >= 50 mV | 67.0 mV | ss, -40 C | extracted core |
+| input pair's drain units, Vds - Vds,sat | >= 100 mV | 533.9 mV | ss, -40 C | extracted core |
+| bias cell cascodes, least Vds - Vds,sat | >= 50 mV | 240.0 mV | ss, 85 C | extracted core, bias schematic |
+| middle stage gain v(GN)/v(OUT1), closed loop at 0.1 Hz | >= 35 dB | 39.5 dB | ss, 85 C | extracted core |
+| three stage gains against the open-loop gain | <= 0.5 dB | 0.057 dB | ff, -40 C | extracted core |
+| inner Miller loop's lower gain margin, VCM and +/- 0.5 V | >= 10 dB | 12.5 dB | ff, -40 C | extracted core |
+| 20 mV step into 100 pF, range -1, settling to 1% | <= 0.5 us | 0.275 us | ss, 85 C | extracted core |
 | 20 mV step into 100 pF, range -1, overshoot | <= 10% | 7.8% | ff, -40 C | extracted core |
 | 20 mV step into 20 pF, ringing over the last 0.5 us of 2.5 us | <= 1% | under 1e-7 % | every corner | extracted core |
 | THD at 1 Vpp, 100 kHz, range -1 | <= -80 dBc | -88.4 dBc | ss, 85 C | extracted core |
 | THD at 1 Vpp, 100 kHz, range -4 | <= -80 dBc | -80.7 dBc | ss, 85 C | extracted core |
-| output quiescent current over 1.62 to 1.98 V, from its 1.80 V value | <= 25% | 14.0% | ss, -40 C | extracted core |
-| input-referred PSRR at 1 kHz, range -1 | >= 60 dB | 67.3 dB | ss, 85 C | extracted core |
-| input-referred PSRR at 1 kHz, range -4 | >= 60 dB | 71.3 dB | ss, 85 C | extracted core |
-| VDD current with EN low | <= 1 uA | 0.23 uA | ss, 85 C | extracted core |
-| wake-up, EN to VOUT within 1 mV, range -4 | <= 5 us | 1.05 us | ss, 85 C | extracted core |
+| output quiescent current over 1.62 to 1.98 V, from its 1.80 V value | <= 25% | 14.4% | ss, -40 C | extracted core |
+| input-referred PSRR at 1 kHz, range -1 | >= 60 dB | 66.8 dB | ss, 85 C | extracted core |
+| input-referred PSRR at 1 kHz, range -4 | >= 60 dB | 70.8 dB | ss, 85 C | extracted core |
+| VDD current with EN low | <= 1 uA | 0.25 uA | ss, 85 C | extracted core |
+| wake-up, EN to VOUT within 1 mV, range -4 | <= 5 us | 1.08 us | ss, 85 C | extracted core |
 | selected range switch at VCM +/- 0.2 V | <= 20 kOhm | 4.17 kOhm | ss, -40 C | schematic, switch alone |
 | open range switch's leakage into INN, tap 0.3 V away | <= 20 pA | 1.25 pA | ss, 85 C | schematic, switch alone |
-| output stage HD2, open loop, 1 Vpp | <= -45 dBc | -42.0 dBc (missed) | ss, 85 C | extracted core |
-| output stage HD3, open loop, 1 Vpp | <= -49 dBc | -42.9 dBc (missed) | ss, 85 C | extracted core |
-| output quiescent current (stretch) | >= 185 uA | 249.3 uA | ss, -40 C | extracted core |
-| nulling NMOS over the swing (stretch) | <= 2 kOhm | 1.99 kOhm | ss, 85 C | extracted core |
-| least floating-pair current in the steps (stretch) | >= 1 uA | 10.6 uA | ff, -40 C | extracted core |
+| output stage HD2, open loop, 1 Vpp | <= -45 dBc | -37.6 dBc (missed) | ss, 85 C | extracted core |
+| output stage HD3, open loop, 1 Vpp | <= -49 dBc | -42.3 dBc (missed) | ss, 85 C | extracted core |
+| output quiescent current (stretch) | >= 185 uA | 245.6 uA | ss, -40 C | extracted core |
+| nulling NMOS over the swing (stretch) | <= 2 kOhm | 1.97 kOhm | ss, 85 C | extracted core |
+| least floating-pair current in the steps (stretch) | >= 1 uA | 8.9 uA | ff, -40 C | extracted core |
 | output swing, range -1 DC transfer, slope within 0.1% | >= 1 V | 1.58 Vpp | ss, 85 C | extracted core |
-| supply current at every corner (stretch) | <= 0.6 mA | 0.560 mA | ff, -40 C | extracted core |
-| overload recovery to 0.1%, range -4 (stretch) | <= 2.5 us | 1.23 us | ss, 85 C | extracted core |
+| supply current at every corner (stretch) | <= 0.6 mA | 0.570 mA | ff, -40 C | extracted core |
+| overload recovery to 0.1%, range -4 (stretch) | <= 2.5 us | 1.24 us | ss, 85 C | extracted core |
 | range switching time to 0.1% (stretch) | <= 2.5 us | 0.96 us | ss, 85 C | extracted core |
 
 The output stage's open-loop distortion misses the budget that the design review set for it. The two
 rows stay open in `signoff/pending` with their figures, and the design notes record the six sizings
-tried. The closed-loop THD rows at 10 kHz hold with about 45 dB to spare, because the inner Miller loop
+tried. The closed-loop THD rows at 10 kHz hold with about 43 dB to spare, because the inner Miller loop
 suppresses the output stage's distortion far more than the budget assumed. At 100 kHz the input pair
 sets the distortion, and range -4 at ss, 85 C keeps 0.7 dB to its row.
 
@@ -184,7 +184,7 @@ runs of the transistors at that corner: the loop gain of range -4 for the gain a
 the polynomial, offset and current, a 1 V step for the slew, and THD at 100 kHz for the corner above which
 the output stage's Miller loops stop holding its distortion down. It then runs the range -4 settling
 case on the model and on the transistors and prints settle_err_pct, which the locked row model_settling
-holds to 15%. In the whole run it reads 1.9 to 2.2%. The design notes record how the model reached
+holds to 15%. In the whole run it reads 1.9 to 3.3%. The design notes record how the model reached
 this form.
 
 The beadriver datasheet is the user's guide to beadriver, with its figures over the corners,

@@ -137,23 +137,31 @@ sets the distortion, and range -4 at ss, 85 C keeps 0.7 dB to its row.
 
 ### Crossings
 
-`make crossings` runs the shortest bench of each block (composite, switch, dc, openloop, settle, thd)
-once at thirteen corners that CI leaves out: ss at 1.98 V and ff at 1.62 V at both temperatures, tt at
--40 C and 85 C, the passives against the transistors (ss with low and ff with high resistance and
-capacitance), and sf and fs at 1.62 V at both temperatures. It records what signoff prints in
-the document Crossings, with the command and commit. In the latest record, with the core extracted, every
-row of those benches holds at every crossing. The tightest are below.
+`make crossings` runs the shortest bench of each block (composite, switch, dc, openloop, settle, thd,
+psrr, step, iq, powerdown) once at thirteen corners that CI leaves out: ss at 1.98 V and ff at 1.62 V at
+both temperatures, tt at -40 C and 85 C, the passives against the transistors (ss with low and ff with
+high resistance and capacitance), and sf and fs at 1.62 V at both temperatures. It records what signoff
+prints in the document Crossings, with the command and commit. In the latest record, with the core
+extracted, four rows miss at a crossing, and each stands in `signoff/pending` with its figure:
 
 | row | worst at the crossings | where |
 |---|---|---|
-| open-loop DC gain | 103.7 dB | sf, 1.62 V, -40 C |
-| phase margin, range -1 | 60.7 deg | sf, 1.62 V, -40 C |
-| middle stage gain | 38.7 dB | fs, 1.62 V, 85 C |
-| class-AB PMOS reference stack | 127.2 mV | sf, 1.62 V, -40 C |
-| class-AB NMOS reference stack | 111.1 mV | fs, 1.62 V, -40 C |
-| input pair tail | 59.8 mV | fs, 1.62 V, -40 C |
-| settling, range -4 | 1.05 us | ss, 1.98 V, 85 C |
-| THD, range -4 | -105.1 dBc | sf, 1.62 V, -40 C |
+| class-AB PMOS reference stack (at least 100 mV) | 91.5 mV (missed) | sf, 1.62 V, -40 C |
+| middle stage gain (at least 35 dB) | 34.9 dB (missed) | fs, 1.62 V, 85 C |
+| 20 mV step into 100 pF, overshoot (at most 10%) | 18.2% (missed) | ss, 1.62 V, -40 C, low passives |
+| VDD current with EN low (at most 1 uA) | 37.3 uA (missed) | fs, 1.62 V, 85 C |
+| open-loop DC gain | 95.8 dB | fs, 1.62 V, 85 C |
+| phase margin, range -1 | 57.8 deg | ss, 1.62 V, -40 C, low passives |
+| inner Miller loop's lower gain margin | 12.0 dB | sf, 1.62 V, -40 C |
+| class-AB NMOS reference stack | 106.0 mV | fs, 1.62 V, -40 C |
+| input pair tail | 62.2 mV | fs, 1.62 V, -40 C |
+| bias cell cascodes | 202.6 mV | sf, 1.62 V, 85 C |
+| THD at 100 kHz, range -4 | -84.9 dBc | ss, 1.62 V, 85 C, low passives |
+| PSRR at 1 kHz, range -1 | 66.7 dB | fs, 1.62 V, 85 C |
+
+The power-down current at the hot crossings is the lvt output PMOS's leakage through its short channel:
+2.6 uA at tt, 85 C, 17.7 uA at ff, 1.62 V, 85 C and 37.3 uA at fs, 1.62 V, 85 C. The nulling NMOS's
+stretch row reads 2.20 kOhm at fs, 1.62 V, 85 C against its 2 kOhm.
 
 ### THD sweeps
 
@@ -209,7 +217,7 @@ block, run one bench at one corner with `signoff sim signoff/beadriver.toml BENC
 `benches/harness.sp`, which holds the supply, VCM, the reference current from a supply of its own, EN
 through 1 kOhm, the 50 Ohm source resistor and the load; a deck sets its own source, range and defaults.
 `make crossings` runs the
-crossings, which take about three minutes, and `make thd-sweep` the THD sweeps, about 3 minutes; both
+crossings, which take about six minutes on five cores, and `make thd-sweep` the THD sweeps, about 3 minutes; both
 stay outside CI.
 
 ## Sign-off

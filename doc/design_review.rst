@@ -76,8 +76,9 @@ recorded in the crossings record (``doc/crossings.md``). The core's own configur
        85 C and the open-loop gain 90.4 dB
      - medium
      - four plain pfet_01v8 units of 63.75/2 um at i_f 2.5 with their own diode, and a signal mirror of 4 um
-     - openloop bench, row stage2_gain (at least 35 dB): 39.5 dB at ss, 1.62 V, 85 C; crossings: 38.7 dB
-       at fs, 1.62 V, 85 C, and an open-loop gain of at least 103.7 dB
+     - openloop bench, row stage2_gain (at least 35 dB): 39.5 dB at ss, 1.62 V, 85 C; crossings: 34.9 dB
+       at fs, 1.62 V, 85 C since the lvt load and the larger output stage (missed, listed in the open
+       items), and an open-loop gain of at least 95.8 dB
    * - DR12: the dc and settle benches read devices inside the core by name, which extraction renumbers
      - high
      - node-only benches; headroom, quiescent current, nulling resistance and floating current from
@@ -100,7 +101,7 @@ recorded in the crossings record (``doc/crossings.md``). The core's own configur
      - low
      - stage gains from a closed-loop AC run driven from VIN at 0.1 Hz
      - openloop bench, row stage_gain_sum (at most 0.5 dB): the three gains add up to the open-loop gain
-       within 0.057 dB at every corner, 0.087 dB at the crossings
+       within 0.057 dB at every corner, 0.074 dB at the crossings
 
 Review of the repaired blocks
 -----------------------------
@@ -121,7 +122,8 @@ the fixes.
        its knee, and stage2 reads 33.2 dB (34.7 dB at 1.8 V)
      - medium
      - the GP source and its diode at i_f 2.5; the floating PMOS widened (R4)
-     - crossings, row stage2_gain: 38.7 dB at fs, 1.62 V, 85 C
+     - crossings, row stage2_gain: 38.7 dB at fs, 1.62 V, 85 C after the fix; 34.9 dB in the latest
+       record (listed in the open items)
    * - R2: the feed cascode of the GP source's diode is in triode at 1.62 V, -40 C (48 mV short)
      - low
      - no cascode on the feed, whose drain is the diode's fixed level
@@ -138,7 +140,8 @@ the fixes.
      - sf and fs at 1.62 V added to the crossings; the floating PMOS and its diode twice as wide, so the
        translinear loop keeps its current and the stack gains room
      - crossings, rows class_ab_margin_p and class_ab_margin_n: 127.2 mV at sf, 1.62 V, -40 C and
-       111.1 mV at fs, 1.62 V, -40 C
+       111.1 mV at fs, 1.62 V, -40 C after the fix; in the latest record 91.5 mV (missed since the
+       floating pair's two segments, listed in the open items) and 106.0 mV
    * - R5: supply current is over the plan's 0.45 mA target
      - low
      - none: the specification's 0.6 mA holds, and the quiescent current keeps the output stage's margin

@@ -256,12 +256,12 @@ Figures from the whole run `signoff run signoff/core.toml` of the commit that la
 
 | figure | limit | tt | ss, -40 C | ss, 85 C | ff, -40 C |
 |---|---|---|---|---|---|
-| open-loop DC gain, extracted core | >= 85 dB | 108.5 dB | 112.4 dB | 105.6 dB | 111.7 dB |
-| phase margin, range -1 (printed, judged in the driver) | >= 45 deg | 62.8 deg | 60.8 deg | 64.8 deg | 60.2 deg |
-| gain margin, range -1 (printed, judged in the driver) | >= 10 dB | 15.2 dB | 16.5 dB | 17.0 dB | 13.9 dB |
-| stage 2 gain v(GN)/v(OUT1) (printed, judged in the driver) | >= 35 dB | 41.7 dB | 43.8 dB | 39.9 dB | 43.5 dB |
+| open-loop DC gain, extracted core | >= 85 dB | 108.6 dB | 112.5 dB | 104.9 dB | 112.0 dB |
+| phase margin, range -1 (printed, judged in the driver) | >= 45 deg | 62.7 deg | 60.7 deg | 64.7 deg | 60.2 deg |
+| gain margin, range -1 (printed, judged in the driver) | >= 10 dB | 15.2 dB | 16.3 dB | 17.0 dB | 13.9 dB |
+| stage 2 gain v(GN)/v(OUT1) (printed, judged in the driver) | >= 35 dB | 42.2 dB | 44.5 dB | 39.5 dB | 44.1 dB |
 
-The core's bounding box is 17,712 um2 (own row: at most 25,000), and Magic finds 2.31 pF of wiring
+The core's bounding box is 17,839 um2 (own row: at most 25,000), and Magic finds 2.33 pF of wiring
 capacitance in it.
 
 ## The composite transistor

@@ -56,55 +56,55 @@ comes from the Verilog-A model of the core, fitted at the same corner.
 
 Conditions unless stated: the load, source, reference current and VCM of the operating conditions, a 1 V
 output step or a 1 Vpp output. Min and max are taken over the four locked corners, typ at tt. The figures
-come from the whole run `signoff run signoff/beadriver.toml` of commit c32812e (2026-12-25, 15:45 UTC),
+come from the whole run `signoff run signoff/beadriver.toml` of commit dad0175 (2026-12-25, 16:18 UTC),
 and the generated tables in the datasheet tables document hold every figure with its corner. "Extracted"
 marks a figure simulated with the drawn core's extracted netlist, "model" one that comes from the
 Verilog-A model fitted in that run.
 
 | parameter | conditions | min | typ | max | unit | from |
 |---|---|---|---|---|---|---|
-| open-loop DC gain | core loaded as in the driver | 105.6 | 108.5 | 112.4 | dB | extracted |
-| gain-bandwidth | fitted to the loop gain, range -4 | 4.62 | 5.96 | 8.05 | MHz | model fit to extracted |
-| unity-gain frequency of the loop | range -1 | 2.19 | 2.83 | 3.80 | MHz | extracted |
+| open-loop DC gain | core loaded as in the driver | 104.9 | 108.6 | 112.5 | dB | extracted |
+| gain-bandwidth | fitted to the loop gain, range -4 | 4.59 | 5.95 | 8.04 | MHz | model fit to extracted |
+| unity-gain frequency of the loop | range -1 | 2.18 | 2.82 | 3.80 | MHz | extracted |
 | unity-gain frequency of the loop | range -4 | 0.92 | 1.19 | 1.61 | MHz | extracted |
-| phase margin | range -1 | 60.2 | 62.8 | 64.8 | deg | extracted |
+| phase margin | range -1 | 60.2 | 62.8 | 64.7 | deg | extracted |
 | phase margin | range -4 | 76.3 | 78.3 | 78.8 | deg | extracted |
 | gain margin | range -1 | 13.9 | 15.2 | 17.0 | dB | extracted |
 | gain margin | range -4 | 19.2 | 20.0 | 21.1 | dB | extracted |
-| inner Miller loop, lower gain margin | range -1, output at VCM and 0.5 V either side | 12.2 | 14.5 | 19.0 | dB | extracted |
-| settling to 0.1% | range -4, 1 V step, worse edge | 0.60 | 0.80 | 1.02 | us | extracted |
-| settling to 1%, 100 pF load | range -1, 20 mV step | 0.17 | 0.22 | 0.27 | us | extracted |
-| overshoot, 100 pF load | range -1, 20 mV step | 2.0 | 2.2 | 7.8 | % | extracted |
-| slew rate, rising | range -4, 1 V step, 20 to 80% | 2.61 | 3.29 | 4.15 | V/us | extracted |
-| slew rate, falling | range -4, 1 V step, 20 to 80% | 2.60 | 3.19 | 3.97 | V/us | extracted |
-| THD, harmonics 2 to 5 | range -1, 1 Vpp, 10 kHz | -135.0 | -124.8 | -122.7 | dBc | extracted |
-| THD, harmonics 2 to 5 | range -4, 1 Vpp, 10 kHz | -126.7 | -117.0 | -114.9 | dBc | extracted |
-| THD, harmonics 2 to 5 | range -1, 1 Vpp, 100 kHz | -104.3 | -98.4 | -88.4 | dBc | extracted |
-| THD, harmonics 2 to 5 | range -4, 1 Vpp, 100 kHz | -96.8 | -90.9 | -80.7 | dBc | extracted |
-| gain error, mean | range -4, against -80k / (20k + 50 Ohm) | -0.052 | -0.001 | 0.035 | % | extracted |
-| gain error, sigma | range -4, 30 mismatch samples | 0.052 | 0.052 | 0.052 | % | extracted |
-| gain error, mean -/+ 3 sigma | range -4, worst over the corners | -0.208 | | 0.191 | % | extracted |
-| input offset, mean | tt, 30 mismatch samples | | -0.14 | | mV | extracted |
-| input offset, sigma | tt, 30 mismatch samples | | 1.86 | | mV | extracted |
-| input offset, mean -/+ 3 sigma | tt | -5.71 | | 5.42 | mV | extracted |
-| supply current | no signal | 0.383 | 0.506 | 0.560 | mA | extracted |
-| output stage quiescent current | over 1.62 to 1.98 V, from its 1.80 V value | 9.4 | 9.8 | 14.0 | % | extracted |
-| supply current, power-down | EN low | 0.0007 | 0.097 | 0.23 | uA | extracted |
-| wake-up time | EN rising to VOUT within 1 mV, range -4, VOUT at VCM + 0.5 V | 0.68 | 0.84 | 1.05 | us | extracted |
-| output noise, 10 Hz to 1 MHz | range -4, estimate from .noise | 99.7 | 124.2 | 145.4 | uVrms | extracted |
-| PSRR, input-referred | range -1, 1 kHz | 67.3 | 69.3 | 71.9 | dB | extracted |
+| inner Miller loop, lower gain margin | range -1, output at VCM and 0.5 V either side | 12.5 | 14.8 | 19.6 | dB | extracted |
+| settling to 0.1% | range -4, 1 V step, worse edge | 0.60 | 0.80 | 1.03 | us | extracted |
+| settling to 1%, 100 pF load | range -1, 20 mV step | 0.17 | 0.22 | 0.28 | us | extracted |
+| overshoot, 100 pF load | range -1, 20 mV step | 2.1 | 2.3 | 7.8 | % | extracted |
+| slew rate, rising | range -4, 1 V step, 20 to 80% | 2.59 | 3.28 | 4.14 | V/us | extracted |
+| slew rate, falling | range -4, 1 V step, 20 to 80% | 2.58 | 3.18 | 3.96 | V/us | extracted |
+| THD, harmonics 2 to 5 | range -1, 1 Vpp, 10 kHz | -133.3 | -124.3 | -120.5 | dBc | extracted |
+| THD, harmonics 2 to 5 | range -4, 1 Vpp, 10 kHz | -125.1 | -116.5 | -112.7 | dBc | extracted |
+| THD, harmonics 2 to 5 | range -1, 1 Vpp, 100 kHz | -104.2 | -98.3 | -88.4 | dBc | extracted |
+| THD, harmonics 2 to 5 | range -4, 1 Vpp, 100 kHz | -96.7 | -90.8 | -80.7 | dBc | extracted |
+| gain error, mean | range -4, against -80k / (20k + 50 Ohm) | -0.055 | -0.004 | 0.032 | % | extracted |
+| gain error, sigma | range -4, 30 mismatch samples | 0.043 | 0.043 | 0.043 | % | extracted |
+| gain error, mean -/+ 3 sigma | range -4, worst over the corners | -0.183 | | 0.160 | % | extracted |
+| input offset, mean | tt, 30 mismatch samples | | 0.04 | | mV | extracted |
+| input offset, sigma | tt, 30 mismatch samples | | 1.61 | | mV | extracted |
+| input offset, mean -/+ 3 sigma | tt | -4.79 | | 4.88 | mV | extracted |
+| supply current | no signal | 0.378 | 0.517 | 0.570 | mA | extracted |
+| output stage quiescent current | over 1.62 to 1.98 V, from its 1.80 V value | 9.6 | 10.0 | 14.4 | % | extracted |
+| supply current, power-down | EN low | 0.0001 | 0.10 | 0.25 | uA | extracted |
+| wake-up time | EN rising to VOUT within 1 mV, range -4, VOUT at VCM + 0.5 V | 0.69 | 0.86 | 1.08 | us | extracted |
+| output noise, 10 Hz to 1 MHz | range -4, estimate from .noise | 99.8 | 124.3 | 145.7 | uVrms | extracted |
+| PSRR, input-referred | range -1, 1 kHz | 66.8 | 69.2 | 71.9 | dB | extracted |
 | PSRR, input-referred | range -1, 100 kHz | 27.7 | 30.0 | 32.6 | dB | extracted |
-| PSRR, input-referred | range -4, 1 kHz | 71.3 | 73.3 | 75.9 | dB | extracted |
-| PSRR, input-referred | range -4, 100 kHz | 31.7 | 33.9 | 36.6 | dB | extracted |
+| PSRR, input-referred | range -4, 1 kHz | 70.8 | 73.2 | 75.8 | dB | extracted |
+| PSRR, input-referred | range -4, 100 kHz | 31.7 | 33.9 | 36.5 | dB | extracted |
 | output swing, DC | range -1, slope within 0.1% of the chain's | 1.58 | 1.76 | 1.94 | Vpp | extracted |
-| overload recovery to 0.1% | range -4, 3 us at 50% past a rail, worse rail | 0.79 | 1.00 | 1.23 | us | extracted |
-| range switching time to 0.1% | input at VCM - 0.1 V, worse direction | 0.53 | 0.73 | 0.96 | us | extracted |
-| model settling against transistors | range -4, as the settling row | 1.9 | 2.0 | 2.2 | % | model |
+| overload recovery to 0.1% | range -4, 3 us at 50% past a rail, worse rail | 0.78 | 0.99 | 1.24 | us | extracted |
+| range switching time to 0.1% | input at VCM - 0.1 V, worse direction | 0.53 | 0.74 | 0.96 | us | extracted |
+| model settling against transistors | range -4, as the settling row | 1.9 | 2.0 | 3.3 | % | model |
 
-The supply current at each corner is 0.506 mA at tt, 0.383 mA at ss, 1.62 V, -40 C, 0.453 mA at ss,
-1.62 V, 85 C and 0.560 mA at ff, 1.98 V, -40 C. The gain error's mean and sigma over 30 samples at each
-corner are -0.001 and 0.052% at tt, 0.023 and 0.052% at ss, -40 C, 0.035 and 0.052% at ss, 85 C, and
--0.052 and 0.052% at ff, -40 C. The input offset is stated at typical, as the specification states it.
+The supply current at each corner is 0.517 mA at tt, 0.378 mA at ss, 1.62 V, -40 C, 0.464 mA at ss,
+1.62 V, 85 C and 0.570 mA at ff, 1.98 V, -40 C. The gain error's mean and sigma over 30 samples at each
+corner are -0.004 and 0.043% at tt, 0.020 and 0.043% at ss, -40 C, 0.032 and 0.043% at ss, 85 C, and
+-0.055 and 0.043% at ff, -40 C. The input offset is stated at typical, as the specification states it.
 The DC output swing reaches within 10 to 19 mV of either rail, because at DC the loop's gain still
 holds the transfer where the output devices leave saturation. At speed, plan on the 1 Vpp that the
 distortion figures are given for. The PSRR is the gain from VIN over the gain from VDD, with VCM held
@@ -149,12 +149,12 @@ for the polynomial, offset and current, a large step for the slew, and the THD a
 above which the output stage's Miller loops stop suppressing its distortion. To use the model, run
 `signoff sim signoff/beadriver.toml model --corner CORNER` and take the `.model` card it writes
 (core_model.spice in the bench's run folder). Its settling time in range -4 matches the transistors'
-within 2.2% at every locked corner. The model has no power-down: it stands for the core with EN high.
+within 3.3% at every locked corner. The model has no power-down: it stands for the core with EN high.
 
 ## Layout
 
 The core (the three stages, Cm1, Cm2, the nulling NMOS and the power-down switches) is drawn in Magic
-and measures 17,712 um2. The input pair is common-centroid in two rows inside its own deep n-well, the
+and measures 17,839 um2. The input pair is common-centroid in two rows inside its own deep n-well, the
 lvt mirror load in four rows beside it, Cm1 is four 24 x 24 um plates over stages 2 and 3, and Cm2, two
 22 x 22 um plates, stands beside the output NMOS. The bias cell, chain and range switch are not drawn
 yet.

@@ -110,6 +110,25 @@ holds the transfer where the output devices leave saturation. At speed, plan on 
 distortion figures are given for. The PSRR is the gain from VIN over the gain from VDD, with VCM held
 clean.
 
+### Power-down
+
+With EN low the driver draws at most 0.25 uA from VDD at the four corners, but the lvt output PMOS, held
+off with its gate at VDD, leaks through its short channel when hot. The crossings record (`make
+crossings`, commit a66e148) reads:
+
+| corner | VDD current, EN low |
+|---|---|
+| tt, 1.8 V, 27 C | 0.10 uA |
+| ss, 1.62 V, 85 C | 0.25 uA |
+| tt, 1.8 V, 85 C | 2.6 uA |
+| ff, 1.62 V, 85 C | 17.7 uA |
+| fs, 1.62 V, 85 C | 37.3 uA |
+
+Plan the power budget of a hot, idle system on these figures, not on the locked corners' 0.25 uA. The
+reference current keeps flowing in power-down, into VSS through the bias cell's switch. The wake-up time
+from EN's rising edge to VOUT within 1 mV of its final value is 1.08 us at worst over the corners and
+1.01 us over the crossings.
+
 ### Loop gain
 
 The loop is broken by a probe at the core's output, so the loop gain includes the chain, the range switch
@@ -171,5 +190,9 @@ yet.
   an estimate of the tail, not a yield.
 - The bias cell, chain and range switch are not drawn, so their wiring is estimated, not extracted.
 - The core's extraction holds capacitance only, without wire resistance.
+- With 100 pF of load the 20 mV step's overshoot stays within 10% at the locked corners (7.8% at worst),
+  but the crossings record reads 11.6% at ff, 1.62 V, -40 C and 18.2% at ss, 1.62 V, -40 C with the
+  kit's low resistance and capacitance. Keep the load at 20 pF, or allow for that ringing, when the
+  process runs fast or its capacitors low.
 - The THD curves over frequency come from the model, whose output stage distortion is fitted at 100 kHz;
   the transistor points beside them show where model and transistors agree.

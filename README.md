@@ -225,14 +225,17 @@ stay outside CI.
 `signoff` is a tool that the project needs; it is not part of the project. Only a run whose last line
 reads SIGNOFF PASS is signed off. The current verdict of `signoff/beadriver.toml` is SIGNOFF OPEN: every
 failure is on the list in `signoff/pending`. The open rows are the output stage's open-loop HD2 and HD3,
-each marked out of reach with three recorded attempts, one note each on an output stage sizing. The locked corners and rows are
-in `signoff/beadriver.limits.toml`, which `signoff/beadriver.toml` includes and extends with the cells,
-the benches, the project's own rows and four planted circuit faults: the range switch's bodies back on
-their taps, which the leakage row catches, Cm1 and Cm2 swapped in the core's schematic and layout
-alike, which phase_margin_m1 catches and which also moves the model's fitted gain-bandwidth from 6 to 21
-to 38 MHz, so that model_settling catches it too, and the nulling NMOS's gate at VSS, which the small
-step's ringing row catches. `signoff/core.toml` includes the locked
-`signoff/core.limits.toml` and signs off the drawn core alone: its verdict is SIGNOFF PASS.
+each marked out of reach with three recorded attempts, one note each on an output stage sizing, and the
+control logic's rows, whose logic is not built yet. The list also names the parts not built yet (the -16
+range, the chopper, the logic's planted fault, the rest of the driver drawn) and the rows missed at the
+crossings. The locked corners and rows are in `signoff/beadriver.limits.toml`, which
+`signoff/beadriver.toml` includes and extends with the cells, the benches, the project's own rows and
+four planted circuit faults: the range switch's bodies back on their taps, which the leakage row
+catches, Cm1 and Cm2 swapped in the core's schematic and layout alike, which phase_margin_m1 catches and
+which also moves the model's fitted gain-bandwidth from about 6 to 11-19 MHz, so that model_settling
+catches it too, and the nulling NMOS's gate at VSS, which the small step's ringing row catches.
+`signoff/core.toml` includes the locked `signoff/core.limits.toml` and signs off the drawn core alone:
+its verdict is SIGNOFF PASS.
 
 ## The drawn core
 

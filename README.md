@@ -168,15 +168,16 @@ stretch row reads 2.20 kOhm at fs, 1.62 V, 85 C against its 2 kOhm.
 `make thd-sweep` fits the Verilog-A model of the core at the four locked corners with the model bench,
 then measures THD (harmonics 2 to 5, 1 Vpp out, wired as the thd bench) on the model at ten frequencies
 from 1 to 200 kHz in both ranges, and on the transistors, with the core extracted, at 10, 50 and 200 kHz.
-It stays outside CI, takes about 3 minutes on two cores, and records every point, failures included,
+It stays outside CI, takes about 7 minutes on two cores, and records every point, failures included,
 with its date and commit in the document THD sweeps. At 10 kHz its transistor points equal the thd
-bench's. In the latest record the model lies -13.4 to +4.6 dB from the transistors wherever both ran,
-within 5 dB except at 10 kHz at tt and ff, -40 C, where the transistors read 7 to 13 dB more distortion.
+bench's. In the latest record the model lies -22.8 to +7.6 dB from the transistors wherever both ran,
+within 8 dB except at 10 kHz at tt, ss, 85 C and ff, -40 C, where the transistors read 11 to 23 dB more
+distortion than the model, whose fit takes the output stage's distortion at 100 kHz.
 
 | range | THD at 200 kHz, worst, transistors | where | model, same corner |
 |---|---|---|---|
-| -1 | -72.9 dBc | ss, 1.62 V, 85 C | -75.4 dBc |
-| -4 | -66.1 dBc | ss, 1.62 V, 85 C | -68.6 dBc |
+| -1 | -73.4 dBc | ss, 1.62 V, 85 C | -76.0 dBc |
+| -4 | -66.7 dBc | ss, 1.62 V, 85 C | -69.1 dBc |
 
 ![THD sweep](doc/thd_sweep.png)
 
@@ -217,7 +218,7 @@ block, run one bench at one corner with `signoff sim signoff/beadriver.toml BENC
 `benches/harness.sp`, which holds the supply, VCM, the reference current from a supply of its own, EN
 through 1 kOhm, the 50 Ohm source resistor and the load; a deck sets its own source, range and defaults.
 `make crossings` runs the
-crossings, which take about six minutes on five cores, and `make thd-sweep` the THD sweeps, about 3 minutes; both
+crossings, which take about six minutes on five cores, and `make thd-sweep` the THD sweeps, about 7 minutes; both
 stay outside CI.
 
 ## Sign-off

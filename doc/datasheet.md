@@ -147,12 +147,13 @@ V/us, and the tail is the closed loop's single dominant pole.
 
 The THD curves come from the core's Verilog-A model inside the transistor-level chain, switch and bias
 cell, fitted at each corner; the circles are the extracted transistors at 10, 50 and 200 kHz. The model
-lies within 5 dB of the transistors, except at 10 kHz at tt and ff, -40 C, where it reads 7 to 13 dB
-below them. Below 5 kHz the model's curve flattens at -135 to -150 dBc, where its distortion is held down by the
-whole DC loop gain; no transistor point was run there. On the transistors THD rises about 40 dB a decade above 10 kHz. At 200 kHz, range
--4 reads -66.1 dBc on the transistors at ss, 1.62 V, 85 C, so keep the signal band under about 100 kHz
-where 12-bit linearity matters. These curves come from `make thd-sweep`, run at commit 0f28f54 on
-2026-12-25.
+lies within 8 dB of the transistors at 50 and 200 kHz, but at 10 kHz at tt, ss, 85 C and ff, -40 C it
+reads 11 to 23 dB below them, so take the 10 kHz figures from the transistors (the table above). Below
+5 kHz the model's curve flattens at -127 to -152 dBc, where its distortion is held down by the whole DC
+loop gain; no transistor point was run there. On the transistors THD rises about 40 dB a decade above
+50 kHz. At 200 kHz, range -4 reads -66.7 dBc on the transistors at ss, 1.62 V, 85 C, so keep the signal
+band under about 100 kHz where 12-bit linearity matters (-80.7 dBc there at worst). These curves come
+from `make thd-sweep`, run at commit 31d9864 on 2026-12-25.
 
 ![THD over frequency](thd_sweep.png)
 

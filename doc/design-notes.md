@@ -474,6 +474,8 @@ settle_err_pct is 2.8 to 3.0% at tt and ss, 85 C.
 
 ## PBIAS branch at 1.62 V, -40 C
 
+*Superseded in part: the PBIAS diode later lost its cascode (see the note on the hot, fast crossings).*
+
 With a regular pfet_01v8 diode at PBIAS, an operating-point run of the bias cell alone at ss, 1.62 V,
 -40 C put PBIAS 1.36 V under VDD (0.258 V). That left the branch's n cascode (M5) 42 mV of Vds against
 183 mV of Vds,sat, and the branch ran at 9.62 uA for 10. The fix was an lvt diode at PBIAS (pfet_01v8_lvt,

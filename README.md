@@ -48,7 +48,7 @@ rises the driver settles within a few microseconds (the powerdown bench below).
 | stage1 | xschem/stage1.sch | comp_n pair with its body at the common source, comp_p mirror load of pfet_01v8_lvt units, NMOS tail |
 | stage2 | xschem/stage2.sch | two comp_p cells as transconductor into an NMOS mirror that sinks from GN, cascoded fixed sink into GN, plain long PMOS source into GP with its own diode |
 | stage3 | xschem/stage3.sch | class-AB push-pull output with a floating pair and two reference stacks; the floating devices and their diodes in two stacked segments |
-| bias | xschem/bias.sch | cascoded mirrors from IREF, nothing self-biased, an lvt PBIAS diode; power-down switches and the EN inverter that makes PD |
+| bias | xschem/bias.sch | cascoded n mirrors and a plain lvt PBIAS diode from IREF, nothing self-biased; power-down switches and the EN inverter that makes PD |
 | chain | xschem/chain.sch | ten equal 10 kOhm res_high_po_5p73 units (2 + 3 + 5), the input and feedback arms in n-wells at VIN and VOUT |
 | rangesw | xschem/rangesw.sch | two lvt transmission gates with NMOS bodies at VSS and PMOS wells at VDD, and their inverter |
 | core | spice/core.spice, layout/core.tcl | the three stages, Cm1 (four plates), Cm2 (two plates) and the nulling NMOS on cap_mim_m3_1, with GN and the Cm2 branch's end as two ports that the top level joins, and the power-down pulls on GP, GN, OUT1 and BIASP; drawn in Magic Tcl |
@@ -61,8 +61,8 @@ size comes from the sizing script in `sizing/`, which applies the ACM relations 
 
 ## Results
 
-Every figure below comes from the whole run `signoff run signoff/beadriver.toml` of the commit that last
-changed this section. In that run the core (the three stages, Cm1, Cm2 and the nulling NMOS) is drawn and
+Every figure below comes from the whole run `signoff run signoff/beadriver.toml` of commit dad0175; the
+commits after it change documents only. In that run the core (the three stages, Cm1, Cm2 and the nulling NMOS) is drawn and
 extracted with its capacitances, and the bias cell, the chain and the range switch are simulated from
 their schematics with junction areas and estimated wire loads. Each row holds at the four locked corners:
 tt (1.8 V, 27 C), ss at 1.62 V and -40 C, ss at 1.62 V and 85 C, and ff at 1.98 V and -40 C. The worst
@@ -256,7 +256,7 @@ power-down switches and their inverter sit in the NMOS and PMOS groups.
 `signoff run signoff/core.toml` checks DRC (KLayout's deck and Magic's full rules), LVS and the one
 locked row on the extracted core (capacitance only), with the bias cell, chain and range switch from
 their schematics; the planted layout fault takes Cm1's bottom plates to OUT1, and LVS refuses it.
-Figures from the whole run `signoff run signoff/core.toml` of the commit that last changed this section:
+Figures from the whole run `signoff run signoff/core.toml` on the design of commit dad0175:
 
 | figure | limit | tt | ss, -40 C | ss, 85 C | ff, -40 C |
 |---|---|---|---|---|---|

@@ -7,7 +7,7 @@ found DR16 to DR19 and DR25, and the review of the plan for the -16 range DR20 t
 fix and the test or run that covers it, with its figure at the worst corner.
 
 Unless a row says otherwise, figures are from the whole run ``signoff run signoff/beadriver.toml`` of
-commit dad0175; the commits after it change documents only. That run simulates the core drawn and extracted (capacitance only),
+commit dad0175; the commits after it change documents and the list of open items only. That run simulates the core drawn and extracted (capacitance only),
 with the bias cell, the chain and the range switch as schematics. "Crossings" are from ``make crossings``,
 recorded in the crossings record (``doc/crossings.md``). The core's own configuration,
 ``signoff run signoff/core.toml``, gives DRC, LVS and its row.

@@ -62,7 +62,7 @@ size comes from the sizing script in `sizing/`, which applies the ACM relations 
 ## Results
 
 Every figure below comes from the whole run `signoff run signoff/beadriver.toml` of commit dad0175; the
-commits after it change documents only. In that run the core (the three stages, Cm1, Cm2 and the nulling NMOS) is drawn and
+commits after it change documents and the list of open items only. In that run the core (the three stages, Cm1, Cm2 and the nulling NMOS) is drawn and
 extracted with its capacitances, and the bias cell, the chain and the range switch are simulated from
 their schematics with junction areas and estimated wire loads. Each row holds at the four locked corners:
 tt (1.8 V, 27 C), ss at 1.62 V and -40 C, ss at 1.62 V and 85 C, and ff at 1.98 V and -40 C. The worst

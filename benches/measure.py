@@ -231,6 +231,19 @@ def _crossing(t0, t1, y0, y1, level):
     return t0 + (level - y0) * (t1 - t0) / (y1 - y0)
 
 
+def _band_entry(t, y, final, band):
+    """Where a record last enters the band of +/- band round final: None if it never leaves the band, inf if
+    it is outside at its last sample."""
+    outside = np.nonzero(np.abs(y - final) > band)[0]
+    if not len(outside):
+        return None
+    last = outside[-1]
+    if last == len(t) - 1:
+        return math.inf
+    edge = final + band * np.sign(y[last] - final)
+    return _crossing(t[last], t[last + 1], y[last], y[last + 1], edge)
+
+
 def find_steps(time, values, edge=0.01):
     """Steps of a two-level input, from its midpoint crossings with hysteresis at 25% and 75% of its swing."""
     time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
@@ -293,16 +306,11 @@ def settling(time, values, steps, tolerance=1e-3, final_part=0.1):
             raise MeasureError(f"the output does not step at {step.start:g} s")
         inside = (time > begin) & (time < end)
         t, y = time[inside], values[inside]
-        outside = np.nonzero(np.abs(y - final) > band)[0]
-        if not len(outside):
+        entry = _band_entry(t, y, final, band)
+        if entry is None:
             raise MeasureError(f"the output never leaves the band after the step at {step.start:g} s")
-        last = outside[-1]
-        if last == len(t) - 1:
+        if entry == math.inf:
             raise MeasureError(f"the output never stays within the band after the step at {step.start:g} s")
-
-        # Where the output enters the band for the last time
-        edge = final + band * np.sign(y[last] - final)
-        entry = _crossing(t[last], t[last + 1], y[last], y[last + 1], edge)
         if entry > end - final_part * (end - begin):
             raise MeasureError(f"the output is still outside the band in the final-value window after the step at "
                                f"{step.start:g} s")
@@ -325,14 +333,11 @@ def time_into_band(time, values, start, band, final_part=0.1):
     final = _mean(time, values, time[-1] - final_part * (time[-1] - start), time[-1])
     after = time >= start
     t, y = time[after], values[after]
-    outside = np.nonzero(np.abs(y - final) > band)[0]
-    if not len(outside):
+    entry = _band_entry(t, y, final, band)
+    if entry is None:
         return 0.0
-    last = outside[-1]
-    if last == len(t) - 1:
+    if entry == math.inf:
         raise MeasureError(f"the record never stays within {band:g} of its final value")
-    edge = final + band * np.sign(y[last] - final)
-    entry = _crossing(t[last], t[last + 1], y[last], y[last + 1], edge)
     if entry > time[-1] - final_part * (time[-1] - start):
         raise MeasureError("the record is still outside the band in its final-value window")
     return entry - start
@@ -398,16 +403,12 @@ def small_steps(time, values, steps, sizes, tolerance=0.01, final_part=0.1, tail
                                f"{1e3 * size:.4g} mV is expected")
 
         # Last entry into the band
-        outside = np.nonzero(distance > band)[0]
-        if not len(outside):
+        entry = _band_entry(t, y, final, band)
+        if entry is None:
             raise MeasureError(f"the output never leaves the band after the step at {step.start:g} s")
         settled = None
-        last = outside[-1]
-        if last < len(t) - 1:
-            edge = final + band * np.sign(y[last] - final)
-            entry = _crossing(t[last], t[last + 1], y[last], y[last + 1], edge)
-            if entry <= end - final_part * (end - begin):
-                settled = entry - step.start
+        if entry <= end - final_part * (end - begin):
+            settled = entry - step.start
         results.append(SmallStep(step, size, initial, final, settled, overshoot, ringing))
     return results
 

@@ -4,7 +4,7 @@
 .param input_offset = 0
 Vsrc src 0 {vdd/2 + input_offset}
 Vrange range 0 {range_level * vdd}
-Xdut vdd 0 iref vcm vin vout range en beadriver
+Xdut vdd 0 iref vcm vin vout range en x16 chop auto clk chopstate beadriver
 
 .include spice/beadriver.spice
 

@@ -9,7 +9,7 @@
 * The amplitude changes at a zero crossing of the sine, so the source has no step.
 Bsrc src 0 v = v(vcm) + (time < switch_time ? amplitude_m1 : amplitude_m4) * sin(2 * pi * 10k * time)
 Vrange range 0 pwl(0 0 {switch_time} 0 {switch_time + 10n} {vdd})
-Xdut vdd 0 iref vcm vin vout range en beadriver
+Xdut vdd 0 iref vcm vin vout range en x16 chop auto clk chopstate beadriver
 
 .include spice/beadriver.spice
 

@@ -2,7 +2,7 @@
 .include benches/harness.sp
 Vsrc src 0 {vdd/2}
 Vrange range 0 {vdd}
-Xdut vdd 0 iref vcm vin vout range en beadriver
+Xdut vdd 0 iref vcm vin vout range en x16 chop auto clk chopstate beadriver
 
 .include spice/beadriver.spice
 

@@ -2,7 +2,7 @@
 .include benches/harness.sp
 Vsrc src 0 {vdd/2} ac 1
 Vrange range 0 {vdd}
-Xdut vdd 0 iref vcm vin vout range en beadriver
+Xdut vdd 0 iref vcm vin vout range en x16 chop auto clk chopstate beadriver
 
 * one chain unit beside an ideal 10k, to show that the kit's resistors make thermal noise
 Vunit unit_top 0 0.1 ac 1

@@ -4,7 +4,7 @@
 .param out_side=0
 Vsrc src 0 dc {vdd/2 - 0.5 * out_side} ac 0
 Vrange range 0 {range_level*vdd}
-X1 vdd 0 iref vcm vin x vout range en inner gn beadriver_split
+X1 vdd 0 iref vcm vin x vout range en x16 chop auto clk chopstate inner gn beadriver_split
 
 * Tian probe between the core output (x) and the output node
 Vprobe x vout dc 0 ac 1

@@ -7,7 +7,7 @@
 .param overdrive = {1.5 * vdd / 2 * 20050 / 80000}
 Vsrc src 0 pwl(0 {vdd/2} 1u {vdd/2} 1.01u {vdd/2 - side * overdrive} 4u {vdd/2 - side * overdrive} 4.01u {vdd/2})
 Vrange range 0 {vdd}
-Xdut vdd 0 iref vcm vin vout range en beadriver
+Xdut vdd 0 iref vcm vin vout range en x16 chop auto clk chopstate beadriver
 
 .include spice/beadriver.spice
 

@@ -6,7 +6,7 @@
 .param step_in = {0.5 * 20050 / 80000}
 Vsrc src 0 {vdd/2 - step_in}
 Vrange range 0 {vdd}
-Xdut vdd 0 iref vcm vin vout range en beadriver
+Xdut vdd 0 iref vcm vin vout range en x16 chop auto clk chopstate beadriver
 
 .include spice/beadriver.spice
 

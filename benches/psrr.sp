@@ -4,7 +4,7 @@
 * from the VIN pin over the gain from the VDD pin, each from its own AC run.
 .param range_level = 0
 Vsrc src 0 dc {vdd/2} ac 0
-Xdut vdd 0 iref vcm vin vout range en beadriver
+Xdut vdd 0 iref vcm vin vout range en x16 chop auto clk chopstate beadriver
 
 * VCM and IREF come from clean references, so their sources carry no ripple.
 

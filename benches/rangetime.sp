@@ -5,7 +5,7 @@
 * the output stays within 0.1% of its step.
 Vsrc src 0 {vdd/2 - 0.1}
 Vrange range 0 pwl(0 0 1u 0 1.01u {vdd} 6u {vdd} 6.01u 0)
-Xdut vdd 0 iref vcm vin vout range en beadriver
+Xdut vdd 0 iref vcm vin vout range en x16 chop auto clk chopstate beadriver
 
 .include spice/beadriver.spice
 

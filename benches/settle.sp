@@ -3,7 +3,7 @@
 .param step_in = {1 / 3.99 / 2}
 Vsrc src 0 pwl(0 {vdd/2 - step_in} 1u {vdd/2 - step_in} 1.01u {vdd/2 + step_in} 6u {vdd/2 + step_in} 6.01u {vdd/2 - step_in})
 Vrange range 0 {vdd}
-Xdut vdd 0 iref vcm vin vout range en beadriver
+Xdut vdd 0 iref vcm vin vout range en x16 chop auto clk chopstate beadriver
 
 .include spice/beadriver.spice
 

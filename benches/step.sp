@@ -4,7 +4,7 @@
 Vsrc src 0 pwl(0 {vdd/2 + step_in} 0.5u {vdd/2 + step_in} 0.501u {vdd/2 - step_in} 3u {vdd/2 - step_in}
 + 3.001u {vdd/2 + step_in})
 Vrange range 0 0
-Xdut vdd 0 iref vcm vin vout range en beadriver
+Xdut vdd 0 iref vcm vin vout range en x16 chop auto clk chopstate beadriver
 
 .include spice/beadriver.spice
 

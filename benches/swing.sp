@@ -1,7 +1,7 @@
 * beadriver output swing, range -1, DC transfer
 .include benches/harness.sp
 Vrange range 0 0
-Xdut vdd 0 iref vcm vin vout range en beadriver
+Xdut vdd 0 iref vcm vin vout range en x16 chop auto clk chopstate beadriver
 
 * Source from rail to rail, in steps that shrink towards the rails
 * Every point of a DC sweep here falls back to gmin stepping, which costs about 0.2 s, so the

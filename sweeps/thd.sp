@@ -7,7 +7,7 @@
 .param amplitude = {range_level > 0.5 ? 0.5 * 20050 / 80000 : 0.5 * 50050 / 50000}
 Vsrc src 0 sin({vdd/2} {amplitude} {frequency})
 Vrange range 0 {range_level * vdd}
-Xdut vdd 0 iref vcm vin vout range en beadriver
+Xdut vdd 0 iref vcm vin vout range en x16 chop auto clk chopstate beadriver
 
 .control
 set wr_singlescale

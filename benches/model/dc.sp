@@ -1,7 +1,7 @@
 * beadriver model bench: DC transfer, range -4, output within VCM -/+ 0.6 V
 Vdeviation vin vcm 0
 Vrange range 0 {vdd}
-Xdut vdd 0 iref vcm vin vout range en beadriver
+Xdut vdd 0 iref vcm vin vout range en x16 chop auto clk chopstate beadriver
 
 * The sweep runs through VIN = VCM exactly, where offset and supply current are read.
 .control

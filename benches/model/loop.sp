@@ -1,7 +1,7 @@
 * beadriver model bench: loop gain, range -4, Tian probe at the core output
 Vsrc src 0 dc {vdd/2} ac 0
 Vrange range 0 {vdd}
-X1 vdd 0 iref vcm vin x vout range en gn gn beadriver_split
+X1 vdd 0 iref vcm vin x vout range en x16 chop auto clk chopstate gn gn beadriver_split
 Vprobe x vout dc 0 ac 1
 Iprobe 0 x dc 0 ac 0
 

@@ -3,7 +3,7 @@
 .param step_in = 0.25
 Vsrc src 0 pwl(0 {vdd/2 - step_in / 2} 1u {vdd/2 - step_in / 2} 1.01u {vdd/2 + step_in / 2} 4u {vdd/2 + step_in / 2} 4.01u {vdd/2 - step_in / 2})
 Vrange range 0 {vdd}
-Xdut vdd 0 iref vcm vin vout range en beadriver
+Xdut vdd 0 iref vcm vin vout range en x16 chop auto clk chopstate beadriver
 
 .control
 set wr_singlescale

@@ -323,6 +323,20 @@ def mean_between(time, values, start, stop):
     return _mean(np.asarray(time, dtype=float), np.asarray(values, dtype=float), start, stop)
 
 
+def chopped_mean(time, values, state, settled_part=0.25):
+    """Mean of a record over the last two whole intervals of a toggling state, each taken over its settled
+    last part; returns the mean of the pair and the two intervals' own means, in time order."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    steps = find_steps(time, state)
+    if len(steps) < 3:
+        raise MeasureError(f"the state toggles {len(steps)} times, fewer than the 3 that bound two whole intervals")
+    edges = [step.start for step in steps]
+    means = []
+    for begin, end in zip(edges[-3:], edges[-2:]):
+        means.append(_mean(time, values, end - settled_part * (end - begin), end))
+    return (means[0] + means[1]) / 2, means[0], means[1]
+
+
 def time_into_band(time, values, start, band, final_part=0.1):
     """Time from start until the record stays within +/- band of its final value, the mean of its last part."""
     time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)

@@ -516,3 +516,54 @@ def test_points_per_decade():
     assert measure.points_per_decade(np.logspace(-1, 9, 2001)) == pytest.approx(200.0)
     with pytest.raises(measure.MeasureError, match="two positive"):
         measure.points_per_decade(np.array([0.0, 1.0]))
+
+
+# Chopped mean
+
+def chopped_record(offset, first_high, toggles=5, interval=8e-6, tau=0.4e-6, level=0.5):
+    """A toggling state and an output that steps by twice the offset at each toggle and settles."""
+    time = irregular_grid(interval * (toggles + 1), 20e-9)
+    edges = [interval * (index + 1) for index in range(toggles)]
+    state = np.zeros_like(time)
+    output = np.full_like(time, level + (offset if first_high else -offset))
+    high = first_high
+    for edge in edges:
+        high = not high
+        after = time >= edge
+        state[after] = 1.8 if high else 0.0
+        target = level + (offset if high else -offset)
+        output[after] = target - 2 * (target - level) * np.exp(-(time[after] - edge) / tau)
+    if first_high:
+        state[time < edges[0]] = 1.8
+    return time, output, state
+
+
+@pytest.mark.parametrize("first_high", [False, True])
+@pytest.mark.parametrize("offset", [0.085, -0.02])
+def test_chopped_mean_cancels_the_offset(first_high, offset):
+    print(f"chopped mean, offset {offset} V, first state {'high' if first_high else 'low'}")
+    time, output, state = chopped_record(offset, first_high)
+    mean, first, second = measure.chopped_mean(time, output, state)
+    assert mean == pytest.approx(0.5, abs=1e-7)
+    assert abs(first - second) == pytest.approx(2 * abs(offset), rel=1e-5)
+
+
+def test_chopped_mean_keeps_an_unchopped_error():
+    print("an error common to both states stays in the mean")
+    time, output, state = chopped_record(0.05, False)
+    mean, _, _ = measure.chopped_mean(time, output + 0.003, state)
+    assert mean == pytest.approx(0.503, abs=1e-7)
+
+
+def test_chopped_mean_needs_two_whole_intervals():
+    print("two toggles bound one whole interval only, and fail")
+    time, output, state = chopped_record(0.05, False, toggles=2)
+    with pytest.raises(measure.MeasureError, match="fewer than the 3"):
+        measure.chopped_mean(time, output, state)
+
+
+def test_chopped_mean_of_a_held_state_fails():
+    print("a state that never toggles fails")
+    time, output, _ = chopped_record(0.05, False)
+    with pytest.raises(measure.MeasureError, match="does not step"):
+        measure.chopped_mean(time, output, np.zeros_like(time))

@@ -192,3 +192,28 @@ def test_stage2_input_is_the_load_composite():
                   if line.startswith("X") and line.split()[-1] == "comp_p"]
     assert len(composites) == stage2.INPUT_COMPOSITES
     assert all(nets == ["SIGNAL", "OUT1", "VDD", "VDD", "comp_p"] for nets in composites)
+
+
+def test_chain16_is_sixteen_units_to_one():
+    print("chain16's netlist: one unit from VIN to TAPC, sixteen from TAPC to VOUT, bodies at VIN and VOUT")
+    path = ROOT / "build" / "netlist" / "chain16.spice"
+    assert path.exists(), f"{path} is missing: run make netlist"
+    units = [line.split()[1:4] for line in path.read_text().splitlines() if line.startswith("XR")]
+    assert len(units) == 17
+
+    # Walk the ladder from VIN, counting units between the named nodes
+    node, counts, bodies, count = "VIN", [], [], 0
+    remaining = list(units)
+    while remaining:
+        step = [unit for unit in remaining if node in unit[:2]]
+        assert len(step) == 1, f"{len(step)} units leave {node}"
+        unit = step[0]
+        remaining.remove(unit)
+        node = unit[1] if unit[0] == node else unit[0]
+        bodies.append(unit[2])
+        count += 1
+        if node in ("TAPC", "VOUT"):
+            counts.append((node, count))
+            count = 0
+    assert counts == [("TAPC", 1), ("VOUT", 16)]
+    assert bodies == ["VIN"] + ["VOUT"] * 16

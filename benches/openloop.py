@@ -86,12 +86,15 @@ def stage_gains():
 def figures():
     m1 = margins("m1")
     m4 = margins("m4")
+    m16 = margins("m16")
     a0 = m4.low_frequency_db - 20 * math.log10(BETA_M4)
     inner = inner_loop()
     a1, a2, a3 = stage_gains()
     print(f"stage gains add up to {a1 + a2 + a3:.3f} dB against a0 {a0:.3f} dB")
     return [("pm_m1_deg", m1.phase_margin), ("gm_m1_db", m1.gain_margin), ("ugf_m1_mhz", m1.unity_frequency / 1e6),
             ("pm_m4_deg", m4.phase_margin), ("gm_m4_db", m4.gain_margin), ("ugf_m4_mhz", m4.unity_frequency / 1e6),
+            ("pm_m16_deg", m16.phase_margin), ("gm_m16_db", m16.gain_margin),
+            ("ugf_m16_mhz", m16.unity_frequency / 1e6),
             ("a0_db", a0), ("a1_db", a1), ("a2_db", a2), ("a3_db", a3), ("sum_err_db", abs(a1 + a2 + a3 - a0))] + inner
 
 

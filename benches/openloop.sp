@@ -1,4 +1,4 @@
-* beadriver loop gain, both ranges, and stage gains
+* beadriver loop gain, every range, and stage gains
 .include benches/harness.sp
 .param range_level=0
 .param out_side=0
@@ -24,9 +24,13 @@ set wr_vecnames
 option numdgt=12
 save all
 
-* range -1, then -4
-foreach level 0 1
-  alterparam range_level = $level
+* range -1, -4, then -16 with X16 high
+foreach level 0 1 2
+  if $level < 2
+    alterparam range_level = $level
+  else
+    alterparam x16_level = 1
+  end
   reset
   alter @vprobe[acmag] = 1
   alter @iprobe[acmag] = 0
@@ -41,10 +45,15 @@ foreach level 0 1
   let t = -1 / (1 - 1 / d)
   if $level = 0
     wrdata loop_m1.dat t
-  else
+  end
+  if $level = 1
     wrdata loop_m4.dat t
   end
+  if $level = 2
+    wrdata loop_m16.dat t
+  end
 end
+alterparam x16_level = 0
 
 * inner loop, range -1, output at VCM - 0.5 V, VCM and VCM + 0.5 V
 * The return ratio is read in the Cm2 branch with the outer probe idle; its resonance is narrow,

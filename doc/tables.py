@@ -27,7 +27,7 @@ PRINTED = "none: printed, not judged by a row"
 
 # Units of printed figures by the ends of their names; the longest end that fits wins
 UNITS = {"_db": "dB", "_deg": "deg", "_mhz": "MHz", "_us": "us", "_v": "V", "_pct": "%", "_mv": "mV", "_ua": "uA",
-         "_ma": "mA", "_uvrms": "uVrms", "_hz": "Hz", "_per_v": "1/V", "_per_v2": "1/V2", "_v_us": "V/us"}
+         "_ma": "mA", "_kohm": "kOhm", "_uvrms": "uVrms", "_hz": "Hz", "_per_v": "1/V", "_per_v2": "1/V2", "_v_us": "V/us"}
 
 
 class TableError(Exception):

@@ -11,7 +11,8 @@ X1 VDD VSS IREF VCM VIN VOUT VOUT RANGE EN X16 CHOP AUTO CLK CHOPSTATE GN GN bea
 Xbias VDD VSS IREF EN NBIAS NCAS PBIAS PCAS PD bias
 Xcore VDD VSS VCM INN COREOUT NBIAS NCAS PBIAS PD GN INNER core
 Xchain VIN TAPA TAPB VOUT VSS chain
-Xswitch VDD VSS RANGE TAPA TAPB INN rangesw
+Xchain16 VIN TAPC VOUT VSS chain16
+Xswitch VDD VSS RANGE X16 TAPA TAPB TAPC INN rangesw
 
 * chopper state
 * Until the sequencer is in place the state is CHOP, buffered by two inverters.
@@ -32,6 +33,7 @@ XMCHOPSTATEN CHOPSTATE CHOPB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
 CW1 INN VSS 30f
 CW2 TAPA VSS 10f
 CW3 TAPB VSS 10f
+CW13 TAPC VSS 10f
 CW4 VOUT VSS 50f
 CW5 VIN VSS 20f
 CW6 NBIAS VSS 20f
@@ -43,4 +45,10 @@ CW12 PD VSS 20f
 * estimated n-well loads of the chain's input and feedback arms, at zero bias
 CW10 VIN VSS 0.5p
 CW11 VOUT VSS 1p
+
+* estimated n-well loads of chain16, at zero bias
+* The kit's extraction rules give an n-well 0.12 fF/um2 to the substrate. The input unit's well is about
+* 5 x 181 um; the feedback arm sits in two wells of eight units, each about 34 x 181 um.
+CW14 VIN VSS 0.1p
+CW15 VOUT VSS 1.5p
 .ends beadriver_split

@@ -579,13 +579,22 @@ def inner_file(path, margin_db, count=400):
 def loop_and_stages(folder, apart_db=0.0, inner_db=(14.0, 12.0, 16.0)):
     loop_file(folder / "loop_m1.dat", 5.0, [1e8, 1e8, 1e8], count=200)
     loop_file(folder / "loop_m4.dat", 2e4, [100.0, 4e6, 4e6], count=200)
+    loop_file(folder / "loop_m16.dat", 5e3, [100.0, 4e6, 4e6], count=200)
     stages_file(folder / "stages.dat", stages_for(A0_M4_DB, apart_db))
     for name, margin in zip(["low", "mid", "high"], inner_db):
         inner_file(folder / f"inner_{name}.dat", margin)
 
 
+def unity_of_two_poles(low, pole):
+    """Unity-gain frequency of low / ((1 + s/100 Hz)(1 + s/pole)^2), well above 100 Hz."""
+    unity = low * 100
+    for _ in range(50):
+        unity = low * 100 / (1 + (unity / pole) ** 2)
+    return unity
+
+
 def test_openloop(tmp_path):
-    print("-1 range: 5 / (1 + s/100 MHz)^3; -4 range: 2e4 / ((1 + s/100 Hz)(1 + s/4 MHz)^2)")
+    print("-1 range: 5 / (1 + s/100 MHz)^3; -4 range: 2e4 / ((1 + s/100 Hz)(1 + s/4 MHz)^2); -16 range: 5e3 / (...)")
     loop_and_stages(tmp_path)
     code, figures, _ = run("openloop", tmp_path)
     assert code == 0
@@ -597,11 +606,15 @@ def test_openloop(tmp_path):
 
     # -4 range: -180 deg where the two poles at 4 MHz give 90, |T| there 2e4 / (f/100) / 2
     assert figures["gm_m4_db"] == pytest.approx(20 * math.log10(2 * 4e6 / 100 / 2e4), abs=0.05)
-    unity = 2e4 * 100
-    for _ in range(50):
-        unity = 2e4 * 100 / (1 + (unity / 4e6) ** 2)
+    unity = unity_of_two_poles(2e4, 4e6)
     assert figures["ugf_m4_mhz"] == pytest.approx(unity / 1e6, rel=2e-3)
     assert figures["pm_m4_deg"] == pytest.approx(90 - 2 * math.degrees(math.atan(unity / 4e6)), abs=0.1)
+
+    # -16 range: the same poles at a quarter of the gain
+    assert figures["gm_m16_db"] == pytest.approx(20 * math.log10(2 * 4e6 / 100 / 5e3), abs=0.05)
+    unity = unity_of_two_poles(5e3, 4e6)
+    assert figures["ugf_m16_mhz"] == pytest.approx(unity / 1e6, rel=2e-3)
+    assert figures["pm_m16_deg"] == pytest.approx(90 - 2 * math.degrees(math.atan(unity / 4e6)), abs=0.1)
     assert figures["a0_db"] == pytest.approx(20 * math.log10(2e4 * (100e3 + 50) / (20e3 + 50)), abs=1e-3)
 
 
@@ -682,6 +695,15 @@ def test_openloop_missing_and_garbled(tmp_path):
     fails("openloop", tmp_path, "non-numeric")
 
 
+def test_openloop_m16_missing_and_garbled(tmp_path):
+    loop_and_stages(tmp_path)
+    (tmp_path / "loop_m16.dat").unlink()
+    fails("openloop", tmp_path, "loop_m16.dat: missing")
+    loop_file(tmp_path / "loop_m16.dat", 5e3, [100.0, 4e6, 4e6], count=200)
+    garble(tmp_path / "loop_m16.dat")
+    fails("openloop", tmp_path, "non-numeric")
+
+
 def test_openloop_coarse_loop_fails(tmp_path):
     print("the ngspice case, 20 points a decade, is refused as a loop run")
     loop_and_stages(tmp_path)
@@ -755,6 +777,118 @@ def test_no_run_folder():
     code, figures, output = run("openloop", "/nonexistent/run")
     assert code != 0 and not figures and "not a folder" in output
 
+
+
+# dc
+
+DC_PAIRS = {"m4": (1, 0), "m1": (0, 0), "m16_range_high": (1, 1), "m16_range_low": (0, 1)}
+DC_STEPS = {"m4": 0.2, "m1": 0.5, "m16_range_high": 0.05, "m16_range_low": 0.05}
+
+
+def dc_points(path, gains, resistances, order=("m4", "m1", "m16_range_high", "m16_range_low")):
+    """The dc bench's gain points: two inputs about VCM for each pair of pin levels, VOUT at the gain, and the source's
+    branch current, which flows into its positive node, at the input resistance."""
+    range_pin, x16_pin, source, output, current = [], [], [], [], []
+    for name in order:
+        for side in (-0.5, 0.5):
+            vin = 0.9 + side * DC_STEPS[name]
+            range_pin.append(DC_PAIRS[name][0])
+            x16_pin.append(DC_PAIRS[name][1])
+            source.append(vin)
+            output.append(0.9 + gains[name] * (vin - 0.9) + 1e-4)
+            current.append(-(vin - 0.9) / resistances[name] - 2e-9)
+    write_wrdata(path, ("point", np.arange(len(source), dtype=float)),
+                 {"range_pin": np.array(range_pin, dtype=float), "x16_pin": np.array(x16_pin, dtype=float),
+                  "input": np.array(source), "output": np.array(output), "current": np.array(current)})
+
+
+def dc_case(high_pct=0.2, low_pct=-0.1, rin_high=4.6e3, rin_low=4.5e3):
+    gains = {"m4": -3.99, "m1": -0.999, "m16_range_high": -16 * (1 + high_pct / 100),
+             "m16_range_low": -16 * (1 + low_pct / 100)}
+    resistances = {"m4": 15.4e3, "m1": 38.6e3, "m16_range_high": rin_high, "m16_range_low": rin_low}
+    return gains, resistances
+
+
+@pytest.mark.parametrize("high_pct, low_pct, worst", [(0.2, -0.1, 0.2), (-0.1, 0.2, 0.2), (0.2, -0.3, -0.3)])
+def test_dc(tmp_path, high_pct, low_pct, worst):
+    print(f"-16 errors {high_pct}% with RANGE high and {low_pct}% with it low: the larger magnitude is read")
+    dc_points(tmp_path / "dc_points.dat", *dc_case(high_pct, low_pct))
+    code, figures, _ = run("dc", tmp_path)
+    assert code == 0
+    assert figures["err_m16_range_high_pct"] == pytest.approx(high_pct, abs=1e-4)
+    assert figures["err_m16_range_low_pct"] == pytest.approx(low_pct, abs=1e-4)
+    assert figures["err_m16_pct"] == pytest.approx(worst, abs=1e-4)
+    assert figures["rin_m4_kohm"] == pytest.approx(15.4, rel=1e-5)
+    assert figures["rin_m1_kohm"] == pytest.approx(38.6, rel=1e-5)
+    assert figures["rin_m16_kohm"] == pytest.approx(4.5, rel=1e-5)
+
+
+@pytest.mark.parametrize("rin_high, rin_low", [(4.5e3, 4.6e3), (4.6e3, 4.5e3)])
+def test_dc_lower_input_resistance_either_way(tmp_path, rin_high, rin_low):
+    dc_points(tmp_path / "dc_points.dat", *dc_case(rin_high=rin_high, rin_low=rin_low))
+    code, figures, _ = run("dc", tmp_path)
+    assert code == 0
+    assert figures["rin_m16_kohm"] == pytest.approx(4.5, rel=1e-5)
+
+
+def test_dc_points_in_another_order(tmp_path):
+    print("the pairs are found by their pin levels, not by their place")
+    dc_points(tmp_path / "dc_points.dat", *dc_case(), order=("m16_range_low", "m4", "m16_range_high", "m1"))
+    code, figures, _ = run("dc", tmp_path)
+    assert code == 0
+    assert figures["err_m16_pct"] == pytest.approx(0.2, abs=1e-4)
+    assert figures["rin_m1_kohm"] == pytest.approx(38.6, rel=1e-5)
+
+
+def test_dc_range_decode_missed(tmp_path):
+    print("X16 ignored: the -16 points read -4, an error of -75%, and a non-inverting gain reads -200%")
+    gains, resistances = dc_case()
+    gains["m16_range_high"] = -4.0
+    gains["m16_range_low"] = 16.0
+    dc_points(tmp_path / "dc_points.dat", gains, resistances)
+    code, figures, _ = run("dc", tmp_path)
+    assert code == 0
+    assert figures["err_m16_range_high_pct"] == pytest.approx(-75, abs=1e-4)
+    assert figures["err_m16_pct"] == pytest.approx(-200, abs=1e-4)
+
+
+def test_dc_pair_missing_or_doubled_fails(tmp_path):
+    print("the -16 pair with RANGE high taken twice, the one with RANGE low missing")
+    dc_points(tmp_path / "dc_points.dat", *dc_case(), order=("m4", "m1", "m16_range_high", "m16_range_high"))
+    fails("dc", tmp_path, "4 points with RANGE 1 and X16 1, not two")
+
+
+def test_dc_input_that_does_not_move_fails(tmp_path):
+    gains, resistances = dc_case()
+    DC_STEPS["m16_range_low"], saved = 0.0, DC_STEPS["m16_range_low"]
+    try:
+        dc_points(tmp_path / "dc_points.dat", gains, resistances)
+    finally:
+        DC_STEPS["m16_range_low"] = saved
+    fails("dc", tmp_path, "too little for a gain")
+
+
+def test_dc_current_of_the_wrong_sign_fails(tmp_path):
+    gains, resistances = dc_case()
+    resistances["m1"] = -38.6e3
+    dc_points(tmp_path / "dc_points.dat", gains, resistances)
+    fails("dc", tmp_path, "does not rise with v(vin)")
+
+
+def test_dc_missing_garbled_and_short(tmp_path):
+    fails("dc", tmp_path, "dc_points.dat: missing")
+    dc_points(tmp_path / "dc_points.dat", *dc_case())
+    garble(tmp_path / "dc_points.dat")
+    fails("dc", tmp_path, "non-numeric")
+    dc_points(tmp_path / "dc_points.dat", *dc_case(), order=("m4", "m1", "m16_range_high"))
+    fails("dc", tmp_path, "fewer than the 8 needed")
+
+
+def test_dc_missing_column(tmp_path):
+    points = np.arange(8, dtype=float)
+    write_wrdata(tmp_path / "dc_points.dat", ("point", points), {"range_pin": points, "x16_pin": points,
+                                                                  "input": points, "output": points})
+    fails("dc", tmp_path, "no column 'current'")
 
 
 # powerdown

@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sizing import acm, composite, kit  # noqa: E402
-from sizing.cells import chain, comp_p, stage1, stage2, stage3  # noqa: E402
+from sizing.cells import chain, chain16, comp_p, rangesw, stage1, stage2, stage3  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "sizing"
 PHI_T = 0.0258649  # kT/q at 300.15 K
@@ -255,6 +255,67 @@ def test_chain_ratio_in_budget():
     spread = 3 * chain.ratio_sigma_pct()
     print(f"chain ratio 3 sigma {spread:.3f}%")
     assert 0.1 < spread <= chain.GAIN_ERROR_BUDGET_PCT / 2
+
+
+# -16 ladder
+
+def test_chain16_unit_is_20k():
+    print("chain16 unit length gives 20 kOhm with its head")
+    length = chain16.unit_length()
+    assert chain16.HEAD_OHM + chain16.BODY_OHM_PER_UM * length == pytest.approx(20e3, abs=1.0)
+    assert length == pytest.approx(174.33, abs=1e-9)
+
+
+def test_chain16_ratio_is_sixteen_units_to_one():
+    print("one input unit, sixteen feedback units, all of one size, bodies at VIN and VOUT")
+    units = chain16.devices()
+    assert [unit.name for unit in units] == [f"R{n}" for n in range(1, 18)]
+    assert {(unit.model, unit.w, unit.l) for unit in units} == {("res_high_po_2p85", 2.85, 174.33)}
+    assert "n-well at VIN" in units[0].reason
+    assert all("n-well at VOUT" in unit.reason for unit in units[1:])
+    assert chain16.FEEDBACK_UNITS / chain16.INPUT_UNITS == 16
+
+
+def test_chain16_ratio_sigma():
+    # 2.85 x 174.33 um: body 0.99284 x 2.06% / sqrt(496.8), head 0.00716 x 6.3% / sqrt(2.85),
+    # unit 0.09557%, ratio sqrt(1 + 1/16) of it
+    print("16:1 ratio sigma of 2.85 um units")
+    assert chain16.ratio_sigma_pct() == pytest.approx(0.09851, abs=2e-4)
+    assert chain16.ratio_sigma_pct(2.85, 0.0, 113.9005, 40e3) == pytest.approx(0.09851 / math.sqrt(2), rel=0.05)
+
+
+def test_chain16_ratio_in_budget():
+    spread = 3 * chain16.ratio_sigma_pct()
+    print(f"chain16 ratio 3 sigma {spread:.3f}% against {chain16.GAIN_ERROR_ROW_PCT}%")
+    assert 0.2 < spread <= chain16.RATIO_SHARE * chain16.GAIN_ERROR_ROW_PCT
+
+
+def test_chain16_loading_of_the_m4_range():
+    # 340k across VIN and VOUT draws as 68k to VCM in range -4: 20k || 68k = 15.4545k behind 50 Ohm
+    print("chain16 across VIN and VOUT lowers the -4 gain from the source")
+    assert chain16.m4_loading_pct() == pytest.approx(-0.07329, abs=1e-4)
+    assert chain16.m4_loading_pct(40e3) == pytest.approx(-0.0368, abs=2e-4)
+    total = 3 * chain.ratio_sigma_pct() - chain16.m4_loading_pct()
+    print(f"-4 range: chain ratio 3 sigma and chain16's loading {total:.3f}% against {chain.GAIN_ERROR_BUDGET_PCT}%")
+    assert total <= chain.GAIN_ERROR_BUDGET_PCT
+
+
+def test_chain16_area():
+    print("2.85 um units fit the block's area, 5.73 um units do not")
+    assert chain16.poly_area_um2() <= chain16.POLY_AREA_SHARE * chain16.AREA_BUDGET_UM2
+    wide = chain16.poly_area_um2(5.73, chain16.unit_length(72.76, 56.6421))
+    assert wide > chain16.AREA_BUDGET_UM2
+
+
+# Range switch
+
+def test_rangesw_gates_alike():
+    print("the three transmission gates are of one size")
+    devices = {device.name: device for device in rangesw.devices()}
+    halves = [(devices[f"M{2 * n + 1}"], devices[f"M{2 * n + 2}"]) for n in range(3)]
+    assert {(n.model, n.w, n.l, p.model, p.w, p.l) for n, p in halves} == {
+        ("nfet_01v8_lvt", 2.0, 0.5, "pfet_01v8_lvt", 6.2, 0.5)}
+    assert len(devices) == 24
 
 
 # Kit extraction and table

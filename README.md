@@ -50,7 +50,8 @@ rises the driver settles within a few microseconds (the powerdown bench below).
 | stage3 | xschem/stage3.sch | class-AB push-pull output with a floating pair and two reference stacks; the floating devices and their diodes in two stacked segments |
 | bias | xschem/bias.sch | cascoded n mirrors and a plain lvt PBIAS diode from IREF, nothing self-biased; power-down switches and the EN inverter that makes PD |
 | chain | xschem/chain.sch | ten equal 10 kOhm res_high_po_5p73 units (2 + 3 + 5), the input and feedback arms in n-wells at VIN and VOUT |
-| rangesw | xschem/rangesw.sch | two lvt transmission gates with NMOS bodies at VSS and PMOS wells at VDD, and their inverter |
+| chain16 | xschem/chain16.sch | seventeen equal 20 kOhm res_high_po_2p85 units (1 + 16) from VIN to VOUT for the -16 range, tapped at TAPC, the input unit in an n-well at VIN and the feedback arm in n-wells at VOUT |
+| rangesw | xschem/rangesw.sch | three lvt transmission gates (TAPA, TAPB, TAPC to INN) with NMOS bodies at VSS and PMOS wells at VDD, and the static decode of RANGE and X16 into their enables |
 | core | spice/core.spice, layout/core.tcl | the three stages, Cm1 (four plates), Cm2 (two plates) and the nulling NMOS on cap_mim_m3_1, with GN and the Cm2 branch's end as two ports that the top level joins, and the power-down pulls on GP, GN, OUT1 and BIASP; drawn in Magic Tcl |
 | beadriver | spice/beadriver.spice | the top level, with the estimated wire loads of the parts not drawn |
 

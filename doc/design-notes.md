@@ -690,3 +690,37 @@ where the device's threshold at 0.53 V of Vsd falls to 58 mV, against at most 0.
 corners. At first the floating NMOS leaked as well, because BIASN rested above VSS with its stack
 unfed, and fs, 1.62 V, 85 C read 65 uA; BIASN is now pulled to VSS with GN. The rest is the output PMOS
 itself, which only a longer output device would cut, at the cost of the output stage's gm and swing.
+
+## The -16 ladder and its wells
+
+chain16 is seventeen equal 20 kOhm units of res_high_po_2p85 (174.33 um), one from VIN to TAPC and
+sixteen from TAPC to VOUT. Units of res_high_po_5p73 would halve the ratio's spread (3 sigma 0.14% against
+0.30%) but take 34,300 um2 of poly, over twice the 16,000 um2 that the drawn block may use. With 2.85 um
+units the dc bench reads the -16 gain error from the VIN pin within -0.249% to +0.266% (mean -/+ 3 sigma
+of 30 samples) at the four corners on the schematic.
+
+The ladder stays across VIN and VOUT in every range, so it loads the input behind the 50 Ohm source. In
+range -4 it draws as a fifth of its 340 kOhm to VCM, and the dc bench's err_m4_pct moved from -0.002% to
+-0.076% at tt and to -0.140% at ff, 1.98 V, -40 C, where the low-resistance passives make the source's
+share larger. The 30-sample row then reads -0.295% there, inside the plan's 0.35%.
+
+With the feedback arm's bodies on the substrate, the openloop bench read the -16 range's phase margin as
+77.2 to 80.5 deg and its gain margin as 20.2 to 22.2 dB at the four corners, because the poly's
+capacitance along 320 kOhm loads TAPC. With the arm in n-wells at VOUT that capacitance bypasses the arm
+instead, and the bench reads 96.8 to 102.0 deg and 22.5 to 25.1 dB. The input unit's well sits at VIN as
+in the 100k chain. The wells' junctions add an estimated 1.5 pF at VOUT and 0.1 pF at VIN. With chain16 in
+place the -1 range keeps 61.0 deg and 14.5 dB at ff, 1.98 V, -40 C, 0.1 deg and 0.2 dB less than without.
+
+## Range decode
+
+The range switch decodes RANGE and X16 into its three gates' enables with static gates, so the gain
+follows the pins with no clock and every DC bench selects its range from the pins. A transient of the
+switch alone at tt, each pin driven through 1 kOhm with a 10 ns edge and each tap held by a source, showed
+every change of range as break-before-make: the outgoing gate falls under half its on-conductance
+0.02 to 0.45 ns before the incoming gate rises over it, and the two are partly on together in between.
+Neither matters. For that long INN is held by the core's input capacitance, which the loop, at a few
+megahertz, does not move. An overlap would join two taps through two switches of about 2 kOhm each, and
+carries no supply current. The output then settles to the new gain as after a RANGE edge today.
+
+The open gates' leakage now adds up at INN, because in every range both open taps swing the same way
+from it. The switch bench holds both 0.3 V away and reads 1.87 pA at ss, 1.62 V, 85 C.

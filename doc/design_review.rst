@@ -235,8 +235,9 @@ row below names one.
      - the range decode as static logic in the range switch, the chopper's phases from a self-timed
        transistor cell, and the AUTO sequencer's output equal to CHOP by a combinational path while AUTO
        is low
-     - to come: the dc and openloop benches in ranges -4 and -16 with CLK held, and the residual-offset
-       bench in both chopper states, print each range's gain
+     - dc bench with CLK held, X16 high and RANGE at both levels, row gain_error_m16 (within 0.5%):
+       -0.249% to +0.266%, mean -/+ 3 sigma of 30 samples, with the core's schematic; the openloop bench
+       prints pm_m16_deg, 96.8 deg or more; to come: the residual-offset bench in both chopper states
    * - DR21: what follows stage1 is not chopped, and stage2's systematic input level (OUT1 - MIRROR,
        14.8 mV at ss, 1.62 V, -40 C) alone leaves 0.107 mV of residual offset
      - high

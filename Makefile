@@ -11,17 +11,32 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 # Benches and post scripts run the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist layout model plot plots datasheet-tables sizing kit test crossings thd-sweep clean
+.PHONY: all netlist synth logic flow layout model plot plots datasheet-tables sizing kit test crossings thd-sweep clean
 
 all: netlist layout model $(VENV)/ready
 	signoff sim $(CONFIG) function --corner tt
 
-netlist: $(NETLISTS) build/netlist/core.spice
+netlist: $(NETLISTS) build/netlist/core.spice build/netlist/control.spice
 
 # The core and every subcircuit under it, in one file for LVS
 CORE_PARTS := $(addprefix build/netlist/,comp_n.spice comp_p.spice stage1.spice stage2.spice stage3.spice) spice/core.spice
 build/netlist/core.spice: $(CORE_PARTS)
 	cat $^ > $@
+
+# Synthesise the control logic to the kit's cells, and write it as transistors for the benches
+synth: build/netlist/control.spice
+build/netlist/control.json: rtl/control.sv rtl/synth.tcl
+	@mkdir -p build/netlist
+	yosys -q -l build/netlist/control.log -c rtl/synth.tcl
+build/netlist/control.v: build/netlist/control.json ;
+build/netlist/control.spice: build/netlist/control.json rtl/spice.py
+	python3 rtl/spice.py $< $@
+
+# The control logic's testbench in Icarus, and its flow through OpenROAD
+logic: build/netlist/control.v
+	python3 benches/logic.py
+flow:
+	python3 benches/flow.py
 
 # Draw the core with the kit's device generators
 PDK_ROOT ?= /opt/pdk

@@ -16,9 +16,8 @@ module control (
     logic auto_on;
     logic [7:0] count;
     logic toggle;
-    logic run_n;
     logic select;
-    logic state;
+    logic phase;
 
     // Stop the clock in power-down
     sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(CLK), .GATE(EN), .GCLK(gated_clock));
@@ -41,23 +40,21 @@ module control (
 
     assign auto_on = auto_sync[1];
 
-    // Count 256 cycles, toggle the state register at every wrap
-    // The count and the state register are held cleared through their reset while AUTO is off. run_n is an
-    // AND of two registers of this clock, so it is glitch-free, and its release is timed as recovery.
-    assign run_n = reset_n & auto_on;
-
-    always_ff @(posedge gated_clock or negedge run_n)
-        if (!run_n)
+    // Count 256 cycles and toggle the state register at every wrap; both clear while AUTO is off
+    always_ff @(posedge gated_clock or negedge reset_n)
+        if (!reset_n)
+            {toggle, count} <= 9'd0;
+        else if (!auto_on)
             {toggle, count} <= 9'd0;
         else
             {toggle, count} <= {toggle, count} + 9'd1;
 
     // Take CHOP whenever the AUTO pin is low, so that STATE needs no clock then
     assign select = AUTO & auto_on;
-    assign state = select ? toggle : CHOP;
+    assign phase = select ? toggle : CHOP;
 
     // Drive each output from its own buffer
-    sky130_fd_sc_hd__buf_2 state_driver (.A(state), .X(STATE));
-    sky130_fd_sc_hd__buf_2 chopstate_driver (.A(state), .X(CHOPSTATE));
+    sky130_fd_sc_hd__buf_2 state_driver (.A(phase), .X(STATE));
+    sky130_fd_sc_hd__buf_2 chopstate_driver (.A(phase), .X(CHOPSTATE));
 
 endmodule

@@ -80,10 +80,12 @@ def net_names(module):
         for bit in net["bits"]:
             if isinstance(bit, int) and bit not in names:
                 names[bit] = f"n{bit}"
-    taken = collections.Counter(names.values())
-    if any(count > 1 for count in taken.values()):
-        clash = [name for name, count in taken.items() if count > 1]
-        raise NetlistError(f"net names used twice: {' '.join(clash)}")
+
+    # SPICE folds case, so two names that differ only in case are one node
+    taken = collections.Counter(name.lower() for name in list(names.values()) + ["VDD", "VSS"])
+    clash = sorted(name for name, count in taken.items() if count > 1)
+    if clash:
+        raise NetlistError(f"net names that SPICE reads as one node: {' '.join(clash)}")
     return names
 
 

@@ -690,3 +690,30 @@ where the device's threshold at 0.53 V of Vsd falls to 58 mV, against at most 0.
 corners. At first the floating NMOS leaked as well, because BIASN rested above VSS with its stack
 unfed, and fs, 1.62 V, 85 C read 65 uA; BIASN is now pulled to VSS with GN. The rest is the output PMOS
 itself, which only a longer output device would cut, at the cost of the output stage's gm and swing.
+
+## Control logic: the count cleared through its reset
+
+The first cut held the count and the state register cleared by gating their asynchronous reset with the
+synchronised AUTO (reset_n AND auto_on), which saved about 30 transistors of clear logic. On transistors
+that reset is released about 0.5 ns after the same clock edge that raises auto_on, against a removal time
+of 0.30 to 0.70 ns in the tt Liberty, and the race showed: the same netlist took its first count one edge
+earlier with gear integration than with trapezoidal. The count now clears synchronously while AUTO is
+off, and only reset_n, which the count's D inputs already match when it is released, reaches the reset
+pins.
+
+## Control logic: STATE shorted to the multiplexer's output
+
+The first SPICE netlist of the logic read STATE at 0.79 V with CHOP high in the operating point, and
+CHOPSTATE at 1 mV. The multiplexer's output net was named state in the RTL, which SPICE reads as the
+port STATE, so STATE's own buffer drove its input. The net is now named phase, and the netlist generator
+refuses two names that differ only in case.
+
+## Control logic: trapezoidal steps at a clock edge
+
+With a maximum step of a quarter clock period, the control bench counted 224 cycles between toggles in
+place of 256, with no error from ngspice. A single toggle flop showed the cause: after a long quiet
+step, the first trapezoidal step at a clock edge is about 0.25 ns, and it throws a flop's storage node to
+the wrong rail (7 missed toggles in 63 at tt). A maximum step of 2 ns held every toggle of one flop over
+8 us but still miscounted in the whole block, and 1 ns counted right at tt. The bench keeps the quarter
+period and sets trtol=1, which tightens the step at every fast edge rather than bounding it everywhere;
+it held every toggle of one flop and gives exactly 256 cycles on the block at each locked corner.

@@ -714,6 +714,8 @@ With a maximum step of a quarter clock period, the control bench counted 224 cyc
 place of 256, with no error from ngspice. A single toggle flop showed the cause: after a long quiet
 step, the first trapezoidal step at a clock edge is about 0.25 ns, and it throws a flop's storage node to
 the wrong rail (7 missed toggles in 63 at tt). A maximum step of 2 ns held every toggle of one flop over
-8 us but still miscounted in the whole block, and 1 ns counted right at tt. The bench keeps the quarter
-period and sets trtol=1, which tightens the step at every fast edge rather than bounding it everywhere;
-it held every toggle of one flop and gives exactly 256 cycles on the block at each locked corner.
+8 us but still miscounted in the whole block, and 1 ns counted right at tt but not at ff, 1.98 V, -40 C,
+nor did trtol=3. The bench keeps the quarter period and sets trtol=1, which tightens the step at every
+fast edge rather than bounding it everywhere. It gives exactly 256 cycles at each locked corner, at
+about 2 minutes a corner on an idle core. Any bench that clocks the logic with AUTO high needs the same
+setting; with AUTO low STATE does not depend on the count.

@@ -696,8 +696,8 @@ itself, which only a longer output device would cut, at the cost of the output s
 The first cut held the count and the state register cleared by gating their asynchronous reset with the
 synchronised AUTO (reset_n AND auto_on), which saved about 30 transistors of clear logic. On transistors
 that reset is released about 0.5 ns after the same clock edge that raises auto_on, against a removal time
-of 0.30 to 0.70 ns in the tt Liberty, and the race showed: the same netlist took its first count one edge
-earlier with gear integration than with trapezoidal. The count now clears synchronously while AUTO is
+of 0.30 to 0.70 ns in the tt Liberty, and gear and trapezoidal integration of the same netlist
+disagreed on the edge of the first count. The count now clears synchronously while AUTO is
 off, and only reset_n, which the count's D inputs already match when it is released, reaches the reset
 pins.
 
@@ -716,6 +716,6 @@ step, the first trapezoidal step at a clock edge is about 0.25 ns, and it throws
 the wrong rail (7 missed toggles in 63 at tt). A maximum step of 2 ns held every toggle of one flop over
 8 us but still miscounted in the whole block, and 1 ns counted right at tt but not at ff, 1.98 V, -40 C,
 nor did trtol=3. The bench keeps the quarter period and sets trtol=1, which tightens the step at every
-fast edge rather than bounding it everywhere. It gives exactly 256 cycles at each locked corner, at
-about 2 minutes a corner on an idle core. Any bench that clocks the logic with AUTO high needs the same
+fast edge rather than bounding it everywhere. It gives exactly 256 cycles at each locked corner, in 2
+to 5 minutes a corner on a shared machine. Any bench that clocks the logic with AUTO high needs the same
 setting; with AUTO low STATE does not depend on the count.

@@ -710,12 +710,12 @@ refuses two names that differ only in case.
 
 ## Control logic: trapezoidal steps at a clock edge
 
-With a maximum step of a quarter clock period, the control bench counted 224 cycles between toggles in
-place of 256, with no error from ngspice. A single toggle flop showed the cause: after a long quiet
-step, the first trapezoidal step at a clock edge is about 0.25 ns, and it throws a flop's storage node to
-the wrong rail (7 missed toggles in 63 at tt). A maximum step of 2 ns held every toggle of one flop over
-8 us but still miscounted in the whole block, and 1 ns counted right at tt but not at ff, 1.98 V, -40 C,
-nor did trtol=3. The bench keeps the quarter period and sets trtol=1, which tightens the step at every
-fast edge rather than bounding it everywhere. It gives exactly 256 cycles at each locked corner, in 2
-to 5 minutes a corner on a shared machine. Any bench that clocks the logic with AUTO high needs the same
-setting; with AUTO low STATE does not depend on the count.
+With ngspice's default trtol the control bench miscounted, with no error from ngspice: a maximum step of
+a quarter clock period skipped a count within the first ten cycles, and 2 ns gave 224 cycles between
+toggles in place of 256. A single toggle flop showed the cause. After a long quiet step, the first
+trapezoidal step at a clock edge is about 0.25 ns, and it throws a flop's storage node to the wrong rail
+(7 missed toggles in 63 at tt with quarter-period steps). A maximum step of 1 ns counted right at tt but
+not at ff, 1.98 V, -40 C, nor did trtol=3. The bench keeps the quarter period and sets trtol=1, which
+tightens the step at every fast edge rather than bounding it everywhere. It gives exactly 256 cycles at
+each locked corner, in 2 to 5 minutes a corner on a shared machine. Any bench that clocks the logic with
+AUTO high needs the same setting. With AUTO low, STATE does not depend on the count.

@@ -101,4 +101,4 @@ thd-sweep: netlist layout model $(VENV)/ready
 	python3 -m sweeps.thd
 
 clean:
-	rm -rf build/netlist build/layout build/models build/signoff build/crossings build/thd-sweep
+	rm -rf build/netlist build/layout build/models build/signoff build/crossings build/thd-sweep build/logic build/flow

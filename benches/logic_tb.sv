@@ -21,8 +21,9 @@ module logic_tb;
     logic sampled, taken;
     int held;
 
-    // Stimulus: half periods left of EN low and of an AUTO pulse
+    // Stimulus: half periods left of EN low and of an AUTO pulse, and whether AUTO and EN move at random
     int enable_low, pulse_left;
+    bit pins_random;
 
     int seed;
     int cycles;
@@ -108,18 +109,20 @@ module logic_tb;
             pulse_left--;
             if (pulse_left == 0)
                 AUTO = !AUTO;
-        end else if (draw(1400) == 0) begin
-            AUTO = !AUTO;
-        end else if (draw(900) == 0) begin
-            AUTO = !AUTO;
-            pulse_left = 1 + draw(6);
-            pulses++;
+        end else if (pins_random) begin
+            if (draw(1400) == 0)
+                AUTO = !AUTO;
+            else if (draw(900) == 0) begin
+                AUTO = !AUTO;
+                pulse_left = 1 + draw(6);
+                pulses++;
+            end
         end
         if (enable_low > 0) begin
             enable_low--;
             if (enable_low == 0)
                 set_enable(1'b1);
-        end else if (draw(3000) == 0) begin
+        end else if (pins_random && draw(3000) == 0) begin
             set_enable(1'b0);
             enable_low = 1 + draw(40);
         end
@@ -132,6 +135,7 @@ module logic_tb;
     task automatic random_test();
         int hold_left;
         hold_left = 0;
+        pins_random = 1;
         CLK = 0;
         AUTO = 0;
         CHOP = 0;
@@ -152,6 +156,7 @@ module logic_tb;
 
     // Power-up with EN held low, its release with AUTO high, and a power-down in mid-count
     task automatic reset_test();
+        pins_random = 0;
         model_reset();
         #1;
         EN = 0;

@@ -40,7 +40,8 @@ module control (
 
     assign auto_on = auto_sync[1];
 
-    // Count 256 cycles and toggle the state register at every wrap; both clear while AUTO is off
+    // Count 256 cycles and toggle the state register at each wrap
+    // Both are cleared while AUTO is off, so STATE starts at 0 when AUTO is taken.
     always_ff @(posedge gated_clock or negedge reset_n)
         if (!reset_n)
             {toggle, count} <= 9'd0;

@@ -15,7 +15,7 @@ import spice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 RESULT = "logic_tb: test=random checks=240000 failures=3 unknown=1 toggles=50 resets=32 holds=65 pulses=114"
-FINISH = "benches/logic_tb.sv:203: $finish called at 1875015625 (1ps)"
+FINISH = "benches/logic_tb.sv:208: $finish called at 1875015625 (1ps)"
 
 
 # Icarus output
@@ -28,8 +28,8 @@ def test_result_known_answer():
 
 def test_result_with_failures_and_unknowns():
     counts = logic.parse_result((CASES / "logic" / "reset_unknown.log").read_text(), "reset")
-    assert counts["failures"] == 91
-    assert counts["unknown"] == 207
+    assert counts["failures"] == 72
+    assert counts["unknown"] == 159
 
 
 def test_result_counts_read_apart():

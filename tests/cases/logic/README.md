@@ -6,4 +6,4 @@ the project's root with seed 1, as `benches/logic.py` runs it.
 | file | run | content |
 |---|---|---|
 | `random_pass.log` | the random test on `rtl/control.sv` | no failure and no unknown output |
-| `reset_unknown.log` | the reset test on `rtl/control.sv` with the AUTO synchroniser's reset taken out | 91 failures and 207 unknown outputs, the first ten of each listed |
+| `reset_unknown.log` | the reset test on `rtl/control.sv` with the AUTO synchroniser's reset taken out | 72 failures and 159 unknown outputs, the first ten of each listed |

@@ -14,20 +14,8 @@ Xchain VIN TAPA TAPB VOUT VSS chain
 Xchain16 VIN TAPC VOUT VSS chain16
 Xswitch VDD VSS RANGE X16 TAPA TAPB TAPC INN rangesw
 
-* chopper state
-* Until the sequencer is in place the state is CHOP, buffered by two inverters.
-XMSTATEP1 CHOPB CHOP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-XMSTATEN1 CHOPB CHOP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
-XMSTATEP2 STATE CHOPB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-XMSTATEN2 STATE CHOPB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
-XMCHOPSTATEP CHOPSTATE CHOPB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-XMCHOPSTATEN CHOPSTATE CHOPB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+* chopper state from the sequencer
+Xcontrol VDD VSS CLK EN AUTO CHOP STATE CHOPSTATE control
 
 * estimated wire loads
 CW1 INN VSS 30f

@@ -724,3 +724,32 @@ carries no supply current. The output then settles to the new gain as after a RA
 
 The open gates' leakage now adds up at INN, because in every range both open taps swing the same way
 from it. The switch bench holds both 0.3 V away and reads 1.87 pA at ss, 1.62 V, 85 C.
+
+## Control logic: the count cleared through its reset
+
+The first cut held the count and the state register cleared by gating their asynchronous reset with the
+synchronised AUTO (reset_n AND auto_on), which saved about 30 transistors of clear logic. On transistors
+that reset is released about 0.5 ns after the same clock edge that raises auto_on, against a removal time
+of 0.30 to 0.70 ns in the tt Liberty, and gear and trapezoidal integration of the same netlist
+disagreed on the edge of the first count. The count now clears synchronously while AUTO is
+off, and only reset_n, which the count's D inputs already match when it is released, reaches the reset
+pins.
+
+## Control logic: STATE shorted to the multiplexer's output
+
+The first SPICE netlist of the logic read STATE at 0.79 V with CHOP high in the operating point, and
+CHOPSTATE at 1 mV. The multiplexer's output net was named state in the RTL, which SPICE reads as the
+port STATE, so STATE's own buffer drove its input. The net is now named phase, and the netlist generator
+refuses two names that differ only in case.
+
+## Control logic: trapezoidal steps at a clock edge
+
+With ngspice's default trtol the control bench miscounted, with no error from ngspice: a maximum step of
+a quarter clock period skipped a count within the first ten cycles, and 2 ns gave 224 cycles between
+toggles in place of 256. A single toggle flop showed the cause. After a long quiet step, the first
+trapezoidal step at a clock edge is about 0.25 ns, and it throws a flop's storage node to the wrong rail
+(7 missed toggles in 63 at tt with quarter-period steps). A maximum step of 1 ns counted right at tt but
+not at ff, 1.98 V, -40 C, nor did trtol=3. The bench keeps the quarter period and sets trtol=1, which
+tightens the step at every fast edge rather than bounding it everywhere. It gives exactly 256 cycles at
+each locked corner, in 2 to 5 minutes a corner on a shared machine. Any bench that clocks the logic with
+AUTO high needs the same setting. With AUTO low, STATE does not depend on the count.

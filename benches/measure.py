@@ -324,17 +324,21 @@ def mean_between(time, values, start, stop):
 
 
 def chopped_mean(time, values, state, settled_part=0.25):
-    """Mean of a record over the last two whole intervals of a toggling state, each taken over its settled
-    last part; returns the mean of the pair and the two intervals' own means, in time order."""
+    """Mean of a record over the states on either side of a toggling state's last edge. Each state is taken
+    over the last settled_part of the last period between edges, up to the edge that ends it; returns the mean
+    of the pair and the two states' own means, in time order."""
     time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
     steps = find_steps(time, state)
-    if len(steps) < 3:
-        raise MeasureError(f"the state toggles {len(steps)} times, fewer than the 3 that bound two whole intervals")
-    edges = [step.start for step in steps]
-    means = []
-    for begin, end in zip(edges[-3:], edges[-2:]):
-        means.append(_mean(time, values, end - settled_part * (end - begin), end))
-    return (means[0] + means[1]) / 2, means[0], means[1]
+    if len(steps) < 2:
+        raise MeasureError(f"the state toggles {len(steps)} times, fewer than the 2 that bound a whole period")
+    before, last = steps[-2].start, steps[-1].start
+    window = settled_part * (last - before)
+    if before - window < time[0]:
+        raise MeasureError(f"the record starts {before - time[0]:g} s before the state's edge, within its "
+                           f"{window:g} s window")
+    first = _mean(time, values, before - window, before)
+    second = _mean(time, values, last - window, last)
+    return (first + second) / 2, first, second
 
 
 def time_into_band(time, values, start, band, final_part=0.1):

@@ -555,11 +555,27 @@ def test_chopped_mean_keeps_an_unchopped_error():
     assert mean == pytest.approx(0.503, abs=1e-7)
 
 
-def test_chopped_mean_needs_two_whole_intervals():
-    print("two toggles bound one whole interval only, and fail")
-    time, output, state = chopped_record(0.05, False, toggles=2)
-    with pytest.raises(measure.MeasureError, match="fewer than the 3"):
+def test_chopped_mean_of_two_toggles():
+    print("two toggles: the state before the first and the state between them")
+    time, output, state = chopped_record(0.07, True, toggles=2)
+    mean, first, second = measure.chopped_mean(time, output, state)
+    assert mean == pytest.approx(0.5, abs=1e-7)
+    assert first - second == pytest.approx(0.14, rel=1e-5)
+
+
+def test_chopped_mean_needs_two_toggles():
+    print("one toggle bounds no whole period, and fails")
+    time, output, state = chopped_record(0.05, False, toggles=1)
+    with pytest.raises(measure.MeasureError, match="fewer than the 2"):
         measure.chopped_mean(time, output, state)
+
+
+def test_chopped_mean_needs_the_first_window_recorded():
+    print("a record that starts inside the first state's window fails")
+    time, output, state = chopped_record(0.05, False, toggles=2)
+    inside = time > 7e-6
+    with pytest.raises(measure.MeasureError, match="within its"):
+        measure.chopped_mean(time[inside], output[inside], state[inside])
 
 
 def test_chopped_mean_of_a_held_state_fails():

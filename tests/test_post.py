@@ -77,6 +77,27 @@ def function_record(folder, gain_m1, gain_m4, switch=1.4e-3, stop=2.6e-3):
                  {"v(src)": source + vcm, "v(vcm)": vcm, "v(vout)": output + vcm, "v(range)": level})
 
 
+def chopped_record(folder, error_pct, offset=0.06, first_high=False, toggles=2, interval=8e-6):
+    """Range -16 with a DC input: the output steps by twice the offset at each chopper toggle and settles."""
+    time = irregular_grid(interval * (toggles + 0.5), 50e-9, seed=12,
+                          breakpoints=[interval * (index + 1) for index in range(toggles)])
+    vcm = np.full_like(time, 0.9)
+    source = np.full_like(time, -0.5 / 16 * 1.011)
+    level = source * -16 * (1 + error_pct / 100)
+    state = np.zeros_like(time)
+    sign = np.ones_like(time)
+    high = first_high
+    for index in range(toggles + 1):
+        inside = time >= interval * index
+        state[inside] = 1.8 if high else 0.0
+        sign[inside] = 1 if high else -1
+        high = not high
+    since = np.mod(time, interval)
+    output = level + sign * offset * (1 - 2 * np.exp(-since / 0.3e-6))
+    write_wrdata(folder / "function16.dat", ("time", time),
+                 {"v(vin)": source + vcm, "v(vcm)": vcm, "v(vout)": output + vcm, "v(chopstate)": state})
+
+
 def lagging(ideal, error_pct, lag_deg):
     return ideal * (1 + error_pct / 100) * np.exp(-1j * math.radians(lag_deg))
 
@@ -121,6 +142,30 @@ def test_function_missing_column(tmp_path):
     time = irregular_grid(1e-3, 1e-6)
     write_wrdata(tmp_path / "function.dat", ("time", time), {"v(src)": time, "v(vcm)": time, "v(vout)": time})
     fails("function", tmp_path, "no column 'v(range)'")
+
+# function16
+
+@pytest.mark.parametrize("error, offset, first_high", [(0.3, 0.06, False), (-0.15, -0.02, True)])
+def test_function16_error(tmp_path, error, offset, first_high):
+    print(f"range -16: gain error {error}%, offset {offset} V at the output, first state high: {first_high}")
+    chopped_record(tmp_path, error, offset, first_high)
+    code, figures, _ = run("function16", tmp_path)
+    assert code == 0
+    assert figures["err_m16_pct"] == pytest.approx(error, abs=1e-4)
+    assert figures["vos_state_out_mv"] == pytest.approx(1e3 * abs(offset), rel=1e-4)
+
+
+def test_function16_needs_two_toggles(tmp_path):
+    chopped_record(tmp_path, 0.1, toggles=1)
+    fails("function16", tmp_path, "fewer than the 2")
+
+
+def test_function16_missing_and_garbled(tmp_path):
+    fails("function16", tmp_path, "function16.dat: missing")
+    chopped_record(tmp_path, 0.1)
+    garble(tmp_path / "function16.dat")
+    fails("function16", tmp_path, "non-numeric")
+
 
 
 # thd

@@ -1,8 +1,9 @@
-* beadriver power-down current and wake-up, range -4
+* beadriver power-down current and wake-up, range -4, CLK running at 16 MHz
 .include benches/harness.sp
 .param en_start = 0
 .param en_end = 1
 .param en_time = 10u
+.param clk_freq = 16e6
 .param step_in = {0.5 * 20050 / 80000}
 Vsrc src 0 {vdd/2 - step_in}
 Vrange range 0 {vdd}

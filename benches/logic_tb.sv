@@ -15,9 +15,8 @@ module logic_tb;
         .CLK(CLK), .EN(EN), .AUTO(AUTO), .CHOP(CHOP), .STATE(STATE), .CHOPSTATE(CHOPSTATE)
     );
 
-    // Reference model: gated edges since EN rose, the synchroniser's two samples, and
-    // the number of edges that AUTO has been taken for
-    int released;
+    // Reference model: the synchroniser's two samples, and the number of edges that AUTO has been
+    // taken for
     logic sampled, taken;
     int held;
 
@@ -47,19 +46,14 @@ module logic_tb;
         if (EN !== 1'b1)
             return;
         was_taken = taken;
-        if (released >= 2) begin
-            taken = sampled;
-            sampled = AUTO;
-        end
+        taken = sampled;
+        sampled = AUTO;
         held = (taken && was_taken) ? held + 1 : 0;
         if (held > 0 && held % 256 == 0)
             toggles++;
-        if (released < 2)
-            released++;
     endtask
 
     task automatic model_reset();
-        released = 0;
         sampled = 0;
         taken = 0;
         held = 0;

@@ -255,7 +255,9 @@ row below names one.
    * - DR23: 20 held dfrtp flops as transistors took the thd deck at ss hot from 10.5 to 50.5 s
      - medium
      - about 12 registers and 300 transistors in the logic, and 30 minutes for the whole CI run
-     - to come: CI's own time, printed by ``.ci/run``
+     - the logic's netlist has 11 registers and 404 transistors (the first had 13 and 564); thd bench
+       at ss, 1.62 V, 85 C on the schematic, 84 s against 109 s with the first; to come: CI's own time,
+       printed by ``.ci/run``
    * - DR24: a chopper toggle that crosses the input before the drains runs stage1 in positive feedback
        for a moment, and the drain overlap that joins OUT1 to MIRROR ramps VOUT at about 1.3 V/us
      - medium

@@ -727,6 +727,9 @@ from it. The switch bench holds both 0.3 V away and reads 1.87 pA at ss, 1.62 V,
 
 ## Control logic: the count cleared through its reset
 
+*Superseded: the count now shifts on the falling edge, and auto_on releases it half a period from its edges
+(see the note on the logic shrunk for run time).*
+
 The first cut held the count and the state register cleared by gating their asynchronous reset with the
 synchronised AUTO (reset_n AND auto_on), which saved about 30 transistors of clear logic. On transistors
 that reset is released about 0.5 ns after the same clock edge that raises auto_on, against a removal time
@@ -736,6 +739,8 @@ off, and only reset_n, which the count's D inputs already match when it is relea
 pins.
 
 ## Control logic: STATE shorted to the multiplexer's output
+
+*Superseded in part: the multiplexer's output is now the inverted phase_n, which feeds two inverters.*
 
 The first SPICE netlist of the logic read STATE at 0.79 V with CHOP high in the operating point, and
 CHOPSTATE at 1 mV. The multiplexer's output net was named state in the RTL, which SPICE reads as the
@@ -753,3 +758,41 @@ not at ff, 1.98 V, -40 C, nor did trtol=3. The bench keeps the quarter period an
 tightens the step at every fast edge rather than bounding it everywhere. It gives exactly 256 cycles at
 each locked corner, in 2 to 5 minutes a corner on a shared machine. Any bench that clocks the logic with
 AUTO high needs the same setting. With AUTO low, STATE does not depend on the count.
+
+## Control logic: shrunk for run time
+
+Every analog bench simulates the control logic as transistors, and the first netlist, at 564
+transistors, set the run time of CI. The logic now takes 404 transistors, and the thd bench at ss,
+1.62 V, 85 C on the schematic runs in 84 s against 109 s before, with the same figures.
+
+| part | before | now |
+|---|---|---|
+| registers (dfrtp_1, dfrtn_1, 28 transistors each) | 13 | 11 |
+| clock gate (dlclkp_1) | 20 | 20 |
+| output drivers | two buf_2, 12 | two inv_2, 8 |
+| gates | 168 | 68 |
+| total | 564 | 404 |
+
+The two flops that synchronised the reset's release are gone. EN resets the AUTO synchroniser directly, and its output auto_on holds the count in reset, so the count's release is
+synchronised by construction. AUTO is now sampled from the first clock edge after EN rises, two edges
+sooner than before.
+
+The 9-bit binary count and its clear are replaced by an 8-bit shift register with de Bruijn feedback,
+count[7] XOR (count[0] OR count[4] OR NOT(count[1] OR count[2] OR count[3] OR count[5] OR count[6])),
+which passes all 256 states, zero included. The state register toggles when the count is zero. Feedback
+and decode share their NOR gates and take 40 transistors. A linear feedback shift register with the zero
+state added needs four XOR gates, because no trinomial of degree 8 is primitive. Of the feedbacks that
+XOR count[7] with an OR of some bits and the NOR of the rest, only four give a single cycle of 256, each
+with two bits in the OR.
+
+The count shifts on the falling edge. auto_on moves on the rising edge, so it releases the count half a
+period away from any edge the count samples, and the removal race of the first cut cannot occur. The flow
+reads 14.97 ns of recovery and 5.21 ns of removal slack at the slow Liberty corner. A falling-edge second
+synchroniser flop would move the release as well, but STATE would then be taken on a falling edge and
+toggle on a rising one, 255.5 periods later. The state register stays on the rising edge and is cleared
+through D, because a reset that auto_on releases on its own clock edge would race again.
+
+STATE and CHOPSTATE keep a driver each, because the chopper driver's input load is not known yet. Two inv_2
+from the inverted multiplexer output have the output devices of the two buf_2 that they replace. Yosys
+maps with ABC's area mapper (amap) and without the clock inverters, which took 6 transistors fewer than
+its default script.

@@ -3,7 +3,7 @@
 PYTHON ?= python3
 XSCHEM ?= xschem
 CONFIG := signoff/beadriver.toml
-CELLS := comp_n comp_p bias stage1 stage2 stage3 chain rangesw
+CELLS := comp_n comp_p bias stage1 stage2 stage3 chain rangesw chopdrv
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV := build/venv
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)

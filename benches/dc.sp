@@ -72,35 +72,84 @@ Xreplica_bias_m5 cassink_d cassink_g cassink_s 0 sky130_fd_pr__nfet_01v8 L=1 W=3
 * stage1 pair composites
 * A whole copy of each pair composite (three drain units, one source unit), held at the core's drain,
 * gate and common source. The copy's inner node settles where the composite's does, so the drain units'
-* room is read with no probe inside the composite. The suffix names the composite in stage1.
-Epair_out1_d pair_out1_d 0 xdut.x1.xcore.out1 0 1
-Epair_out1_g pair_out1_g 0 vcm 0 1
-Epair_out1_s pair_out1_s 0 xdut.x1.xcore.tail 0 1
-Xreplica_comp_n_m1_xn1 pair_out1_d pair_out1_g pair_out1_inner pair_out1_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
+* room is read with no probe inside the composite. The suffix names the composite in stage1. The drain
+* and gate are the pair's own, behind the drain and input choppers.
+Epair_a_d pair_a_d 0 xdut.x1.xcore.x1.draina 0 1
+Epair_a_g pair_a_g 0 xdut.x1.xcore.x1.gatea 0 1
+Epair_a_s pair_a_s 0 xdut.x1.xcore.tail 0 1
+Xreplica_comp_n_m1_xn1 pair_a_d pair_a_g pair_a_inner pair_a_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
-Xreplica_comp_n_m2_xn1 pair_out1_d pair_out1_g pair_out1_inner pair_out1_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
+Xreplica_comp_n_m2_xn1 pair_a_d pair_a_g pair_a_inner pair_a_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
-Xreplica_comp_n_m3_xn1 pair_out1_d pair_out1_g pair_out1_inner pair_out1_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
+Xreplica_comp_n_m3_xn1 pair_a_d pair_a_g pair_a_inner pair_a_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
-Xreplica_comp_n_m4_xn1 pair_out1_inner pair_out1_g pair_out1_s pair_out1_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
+Xreplica_comp_n_m4_xn1 pair_a_inner pair_a_g pair_a_s pair_a_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
-Epair_mirror_d pair_mirror_d 0 xdut.x1.xcore.mirror 0 1
-Epair_mirror_g pair_mirror_g 0 xdut.x1.inn 0 1
-Epair_mirror_s pair_mirror_s 0 xdut.x1.xcore.tail 0 1
-Xreplica_comp_n_m1_xn2 pair_mirror_d pair_mirror_g pair_mirror_inner pair_mirror_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
+Epair_b_d pair_b_d 0 xdut.x1.xcore.x1.drainb 0 1
+Epair_b_g pair_b_g 0 xdut.x1.xcore.x1.gateb 0 1
+Epair_b_s pair_b_s 0 xdut.x1.xcore.tail 0 1
+Xreplica_comp_n_m1_xn2 pair_b_d pair_b_g pair_b_inner pair_b_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
-Xreplica_comp_n_m2_xn2 pair_mirror_d pair_mirror_g pair_mirror_inner pair_mirror_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
+Xreplica_comp_n_m2_xn2 pair_b_d pair_b_g pair_b_inner pair_b_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
-Xreplica_comp_n_m3_xn2 pair_mirror_d pair_mirror_g pair_mirror_inner pair_mirror_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
+Xreplica_comp_n_m3_xn2 pair_b_d pair_b_g pair_b_inner pair_b_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
-Xreplica_comp_n_m4_xn2 pair_mirror_inner pair_mirror_g pair_mirror_s pair_mirror_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
+Xreplica_comp_n_m4_xn2 pair_b_inner pair_b_g pair_b_s pair_b_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+
+* stage1 input chopper
+* Each transmission gate is copied at its own ends and gates. The closed gate of each pair input is the
+* one of lower resistance, whichever the chopper state.
+Emin0a_d min0a_d 0 vcm 0 1
+Emin0a_s min0a_s 0 xdut.x1.xcore.x1.gatea 0 1
+Emin0a_gn min0a_gn 0 xdut.x1.in0 0 1
+Emin0a_gp min0a_gp 0 xdut.x1.in0b 0 1
+Emin0a_w min0a_w 0 vdd 0 1
+Xreplica_stage1_min0an min0a_d min0a_gn min0a_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=8.6 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+Xreplica_stage1_min0ap min0a_d min0a_gp min0a_s min0a_w sky130_fd_pr__pfet_01v8_lvt L=0.35 W=18.4 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+Emin0b_d min0b_d 0 xdut.x1.inn 0 1
+Emin0b_s min0b_s 0 xdut.x1.xcore.x1.gateb 0 1
+Emin0b_gn min0b_gn 0 xdut.x1.in0 0 1
+Emin0b_gp min0b_gp 0 xdut.x1.in0b 0 1
+Emin0b_w min0b_w 0 vdd 0 1
+Xreplica_stage1_min0bn min0b_d min0b_gn min0b_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=8.6 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+Xreplica_stage1_min0bp min0b_d min0b_gp min0b_s min0b_w sky130_fd_pr__pfet_01v8_lvt L=0.35 W=18.4 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+Emin1a_d min1a_d 0 xdut.x1.inn 0 1
+Emin1a_s min1a_s 0 xdut.x1.xcore.x1.gatea 0 1
+Emin1a_gn min1a_gn 0 xdut.x1.in1 0 1
+Emin1a_gp min1a_gp 0 xdut.x1.in1b 0 1
+Emin1a_w min1a_w 0 vdd 0 1
+Xreplica_stage1_min1an min1a_d min1a_gn min1a_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=8.6 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+Xreplica_stage1_min1ap min1a_d min1a_gp min1a_s min1a_w sky130_fd_pr__pfet_01v8_lvt L=0.35 W=18.4 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+Emin1b_d min1b_d 0 vcm 0 1
+Emin1b_s min1b_s 0 xdut.x1.xcore.x1.gateb 0 1
+Emin1b_gn min1b_gn 0 xdut.x1.in1 0 1
+Emin1b_gp min1b_gp 0 xdut.x1.in1b 0 1
+Emin1b_w min1b_w 0 vdd 0 1
+Xreplica_stage1_min1bn min1b_d min1b_gn min1b_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=8.6 nf=1
++ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0
+Xreplica_stage1_min1bp min1b_d min1b_gp min1b_s min1b_w sky130_fd_pr__pfet_01v8_lvt L=0.35 W=18.4 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
 
@@ -135,15 +184,53 @@ echo "headroom_bias_mv = $&headroom_bias_mv"
 
 * pair drain units, the lesser side, and stage2's input level
 * Without an operating point the lets fail and the figures print empty, so their rows fail.
-let headroom_out1_mv = 1000 * (v(pair_out1_d) - v(pair_out1_inner) - @m.xreplica_comp_n_m1_xn1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let headroom_mirror_mv = 1000 * (v(pair_mirror_d) - v(pair_mirror_inner) - @m.xreplica_comp_n_m1_xn2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let headroom_drain_mv = headroom_out1_mv
-if headroom_mirror_mv < headroom_drain_mv
-  let headroom_drain_mv = headroom_mirror_mv
+let headroom_a_mv = 1000 * (v(pair_a_d) - v(pair_a_inner) - @m.xreplica_comp_n_m1_xn1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let headroom_b_mv = 1000 * (v(pair_b_d) - v(pair_b_inner) - @m.xreplica_comp_n_m1_xn2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let headroom_drain_mv = headroom_a_mv
+if headroom_b_mv < headroom_drain_mv
+  let headroom_drain_mv = headroom_b_mv
 end
-let out1_level_mv = 1000 * (v(pair_out1_d) - v(pair_mirror_d))
+let out1_level_mv = 1000 * (v(xdut.x1.xcore.out1) - v(xdut.x1.xcore.mirror))
 echo "headroom_drain_mv = $&headroom_drain_mv"
 echo "out1_level_mv = $&out1_level_mv"
+
+* input chopper: the closed gate at each pair input, the larger
+let r_min0a = 1 / (@m.xreplica_stage1_min0an.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xreplica_stage1_min0ap.msky130_fd_pr__pfet_01v8_lvt[gds])
+let r_min0b = 1 / (@m.xreplica_stage1_min0bn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xreplica_stage1_min0bp.msky130_fd_pr__pfet_01v8_lvt[gds])
+let r_min1a = 1 / (@m.xreplica_stage1_min1an.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xreplica_stage1_min1ap.msky130_fd_pr__pfet_01v8_lvt[gds])
+let r_min1b = 1 / (@m.xreplica_stage1_min1bn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xreplica_stage1_min1bp.msky130_fd_pr__pfet_01v8_lvt[gds])
+let r_gate_a = r_min0a
+if r_min1a < r_gate_a
+  let r_gate_a = r_min1a
+end
+let r_gate_b = r_min0b
+if r_min1b < r_gate_b
+  let r_gate_b = r_min1b
+end
+let r_chop_in_ohm = r_gate_a
+if r_gate_b > r_chop_in_ohm
+  let r_chop_in_ohm = r_gate_b
+end
+echo "r_chop_in_ohm = $&r_chop_in_ohm"
+
+* drain choppers: the drop across each closed switch at the stage current, the largest
+* Phase 0 joins pair A and load B to OUT1, phase 1 pair B and load A.
+let out1 = v(xdut.x1.xcore.out1)
+let mirror = v(xdut.x1.xcore.mirror)
+let drops = vector(4)
+if v(xdut.x1.drain0b) < v(vdd) / 2
+  let drops[0] = out1 - v(xdut.x1.xcore.x1.draina)
+  let drops[1] = mirror - v(xdut.x1.xcore.x1.drainb)
+  let drops[2] = v(xdut.x1.xcore.x1.cascodea) - mirror
+  let drops[3] = v(xdut.x1.xcore.x1.cascodeb) - out1
+else
+  let drops[0] = mirror - v(xdut.x1.xcore.x1.draina)
+  let drops[1] = out1 - v(xdut.x1.xcore.x1.drainb)
+  let drops[2] = v(xdut.x1.xcore.x1.cascodea) - out1
+  let drops[3] = v(xdut.x1.xcore.x1.cascodeb) - mirror
+end
+let drop_chop_mv = 1000 * vecmax(drops)
+echo "drop_chop_mv = $&drop_chop_mv"
 
 * gain in range -4 from two points at VCM -/+ 0.1 V
 alterparam input_offset = -0.1
@@ -182,5 +269,19 @@ op
 let gain_m1 = (v(vout) - $vout_low) / 0.5
 let err_m1_pct = 100 * (gain_m1 / (-50000 / 50050) - 1)
 echo "err_m1_pct = $&err_m1_pct"
+
+* offset, range -4, with CHOP held low and then high
+alterparam range_level = 1
+alterparam input_offset = 0
+alterparam chop_start = 0
+reset
+op
+let vos_low_mv = 1000 * (v(vout) - v(vcm)) * 20050 / 100050
+echo "vos_low_mv = $&vos_low_mv"
+alterparam chop_start = 1
+reset
+op
+let vos_high_mv = 1000 * (v(vout) - v(vcm)) * 20050 / 100050
+echo "vos_high_mv = $&vos_high_mv"
 .endc
 .end

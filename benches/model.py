@@ -16,7 +16,7 @@ DECKS = ROOT / "benches" / "model"
 HARNESS = ROOT / "benches" / "harness.sp"
 OSDI = ROOT / "build" / "models" / "beadriver.osdi"
 TOP = ROOT / "spice" / "beadriver.spice"
-CORE_PORTS = "VDD VSS INP INN VOUT NBIAS NCAS PBIAS PD GN INNER"
+CORE_PORTS = "VDD VSS INP INN VOUT NBIAS NCAS PBIAS PCAS PD GN INNER IN0 IN0B IN1 IN1B DRAIN0B DRAIN1B"
 SETTLE_TOLERANCE = 1e-3
 KNEES = (1, 1.5, 2, 3, 4, 6)
 REACH = 0.8
@@ -54,6 +54,7 @@ def model_card(parameters):
             f".subckt core {CORE_PORTS}\n"
             "N1 VDD VSS INP INN VOUT core_fit\n"
             "* GN and the Cm2 branch's end carry nothing in the model; a resistor keeps their net defined\n"
+            "* PCAS and the chopper phases end here: the bias cell and chopdrv drive them\n"
             "RGN GN VSS 1meg\n"
             ".ends core\n")
 

@@ -1,10 +1,10 @@
 * beadriver core
 
-.subckt core VDD VSS INP INN VOUT NBIAS NCAS PBIAS PD GN INNER
+.subckt core VDD VSS INP INN VOUT NBIAS NCAS PBIAS PCAS PD GN INNER IN0 IN0B IN1 IN1B DRAIN0B DRAIN1B
 
 * stages
-X1 VDD VSS INP INN OUT1 NBIAS TAIL MIRROR stage1
-X2 VDD VSS OUT1 GN GP NBIAS NCAS stage2
+X1 VDD VSS INP INN OUT1 NBIAS PCAS TAIL MIRROR IN0 IN0B IN1 IN1B DRAIN0B DRAIN1B stage1
+X2 VDD VSS OUT1 GN GP NBIAS NCAS PCAS stage2
 X3 VDD VSS GP GN VOUT NBIAS PBIAS BIASP BIASN stage3
 
 * outer Miller capacitor, bottom plate on the output

@@ -25,7 +25,7 @@ def block(text, label):
     return text[start:] if end < 0 else text[start:end]
 
 
-def run(tmp_path, out1, mirror, drop=None):
+def run(tmp_path, draina, drainb, out1=0.9, mirror=0.9, drop=None):
     """The dc bench's drain replicas and figures on held nodes; {name: value or None}."""
     bench = (ROOT / "benches" / "dc.sp").read_text()
     nodes = (CASES / "drain_nodes.sp").read_text()
@@ -34,10 +34,10 @@ def run(tmp_path, out1, mirror, drop=None):
     deck = ["drain headroom case", ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1",
             ".param process_mc_factor=1 mismatch_factor=1"]
     deck += [f".include {PDK / path}" for path in MODELS]
-    deck += [".temp 27", f".param out1={out1} mirror={mirror}", nodes,
+    deck += [".temp 27", f".param draina={draina} drainb={drainb} out1={out1} mirror={mirror}", nodes,
              block(bench, "* stage1 pair composites"),
              ".control", "op", block(bench, "* pair drain units, the lesser side")]
-    for side, instance in (("out1", "xn1"), ("mirror", "xn2")):
+    for side, instance in (("a", "xn1"), ("b", "xn2")):
         deck += [f"let vdsat_{side}_mv = 1000 * {VDSAT.format(instance=instance)}",
                  f'echo "vdsat_{side}_mv = $&vdsat_{side}_mv"',
                  f"let inner_{side}_mv = 1000 * v(pair_{side}_inner)", f'echo "inner_{side}_mv = $&inner_{side}_mv"']
@@ -54,20 +54,26 @@ def run(tmp_path, out1, mirror, drop=None):
     return figures
 
 
-@pytest.mark.parametrize("out1, mirror", [(0.9, 0.7), (0.7, 0.9)])
-def test_lesser_side_in_both_orders(tmp_path, out1, mirror):
-    print(f"OUT1 {out1} V, MIRROR {mirror} V: the side at 0.7 V sets the figure")
-    figures = run(tmp_path, out1, mirror)
-    side = "mirror" if mirror < out1 else "out1"
+@pytest.mark.parametrize("draina, drainb", [(0.9, 0.7), (0.7, 0.9)])
+def test_lesser_side_in_both_orders(tmp_path, draina, drainb):
+    print(f"pair drains at {draina} and {drainb} V: the side at 0.7 V sets the figure")
+    figures = run(tmp_path, draina, drainb)
+    side = "b" if drainb < draina else "a"
     vdsat, inner = figures[f"vdsat_{side}_mv"], figures[f"inner_{side}_mv"]
     assert 20 < vdsat < 150
     assert 380 < inner < 700
     assert figures["headroom_drain_mv"] == pytest.approx(700 - inner - vdsat, abs=0.5)
+
+
+@pytest.mark.parametrize("out1, mirror", [(0.905, 0.9), (0.9, 0.905)])
+def test_stage2_input_level_signed(tmp_path, out1, mirror):
+    print(f"OUT1 {out1} V, MIRROR {mirror} V: the level is OUT1 - MIRROR")
+    figures = run(tmp_path, 0.8, 0.8, out1, mirror)
     assert figures["out1_level_mv"] == pytest.approx(1000 * (out1 - mirror), abs=1e-3)
 
 
 def test_missing_node_prints_no_figure(tmp_path):
-    print("an unlabelled MIRROR leaves no operating point and no figure")
-    figures = run(tmp_path, 0.9, 0.7, drop="Vmirror")
+    print("an unlabelled pair drain leaves no operating point and no figure")
+    figures = run(tmp_path, 0.9, 0.7, drop="Vdrainb")
     assert figures.get("headroom_drain_mv") is None
     assert figures.get("out1_level_mv") is None

@@ -26,7 +26,8 @@ SIZE = re.compile(r"\b([WLm])=(\S+)")
 EXPECTED = {
     "dc": {("stage3", "MSINK"), ("stage3", "MSOURCE"), ("stage1", "M1"), ("stage3", "MOUTP"), ("core", "MZ"),
            ("bias", "M2"), ("bias", "M5"),
-           *((("comp_n", unit, composite) for unit in ("M1", "M2", "M3", "M4") for composite in ("XN1", "XN2")))},
+           *((("comp_n", unit, composite) for unit in ("M1", "M2", "M3", "M4") for composite in ("XN1", "XN2"))),
+           *((("stage1", f"MIN{site}{half}") for site in ("0A", "0B", "1A", "1B") for half in "NP"))},
     "settle": {("stage3", "MFLOATPS"), ("stage3", "MFLOATPD"), ("stage3", "MFLOATNS"), ("stage3", "MFLOATND")},
     "iq": {("stage3", "MOUTP")},
 }
@@ -168,6 +169,9 @@ def core_terminals(cell, device, instance=None):
         in_core = [line.split() for line in core if line.split()[-1] == cell]
         if in_core:
             outer = port_map(cell, in_core[0])
+            for line in lines:
+                for net in line.split()[1:5]:
+                    outer.setdefault(net.upper(), f"{in_core[0][0].upper()}.{net.upper()}")
         else:
             placed = next(line.split() for line in top if line.split()[-1] == cell)
             outer = port_map(cell, placed)
@@ -203,7 +207,7 @@ def terminal_problems(found):
         expected = core_terminals(*key)
         print(f"{' '.join(key)}: d g s b on {' '.join(nets)}")
         for terminal, got, want in zip("dgsb", nets, expected):
-            if got.startswith("bench node ") and (" INNER " in want or want.endswith(".INNER")):
+            if got.startswith("bench node ") and "." in want:
                 if inner.setdefault(got, want) != want:
                     problems.append(f"{' '.join(key)} {terminal}: {got} stands for {inner[got]} and {want}")
             elif got != want:

@@ -183,12 +183,33 @@ def test_composite_bench_units():
     assert len(re.findall(r"^X(n|p|plvt)_", text, re.M)) == 19
 
 
-def test_stage2_input_is_the_load_composite():
-    print("stage2's input is built from the load's composite cells, on the load's nets")
-    from sizing.cells import stage2
-    path = ROOT / "build" / "netlist" / "stage2.spice"
+def netlist_instances(cell):
+    path = ROOT / "build" / "netlist" / f"{cell}.spice"
     assert path.exists(), f"{path} is missing: run make netlist"
-    composites = [line.split()[1:] for line in path.read_text().splitlines()
-                  if line.startswith("X") and line.split()[-1] == "comp_p"]
+    return [line.split() for line in path.read_text().splitlines() if line.startswith("X")]
+
+
+def test_stage2_input_is_the_load_composite():
+    print("stage2's input is built from the load's composite cells, each under a cascode on PCAS as the load")
+    from sizing.cells import stage2
+    lines = netlist_instances("stage2")
+    composites = [words[1:-1] for words in lines if words[-1] == "comp_p"]
+    cascodes = {words[3]: (words[1], words[2]) for words in lines if words[0].startswith("XMCAS")}
     assert len(composites) == stage2.INPUT_COMPOSITES
-    assert all(nets == ["SIGNAL", "OUT1", "VDD", "VDD", "comp_p"] for nets in composites)
+    for drain, gate, source, body in composites:
+        assert (gate, source, body) == ("OUT1", "VDD", "VDD")
+        assert cascodes[drain] == ("SIGNAL", "PCAS")
+
+
+def test_load_composites_are_cascoded_alike():
+    print("stage1's load composites each sit under a cascode on PCAS, of the size of stage2's")
+    load = netlist_instances("stage1")
+    composites = [words[1:-1] for words in load if words[-1] == "comp_p"]
+    cascodes = {words[3]: words for words in load if words[0].startswith("XMCAS")}
+    assert len(composites) == 2
+    for drain, gate, source, body in composites:
+        assert (gate, source, body) == ("MIRROR", "VDD", "VDD")
+        assert cascodes[drain][2] == "PCAS"
+    sized = {(d.cell, d.name): d for d in sizing.all_devices()}
+    assert (sized[("stage1", "MCASA")].w, sized[("stage1", "MCASA")].l) == \
+        (sized[("stage2", "MCAS1")].w, sized[("stage2", "MCAS1")].l)

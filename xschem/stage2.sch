@@ -12,6 +12,7 @@ C {opin.sym} -400 -450 0 0 {name=p4 lab=GN}
 C {opin.sym} -400 -420 0 0 {name=p5 lab=GP}
 C {ipin.sym} -400 -390 0 0 {name=p6 lab=NBIAS}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=NCAS}
+C {ipin.sym} -400 -330 0 0 {name=p8 lab=PCAS}
 N 120 -480 160 -480 {}
 N 160 -480 270 -480 {}
 N 270 -480 310 -480 {}
@@ -42,8 +43,10 @@ N 230 -400 210 -400 {}
 N 210 -400 210 -340 {}
 N 40 -340 210 -340 {}
 C {lab_pin.sym} 40 -340 0 0 {name=l2 lab=OUT1}
-N 120 -370 120 -300 {}
-N 270 -370 270 -300 {}
+N 120 -370 120 -350 {}
+C {lab_pin.sym} 120 -350 0 1 {name=l40 lab=INPUTA}
+N 270 -370 270 -350 {}
+C {lab_pin.sym} 270 -350 0 1 {name=l41 lab=INPUTB}
 N 120 -300 270 -300 {}
 N 120 -300 120 -260 {}
 N 120 -260 120 -230 {}
@@ -167,3 +170,24 @@ N 920 -200 950 -200 {}
 N 950 -200 950 -130 {}
 N 920 -130 950 -130 {}
 C {lab_pin.sym} 920 -130 0 0 {name=l14 lab=VSS}
+T {Input cascodes on PCAS, as the load's, so both see the same drain voltage} 0 140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 250 0 0 {name=MCAS1 L=0.35 W=11.64 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode of P1, the load's cascode} 150 230 0 0 0.2 0.2 {}
+N 120 220 120 200 {}
+C {lab_pin.sym} 120 200 0 1 {name=l42 lab=INPUTA}
+N 120 280 120 300 {}
+C {lab_pin.sym} 120 300 0 1 {name=l43 lab=SIGNAL}
+N 80 250 40 250 {}
+C {lab_pin.sym} 40 250 0 0 {name=l44 lab=PCAS}
+N 120 250 150 250 {}
+C {lab_pin.sym} 150 250 0 1 {name=l45 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 250 0 0 {name=MCAS2 L=0.35 W=11.64 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode of P2, the load's cascode} 450 230 0 0 0.2 0.2 {}
+N 420 220 420 200 {}
+C {lab_pin.sym} 420 200 0 1 {name=l46 lab=INPUTB}
+N 420 280 420 300 {}
+C {lab_pin.sym} 420 300 0 1 {name=l47 lab=SIGNAL}
+N 380 250 340 250 {}
+C {lab_pin.sym} 340 250 0 0 {name=l48 lab=PCAS}
+N 420 250 450 250 {}
+C {lab_pin.sym} 450 250 0 1 {name=l49 lab=VDD}

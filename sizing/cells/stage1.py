@@ -16,6 +16,47 @@ TAIL_UNITS = 2
 AVT_MV_UM = {"nfet_01v8_lvt": 5.5, "pfet_01v8": 5.9, "pfet_01v8_lvt": 10.9}
 OFFSET_3SIGMA_BUDGET_MV = 7.0
 
+# Input chopper: lvt transmission gates at VCM, bodies at the rails as in the range switch.
+# Closed halves at ss, 1.62 V, 85 C, both ends at VCM, simulated at zero Vds with W = 10 um (n)
+# and 18 um (p), L = 0.35 um, in Ohm um. The two closed gates add their thermal noise at the
+# pair's input: at 650 Ohm each they take the -4 range's output noise at ss hot from 145.1 to
+# 148.7 uVrms, under the stretch row's 150.
+INPUT_SWITCH_N = "nfet_01v8_lvt"
+INPUT_SWITCH_P = "pfet_01v8_lvt"
+INPUT_SWITCH_LENGTH_UM = 0.35
+INPUT_N_OHM_UM = 11169.0
+INPUT_P_OHM_UM = 23908.0
+INPUT_SWITCH_OHM = 650.0
+
+# Load cascodes on PCAS, each moving with its own load unit, so that the chopper swaps them
+# too. Without them the load's output conductance turns stage2's input level error into a
+# residual offset that neither chopper state cancels (about 40 uV sigma at tt); with them the
+# stage's output conductance is the pair's alone. lvt at 0.35 um and Vp - Vs = 0: its low
+# threshold leaves the load's drain units about 0.1 V and the cascode 0.14 V or more above
+# their Vds,sat at the four corners (0.5 um left the load units 35 mV).
+CASCODE_MODEL = "pfet_01v8_lvt"
+CASCODE_LENGTH_UM = 0.35
+CASCODE_LEVEL = acm.inversion_level(0.0)
+
+# Drain choppers: lvt PMOS, well at VDD, between the pair's and the load's drains and
+# {MIRROR, OUT1}. Closed at ss, 1.62 V, -40 C with its source at MIRROR (0.862 V), the lowest
+# level of the four corners, simulated at zero Vds with W = 20 um, L = 0.35 um, in Ohm um.
+# Half the 20 mV budget at the 10 uA stage current leaves room for the crossings; the switches
+# cost about 2 deg of phase margin in range -1.
+DRAIN_SWITCH = "pfet_01v8_lvt"
+DRAIN_SWITCH_LENGTH_UM = 0.35
+DRAIN_OHM_UM = 34790.0
+DRAIN_DROP_V = 0.010
+BRANCH_CURRENT_A = 10e-6
+
+# Switch sites of each chopper, by phase: (name, from, to)
+INPUT_SITES = (("MIN0A", "INP", "GATEA"), ("MIN0B", "INN", "GATEB"),
+               ("MIN1A", "INN", "GATEA"), ("MIN1B", "INP", "GATEB"))
+PAIR_SITES = (("MPAIR0A", "OUT1", "DRAINA"), ("MPAIR0B", "MIRROR", "DRAINB"),
+              ("MPAIR1A", "MIRROR", "DRAINA"), ("MPAIR1B", "OUT1", "DRAINB"))
+LOAD_SITES = (("MLOAD0A", "CASCODEA", "MIRROR"), ("MLOAD0B", "CASCODEB", "OUT1"),
+              ("MLOAD1A", "CASCODEA", "OUT1"), ("MLOAD1B", "CASCODEB", "MIRROR"))
+
 
 def composite_sigma_mv(cell):
     """Threshold sigma of one composite, in mV, from its units' weights."""
@@ -39,9 +80,55 @@ def offset_3sigma_mv():
     return 3.0 * sigma
 
 
+def input_switch_widths():
+    """(n, p) widths of an input-chopper gate whose halves conduct equally at VCM and give INPUT_SWITCH_OHM."""
+    width_n = acm.snap(INPUT_N_OHM_UM / (2 * INPUT_SWITCH_OHM), 0.1)
+    width_p = acm.snap(INPUT_P_OHM_UM / (2 * INPUT_SWITCH_OHM), 0.1)
+    return width_n, width_p
+
+
+def input_switch_ohm():
+    """Closed input-chopper gate at ss, 85 C, from the drawn widths."""
+    width_n, width_p = input_switch_widths()
+    return 1.0 / (width_n / INPUT_N_OHM_UM + width_p / INPUT_P_OHM_UM)
+
+
+def cascode_width():
+    """Width of a load cascode at CASCODE_LEVEL and the branch current."""
+    device = kit.parameters(CASCODE_MODEL, CASCODE_LENGTH_UM)
+    return acm.snap(acm.aspect_ratio(BRANCH_CURRENT_A, CASCODE_LEVEL, device.i_sh) * CASCODE_LENGTH_UM)
+
+
+def drain_switch_width():
+    """Width of a drain-chopper PMOS that drops DRAIN_DROP_V at the branch current at ss, -40 C."""
+    return acm.snap(DRAIN_OHM_UM * BRANCH_CURRENT_A / DRAIN_DROP_V, 0.1)
+
+
 def devices():
     offset = offset_3sigma_mv()
     if offset > OFFSET_3SIGMA_BUDGET_MV:
         raise ValueError(f"stage1 offset 3 sigma {offset:.2f} mV exceeds {OFFSET_3SIGMA_BUDGET_MV} mV")
-    return [Device(CELL, "M1", bias.NMOS, acm.snap(TAIL_UNITS * bias.unit_width(bias.NMOS)), bias.UNIT_LENGTH_UM,
-                   "tail, two n mirror units, 20 uA")]
+    found = [Device(CELL, "M1", bias.NMOS, acm.snap(TAIL_UNITS * bias.unit_width(bias.NMOS)), bias.UNIT_LENGTH_UM,
+                    "tail, two n mirror units, 20 uA")]
+
+    # load cascodes
+    for name, side in (("MCASA", "A"), ("MCASB", "B")):
+        found.append(Device(CELL, name, CASCODE_MODEL, cascode_width(), CASCODE_LENGTH_UM,
+                            f"load {side} cascode on PCAS, Vp-Vs 0 at 10 uA"))
+
+    # input chopper
+    width_n, width_p = input_switch_widths()
+    ohm = input_switch_ohm()
+    for name, start, end in INPUT_SITES:
+        found.append(Device(CELL, f"{name}N", INPUT_SWITCH_N, width_n, INPUT_SWITCH_LENGTH_UM,
+                            f"{start} to {end}, n half, {ohm:.0f} Ohm gate at ss hot: noise"))
+        found.append(Device(CELL, f"{name}P", INPUT_SWITCH_P, width_p, INPUT_SWITCH_LENGTH_UM,
+                            f"{start} to {end}, p half, equal to the n half at VCM"))
+
+    # drain choppers
+    width = drain_switch_width()
+    drop = DRAIN_OHM_UM / width * BRANCH_CURRENT_A * 1e3
+    for name, start, end in PAIR_SITES + LOAD_SITES:
+        found.append(Device(CELL, name, DRAIN_SWITCH, width, DRAIN_SWITCH_LENGTH_UM,
+                            f"{start} to {end}, {drop:.0f} mV at 10 uA at ss cold"))
+    return found

@@ -1,7 +1,7 @@
 """Middle stage sizes"""
 
 from sizing import acm, kit
-from sizing.cells import bias
+from sizing.cells import bias, stage1
 from sizing.device import Device
 
 CELL = "stage2"
@@ -10,6 +10,11 @@ CELL = "stage2"
 # length and density and their supply terms cancel. The composite's drain units take the
 # input's larger Vsd, which with the sink below keeps |OUT1 - MIRROR| within 5 mV.
 INPUT_COMPOSITES = 2
+
+# Each input composite sits under a cascode on PCAS, equal to the load's, so that the input and
+# the load see the same drain voltage. With the load cascoded alone, the load's drains sat 0.3 V
+# under VDD against stage2's 1 V and |OUT1 - MIRROR| rose to 7 to 12 mV.
+INPUT_CASCODES = 2
 
 # Mirror units: signal mirror 1:1, fixed sink in whole units. The sink repeats the
 # feed's one-unit device, because the kit fits a two-unit-wide device in another width
@@ -55,6 +60,9 @@ def devices():
         Device(CELL, "MFEED", bias.NMOS, unit_n, unit, "one n unit feeds the source diode"),
         Device(CELL, "MLOCAL", SOURCE_MODEL, source, SOURCE_LENGTH_UM, f"source diode, i_f {SOURCE_LEVEL:g}"),
     ]
+    for place in range(INPUT_CASCODES):
+        found.append(Device(CELL, f"MCAS{place + 1}", stage1.CASCODE_MODEL, stage1.cascode_width(),
+                            stage1.CASCODE_LENGTH_UM, f"cascode of P{place + 1}, the load's cascode"))
     for place in range(SINK_UNITS):
         found.append(Device(CELL, f"MSINK{place + 1}", bias.NMOS, unit_n, unit,
                             f"one n unit, {place + 1} of {SINK_UNITS}: half the floating current"))

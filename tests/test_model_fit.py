@@ -154,3 +154,13 @@ def test_distortion_of_a_known_harmonic(tmp_path):
     (tmp_path / "thd.dat").write_text("time v(vcm) v(vout)\n0 0.9 0.9\n")
     with pytest.raises(MeasureError):
         model.distortion(tmp_path)
+
+
+# The core's ports
+
+def test_model_card_follows_the_core_ports():
+    print("the model's core subcircuit has the core's ports, in order")
+    core = pathlib.Path(__file__).resolve().parent.parent / "spice" / "core.spice"
+    ports = next(line.split()[2:] for line in core.read_text().splitlines() if line.lower().startswith(".subckt core "))
+    assert model.CORE_PORTS.split() == ports
+    assert f".subckt core {' '.join(ports)}\n" in model.model_card({"a0": 1.0})

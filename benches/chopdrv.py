@@ -5,8 +5,8 @@ import numpy as np
 import measure
 
 RECORDS = (("rise", "chopdrv_rise.dat", 0), ("fall", "chopdrv_fall.dat", 1))
-NODES = ["v(vdd)", "v(xdut.x1.state)", "v(xdut.x1.in0)", "v(xdut.x1.in0b)", "v(xdut.x1.in1)", "v(xdut.x1.in1b)",
-         "v(xdut.x1.drain0b)", "v(xdut.x1.drain1b)"]
+NODES = ["v(vdd)", "v(xdut.x1.state)", "v(xdut.x1.in0)", "v(xdut.x1.in1)", "v(xdut.x1.drain0b)",
+         "v(xdut.x1.drain1b)"]
 
 # A switch conducts once its gate is past this share of the swing from its off rail, and is fully on
 # or off within it of its rail.
@@ -14,18 +14,17 @@ EDGE = 0.1
 
 
 def switch_states(columns):
-    """Per phase k and sample: input gate conducting, input gate fully closed, drain phase conducting and drain
-    phase fully on, each as a pair of boolean arrays."""
+    """Per phase k and sample: input switches conducting, input switches fully closed, drain phase conducting and
+    drain phase fully on, each as a pair of boolean arrays."""
     vdd = columns["v(vdd)"]
     if np.any(vdd <= 0):
         raise measure.MeasureError("VDD is not positive throughout the record")
     conducting, closed, drain_conducting, drain_on = [], [], [], []
     for phase in (0, 1):
-        n_gate = columns[f"v(xdut.x1.in{phase})"] / vdd
-        p_gate = columns[f"v(xdut.x1.in{phase}b)"] / vdd
+        gate = columns[f"v(xdut.x1.in{phase})"] / vdd
         drain = columns[f"v(xdut.x1.drain{phase}b)"] / vdd
-        conducting.append((n_gate > EDGE) | (p_gate < 1 - EDGE))
-        closed.append((n_gate > 1 - EDGE) & (p_gate < EDGE))
+        conducting.append(gate > EDGE)
+        closed.append(gate > 1 - EDGE)
         drain_conducting.append(drain < 1 - EDGE)
         drain_on.append(drain < EDGE)
     return conducting, closed, drain_conducting, drain_on

@@ -106,50 +106,30 @@ Xreplica_comp_n_m4_xn2 pair_b_inner pair_b_g pair_b_s pair_b_s sky130_fd_pr__nfe
 + sa=0 sb=0 sd=0
 
 * stage1 input chopper
-* Each transmission gate is copied at its own ends and gates. The closed gate of each pair input is the
-* one of lower resistance, whichever the chopper state.
+* Each switch is copied at its own ends and gate. The closed switch at each pair input is the one of
+* lower resistance, whichever the chopper state.
 Emin0a_d min0a_d 0 vcm 0 1
 Emin0a_s min0a_s 0 xdut.x1.xcore.x1.gatea 0 1
-Emin0a_gn min0a_gn 0 xdut.x1.in0 0 1
-Emin0a_gp min0a_gp 0 xdut.x1.in0b 0 1
-Emin0a_w min0a_w 0 vdd 0 1
-Xreplica_stage1_min0an min0a_d min0a_gn min0a_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=8.6 nf=1
-+ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-+ sa=0 sb=0 sd=0
-Xreplica_stage1_min0ap min0a_d min0a_gp min0a_s min0a_w sky130_fd_pr__pfet_01v8_lvt L=0.35 W=18.4 nf=1
+Emin0a_g min0a_g 0 xdut.x1.in0 0 1
+Xreplica_stage1_min0a min0a_d min0a_g min0a_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=37.2 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
 Emin0b_d min0b_d 0 xdut.x1.inn 0 1
 Emin0b_s min0b_s 0 xdut.x1.xcore.x1.gateb 0 1
-Emin0b_gn min0b_gn 0 xdut.x1.in0 0 1
-Emin0b_gp min0b_gp 0 xdut.x1.in0b 0 1
-Emin0b_w min0b_w 0 vdd 0 1
-Xreplica_stage1_min0bn min0b_d min0b_gn min0b_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=8.6 nf=1
-+ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-+ sa=0 sb=0 sd=0
-Xreplica_stage1_min0bp min0b_d min0b_gp min0b_s min0b_w sky130_fd_pr__pfet_01v8_lvt L=0.35 W=18.4 nf=1
+Emin0b_g min0b_g 0 xdut.x1.in0 0 1
+Xreplica_stage1_min0b min0b_d min0b_g min0b_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=11.2 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
 Emin1a_d min1a_d 0 xdut.x1.inn 0 1
 Emin1a_s min1a_s 0 xdut.x1.xcore.x1.gatea 0 1
-Emin1a_gn min1a_gn 0 xdut.x1.in1 0 1
-Emin1a_gp min1a_gp 0 xdut.x1.in1b 0 1
-Emin1a_w min1a_w 0 vdd 0 1
-Xreplica_stage1_min1an min1a_d min1a_gn min1a_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=8.6 nf=1
-+ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-+ sa=0 sb=0 sd=0
-Xreplica_stage1_min1ap min1a_d min1a_gp min1a_s min1a_w sky130_fd_pr__pfet_01v8_lvt L=0.35 W=18.4 nf=1
+Emin1a_g min1a_g 0 xdut.x1.in1 0 1
+Xreplica_stage1_min1a min1a_d min1a_g min1a_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=11.2 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
 Emin1b_d min1b_d 0 vcm 0 1
 Emin1b_s min1b_s 0 xdut.x1.xcore.x1.gateb 0 1
-Emin1b_gn min1b_gn 0 xdut.x1.in1 0 1
-Emin1b_gp min1b_gp 0 xdut.x1.in1b 0 1
-Emin1b_w min1b_w 0 vdd 0 1
-Xreplica_stage1_min1bn min1b_d min1b_gn min1b_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=8.6 nf=1
-+ ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-+ sa=0 sb=0 sd=0
-Xreplica_stage1_min1bp min1b_d min1b_gp min1b_s min1b_w sky130_fd_pr__pfet_01v8_lvt L=0.35 W=18.4 nf=1
+Emin1b_g min1b_g 0 xdut.x1.in1 0 1
+Xreplica_stage1_min1b min1b_d min1b_g min1b_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=37.2 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
 
@@ -194,11 +174,11 @@ let out1_level_mv = 1000 * (v(xdut.x1.xcore.out1) - v(xdut.x1.xcore.mirror))
 echo "headroom_drain_mv = $&headroom_drain_mv"
 echo "out1_level_mv = $&out1_level_mv"
 
-* input chopper: the closed gate at each pair input, the larger
-let r_min0a = 1 / (@m.xreplica_stage1_min0an.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xreplica_stage1_min0ap.msky130_fd_pr__pfet_01v8_lvt[gds])
-let r_min0b = 1 / (@m.xreplica_stage1_min0bn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xreplica_stage1_min0bp.msky130_fd_pr__pfet_01v8_lvt[gds])
-let r_min1a = 1 / (@m.xreplica_stage1_min1an.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xreplica_stage1_min1ap.msky130_fd_pr__pfet_01v8_lvt[gds])
-let r_min1b = 1 / (@m.xreplica_stage1_min1bn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xreplica_stage1_min1bp.msky130_fd_pr__pfet_01v8_lvt[gds])
+* input chopper: the closed switch at each pair input, the larger
+let r_min0a = 1 / @m.xreplica_stage1_min0a.msky130_fd_pr__nfet_01v8_lvt[gds]
+let r_min0b = 1 / @m.xreplica_stage1_min0b.msky130_fd_pr__nfet_01v8_lvt[gds]
+let r_min1a = 1 / @m.xreplica_stage1_min1a.msky130_fd_pr__nfet_01v8_lvt[gds]
+let r_min1b = 1 / @m.xreplica_stage1_min1b.msky130_fd_pr__nfet_01v8_lvt[gds]
 let r_gate_a = r_min0a
 if r_min1a < r_gate_a
   let r_gate_a = r_min1a

@@ -9,7 +9,7 @@ X1 VDD VSS IREF VCM VIN VOUT VOUT RANGE EN X16 CHOP AUTO CLK CHOPSTATE GN GN bea
 * each pair.
 .subckt beadriver_split VDD VSS IREF VCM VIN COREOUT VOUT RANGE EN X16 CHOP AUTO CLK CHOPSTATE INNER GN
 Xbias VDD VSS IREF EN NBIAS NCAS PBIAS PCAS PD bias
-Xcore VDD VSS VCM INN COREOUT NBIAS NCAS PBIAS PCAS PD GN INNER IN0 IN0B IN1 IN1B DRAIN0B DRAIN1B core
+Xcore VDD VSS VCM INN COREOUT NBIAS NCAS PBIAS PCAS PD GN INNER IN0 IN1 DRAIN0B DRAIN1B core
 Xchain VIN TAPA TAPB VOUT VSS chain
 Xswitch VDD VSS RANGE TAPA TAPB INN rangesw
 
@@ -29,7 +29,7 @@ XMCHOPSTATEN CHOPSTATE CHOPB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
 
 * chopper phases for stage1
-Xchopdrv VDD VSS STATE IN0 IN0B IN1 IN1B DRAIN0B DRAIN1B chopdrv
+Xchopdrv VDD VSS STATE IN0 IN1 DRAIN0B DRAIN1B chopdrv
 
 * estimated wire loads
 CW1 INN VSS 30f
@@ -43,11 +43,9 @@ CW8 PBIAS VSS 20f
 CW9 PCAS VSS 20f
 CW12 PD VSS 20f
 CW13 IN0 VSS 10f
-CW14 IN0B VSS 10f
-CW15 IN1 VSS 10f
-CW16 IN1B VSS 10f
-CW17 DRAIN0B VSS 20f
-CW18 DRAIN1B VSS 20f
+CW14 IN1 VSS 10f
+CW15 DRAIN0B VSS 20f
+CW16 DRAIN1B VSS 20f
 
 * estimated n-well loads of the chain's input and feedback arms, at zero bias
 CW10 VIN VSS 0.5p

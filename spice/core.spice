@@ -1,9 +1,9 @@
 * beadriver core
 
-.subckt core VDD VSS INP INN VOUT NBIAS NCAS PBIAS PCAS PD GN INNER IN0 IN0B IN1 IN1B DRAIN0B DRAIN1B
+.subckt core VDD VSS INP INN VOUT NBIAS NCAS PBIAS PCAS PD GN INNER IN0 IN1 DRAIN0B DRAIN1B
 
 * stages
-X1 VDD VSS INP INN OUT1 NBIAS PCAS TAIL MIRROR IN0 IN0B IN1 IN1B DRAIN0B DRAIN1B stage1
+X1 VDD VSS INP INN OUT1 NBIAS PCAS TAIL MIRROR IN0 IN1 DRAIN0B DRAIN1B stage1
 X2 VDD VSS OUT1 GN GP NBIAS NCAS PCAS stage2
 X3 VDD VSS GP GN VOUT NBIAS PBIAS BIASP BIASN stage3
 

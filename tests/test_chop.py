@@ -103,13 +103,11 @@ def chopdrv_record(path, old, edges, toggles=True):
     columns = {"v(vdd)": np.full_like(time, VDD), "v(xdut.x1.state)": ramp(time, STATE_AT, bool(new))}
     moves = toggles
     columns[f"v(xdut.x1.in{old})"] = ramp(time, at["open"], False) if moves else np.full_like(time, VDD)
-    columns[f"v(xdut.x1.in{old}b)"] = ramp(time, at["open"], True) if moves else np.zeros_like(time)
     columns[f"v(xdut.x1.drain{new}b)"] = ramp(time, at["make"], False) if moves else np.full_like(time, VDD)
     columns[f"v(xdut.x1.drain{old}b)"] = ramp(time, at["break"], True) if moves else np.zeros_like(time)
     columns[f"v(xdut.x1.in{new})"] = ramp(time, at["close"], True) if moves else np.zeros_like(time)
-    columns[f"v(xdut.x1.in{new}b)"] = ramp(time, at["close"], False) if moves else np.full_like(time, VDD)
-    order = ["v(vdd)", "v(xdut.x1.state)", "v(xdut.x1.in0)", "v(xdut.x1.in0b)", "v(xdut.x1.in1)", "v(xdut.x1.in1b)",
-             "v(xdut.x1.drain0b)", "v(xdut.x1.drain1b)"]
+    order = ["v(vdd)", "v(xdut.x1.state)", "v(xdut.x1.in0)", "v(xdut.x1.in1)", "v(xdut.x1.drain0b)",
+             "v(xdut.x1.drain1b)"]
     write_wrdata(path, ("time", time), {name: columns[name] for name in order})
 
 

@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sizing import acm, composite, kit  # noqa: E402
-from sizing.cells import chain, comp_p, stage1, stage2, stage3  # noqa: E402
+from sizing.cells import chain, chopdrv, comp_p, stage1, stage2, stage3  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "sizing"
 PHI_T = 0.0258649  # kT/q at 300.15 K
@@ -224,6 +224,54 @@ def test_stage1_offset_in_budget():
     offset = stage1.offset_3sigma_mv()
     print(f"stage1 offset 3 sigma {offset:.2f} mV")
     assert 3.0 < offset <= stage1.OFFSET_3SIGMA_BUDGET_MV
+
+
+# Choppers
+
+def test_input_switches_within_budget():
+    print("input chopper: the closed switches' sum sets the noise, the INN side the larger, each under 1.3 kOhm")
+    inn = stage1.input_switch_ohm(stage1.INN_SWITCH_OHM)
+    inp = stage1.input_switch_ohm(stage1.INP_SWITCH_OHM)
+    assert inn == pytest.approx(stage1.INN_SWITCH_OHM, rel=0.01)
+    assert inp == pytest.approx(stage1.INP_SWITCH_OHM, rel=0.01)
+    assert inp < inn < 1300
+    assert inn + inp <= 2 * 650 * 1.01
+
+
+def test_input_switch_known_width():
+    print("a 1 kOhm switch of 11,169 Ohm um is 11.2 um wide, 500 Ohm twice that")
+    assert stage1.input_switch_width(1000.0) == pytest.approx(11.2)
+    assert stage1.input_switch_width(500.0) == pytest.approx(22.3)
+    assert stage1.input_switch_ohm(1000.0) == pytest.approx(11169.0 / 11.2)
+
+
+def test_drain_switch_drop_in_budget():
+    width = stage1.drain_switch_width()
+    drop = stage1.DRAIN_OHM_UM / width * stage1.BRANCH_CURRENT_A
+    print(f"drain switch {width} um drops {drop * 1e3:.2f} mV at 10 uA")
+    assert drop == pytest.approx(stage1.DRAIN_DROP_V, rel=0.01)
+    assert drop <= 0.75 * 0.020
+
+
+def test_cascode_at_the_composite_level():
+    print("load cascode: 10 uA at i_f = 3 from the kit's sheet current at its length")
+    device = kit.parameters(stage1.CASCODE_MODEL, stage1.CASCODE_LENGTH_UM)
+    expected = 10e-6 / (3.0 * device.i_sh) * stage1.CASCODE_LENGTH_UM
+    assert stage1.cascode_width() == pytest.approx(expected, abs=0.006)
+    assert stage1.CASCODE_LEVEL == pytest.approx(3.0, abs=1e-9)
+
+
+def test_chopdrv_gates_widened_by_their_stacks():
+    print("chopper driver: four-input gates widen their series half fourfold, the NAND2s twofold")
+    devices = {d.name: d for d in chopdrv.devices()}
+    for place in range(1, 5):
+        assert devices[f"MCLOSE1N{place}"].w == pytest.approx(4 * chopdrv.LOGIC_N_UM)
+        assert devices[f"MCLOSE0P{place}"].w == pytest.approx(4 * chopdrv.LOGIC_P_UM)
+        assert devices[f"MCLOSE1P{place}"].w == devices[f"MCLOSE0N{place}"].w * 2
+    assert devices["MNAND0N1"].w == pytest.approx(2 * chopdrv.LOGIC_N_UM)
+    stages = [name for name in devices if name.startswith("C")]
+    assert stages == ["C1", "C2", "C3"]
+    assert all(devices[f"MDEL{k}P"].l == devices[f"MDEL{k}N"].l == chopdrv.DELAY_LENGTH_UM for k in (1, 2, 3))
 
 
 # Feedback chain

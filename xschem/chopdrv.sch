@@ -9,11 +9,9 @@ C {iopin.sym} -500 -620 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -590 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -500 -560 0 0 {name=p3 lab=STATE}
 C {opin.sym} -500 -530 0 0 {name=p4 lab=IN0}
-C {opin.sym} -500 -500 0 0 {name=p5 lab=IN0B}
-C {opin.sym} -500 -470 0 0 {name=p6 lab=IN1}
-C {opin.sym} -500 -440 0 0 {name=p7 lab=IN1B}
-C {opin.sym} -500 -410 0 0 {name=p8 lab=DRAIN0B}
-C {opin.sym} -500 -380 0 0 {name=p9 lab=DRAIN1B}
+C {opin.sym} -500 -500 0 0 {name=p5 lab=IN1}
+C {opin.sym} -500 -470 0 0 {name=p6 lab=DRAIN0B}
+C {opin.sym} -500 -440 0 0 {name=p7 lab=DRAIN1B}
 T {Each level of STATE has one DC state: phase 0 with STATE low, phase 1 with it high.
 A toggle first opens the input chopper (S0), makes the new drain phase (S1), breaks the old
 one (S2) and closes the input chopper on the new phase (S3). The input gates also read both
@@ -454,8 +452,8 @@ N 860 560 860 610 {}
 N 860 610 860 660 {}
 N 860 660 880 660 {}
 C {lab_pin.sym} 860 610 0 0 {name=l154 lab=IN1B}
-T {IN1 from IN1B, two n halves} 950 520 0 0 0.2 0.2 {}
-T {Input phase 0: NOR4 of the same} 1300 460 0 0 0.3 0.3 {}
+T {IN1 from IN1B, two input switches} 950 520 0 0 0.2 0.2 {}
+T {Input phase 0: NOR4 of the same, driving IN0} 1300 460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 560 0 0 {name=MCLOSE0P1 L=0.15 W=3.36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1360 590 1360 610 {}
 C {lab_pin.sym} 1360 610 0 1 {name=l155 lab=CLOSE0MID1}
@@ -530,22 +528,3 @@ N 1960 720 1990 720 {}
 C {lab_pin.sym} 1990 720 0 1 {name=l186 lab=VSS}
 T {IN0 NOR4, parallel half: opens fast} 1340 800 0 0 0.2 0.2 {}
 T {IN0 NOR4, series half, four times the unit} 1340 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 560 0 0 {name=MOUT0P L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 2220 530 2220 510 {}
-C {lab_pin.sym} 2220 510 0 1 {name=l187 lab=VDD}
-N 2220 560 2250 560 {}
-C {lab_pin.sym} 2250 560 0 1 {name=l188 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 660 0 0 {name=MOUT0N L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2220 690 2220 710 {}
-C {lab_pin.sym} 2220 710 0 1 {name=l189 lab=VSS}
-N 2220 660 2250 660 {}
-C {lab_pin.sym} 2250 660 0 1 {name=l190 lab=VSS}
-N 2220 590 2220 610 {}
-N 2220 610 2220 630 {}
-C {lab_pin.sym} 2220 610 0 1 {name=l191 lab=IN0B}
-N 2180 560 2160 560 {}
-N 2160 560 2160 610 {}
-N 2160 610 2160 660 {}
-N 2160 660 2180 660 {}
-C {lab_pin.sym} 2160 610 0 0 {name=l192 lab=IN0}
-T {IN0B from IN0, two p halves} 2250 520 0 0 0.2 0.2 {}

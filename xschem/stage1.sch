@@ -15,11 +15,9 @@ C {ipin.sym} -500 -700 0 0 {name=p7 lab=PCAS}
 C {opin.sym} -500 -670 0 0 {name=p8 lab=TAIL}
 C {opin.sym} -500 -640 0 0 {name=p9 lab=MIRROR}
 C {ipin.sym} -500 -610 0 0 {name=p10 lab=IN0}
-C {ipin.sym} -500 -580 0 0 {name=p11 lab=IN0B}
-C {ipin.sym} -500 -550 0 0 {name=p12 lab=IN1}
-C {ipin.sym} -500 -520 0 0 {name=p13 lab=IN1B}
-C {ipin.sym} -500 -490 0 0 {name=p14 lab=DRAIN0B}
-C {ipin.sym} -500 -460 0 0 {name=p15 lab=DRAIN1B}
+C {ipin.sym} -500 -580 0 0 {name=p11 lab=IN1}
+C {ipin.sym} -500 -550 0 0 {name=p12 lab=DRAIN0B}
+C {ipin.sym} -500 -520 0 0 {name=p13 lab=DRAIN1B}
 T {Three choppers swap the stage's halves with the state. In phase 0 (IN0 high, DRAIN0B low)
 INP drives pair A, pair A sinks from OUT1 and load A is the diode; phase 1 swaps all three,
 so the offsets of the pair and of the load change sign at the output. chopdrv opens the input
@@ -64,8 +62,8 @@ N 320 -810 320 -780 {}
 N 320 -780 320 -750 {}
 C {lab_pin.sym} 320 -780 0 1 {name=l14 lab=LOADB}
 T {Load chopper: the diode side swaps with the state} 700 -860 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -720 0 0 {name=MLOAD0A L=0.35 W=34.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {CASCODEA to MIRROR, 10 mV at 10 uA at ss cold} 750 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -720 0 0 {name=MLOAD0A L=0.35 W=26.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {CASCODEA to MIRROR, 13 mV at 10 uA at ss cold} 750 -740 0 0 0.2 0.2 {}
 N 720 -690 720 -670 {}
 C {lab_pin.sym} 720 -670 0 1 {name=l15 lab=MIRROR}
 N 680 -720 640 -720 {}
@@ -74,8 +72,8 @@ N 720 -750 720 -770 {}
 C {lab_pin.sym} 720 -770 0 1 {name=l17 lab=CASCODEA}
 N 720 -720 750 -720 {}
 C {lab_pin.sym} 750 -720 0 1 {name=l18 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -720 0 0 {name=MLOAD0B L=0.35 W=34.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {CASCODEB to OUT1, 10 mV at 10 uA at ss cold} 1030 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -720 0 0 {name=MLOAD0B L=0.35 W=26.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {CASCODEB to OUT1, 13 mV at 10 uA at ss cold} 1030 -740 0 0 0.2 0.2 {}
 N 1000 -690 1000 -670 {}
 C {lab_pin.sym} 1000 -670 0 1 {name=l19 lab=OUT1}
 N 960 -720 920 -720 {}
@@ -84,8 +82,8 @@ N 1000 -750 1000 -770 {}
 C {lab_pin.sym} 1000 -770 0 1 {name=l21 lab=CASCODEB}
 N 1000 -720 1030 -720 {}
 C {lab_pin.sym} 1030 -720 0 1 {name=l22 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -720 0 0 {name=MLOAD1A L=0.35 W=34.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {CASCODEA to OUT1, 10 mV at 10 uA at ss cold} 1310 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -720 0 0 {name=MLOAD1A L=0.35 W=26.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {CASCODEA to OUT1, 13 mV at 10 uA at ss cold} 1310 -740 0 0 0.2 0.2 {}
 N 1280 -690 1280 -670 {}
 C {lab_pin.sym} 1280 -670 0 1 {name=l23 lab=OUT1}
 N 1240 -720 1200 -720 {}
@@ -94,8 +92,8 @@ N 1280 -750 1280 -770 {}
 C {lab_pin.sym} 1280 -770 0 1 {name=l25 lab=CASCODEA}
 N 1280 -720 1310 -720 {}
 C {lab_pin.sym} 1310 -720 0 1 {name=l26 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 -720 0 0 {name=MLOAD1B L=0.35 W=34.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {CASCODEB to MIRROR, 10 mV at 10 uA at ss cold} 1590 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 -720 0 0 {name=MLOAD1B L=0.35 W=26.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {CASCODEB to MIRROR, 13 mV at 10 uA at ss cold} 1590 -740 0 0 0.2 0.2 {}
 N 1560 -690 1560 -670 {}
 C {lab_pin.sym} 1560 -670 0 1 {name=l27 lab=MIRROR}
 N 1520 -720 1480 -720 {}
@@ -105,8 +103,8 @@ C {lab_pin.sym} 1560 -770 0 1 {name=l29 lab=CASCODEB}
 N 1560 -720 1590 -720 {}
 C {lab_pin.sym} 1590 -720 0 1 {name=l30 lab=VDD}
 T {Pair chopper: between the pair's drains and MIRROR, OUT1} 700 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -420 0 0 {name=MPAIR0A L=0.35 W=34.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {OUT1 to DRAINA, 10 mV at 10 uA at ss cold} 750 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -420 0 0 {name=MPAIR0A L=0.35 W=26.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {OUT1 to DRAINA, 13 mV at 10 uA at ss cold} 750 -440 0 0 0.2 0.2 {}
 N 720 -390 720 -370 {}
 C {lab_pin.sym} 720 -370 0 1 {name=l31 lab=DRAINA}
 N 680 -420 640 -420 {}
@@ -115,8 +113,8 @@ N 720 -450 720 -470 {}
 C {lab_pin.sym} 720 -470 0 1 {name=l33 lab=OUT1}
 N 720 -420 750 -420 {}
 C {lab_pin.sym} 750 -420 0 1 {name=l34 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -420 0 0 {name=MPAIR0B L=0.35 W=34.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {MIRROR to DRAINB, 10 mV at 10 uA at ss cold} 1030 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -420 0 0 {name=MPAIR0B L=0.35 W=26.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MIRROR to DRAINB, 13 mV at 10 uA at ss cold} 1030 -440 0 0 0.2 0.2 {}
 N 1000 -390 1000 -370 {}
 C {lab_pin.sym} 1000 -370 0 1 {name=l35 lab=DRAINB}
 N 960 -420 920 -420 {}
@@ -125,8 +123,8 @@ N 1000 -450 1000 -470 {}
 C {lab_pin.sym} 1000 -470 0 1 {name=l37 lab=MIRROR}
 N 1000 -420 1030 -420 {}
 C {lab_pin.sym} 1030 -420 0 1 {name=l38 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -420 0 0 {name=MPAIR1A L=0.35 W=34.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {MIRROR to DRAINA, 10 mV at 10 uA at ss cold} 1310 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -420 0 0 {name=MPAIR1A L=0.35 W=26.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MIRROR to DRAINA, 13 mV at 10 uA at ss cold} 1310 -440 0 0 0.2 0.2 {}
 N 1280 -390 1280 -370 {}
 C {lab_pin.sym} 1280 -370 0 1 {name=l39 lab=DRAINA}
 N 1240 -420 1200 -420 {}
@@ -135,8 +133,8 @@ N 1280 -450 1280 -470 {}
 C {lab_pin.sym} 1280 -470 0 1 {name=l41 lab=MIRROR}
 N 1280 -420 1310 -420 {}
 C {lab_pin.sym} 1310 -420 0 1 {name=l42 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 -420 0 0 {name=MPAIR1B L=0.35 W=34.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {OUT1 to DRAINB, 10 mV at 10 uA at ss cold} 1590 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 -420 0 0 {name=MPAIR1B L=0.35 W=26.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {OUT1 to DRAINB, 13 mV at 10 uA at ss cold} 1590 -440 0 0 0.2 0.2 {}
 N 1560 -390 1560 -370 {}
 C {lab_pin.sym} 1560 -370 0 1 {name=l43 lab=DRAINB}
 N 1520 -420 1480 -420 {}
@@ -178,80 +176,44 @@ N 170 -170 170 -150 {}
 C {lab_pin.sym} 170 -150 0 1 {name=l53 lab=VSS}
 N 170 -200 200 -200 {}
 C {lab_pin.sym} 200 -200 0 1 {name=l54 lab=VSS}
-T {Input chopper: lvt transmission gates, bodies at the rails} 700 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -140 0 0 {name=MIN0AN L=0.35 W=8.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {INP to GATEA, n half, 650 Ohm gate at ss hot: noise} 750 -160 0 0 0.2 0.2 {}
+T {Input chopper: lvt NMOS switches, bodies at VSS} 700 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -140 0 0 {name=MIN0A L=0.35 W=37.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {INP to GATEA, 300 Ohm at ss hot} 750 -160 0 0 0.2 0.2 {}
 N 720 -170 720 -190 {}
 C {lab_pin.sym} 720 -190 0 1 {name=l55 lab=INP}
 N 680 -140 640 -140 {}
 C {lab_pin.sym} 640 -140 0 0 {name=l56 lab=IN0}
+N 720 -110 720 -90 {}
+C {lab_pin.sym} 720 -90 0 1 {name=l57 lab=GATEA}
 N 720 -140 750 -140 {}
-C {lab_pin.sym} 750 -140 0 1 {name=l57 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -20 0 0 {name=MIN0AP L=0.35 W=18.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {INP to GATEA, p half, equal to the n half at VCM} 750 -40 0 0 0.2 0.2 {}
-N 720 10 720 30 {}
-C {lab_pin.sym} 720 30 0 1 {name=l58 lab=INP}
-N 680 -20 640 -20 {}
-C {lab_pin.sym} 640 -20 0 0 {name=l59 lab=IN0B}
-N 720 -20 750 -20 {}
-C {lab_pin.sym} 750 -20 0 1 {name=l60 lab=VDD}
-N 720 -110 720 -80 {}
-N 720 -80 720 -50 {}
-C {lab_pin.sym} 720 -80 0 1 {name=l61 lab=GATEA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -140 0 0 {name=MIN0BN L=0.35 W=8.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {INN to GATEB, n half, 650 Ohm gate at ss hot: noise} 1030 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 750 -140 0 1 {name=l58 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -140 0 0 {name=MIN0B L=0.35 W=11.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {INN to GATEB, 997 Ohm at ss hot} 1030 -160 0 0 0.2 0.2 {}
 N 1000 -170 1000 -190 {}
-C {lab_pin.sym} 1000 -190 0 1 {name=l62 lab=INN}
+C {lab_pin.sym} 1000 -190 0 1 {name=l59 lab=INN}
 N 960 -140 920 -140 {}
-C {lab_pin.sym} 920 -140 0 0 {name=l63 lab=IN0}
+C {lab_pin.sym} 920 -140 0 0 {name=l60 lab=IN0}
+N 1000 -110 1000 -90 {}
+C {lab_pin.sym} 1000 -90 0 1 {name=l61 lab=GATEB}
 N 1000 -140 1030 -140 {}
-C {lab_pin.sym} 1030 -140 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -20 0 0 {name=MIN0BP L=0.35 W=18.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {INN to GATEB, p half, equal to the n half at VCM} 1030 -40 0 0 0.2 0.2 {}
-N 1000 10 1000 30 {}
-C {lab_pin.sym} 1000 30 0 1 {name=l65 lab=INN}
-N 960 -20 920 -20 {}
-C {lab_pin.sym} 920 -20 0 0 {name=l66 lab=IN0B}
-N 1000 -20 1030 -20 {}
-C {lab_pin.sym} 1030 -20 0 1 {name=l67 lab=VDD}
-N 1000 -110 1000 -80 {}
-N 1000 -80 1000 -50 {}
-C {lab_pin.sym} 1000 -80 0 1 {name=l68 lab=GATEB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 -140 0 0 {name=MIN1AN L=0.35 W=8.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {INN to GATEA, n half, 650 Ohm gate at ss hot: noise} 1310 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1030 -140 0 1 {name=l62 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 -140 0 0 {name=MIN1A L=0.35 W=11.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {INN to GATEA, 997 Ohm at ss hot} 1310 -160 0 0 0.2 0.2 {}
 N 1280 -170 1280 -190 {}
-C {lab_pin.sym} 1280 -190 0 1 {name=l69 lab=INN}
+C {lab_pin.sym} 1280 -190 0 1 {name=l63 lab=INN}
 N 1240 -140 1200 -140 {}
-C {lab_pin.sym} 1200 -140 0 0 {name=l70 lab=IN1}
+C {lab_pin.sym} 1200 -140 0 0 {name=l64 lab=IN1}
+N 1280 -110 1280 -90 {}
+C {lab_pin.sym} 1280 -90 0 1 {name=l65 lab=GATEA}
 N 1280 -140 1310 -140 {}
-C {lab_pin.sym} 1310 -140 0 1 {name=l71 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -20 0 0 {name=MIN1AP L=0.35 W=18.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {INN to GATEA, p half, equal to the n half at VCM} 1310 -40 0 0 0.2 0.2 {}
-N 1280 10 1280 30 {}
-C {lab_pin.sym} 1280 30 0 1 {name=l72 lab=INN}
-N 1240 -20 1200 -20 {}
-C {lab_pin.sym} 1200 -20 0 0 {name=l73 lab=IN1B}
-N 1280 -20 1310 -20 {}
-C {lab_pin.sym} 1310 -20 0 1 {name=l74 lab=VDD}
-N 1280 -110 1280 -80 {}
-N 1280 -80 1280 -50 {}
-C {lab_pin.sym} 1280 -80 0 1 {name=l75 lab=GATEA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1540 -140 0 0 {name=MIN1BN L=0.35 W=8.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {INP to GATEB, n half, 650 Ohm gate at ss hot: noise} 1590 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1310 -140 0 1 {name=l66 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1540 -140 0 0 {name=MIN1B L=0.35 W=37.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {INP to GATEB, 300 Ohm at ss hot} 1590 -160 0 0 0.2 0.2 {}
 N 1560 -170 1560 -190 {}
-C {lab_pin.sym} 1560 -190 0 1 {name=l76 lab=INP}
+C {lab_pin.sym} 1560 -190 0 1 {name=l67 lab=INP}
 N 1520 -140 1480 -140 {}
-C {lab_pin.sym} 1480 -140 0 0 {name=l77 lab=IN1}
+C {lab_pin.sym} 1480 -140 0 0 {name=l68 lab=IN1}
+N 1560 -110 1560 -90 {}
+C {lab_pin.sym} 1560 -90 0 1 {name=l69 lab=GATEB}
 N 1560 -140 1590 -140 {}
-C {lab_pin.sym} 1590 -140 0 1 {name=l78 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 -20 0 0 {name=MIN1BP L=0.35 W=18.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {INP to GATEB, p half, equal to the n half at VCM} 1590 -40 0 0 0.2 0.2 {}
-N 1560 10 1560 30 {}
-C {lab_pin.sym} 1560 30 0 1 {name=l79 lab=INP}
-N 1520 -20 1480 -20 {}
-C {lab_pin.sym} 1480 -20 0 0 {name=l80 lab=IN1B}
-N 1560 -20 1590 -20 {}
-C {lab_pin.sym} 1590 -20 0 1 {name=l81 lab=VDD}
-N 1560 -110 1560 -80 {}
-N 1560 -80 1560 -50 {}
-C {lab_pin.sym} 1560 -80 0 1 {name=l82 lab=GATEB}
+C {lab_pin.sym} 1590 -140 0 1 {name=l70 lab=VSS}

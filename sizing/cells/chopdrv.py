@@ -26,7 +26,7 @@ DELAY_PLATE_UM = 6.0
 DRAIN_DRIVER_N_UM = 3.0
 DRAIN_DRIVER_P_UM = 6.0
 
-# Input-phase outputs: each drives two halves of the input chopper, under 0.1 pF
+# IN1's inverter: it drives two input switches, about 0.15 pF. The NOR4 drives IN0 itself.
 INPUT_DRIVER_N_UM = 0.84
 INPUT_DRIVER_P_UM = 1.68
 
@@ -76,13 +76,12 @@ def devices():
                             "IN1B NAND4, series half, four times the unit"))
         found.append(Device(CELL, f"MCLOSE1P{place}", PMOS, LOGIC_P_UM, short,
                             "IN1B NAND4, parallel half: opens fast"))
-    found += inverter("MOUT1", INPUT_DRIVER_N_UM, INPUT_DRIVER_P_UM, short, "IN1 from IN1B, two n halves")
+    found += inverter("MOUT1", INPUT_DRIVER_N_UM, INPUT_DRIVER_P_UM, short, "IN1 from IN1B, two input switches")
 
-    # input phase 0: NOR4 to IN0, inverter to IN0B
+    # input phase 0: NOR4 to IN0
     for place in range(1, GATE4_SERIES + 1):
         found.append(Device(CELL, f"MCLOSE0N{place}", NMOS, LOGIC_N_UM, short,
                             "IN0 NOR4, parallel half: opens fast"))
         found.append(Device(CELL, f"MCLOSE0P{place}", PMOS, GATE4_SERIES * LOGIC_P_UM, short,
                             "IN0 NOR4, series half, four times the unit"))
-    found += inverter("MOUT0", INPUT_DRIVER_N_UM, INPUT_DRIVER_P_UM, short, "IN0B from IN0, two p halves")
     return found

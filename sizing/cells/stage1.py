@@ -16,17 +16,19 @@ TAIL_UNITS = 2
 AVT_MV_UM = {"nfet_01v8_lvt": 5.5, "pfet_01v8": 5.9, "pfet_01v8_lvt": 10.9}
 OFFSET_3SIGMA_BUDGET_MV = 7.0
 
-# Input chopper: lvt transmission gates at VCM, bodies at the rails as in the range switch.
-# Closed halves at ss, 1.62 V, 85 C, both ends at VCM, simulated at zero Vds with W = 10 um (n)
-# and 18 um (p), L = 0.35 um, in Ohm um. The two closed gates add their thermal noise at the
-# pair's input: at 650 Ohm each they take the -4 range's output noise at ss hot from 145.1 to
-# 148.7 uVrms, under the stretch row's 150.
-INPUT_SWITCH_N = "nfet_01v8_lvt"
-INPUT_SWITCH_P = "pfet_01v8_lvt"
+# Input chopper: lvt NMOS switches, bodies at VSS, gates at VDD when closed. At VCM a p half would add
+# about 40% to a gate's capacitance for a fifth of its conductance, and the capacitance at INN costs the
+# -1 range about 2 deg of phase margin per 100 fF. Closed at ss, 1.62 V, 85 C, both ends at VCM,
+# simulated at zero Vds with W = 10 um, L = 0.35 um, in Ohm um (11,500 at ss, -40 C).
+# The two closed switches add their thermal noise at the pair's input as one resistor of their sum:
+# 1.3 kOhm takes the -4 range's output noise at ss hot from 145.1 to 148.7 uVrms, under the stretch
+# row's 150. The INN side takes 1 kOhm of it, so that its switches load INN least; a wider INP side
+# would only add its open switches' capacitance to the gates that INN drives in the other state.
+INPUT_SWITCH = "nfet_01v8_lvt"
 INPUT_SWITCH_LENGTH_UM = 0.35
-INPUT_N_OHM_UM = 11169.0
-INPUT_P_OHM_UM = 23908.0
-INPUT_SWITCH_OHM = 650.0
+INPUT_OHM_UM = 11169.0
+INN_SWITCH_OHM = 1000.0
+INP_SWITCH_OHM = 300.0
 
 # Load cascodes on PCAS, each moving with its own load unit, so that the chopper swaps them
 # too. Without them the load's output conductance turns stage2's input level error into a
@@ -41,12 +43,12 @@ CASCODE_LEVEL = acm.inversion_level(0.0)
 # Drain choppers: lvt PMOS, well at VDD, between the pair's and the load's drains and
 # {MIRROR, OUT1}. Closed at ss, 1.62 V, -40 C with its source at MIRROR (0.862 V), the lowest
 # level of the four corners, simulated at zero Vds with W = 20 um, L = 0.35 um, in Ohm um.
-# Half the 20 mV budget at the 10 uA stage current leaves room for the crossings; the switches
-# cost about 2 deg of phase margin in range -1.
+# 15 mV at the 10 uA stage current, under the 20 mV budget: wider switches load MIRROR and
+# cost phase margin in range -1 (about 0.7 deg at ff, -40 C for 23 against 35 um).
 DRAIN_SWITCH = "pfet_01v8_lvt"
 DRAIN_SWITCH_LENGTH_UM = 0.35
 DRAIN_OHM_UM = 34790.0
-DRAIN_DROP_V = 0.010
+DRAIN_DROP_V = 0.013
 BRANCH_CURRENT_A = 10e-6
 
 # Switch sites of each chopper, by phase: (name, from, to)
@@ -80,17 +82,14 @@ def offset_3sigma_mv():
     return 3.0 * sigma
 
 
-def input_switch_widths():
-    """(n, p) widths of an input-chopper gate whose halves conduct equally at VCM and give INPUT_SWITCH_OHM."""
-    width_n = acm.snap(INPUT_N_OHM_UM / (2 * INPUT_SWITCH_OHM), 0.1)
-    width_p = acm.snap(INPUT_P_OHM_UM / (2 * INPUT_SWITCH_OHM), 0.1)
-    return width_n, width_p
+def input_switch_width(ohm):
+    """Width of an input-chopper switch of the given resistance at ss, 85 C."""
+    return acm.snap(INPUT_OHM_UM / ohm, 0.1)
 
 
-def input_switch_ohm():
-    """Closed input-chopper gate at ss, 85 C, from the drawn widths."""
-    width_n, width_p = input_switch_widths()
-    return 1.0 / (width_n / INPUT_N_OHM_UM + width_p / INPUT_P_OHM_UM)
+def input_switch_ohm(ohm):
+    """Closed input-chopper switch at ss, 85 C, from its drawn width."""
+    return INPUT_OHM_UM / input_switch_width(ohm)
 
 
 def cascode_width():
@@ -117,13 +116,10 @@ def devices():
                             f"load {side} cascode on PCAS, Vp-Vs 0 at 10 uA"))
 
     # input chopper
-    width_n, width_p = input_switch_widths()
-    ohm = input_switch_ohm()
     for name, start, end in INPUT_SITES:
-        found.append(Device(CELL, f"{name}N", INPUT_SWITCH_N, width_n, INPUT_SWITCH_LENGTH_UM,
-                            f"{start} to {end}, n half, {ohm:.0f} Ohm gate at ss hot: noise"))
-        found.append(Device(CELL, f"{name}P", INPUT_SWITCH_P, width_p, INPUT_SWITCH_LENGTH_UM,
-                            f"{start} to {end}, p half, equal to the n half at VCM"))
+        target = INN_SWITCH_OHM if start == "INN" else INP_SWITCH_OHM
+        found.append(Device(CELL, name, INPUT_SWITCH, input_switch_width(target), INPUT_SWITCH_LENGTH_UM,
+                            f"{start} to {end}, {input_switch_ohm(target):.0f} Ohm at ss hot"))
 
     # drain choppers
     width = drain_switch_width()

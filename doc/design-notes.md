@@ -690,3 +690,54 @@ where the device's threshold at 0.53 V of Vsd falls to 58 mV, against at most 0.
 corners. At first the floating NMOS leaked as well, because BIASN rested above VSS with its stack
 unfed, and fs, 1.62 V, 85 C read 65 uA; BIASN is now pulled to VSS with GN. The rest is the output PMOS
 itself, which only a longer output device would cut, at the cost of the output stage's gm and swing.
+
+## Chopped residual offset and the load's output conductance
+
+The first chopped stage1 had plain switches between the load's drains and {MIRROR, OUT1}. In a range
+-16 stand-in (a 17-unit ideal ladder behind a copy of the range gate) the chop bench read the mean of the
+two chopper states at 53 uV sigma over 30 samples at ss, 1.62 V, 85 C, and 176 uV mean +/- 3 sigma
+against the 100 uV of the residual row. Each state's offset flips as planned; what stays is stage2's input
+level error. Stage2 sets OUT1, and the stage's output conductance turns OUT1 - MIRROR into a current that
+has the same sign in both states. A threshold sensitivity run (1 mV on each device in turn, both states,
+range -4, tt) put 33 uV of the residual's sigma on stage2's feed unit MFEED, whose current reaches GN four
+times over through the GP source, and the rest on the tail, the GP source diode, the sinks and the
+composites of stage2 and the load, each through the same output conductance. The load's composite sets
+two thirds of that conductance. The fix was a cascode on PCAS over each load composite, inside the load
+chopper so that it swaps with its unit. The stage's gain rose from 40.2 to 46.8 dB at tt and the
+residual's sigma fell to 16.4 uV at tt and 17.9 uV at ss, 1.62 V, 85 C; mean +/- 3 sigma now lies within
+-62.6 and 60.4 uV at the four corners.
+
+## Stage2's input level with the load cascoded
+
+With the load cascoded alone, the load's composites sat about 0.3 V under VDD while stage2's input
+composites, drained by the NMOS diode, sat about 1 V under it. The dc bench read OUT1 - MIRROR at 8.6 mV at
+tt and 11.9 mV at ss, 1.62 V, -40 C, over the 5 mV of the design review, and the chopped residual at 57 uV
+at ss, 1.62 V, -40 C. Stage2's two input composites now sit under cascodes on PCAS equal to the load's, so
+both see the same drain voltage: OUT1 - MIRROR reads -1.9 to 3.6 mV at the four corners.
+
+At 0.5 um the lvt cascodes took so much Vsg that the load's drain units kept only 35 to 50 mV over their
+Vds,sat. At 0.35 um the cascode's threshold is about 90 mV lower, and the load's drain units keep about
+0.1 V and the cascodes 0.14 V or more at the four corners.
+
+## Chopper switches sized from 1 um devices
+
+The first switch sizes came from resistances per um simulated on 1 um wide devices. Narrow-width effects
+made those about 20% high for the input transmission gates (641 Ohm at ss, 85 C where 800 was sized) and
+low for the drain switches, whose largest drop read 17.8 mV at ss, 1.62 V, -40 C for a 15 mV design. The
+constants now come from 10 to 20 um devices, and the drain switches were widened to 34.8 um, which reads
+11.7 mV there.
+
+## Numerical tail after a CHOP edge
+
+At ngspice's default relative tolerance of 1e-3 the chop bench's VOUT carried a slow wander of about
+0.2 mV for several microseconds after the edge, at the size of the 0.2 mV band on an output near 0.9 V. In
+the range -16 stand-in the worst of 30 samples at tt read 4.21 us, and 2.82 us at 1e-4 and 2.81 us at
+1e-5. The chop bench sets reltol to 1e-4.
+
+## A load chopper in the pair's opposite phase is no fault
+
+Driving the load chopper from the other drain phase leaves stage1 a working mirror load in each state,
+with the load's diode on the other unit, so the load's mismatch still changes sign between the states. The
+chop bench reads the same offsets either way (-3.4 uV at tt, 15.5 uV at ss, 1.62 V, -40 C in range -4). The
+planted chopper fault crosses the pair chopper's phase lines instead: stage1 is then inverted against its
+drains in both states and the driver latches.

@@ -9,13 +9,16 @@ X1 VDD VSS IREF VCM VIN VOUT VOUT RANGE EN X16 CHOP AUTO CLK CHOPSTATE GN GN bea
 * each pair.
 .subckt beadriver_split VDD VSS IREF VCM VIN COREOUT VOUT RANGE EN X16 CHOP AUTO CLK CHOPSTATE INNER GN
 Xbias VDD VSS IREF EN NBIAS NCAS PBIAS PCAS PD bias
-Xcore VDD VSS VCM INN COREOUT NBIAS NCAS PBIAS PD GN INNER core
+Xcore VDD VSS VCM INN COREOUT NBIAS NCAS PBIAS PCAS PD GN INNER IN0 IN1 DRAIN0B DRAIN1B core
 Xchain VIN TAPA TAPB VOUT VSS chain
 Xchain16 VIN TAPC VOUT VSS chain16
 Xswitch VDD VSS RANGE X16 TAPA TAPB TAPC INN rangesw
 
 * chopper state from the sequencer
 Xcontrol VDD VSS CLK EN AUTO CHOP STATE CHOPSTATE control
+
+* chopper phases for stage1
+Xchopdrv VDD VSS STATE IN0 IN1 DRAIN0B DRAIN1B chopdrv
 
 * estimated wire loads
 CW1 INN VSS 30f
@@ -29,6 +32,11 @@ CW7 NCAS VSS 20f
 CW8 PBIAS VSS 20f
 CW9 PCAS VSS 20f
 CW12 PD VSS 20f
+CW16 IN0 VSS 10f
+CW17 IN1 VSS 10f
+CW18 DRAIN0B VSS 20f
+CW19 DRAIN1B VSS 20f
+CW20 STATE VSS 10f
 
 * estimated n-well loads of the chain's input and feedback arms, at zero bias
 CW10 VIN VSS 0.5p

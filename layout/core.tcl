@@ -108,7 +108,7 @@ proc nwellring {x1 y1 x2 y2} {
 
 # ==== Stage 1: the input pair ====
 # Two rows of ten single fingers, nfet_01v8_lvt 12.475/1.5 (each unit of 24.95 split in two).
-# A and B are the drain units of XN1 (INP) and XN2 (INN), AS and BS their source units, which carry
+# A and B are the drain units of XN1 (GATEA) and XN2 (GATEB), AS and BS their source units, which carry
 # 0.68 of the offset weight and so sit in the centre as a cross-quad; D is a dummy. Every finger has
 # its source on the left strip, so all carry current the same way. Each composite's centroid is at
 # the array's centre in both x and y.
@@ -120,15 +120,15 @@ set pairrows {
 }
 # finger kinds: source strip net, drain strip net, gate net
 set fingernets {
-    A  {INNER_A OUT1 INP}
-    AS {TAIL INNER_A INP}
-    B  {INNER_B MIRROR INN}
-    BS {TAIL INNER_B INN}
+    A  {INNER_A DRAINA GATEA}
+    AS {TAIL INNER_A GATEA}
+    B  {INNER_B DRAINB GATEB}
+    BS {TAIL INNER_B GATEB}
     D  {TAIL TAIL TAIL}
 }
-set pairbus {TAIL INNER_A INNER_B OUT1 MIRROR}
+set pairbus {TAIL INNER_A INNER_B DRAINA DRAINB}
 # lines of stage 1, to the right of the rows
-foreach net {OUT1 MIRROR INNER_A INNER_B TAIL INP INN} k {0 1 2 3 4 5 6} {
+foreach net {DRAINA DRAINB INNER_A INNER_B TAIL GATEA GATEB} k {0 1 2 3 4 5 6} {
     set colx($net) [expr {$X0 + 27.4 + 0.9 * $k}]
 }
 
@@ -184,7 +184,7 @@ proc fingerrow {prefix type w l pitch x0 y0 kinds nets buses tracks} {
 set rowpitch 16.25
 foreach kinds $pairrows r {0 1} {
     set pairrow($r) [fingerrow pair${r}_ nfet_01v8_lvt 12.475 1.5 2.7 $X0 [expr {$Y0 + $r * $rowpitch}] \
-        $kinds $fingernets $pairbus {INP INN}]
+        $kinds $fingernets $pairbus {GATEA GATEB}]
 }
 # Join the rows
 array set b0 $pairrow(0)
@@ -192,8 +192,11 @@ array set b1 $pairrow(1)
 foreach net {INNER_A INNER_B TAIL} {
     vline $colx($net) $b0($net) $b1($net)
 }
-foreach net {INP INN} {
+foreach net {GATEA GATEB} {
     vline $colx($net) $b0(gate_$net) $b1(gate_$net)
+}
+foreach net {DRAINA DRAINB} {
+    vline $colx($net) $b0($net) $b1($net)
 }
 # Tap the p-well at TAIL
 set ring [list [expr {$X0 - 0.9}] [expr {$Y0 - 0.9}] [expr {$X0 + 33.6}] [expr {$Y0 + 31.6}]]
@@ -209,8 +212,9 @@ sky130::deep_nwell_draw
 
 # ==== Stage 1: the mirror load ====
 # The same pattern in four rows of pfet_01v8_lvt fingers, 8.36/0.8 (each unit of 33.44 split in four), in
-# an n-well at VDD at least 4.5 um from the island's deep n-well. P and Q are the drain units of XP1 (the
-# diode, drain MIRROR) and XP2 (drain OUT1), PS and QS their source units; the dummies are off at VDD.
+# an n-well at VDD at least 4.5 um from the island's deep n-well. P and Q are the drain units of XP1
+# (drain LOADA) and XP2 (drain LOADB), PS and QS their source units; the dummies are off at VDD. Both
+# gates are on MIRROR, and the drain chopper makes one of the two the diode.
 set loadrows {
     {D P Q P PS QS Q P Q D}
     {D Q P Q QS PS P Q P D}
@@ -218,28 +222,43 @@ set loadrows {
     {D Q P Q QS PS P Q P D}
 }
 set loadnets {
-    P  {INNER_P1 MIRROR MIRROR}
+    P  {INNER_P1 LOADA MIRROR}
     PS {VDD INNER_P1 MIRROR}
-    Q  {INNER_P2 OUT1 MIRROR}
+    Q  {INNER_P2 LOADB MIRROR}
     QS {VDD INNER_P2 MIRROR}
     D  {VDD VDD VDD}
 }
-foreach net {INNER_P1 INNER_P2 VDD} k {2 3 4} {
+foreach net {LOADA LOADB INNER_P1 INNER_P2 VDD MIRROR} k {0 1 2 3 4 5} {
     set colx($net) [expr {$X0 + 27.4 + 0.9 * $k}]
 }
 set L0 [expr {[lindex $pairdnw 3] + 4.5 + 1.2}]
 foreach kinds $loadrows r {0 1 2 3} {
     set loadrow($r) [fingerrow load${r}_ pfet_01v8_lvt 8.36 0.8 2.4 $X0 [expr {$L0 + $r * 11.2}] \
-        $kinds $loadnets {VDD INNER_P1 INNER_P2 MIRROR OUT1} {MIRROR}]
+        $kinds $loadnets {VDD INNER_P1 INNER_P2 LOADA LOADB} {MIRROR}]
 }
 array set c0 $loadrow(0)
 array set ctop $loadrow(3)
 foreach net {INNER_P1 INNER_P2 VDD} {
     vline $colx($net) $c0($net) $ctop($net)
 }
-# Join the pair's drains to the load
-vline $colx(OUT1) $b0(OUT1) $ctop(OUT1)
-vline $colx(MIRROR) $b0(MIRROR) $ctop(gate_MIRROR)
+
+# ==== Stage 1: crossings to the spine ====
+# The pair's lines rise and the load's fall into the gap between the island and the load, where each
+# net of stage 1 crosses to the spine on its own metal2 track.
+set gapy [expr {[lindex $pairdnw 3] + 0.75}]
+foreach net {DRAINA DRAINB GATEA GATEB LOADA LOADB MIRROR} k {0 1 2 3 4 5 6} {
+    set crossy($net) [expr {$gapy + 0.7 * $k}]
+}
+foreach net {DRAINA DRAINB} {
+    vline $colx($net) $b1($net) $crossy($net)
+}
+foreach net {GATEA GATEB} {
+    vline $colx($net) $b1(gate_$net) $crossy($net)
+}
+foreach net {LOADA LOADB} {
+    vline $colx($net) $crossy($net) $ctop($net)
+}
+vline $colx(MIRROR) $crossy(MIRROR) $ctop(gate_MIRROR)
 # Tap the n-well at VDD, round the fingers' boxes (1.74 x 9.17 um) and the top row's gate track
 set loadring [list [expr {$X0 - 0.9}] [expr {$L0 - 0.9}] [expr {$X0 + 9 * 2.4 + 1.74 + 0.9}] \
     [expr {$L0 + 3 * 11.2 + 9.17 + 1.35}]]
@@ -251,9 +270,11 @@ foreach r {0 1 2 3} {
 
 # ==== Spine ====
 # Vertical metal1 lines of the nets that join the stages, between stage 1 and the devices of stages 2
-# and 3. OUT1, GN and GP sit at the far end from the supplies and VOUT.
-set spinenets {VDD VSS NBIAS NCAS PBIAS PD ENL VOUT Z INNER REFP REFN REFPM REFNM BIASP BIASN FLOATPM
-    FLOATNM SINK PLOCAL SIGNAL INNER2A INNER2B TAIL GN GP OUT1}
+# and 3. Stage 1's nets come first, ending with OUT1, so that the choppers' buses from the left cross no
+# bus of stages 2 and 3. GN and GP sit at the far end from the supplies and VOUT.
+set spinenets {DRAINA DRAINB LOADA LOADB GATEA GATEB MIRROR INP INN IN0 IN0B IN1 IN1B DRAIN0B DRAIN1B OUT1
+    VDD VSS NBIAS NCAS PBIAS PD ENL VOUT Z INNER REFP REFN REFPM REFNM BIASP BIASN FLOATPM
+    FLOATNM SINK PLOCAL SIGNAL INNER2A INNER2B TAIL GN GP}
 # The tail sits between the island and the spine.
 set tailx [expr {[lindex $pairdnw 2] + 1.9}]
 set spinex [expr {$tailx + 1.58 + 2.1}]
@@ -290,6 +311,9 @@ array set size {
     gpoff    {pfet_01v8 2 0.5 1}
     biaspoff {pfet_01v8 2 0.5 1}
     out1off  {pfet_01v8 2 0.5 1}
+    chopn    {nfet_01v8_lvt 7.4 0.35 1}
+    chopp    {pfet_01v8_lvt 13.2 0.35 2}
+    drainsw  {pfet_01v8_lvt 35.2 0.35 4}
 }
 # Stage 3
 array set size {
@@ -366,6 +390,7 @@ proc band {x y specs {extra {}}} {
             if {[info exists busy($net)] && !($net eq $drain && $diode && [info exists gatey($gate)])} {
                 via1 $xs $busy($net)
                 if {![info exists last($net)] || $xs > $last($net)} { set last($net) $xs }
+                if {![info exists leftmost($net)] || $xs < $leftmost($net)} { set leftmost($net) $xs }
             }
         }
         gatebar $dev
@@ -374,6 +399,7 @@ proc band {x y specs {extra {}}} {
             if {$gatey($gate) > $devpad} { vline $xg $devpad $gatey($gate) 0.26 0 }
             via1 $xg $gatey($gate)
             if {![info exists last($gate)] || $xg > $last($gate)} { set last($gate) $xg }
+            if {![info exists leftmost($gate)] || $xg < $leftmost($gate)} { set leftmost($gate) $xg }
         }
         if {$diode} {
             # Join the drains to the gate
@@ -386,13 +412,16 @@ proc band {x y specs {extra {}}} {
             }
         }
     }
+    # A band left of the spine runs its buses from its leftmost strip
     foreach net $buses {
         set end [expr {[info exists last($net)] ? $last($net) : $busend($net)}]
+        if {[info exists leftmost($net)] && $leftmost($net) < $linex($net)} { set end $leftmost($net) }
         hbus $busy($net) $linex($net) $end
         spinevia $net $busy($net)
     }
     foreach net $tracks {
-        hbus $gatey($net) $linex($net) $last($net)
+        set end [expr {$leftmost($net) < $linex($net) ? $leftmost($net) : $last($net)}]
+        hbus $gatey($net) $linex($net) $end
         spinevia $net $gatey($net)
     }
     set result [dict create devs $devs pad $pad top [expr {$pad + 0.7 * max(0, [llength $tracks] - 1) + 0.2}] \
@@ -505,6 +534,7 @@ foreach kinds {{A B A AS BS B A B} {B A B BS AS A B A}} {
     lappend pspecs [lmap kind $kinds {list input2 {*}[dict get $inputnets $kind] OUT1 0}]
 }
 lappend pspecs {{invp VDD ENL PD 0} {gpoff VDD GP ENL 0}} {{biaspoff VDD BIASP ENL 0} {out1off VDD OUT1 ENL 0}}
+
 set y [expr {$gtop + 1.27 + 0.265 + 0.9}]
 set pbands {}
 foreach specs $pspecs {
@@ -551,7 +581,7 @@ proc m3tom2 {x y} {
 }
 
 # Cm1: 2 x 2 plates of 24 x 24 um
-lassign [mim cm1 24 24 2 2 [expr {$linex(VDD) - 1.0}] [expr {[lindex $dnw2 3] + 0.5}]] cx cy cm1right
+lassign [mim cm1 24 24 2 2 [expr {$linex([lindex $spinenets 0]) - 1.0}] [expr {[lindex $dnw2 3] + 0.5}]] cx cy cm1right
 # Join the top plates below
 foreach sx {-14.52 12.54} {
     rect metal4 [expr {$cx + $sx}] [expr {$cy - 26.6}] [expr {$cx + $sx + 0.52}] [expr {$cy - 25.5}]
@@ -590,12 +620,37 @@ rect metal3 [expr {$xt - 0.3}] [expr {$yv - 0.3}] [expr {$x + 0.43}] [expr {$yv 
 m3tom2 $xt $yv
 hbus $yv [lindex [dict get [lindex [dict get $outnband devs] 1] strips] 0] $xt
 
+# ==== Stage 1: the choppers, above the load ====
+# The input chopper's p halves and the eight drain switches share an n-well at VDD; the input chopper's
+# n halves sit above it in a p-tap ring. Their buses run right to the spine, clear of stage 1's lines.
+# The well's ring is tied to the load's by local interconnect, because a VDD bus from here would cross
+# the buses of stages 2 and 3 at the spine.
+set y [expr {[lindex $loadring 3] + 3.5}]
+set chopp [band $X0 $y {{chopp INP GATEA IN0B 0} {chopp INN GATEB IN0B 0} {chopp INN GATEA IN1B 0}
+    {chopp INP GATEB IN1B 0}}]
+set chopwelltap [expr {[dict get $chopp top] + 1.0}]
+set drainsw [band $X0 [expr {$chopwelltap + 1.0}] {{drainsw OUT1 DRAINA DRAIN0B 0} {drainsw MIRROR DRAINB DRAIN0B 0}
+    {drainsw MIRROR DRAINA DRAIN1B 0} {drainsw OUT1 DRAINB DRAIN1B 0} {drainsw MIRROR LOADA DRAIN0B 0}
+    {drainsw OUT1 LOADB DRAIN0B 0} {drainsw OUT1 LOADA DRAIN1B 0} {drainsw MIRROR LOADB DRAIN1B 0}}]
+set right [expr {max([dict get $chopp right], [dict get $drainsw right])}]
+set chopwell [list [expr {$X0 - 0.9}] [expr {[dict get $chopp bottom] - 0.9}] [expr {$right + 0.9}] \
+    [expr {[dict get $drainsw top] + 0.9}]]
+nwellring {*}$chopwell
+tapline nsc nsd [lindex $chopwell 0] [lindex $chopwell 2] $chopwelltap
+set x [lindex $chopwell 0]
+rect locali [expr {$x - 0.085}] [lindex $loadring 3] [expr {$x + 0.085}] [lindex $chopwell 1]
+set chopn [band [expr {$X0 + 0.9}] [expr {[lindex $chopwell 3] + 3.0}] {{chopn INP GATEA IN0 0} {chopn INN GATEB IN0 0}
+    {chopn INN GATEA IN1 0} {chopn INP GATEB IN1 0}}]
+lassign [dict get [lindex [dict get $chopn devs] 0] box] x1 y1
+set chopring [list [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {[dict get $chopn right] + 0.9}] [expr {[dict get $chopn top] + 0.9}]]
+ptapring {*}$chopring
+
 # ==== Stage 1 to the spine ====
-# Take OUT1 across between the NMOS ring and the floating NMOS's deep n-well, where no bus runs
-set y [expr {[lindex $nring 3] + 2.0}]
-hbus $y $colx(OUT1) $linex(OUT1)
-via1 $colx(OUT1) $y
-spinevia OUT1 $y
+foreach net {DRAINA DRAINB GATEA GATEB LOADA LOADB MIRROR} {
+    hbus $crossy($net) $colx($net) $linex($net)
+    via1 $colx($net) $crossy($net)
+    spinevia $net $crossy($net)
+}
 # Take TAIL and VDD across
 hbus $b0(TAIL) $colx(TAIL) $linex(TAIL)
 spinevia TAIL $b0(TAIL)
@@ -618,15 +673,12 @@ foreach net $spinenets {
 foreach net {VDD VSS} {
     netlabel $net metal1 $linex($net) [lindex [lsort -real $spiney($net)] 0] 1
 }
-netlabel INP metal1 $colx(INP) $b0(gate_INP) 1
-netlabel INN metal1 $colx(INN) $b0(gate_INN) 1
-foreach net {VOUT NBIAS NCAS PBIAS PD GN INNER} {
+foreach net {INP INN VOUT NBIAS NCAS PBIAS PD GN INNER IN0 IN0B IN1 IN1B DRAIN0B DRAIN1B} {
     netlabel $net metal1 $linex($net) [lindex [lsort -real $spiney($net)] 0] 1
 }
-foreach net {OUT1 GP Z TAIL BIASP BIASN} {
+foreach net {OUT1 GP Z TAIL BIASP BIASN MIRROR DRAINA DRAINB LOADA LOADB GATEA GATEB} {
     netlabel $net metal1 $linex($net) [lindex [lsort -real $spiney($net)] 0]
 }
-netlabel MIRROR metal1 $colx(MIRROR) $b0(MIRROR)
 
 # ==== Write ====
 select top cell

@@ -270,11 +270,11 @@ foreach r {0 1 2 3} {
 
 # ==== Spine ====
 # Vertical metal1 lines of the nets that join the stages, between stage 1 and the devices of stages 2
-# and 3. Stage 1's nets come first, ending with OUT1, so that the choppers' buses from the left cross no
-# bus of stages 2 and 3. GN and GP sit at the far end from the supplies and VOUT.
-set spinenets {DRAINA DRAINB LOADA LOADB GATEA GATEB MIRROR INP INN IN0 IN0B IN1 IN1B DRAIN0B DRAIN1B OUT1
-    VDD VSS NBIAS NCAS PBIAS PD ENL VOUT Z INNER REFP REFN REFPM REFNM BIASP BIASN FLOATPM
-    FLOATNM SINK PLOCAL SIGNAL INNER2A INNER2B TAIL GN GP}
+# and 3. Stage 1's nets come first, so that the input chopper's buses from the left cross no bus of the
+# bands on the right. OUT1, GN and GP sit at the far end from the supplies and VOUT.
+set spinenets {DRAINA DRAINB LOADA LOADB GATEA GATEB MIRROR INP INN IN0 IN1 DRAIN0B DRAIN1B CASCODEA CASCODEB
+    INPUTA INPUTB PCAS VDD VSS NBIAS NCAS PBIAS PD ENL VOUT Z INNER REFP REFN REFPM REFNM BIASP BIASN FLOATPM
+    FLOATNM SINK PLOCAL SIGNAL INNER2A INNER2B TAIL GN GP OUT1}
 # The tail sits between the island and the spine.
 set tailx [expr {[lindex $pairdnw 2] + 1.9}]
 set spinex [expr {$tailx + 1.58 + 2.1}]
@@ -311,9 +311,10 @@ array set size {
     gpoff    {pfet_01v8 2 0.5 1}
     biaspoff {pfet_01v8 2 0.5 1}
     out1off  {pfet_01v8 2 0.5 1}
-    chopn    {nfet_01v8_lvt 7.4 0.35 1}
-    chopp    {pfet_01v8_lvt 13.2 0.35 2}
-    drainsw  {pfet_01v8_lvt 35.2 0.35 4}
+    chopwide {nfet_01v8_lvt 37.2 0.35 6}
+    chopnarrow {nfet_01v8_lvt 11.2 0.35 2}
+    drainsw  {pfet_01v8_lvt 26.8 0.35 4}
+    cascode  {pfet_01v8_lvt 11.64 0.35 2}
 }
 # Stage 3
 array set size {
@@ -529,11 +530,18 @@ set pspecs {
 }
 # Stage 2's input, XP1 and XP2, as the load's pattern in two rows of half units: A and B are halves of
 # their drain units, AS and BS of their source units, crossed in the centre.
-set inputnets {A {INNER2A SIGNAL} AS {VDD INNER2A} B {INNER2B SIGNAL} BS {VDD INNER2B}}
+set inputnets {A {INNER2A INPUTA} AS {VDD INNER2A} B {INNER2B INPUTB} BS {VDD INNER2B}}
 foreach kinds {{A B A AS BS B A B} {B A B BS AS A B A}} {
     lappend pspecs [lmap kind $kinds {list input2 {*}[dict get $inputnets $kind] OUT1 0}]
 }
 lappend pspecs {{invp VDD ENL PD 0} {gpoff VDD GP ENL 0}} {{biaspoff VDD BIASP ENL 0} {out1off VDD OUT1 ENL 0}}
+# The four PCAS cascodes of stage 1's load and stage 2's input alike in one band, then stage 1's drain
+# choppers: the pair's switches, then the load's
+lappend pspecs {{cascode LOADA CASCODEA PCAS 0} {cascode LOADB CASCODEB PCAS 0} {cascode INPUTA SIGNAL PCAS 0}
+    {cascode INPUTB SIGNAL PCAS 0}}
+lappend pspecs {{drainsw OUT1 DRAINA DRAIN0B 0} {drainsw MIRROR DRAINB DRAIN0B 0} {drainsw MIRROR DRAINA DRAIN1B 0}
+    {drainsw OUT1 DRAINB DRAIN1B 0} {drainsw MIRROR CASCODEA DRAIN0B 0} {drainsw OUT1 CASCODEB DRAIN0B 0}
+    {drainsw OUT1 CASCODEA DRAIN1B 0} {drainsw MIRROR CASCODEB DRAIN1B 0}}
 
 set y [expr {$gtop + 1.27 + 0.265 + 0.9}]
 set pbands {}
@@ -551,7 +559,9 @@ nwellring {*}$pring
 foreach ty [lrange $taplines 0 end-1] {
     tapline nsc nsd [lindex $pring 0] [lindex $pring 2] $ty
 }
-foreach b $pbands { tapbus $b VDD [lindex $pring 0] }
+foreach b $pbands {
+    if {[dict exists $b bus_VDD]} { tapbus $b VDD [lindex $pring 0] }
+}
 
 
 # ==== Miller capacitors on metal3 and metal4 ====
@@ -620,27 +630,11 @@ rect metal3 [expr {$xt - 0.3}] [expr {$yv - 0.3}] [expr {$x + 0.43}] [expr {$yv 
 m3tom2 $xt $yv
 hbus $yv [lindex [dict get [lindex [dict get $outnband devs] 1] strips] 0] $xt
 
-# ==== Stage 1: the choppers, above the load ====
-# The input chopper's p halves and the eight drain switches share an n-well at VDD; the input chopper's
-# n halves sit above it in a p-tap ring. Their buses run right to the spine, clear of stage 1's lines.
-# The well's ring is tied to the load's by local interconnect, because a VDD bus from here would cross
-# the buses of stages 2 and 3 at the spine.
-set y [expr {[lindex $loadring 3] + 3.5}]
-set chopp [band $X0 $y {{chopp INP GATEA IN0B 0} {chopp INN GATEB IN0B 0} {chopp INN GATEA IN1B 0}
-    {chopp INP GATEB IN1B 0}}]
-set chopwelltap [expr {[dict get $chopp top] + 1.0}]
-set drainsw [band $X0 [expr {$chopwelltap + 1.0}] {{drainsw OUT1 DRAINA DRAIN0B 0} {drainsw MIRROR DRAINB DRAIN0B 0}
-    {drainsw MIRROR DRAINA DRAIN1B 0} {drainsw OUT1 DRAINB DRAIN1B 0} {drainsw MIRROR LOADA DRAIN0B 0}
-    {drainsw OUT1 LOADB DRAIN0B 0} {drainsw OUT1 LOADA DRAIN1B 0} {drainsw MIRROR LOADB DRAIN1B 0}}]
-set right [expr {max([dict get $chopp right], [dict get $drainsw right])}]
-set chopwell [list [expr {$X0 - 0.9}] [expr {[dict get $chopp bottom] - 0.9}] [expr {$right + 0.9}] \
-    [expr {[dict get $drainsw top] + 0.9}]]
-nwellring {*}$chopwell
-tapline nsc nsd [lindex $chopwell 0] [lindex $chopwell 2] $chopwelltap
-set x [lindex $chopwell 0]
-rect locali [expr {$x - 0.085}] [lindex $loadring 3] [expr {$x + 0.085}] [lindex $chopwell 1]
-set chopn [band [expr {$X0 + 0.9}] [expr {[lindex $chopwell 3] + 3.0}] {{chopn INP GATEA IN0 0} {chopn INN GATEB IN0 0}
-    {chopn INN GATEA IN1 0} {chopn INP GATEB IN1 0}}]
+# ==== Stage 1: the input chopper, above the load ====
+# Four lvt NMOS switches in a p-tap ring, the wide pair on the INP side. Their buses run right to the
+# spine, clear of stage 1's lines, and only stage 1's nets, first on the spine, are on them.
+set chopn [band [expr {$X0 + 0.9}] [expr {[lindex $loadring 3] + 3.0}] {{chopwide INP GATEA IN0 0}
+    {chopnarrow INN GATEB IN0 0} {chopnarrow INN GATEA IN1 0} {chopwide INP GATEB IN1 0}}]
 lassign [dict get [lindex [dict get $chopn devs] 0] box] x1 y1
 set chopring [list [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {[dict get $chopn right] + 0.9}] [expr {[dict get $chopn top] + 0.9}]]
 ptapring {*}$chopring
@@ -673,10 +667,10 @@ foreach net $spinenets {
 foreach net {VDD VSS} {
     netlabel $net metal1 $linex($net) [lindex [lsort -real $spiney($net)] 0] 1
 }
-foreach net {INP INN VOUT NBIAS NCAS PBIAS PD GN INNER IN0 IN0B IN1 IN1B DRAIN0B DRAIN1B} {
+foreach net {INP INN VOUT NBIAS NCAS PBIAS PCAS PD GN INNER IN0 IN1 DRAIN0B DRAIN1B} {
     netlabel $net metal1 $linex($net) [lindex [lsort -real $spiney($net)] 0] 1
 }
-foreach net {OUT1 GP Z TAIL BIASP BIASN MIRROR DRAINA DRAINB LOADA LOADB GATEA GATEB} {
+foreach net {OUT1 GP Z TAIL BIASP BIASN MIRROR DRAINA DRAINB LOADA LOADB GATEA GATEB CASCODEA CASCODEB} {
     netlabel $net metal1 $linex($net) [lindex [lsort -real $spiney($net)] 0]
 }
 

@@ -74,8 +74,8 @@ Xreplica_bias_m5 cassink_d cassink_g cassink_s 0 sky130_fd_pr__nfet_01v8 L=1 W=3
 * gate and common source. The copy's inner node settles where the composite's does, so the drain units'
 * room is read with no probe inside the composite. The suffix names the composite in stage1. The drain
 * and gate are the pair's own, behind the drain and input choppers.
-Epair_a_d pair_a_d 0 xdut.x1.xcore.x1.draina 0 1
-Epair_a_g pair_a_g 0 xdut.x1.xcore.x1.gatea 0 1
+Epair_a_d pair_a_d 0 xdut.x1.xcore.draina 0 1
+Epair_a_g pair_a_g 0 xdut.x1.xcore.gatea 0 1
 Epair_a_s pair_a_s 0 xdut.x1.xcore.tail 0 1
 Xreplica_comp_n_m1_xn1 pair_a_d pair_a_g pair_a_inner pair_a_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
@@ -89,8 +89,8 @@ Xreplica_comp_n_m3_xn1 pair_a_d pair_a_g pair_a_inner pair_a_s sky130_fd_pr__nfe
 Xreplica_comp_n_m4_xn1 pair_a_inner pair_a_g pair_a_s pair_a_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
-Epair_b_d pair_b_d 0 xdut.x1.xcore.x1.drainb 0 1
-Epair_b_g pair_b_g 0 xdut.x1.xcore.x1.gateb 0 1
+Epair_b_d pair_b_d 0 xdut.x1.xcore.drainb 0 1
+Epair_b_g pair_b_g 0 xdut.x1.xcore.gateb 0 1
 Epair_b_s pair_b_s 0 xdut.x1.xcore.tail 0 1
 Xreplica_comp_n_m1_xn2 pair_b_d pair_b_g pair_b_inner pair_b_s sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24.95 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
@@ -109,25 +109,25 @@ Xreplica_comp_n_m4_xn2 pair_b_inner pair_b_g pair_b_s pair_b_s sky130_fd_pr__nfe
 * Each switch is copied at its own ends and gate. The closed switch at each pair input is the one of
 * lower resistance, whichever the chopper state.
 Emin0a_d min0a_d 0 vcm 0 1
-Emin0a_s min0a_s 0 xdut.x1.xcore.x1.gatea 0 1
+Emin0a_s min0a_s 0 xdut.x1.xcore.gatea 0 1
 Emin0a_g min0a_g 0 xdut.x1.in0 0 1
 Xreplica_stage1_min0a min0a_d min0a_g min0a_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=37.2 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
 Emin0b_d min0b_d 0 xdut.x1.inn 0 1
-Emin0b_s min0b_s 0 xdut.x1.xcore.x1.gateb 0 1
+Emin0b_s min0b_s 0 xdut.x1.xcore.gateb 0 1
 Emin0b_g min0b_g 0 xdut.x1.in0 0 1
 Xreplica_stage1_min0b min0b_d min0b_g min0b_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=11.2 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
 Emin1a_d min1a_d 0 xdut.x1.inn 0 1
-Emin1a_s min1a_s 0 xdut.x1.xcore.x1.gatea 0 1
+Emin1a_s min1a_s 0 xdut.x1.xcore.gatea 0 1
 Emin1a_g min1a_g 0 xdut.x1.in1 0 1
 Xreplica_stage1_min1a min1a_d min1a_g min1a_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=11.2 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0
 Emin1b_d min1b_d 0 vcm 0 1
-Emin1b_s min1b_s 0 xdut.x1.xcore.x1.gateb 0 1
+Emin1b_s min1b_s 0 xdut.x1.xcore.gateb 0 1
 Emin1b_g min1b_g 0 xdut.x1.in1 0 1
 Xreplica_stage1_min1b min1b_d min1b_g min1b_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=37.2 nf=1
 + ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
@@ -210,15 +210,15 @@ let out1 = v(xdut.x1.xcore.out1)
 let mirror = v(xdut.x1.xcore.mirror)
 let drops = vector(4)
 if v(xdut.x1.drain0b) < v(vdd) / 2
-  let drops[0] = out1 - v(xdut.x1.xcore.x1.draina)
-  let drops[1] = mirror - v(xdut.x1.xcore.x1.drainb)
-  let drops[2] = v(xdut.x1.xcore.x1.cascodea) - mirror
-  let drops[3] = v(xdut.x1.xcore.x1.cascodeb) - out1
+  let drops[0] = out1 - v(xdut.x1.xcore.draina)
+  let drops[1] = mirror - v(xdut.x1.xcore.drainb)
+  let drops[2] = v(xdut.x1.xcore.cascodea) - mirror
+  let drops[3] = v(xdut.x1.xcore.cascodeb) - out1
 else
-  let drops[0] = mirror - v(xdut.x1.xcore.x1.draina)
-  let drops[1] = out1 - v(xdut.x1.xcore.x1.drainb)
-  let drops[2] = v(xdut.x1.xcore.x1.cascodea) - out1
-  let drops[3] = v(xdut.x1.xcore.x1.cascodeb) - mirror
+  let drops[0] = mirror - v(xdut.x1.xcore.draina)
+  let drops[1] = out1 - v(xdut.x1.xcore.drainb)
+  let drops[2] = v(xdut.x1.xcore.cascodea) - out1
+  let drops[3] = v(xdut.x1.xcore.cascodeb) - mirror
 end
 let drop_chop_mv = 1000 * vecmax(drops)
 echo "drop_chop_mv = $&drop_chop_mv"

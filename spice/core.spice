@@ -3,7 +3,10 @@
 .subckt core VDD VSS INP INN VOUT NBIAS NCAS PBIAS PCAS PD GN INNER IN0 IN1 DRAIN0B DRAIN1B
 
 * stages
-X1 VDD VSS INP INN OUT1 NBIAS PCAS TAIL MIRROR IN0 IN1 DRAIN0B DRAIN1B stage1
+* Stage 1's inner nets behind the choppers are ports, so that a bench reads them by one name on the
+* schematic and on the extracted core.
+X1 VDD VSS INP INN OUT1 NBIAS PCAS TAIL MIRROR IN0 IN1 DRAIN0B DRAIN1B GATEA GATEB DRAINA DRAINB CASCODEA
++ CASCODEB stage1
 X2 VDD VSS OUT1 GN GP NBIAS NCAS PCAS stage2
 X3 VDD VSS GP GN VOUT NBIAS PBIAS BIASP BIASN stage3
 

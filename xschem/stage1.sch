@@ -18,6 +18,12 @@ C {ipin.sym} -500 -610 0 0 {name=p10 lab=IN0}
 C {ipin.sym} -500 -580 0 0 {name=p11 lab=IN1}
 C {ipin.sym} -500 -550 0 0 {name=p12 lab=DRAIN0B}
 C {ipin.sym} -500 -520 0 0 {name=p13 lab=DRAIN1B}
+C {opin.sym} -500 -490 0 0 {name=p14 lab=GATEA}
+C {opin.sym} -500 -460 0 0 {name=p15 lab=GATEB}
+C {opin.sym} -500 -430 0 0 {name=p16 lab=DRAINA}
+C {opin.sym} -500 -400 0 0 {name=p17 lab=DRAINB}
+C {opin.sym} -500 -370 0 0 {name=p18 lab=CASCODEA}
+C {opin.sym} -500 -340 0 0 {name=p19 lab=CASCODEB}
 T {Three choppers swap the stage's halves with the state. In phase 0 (IN0 high, DRAIN0B low)
 INP drives pair A, pair A sinks from OUT1 and load A is the diode; phase 1 swaps all three,
 so the offsets of the pair and of the load change sign at the output. chopdrv opens the input

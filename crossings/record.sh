@@ -5,7 +5,7 @@ set -u
 config=crossings/beadriver.toml
 record=doc/crossings.md
 jobs=${JOBS:-2}
-benches=${BENCHES:-"composite switch dc openloop settle thd psrr step iq powerdown"}
+benches=${BENCHES:-"composite switch dc headroom openloop settle thd psrr step iq powerdown chop chopdrv control"}
 
 # Corner names of the crossings configuration
 corners=$(awk -F'"' '/^name = /{print $2}' "$config" | paste -sd, -)

@@ -27,7 +27,7 @@ def block(text, label):
 
 def run(tmp_path, draina, drainb, out1=0.9, mirror=0.9, drop=None):
     """The dc bench's drain replicas and figures on held nodes; {name: value or None}."""
-    bench = (ROOT / "benches" / "dc.sp").read_text()
+    bench = (ROOT / "benches" / "headroom.sp").read_text()
     nodes = (CASES / "drain_nodes.sp").read_text()
     if drop:
         nodes = "\n".join(line for line in nodes.splitlines() if not line.startswith(drop))

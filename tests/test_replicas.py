@@ -24,7 +24,7 @@ SIZE = re.compile(r"\b([WLm])=(\S+)")
 
 # Core devices that each bench copies
 EXPECTED = {
-    "dc": {("stage3", "MSINK"), ("stage3", "MSOURCE"), ("stage1", "M1"), ("stage3", "MOUTP"), ("core", "MZ"),
+    "headroom": {("stage3", "MSINK"), ("stage3", "MSOURCE"), ("stage1", "M1"), ("stage3", "MOUTP"), ("core", "MZ"),
            ("bias", "M2"), ("bias", "M5"),
            *((("comp_n", unit, composite) for unit in ("M1", "M2", "M3", "M4") for composite in ("XN1", "XN2"))),
            *((("stage1", f"MIN{site}") for site in ("0A", "0B", "1A", "1B")))},

@@ -14,15 +14,17 @@ LOGIC_P_UM = 0.84
 
 # Delay stages: a starved inverter into a MIM plate, then a plain inverter. The p half is wider by
 # the hole mobility ratio, so that both edges of a stage take about the same time. 0.42/2 um and
-# 1.5/2 um into 6 x 6 um give 4 to 6 ns a stage at tt, 2 to 3.5 ns at ff, -40 C and 6 to 8 ns at
-# ss, 85 C: at ff, -40 C still twice the 10 to 90% edge of a drain-switch gate.
+# 1.5/2 um into 6 x 6 um give about 4 ns a stage at tt, 2.4 ns at ff, -40 C and 8 to 13 ns at ss,
+# so a whole toggle takes 7 to 40 ns, short against the microseconds of settling after it. Each gap
+# between phase edges must outlast the edges themselves: at ff, -40 C the least gap, counted at 10%
+# and 90% of the swing, is still 1.7 ns.
 DELAY_STAGES = 3
 DELAY_LENGTH_UM = 2.0
 DELAY_N_UM = 0.42
 DELAY_P_UM = 1.5
 DELAY_PLATE_UM = 6.0
 
-# Drain-phase drivers: each drives four drain switches of 35.2/0.35 um, about 0.5 pF, in about 1 ns
+# Drain-phase drivers: each drives four drain switches of 26.8/0.35 um, about 0.4 pF, in about 1 ns
 DRAIN_DRIVER_N_UM = 3.0
 DRAIN_DRIVER_P_UM = 6.0
 

@@ -703,9 +703,9 @@ range -4, tt) put 33 uV of the residual's sigma on stage2's feed unit MFEED, who
 times over through the GP source, and the rest on the tail, the GP source diode, the sinks and the
 composites of stage2 and the load, each through the same output conductance. The load's composite sets
 two thirds of that conductance. The fix was a cascode on PCAS over each load composite, inside the load
-chopper so that it swaps with its unit. The stage's gain rose from 40.2 to 46.8 dB at tt and the
-residual's sigma fell to 16.4 uV at tt and 17.9 uV at ss, 1.62 V, 85 C; mean +/- 3 sigma now lies within
--62.6 and 60.4 uV at the four corners.
+chopper so that it swaps with its unit. The stage's gain rose from 40.2 to 47.3 dB at tt, and the same
+sensitivity run puts the residual's sigma at 20 uV, MFEED still the largest part at 17 uV. Over 30
+samples in the stand-in, mean +/- 3 sigma lies within -74.1 and 77.2 uV at the four corners.
 
 ## Stage2's input level with the load cascoded
 
@@ -722,10 +722,25 @@ Vds,sat. At 0.35 um the cascode's threshold is about 90 mV lower, and the load's
 ## Chopper switches sized from 1 um devices
 
 The first switch sizes came from resistances per um simulated on 1 um wide devices. Narrow-width effects
-made those about 20% high for the input transmission gates (641 Ohm at ss, 85 C where 800 was sized) and
-low for the drain switches, whose largest drop read 17.8 mV at ss, 1.62 V, -40 C for a 15 mV design. The
-constants now come from 10 to 20 um devices, and the drain switches were widened to 34.8 um, which reads
-11.7 mV there.
+made those about 20% high for the input switches (641 Ohm at ss, 85 C where 800 was sized) and low for the
+drain switches, whose largest drop read 17.8 mV at ss, 1.62 V, -40 C for a 15 mV design. The constants now
+come from 10 to 20 um devices. The drain switches' drop in the driver still reads about 15% over their
+single-device figure, because the branch carries 10.7 uA and MIRROR sits lower there: 26.8 um, sized for
+13 mV, read 15.5 mV.
+
+## Phase margin and the 100 pF step with the chopper in place
+
+With transmission gates of 650 Ohm each at the input and 34.8 um drain switches, the -1 range's phase
+margin at ff, 1.98 V, -40 C fell from 61.1 to 55.8 deg, and the 20 mV step into 100 pF overshot by 11.2%
+against the 10% of its row (4.6% before). Shorting each chopper in turn gave its share: 2.8 deg for the
+input switches, 2.2 deg for the drain switches and 0.3 deg for the cascodes. A capacitor at INN costs
+2.15 deg per 100 fF. At VCM the p half of a gate adds about 40% to its capacitance for a fifth of its
+conductance, so the input switches are lvt NMOS alone. Their thermal noise counts as the sum of the two
+closed switches, so the INN side takes 1 kOhm and the INP side 0.3 kOhm: the noise stays at 148.1 uVrms at
+ss, 1.62 V, 85 C, and INN carries the smaller switches. A wider INP side loads the gates that INN drives in
+the other state and did worse. With the drain switches at 26.8 um the margin reads 57.5 deg and the
+overshoot 9.6% at ff, 1.98 V, -40 C. On the drawn core the extraction added about 3.5 points to this
+overshoot before, so the redrawn core must be checked against the row.
 
 ## Numerical tail after a CHOP edge
 

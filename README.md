@@ -2,35 +2,45 @@
 
 beadriver is an inverting ADC driver for a 12-bit SAR converter on sky130. One pin selects a gain of -1
 or -4, and the driver delivers 1 Vpp into 10 kOhm in parallel with 20 pF from a 1.62 to 1.98 V supply
-between -40 and 85 C. It is built from transistors throughout: an input stage of trapezoidal composite
-transistors, a nested-Miller three-stage core with a class-AB output, a res_high_po feedback chain and a
-transmission-gate range switch. An EN pin powers the driver down. The bench supplies a 10 uA reference
-current, the mid-supply common-mode voltage and a 50 Ohm signal source.
+between -40 and 85 C. A second pin selects a gain of -16 for small DC sensor signals, and in that use the
+input stage is chopped globally: its polarity swaps between two states, and the converter averages one
+conversion from each. It is built from transistors throughout: an input stage of trapezoidal composite
+transistors with three choppers, a nested-Miller three-stage core with a class-AB output, two res_high_po
+ladders and a transmission-gate range switch, and a small sequencer synthesised to the kit's standard
+cells. An EN pin powers the driver down. The bench supplies a 10 uA reference current, the mid-supply
+common-mode voltage and a 50 Ohm signal source.
 
 ## Block diagram
 
 ```
                  IREF (10 uA in)
                    |
-       EN ----> [bias] -- NBIAS NCAS PBIAS PCAS PD ------------------+
-                                                                      |
- VIN --- R1 20k ---TAPA--- R2 30k ---TAPB--- R3 50k ---+--- VOUT --> 10 kOhm to VCM, 20 pF to VSS
-                    |                |                 |
-        RANGE --> [rangesw: gate A, gate B, inverter]  |
-                          |                            |
-                         INN --[core]------------------+
-                 VCM ----INP   stage1 -> stage2 -> stage3
-                               Cm1: VOUT to OUT1, Cm2 and nulling NMOS: VOUT to GN
-                               PD: GP to VDD, GN to VSS
+       EN ----> [bias] -- NBIAS NCAS PBIAS PCAS PD --------------------------+
+                                                                              |
+ VIN -+- R1 20k ---TAPA--- R2 30k ---TAPB--- R3 50k ------------------+--- VOUT --> 10 kOhm to VCM, 20 pF
+      |             |                |                                 |
+      +- 20k --TAPC-+---- 16 x 20k (chain16) --------------------------+
+                |   |                |                                 |
+ RANGE, X16 --> [rangesw: gates A, B, C and their decode]              |
+                          |                                            |
+                         INN --[core]----------------------------------+
+                 VCM ----INP   chopped stage1 -> stage2 -> stage3
+                                 ^   Cm1: VOUT to OUT1, Cm2 and nulling NMOS: VOUT to GN
+                                 |
+ CLK, AUTO, CHOP --> [control] --STATE--> [chopdrv] -- IN0 IN1 DRAIN0B DRAIN1B
+                         |
+                         +--> CHOPSTATE
 ```
 
-RANGE high closes gate A, so the input resistor is 20 kOhm and the feedback resistor 80 kOhm (gain -4).
-RANGE low closes gate B for 50 kOhm and 50 kOhm (gain -1). The closed gate joins a tap to the core's
-inverting input and carries no DC current, so its resistance stays out of the gain.
+With X16 low, RANGE high closes gate A, so the input resistor is 20 kOhm and the feedback resistor
+80 kOhm (gain -4), and RANGE low closes gate B for 50 kOhm and 50 kOhm (gain -1). X16 high closes gate C
+whatever RANGE is: one 20 kOhm unit of chain16 is the input resistor and the other sixteen the feedback
+resistor (gain -16). The closed gate joins a tap to the core's inverting input and carries no DC current,
+so its resistance stays out of the gain. Both ladders stay connected in every range.
 
-With EN low the bias cell diverts IREF to VSS and holds every bias line at its off rail, and the core
-holds GP at VDD and GN at VSS, so both output devices are off and VOUT is left to the chain. After EN
-rises the driver settles within a few microseconds (the powerdown bench below).
+With EN low the bias cell diverts IREF to VSS and holds every bias line at its off rail, the core holds GP
+at VDD and GN at VSS, so both output devices are off and VOUT is left to the ladders, and the sequencer's
+clock is gated off. After EN rises the driver settles within a few microseconds (the powerdown bench below).
 
 | pin | direction | use |
 |---|---|---|
@@ -39,26 +49,92 @@ rises the driver settles within a few microseconds (the powerdown bench below).
 | VCM | input | mid-supply common mode, VDD/2 |
 | VIN | input | signal, from a 50 Ohm source |
 | VOUT | output | 1 Vpp around VCM into 10 kOhm to VCM and 20 pF |
-| RANGE | input | logic level: 1 selects -4, 0 selects -1 |
-| EN | input | logic level: 1 on, 0 power-down |
+| RANGE | input | logic level: 1 selects -4, 0 selects -1, while X16 is 0 |
+| X16 | input | logic level: 1 selects -16 whatever RANGE is |
+| EN | input | logic level: 1 on, 0 power-down; also resets the sequencer |
+| CHOP | input | chopper state from the converter's controller, used while AUTO is 0 |
+| AUTO | input | logic level: 1 lets the driver toggle the chopper itself every 256 CLK cycles |
+| CLK | input | the converter's clock, up to 32 MHz, used only with AUTO |
+| CHOPSTATE | output | the chopper state in use, for the controller that averages each pair of conversions |
 
 | block | file | what it is |
 |---|---|---|
 | comp_n, comp_p | xschem/comp_n.sch, comp_p.sch | trapezoidal composite, three units at the drain and one at the source |
-| stage1 | xschem/stage1.sch | comp_n pair with its body at the common source, comp_p mirror load of pfet_01v8_lvt units, NMOS tail |
-| stage2 | xschem/stage2.sch | two comp_p cells as transconductor into an NMOS mirror that sinks from GN, cascoded fixed sink into GN, plain long PMOS source into GP with its own diode |
+| stage1 | xschem/stage1.sch | comp_n pair with its body at the common source, comp_p mirror load of pfet_01v8_lvt units under PCAS cascodes, NMOS tail; the input chopper (four lvt NMOS switches) and the pair's and the load's drain choppers (lvt PMOS switches) |
+| stage2 | xschem/stage2.sch | two comp_p cells under PCAS cascodes as transconductor into an NMOS mirror that sinks from GN, cascoded fixed sink into GN, plain long PMOS source into GP with its own diode |
 | stage3 | xschem/stage3.sch | class-AB push-pull output with a floating pair and two reference stacks; the floating devices and their diodes in two stacked segments |
 | bias | xschem/bias.sch | cascoded n mirrors and a plain lvt PBIAS diode from IREF, nothing self-biased; power-down switches and the EN inverter that makes PD |
 | chain | xschem/chain.sch | ten equal 10 kOhm res_high_po_5p73 units (2 + 3 + 5), the input and feedback arms in n-wells at VIN and VOUT |
 | chain16 | xschem/chain16.sch | seventeen equal 20 kOhm res_high_po_2p85 units (1 + 16) from VIN to VOUT for the -16 range, tapped at TAPC, the input unit in an n-well at VIN and the feedback arm in n-wells at VOUT |
 | rangesw | xschem/rangesw.sch | three lvt transmission gates (TAPA, TAPB, TAPC to INN) with NMOS bodies at VSS and PMOS wells at VDD, and the static decode of RANGE and X16 into their enables |
+| chopdrv | xschem/chopdrv.sch | self-timed chopper driver: three starved inverter stages into MIM plates and the gates that order each toggle |
+| control | rtl/control.sv | the AUTO sequencer in SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd and written as SPICE (`make synth`) |
 | core | spice/core.spice, layout/core.tcl | the three stages, Cm1 (four plates), Cm2 (two plates) and the nulling NMOS on cap_mim_m3_1, with GN and the Cm2 branch's end as two ports that the top level joins, and the power-down pulls on GP, GN, OUT1 and BIASP; drawn in Magic Tcl |
 | beadriver | spice/beadriver.spice | the top level, with the estimated wire loads of the parts not drawn |
 
 The leaf cells are xschem schematics, and the two levels above them are hand-written SPICE. Every device
 size comes from the sizing script in `sizing/`, which applies the ACM relations with a slope factor of
 1.25 to kit parameters extracted by its own bench, and prints each size with its reason
-(`make sizing`). A test keeps the schematics equal to it.
+(`make sizing`). A test keeps the schematics equal to it. Only the core is drawn; the other blocks are
+simulated from their schematics with junction areas and estimated wire loads.
+
+## The -16 range and chopping
+
+X16 high selects a gain of -16 for a DC sensor. The -16 range has its own ladder, chain16, because the
+100 kOhm chain's equal units cannot give -16 beside -1 and -4. The idle ladder loads VIN in every range,
+so the input resistance depends on the range: about 39, 15 and 4.5 kOhm in ranges -1, -4 and -16 at
+typical (the table below has every corner). The -16 gain is stated from the VIN pin. A 50 Ohm source
+costs about 1.1% of it, so a sensor with a higher impedance needs a buffer or a calibration of its own.
+
+In range -16 the input stage's offset would be 16 times larger at the output than in range -1, so the
+input stage is chopped globally. Three four-switch choppers in stage1 swap the pair's inputs, the pair's
+drains and the load's drains between two states. The stage's offset, the pair's and the load's, then
+changes sign at the output with the state, and what follows stage1 is not chopped, so its share stays in
+both states and is held small by design (stage2's input level OUT1 - MIRROR within 5 mV). There is no
+ripple filter and no clocked switch phase. To use it:
+
+1. Take one conversion with CHOPSTATE low and one with CHOPSTATE high.
+2. Average the two. The input stage's offset cancels to the residual of the chop rows below.
+3. After each toggle, wait for the output to settle before the next conversion (the chop_settling row
+   gives the time to 0.2 mV, half an LSB at 1.62 V).
+
+The chopper state comes from CHOP, the controller's own pin, while AUTO is low, or from the sequencer
+while AUTO is high. With AUTO high the sequencer toggles the state every 256 CLK cycles, starting low when
+AUTO is taken, and reports it on CHOPSTATE, so the controller can pair its conversions without a pin of
+its own. CHOP and the state take effect through chopdrv, a self-timed transistor cell that orders every
+toggle: the input chopper opens, the drain choppers swap make-before-break so that the drains never float,
+and then the input chopper closes on the new phase. Stage1 is therefore never left inverted against its
+drains, and every DC level of STATE has one DC state of the switches, so no bench needs a clock.
+
+## The control logic
+
+`control` is one SystemVerilog module (`rtl/control.sv`). EN low resets every register asynchronously,
+and CLK reaches the registers only through the kit's clock gate sky130_fd_sc_hd__dlclkp, enabled by EN,
+so the registers see no edge in power-down. AUTO passes a two-flop synchroniser, reset by EN, whose
+output also releases the count, so the count's release is synchronised. The count is an 8-bit shift
+register with de Bruijn feedback that passes all 256 states; it runs on the falling edge, half a period
+from the synchroniser's edge, and a one-state decode toggles the state register. With the AUTO pin low
+STATE equals CHOP through gates alone, whatever any register holds, because a register has no defined
+state in an operating point. CHOPSTATE carries the state from its own output driver.
+
+| port | direction | function |
+|---|---|---|
+| CLK | in | converter clock, up to 32 MHz, gated by EN |
+| EN | in | 0 resets every register; the release is synchronised |
+| AUTO | in | 1: the sequencer toggles the chopper every 256 cycles |
+| CHOP | in | chopper state from the controller, used while AUTO is 0 |
+| STATE | out | to chopdrv: CHOP, or the sequencer's state with AUTO |
+| CHOPSTATE | out | the same state, for the converter's controller |
+
+`make synth` runs Yosys (`rtl/synth.tcl`) on the tt Liberty and writes `build/netlist/control.spice`
+through `rtl/spice.py`, with the subcircuits of the kit cells that it uses: 11 registers and
+404 transistors, which every bench of the driver simulates at its corner. The logic bench
+(`benches/logic.py`) runs a self-checking Icarus testbench against a reference model with fixed-seed random
+pin sequences, on the RTL and on the synthesised gates, and a reset test that holds EN low and counts any
+unknown output. The flow bench (`benches/flow.py`) runs the kit's stock OpenROAD flow on sky130hd with the
+configuration in `flow/`, CLK at 31.25 ns, the slow and fast Liberty and a 5% derate. The slow Liberty
+(ss, 100 C, 1.60 V) lies below the driver's 1.62 V, so its slack is pessimistic, and the fast Liberty
+(ff, -40 C, 1.95 V) stops short of 1.98 V, so the fast hold slack is read at 1.95 V.
 
 ## Results
 
@@ -203,24 +279,25 @@ tables from a whole run.
 
 ## Getting started
 
-You need the tools that this machine provides: ngspice 45, xschem, Magic, KLayout, Python 3 with venv,
-the sky130A kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. Two commands do all the set-up and
-running:
+You need the tools that this machine provides: ngspice 45, xschem, Magic, KLayout, Yosys, Icarus
+Verilog, OpenROAD with its flow under `FLOW_HOME`, Python 3 with venv, the sky130A kit under `PDK_ROOT`,
+and `signoff`, the project's sign-off command. Two commands do all the set-up and running:
 
 ```
-make        # netlists the cells and runs the whole driver at typical (the function bench)
+make        # netlists the cells, synthesises the logic and runs the whole driver at typical (the function bench)
 make test   # draws the core, runs pytest and then signoff run on each configuration in signoff/
 ```
 
 Both create a Python venv in `build/venv` with the packages in `requirements.txt`. `bash .ci/run`
-checks the system packages and tools, prints the open items and calls `make test`. While you work on a
-block, run one bench at one corner with `signoff sim signoff/beadriver.toml BENCH --corner tt`
-(`--schematic` simulates the core's schematic in place of its layout). Every deck includes
-`benches/harness.sp`, which holds the supply, VCM, the reference current from a supply of its own, EN
-through 1 kOhm, the 50 Ohm source resistor and the load; a deck sets its own source, range and defaults.
-`make crossings` runs the
-crossings, which take about six minutes on five cores, and `make thd-sweep` the THD sweeps, about 7 minutes; both
-stay outside CI.
+checks the system packages and tools, prints the open items, calls `make test` and prints its own time.
+While you work on a block, run one bench at one corner with
+`signoff sim signoff/beadriver.toml BENCH --corner tt` (`--schematic` simulates the core's schematic in
+place of its layout). Every deck includes `benches/harness.sp`, which holds the supply, VCM, the reference
+current from a supply of its own, EN, X16, CHOP and AUTO through 1 kOhm each, CLK (held low unless a deck
+sets `clk_freq`), the 50 Ohm source resistor and the load; a deck sets its own source, range and defaults.
+A bench that clocks the sequencer with AUTO high must set `.option trtol=1`, or the count can go wrong
+with no error from ngspice (design notes). `make crossings` runs the crossings and `make thd-sweep` the
+THD sweeps; both stay outside CI.
 
 ## Sign-off
 
@@ -228,16 +305,22 @@ stay outside CI.
 reads SIGNOFF PASS is signed off. The current verdict of `signoff/beadriver.toml` is SIGNOFF OPEN: every
 failure is on the list in `signoff/pending`. The open rows are the output stage's open-loop HD2 and HD3,
 each marked out of reach with three recorded attempts, one note each on an output stage sizing, and the
-control logic's rows, whose logic is not built yet. The list also names the parts not built yet (the -16
-range, the chopper, the logic's planted fault, the rest of the driver drawn) and the rows missed at the
-crossings. The locked corners and rows are in `signoff/beadriver.limits.toml`, which
-`signoff/beadriver.toml` includes and extends with the cells, the benches, the project's own rows and
-four planted circuit faults: the range switch's bodies back on their taps, which the leakage row
-catches, Cm1 and Cm2 swapped in the core's schematic and layout alike, which phase_margin_m1 catches and
-which also moves the model's fitted gain-bandwidth from about 6 to 11-19 MHz, so that model_settling
-catches it too, and the nulling NMOS's gate at VSS, which the small step's ringing row catches.
-`signoff/core.toml` includes the locked `signoff/core.limits.toml` and signs off the drawn core alone:
-its verdict is SIGNOFF PASS.
+overshoot of the 20 mV step into 100 pF at ff, 1.98 V, -40 C, which the chopper's capacitance took over
+its 10% on the extracted core. The list also names the blocks not drawn yet with their locked rows, and
+the rows missed at the crossings. The locked corners and rows are in `signoff/beadriver.limits.toml`,
+which `signoff/beadriver.toml` includes and extends with the cells, the benches, the project's own rows
+and six planted faults:
+
+| fault | slip | caught by |
+|---|---|---|
+| switch_bodies_at_taps | the range switch's bodies back on their taps | switch_leakage |
+| miller_caps_swapped | Cm1 and Cm2 swapped in the core's schematic and layout alike | phase_margin_m1 |
+| miller_caps_swapped_model | the same slip, seen by the model's fitted gain-bandwidth | model_settling |
+| nulling_gate_at_vss | the nulling NMOS's gate at VSS | step_ringing_20p |
+| pair_chopper_phases_crossed | the pair's drain chopper on the other phase lines, so stage1 is inverted against its drains | chop_residual |
+| auto_unsynchronised | the sequencer's select taken from the AUTO pin before its synchroniser | logic_bench |
+
+`signoff/core.toml` includes the locked `signoff/core.limits.toml` and signs off the drawn core alone.
 
 ## The drawn core
 

@@ -862,3 +862,16 @@ with the load's diode on the other unit, so the load's mismatch still changes si
 chop bench reads the same offsets either way (-3.4 uV at tt, 15.5 uV at ss, 1.62 V, -40 C in range -4). The
 planted chopper fault crosses the pair chopper's phase lines instead: stage1 is then inverted against its
 drains in both states and the driver latches.
+
+## The redrawn core against the compensation rows
+
+The chopped stage1 was drawn into the core with the input chopper above the load and the drain choppers
+and the four PCAS cascodes in the PMOS well. On the extracted core two rows that the core had met before
+now miss. The 20 mV step into 100 pF overshoots by 13.2% at ff, 1.98 V, -40 C against 10% (9.6% on the
+schematic, 7.6% extracted at tt), and THD at 100 kHz in range -4 reads -79.87 dBc at ss, 1.62 V, 85 C
+against -80 (-80.85 dBc on the schematic). Both come from `signoff sim signoff/beadriver.toml step --corner
+ff_cold` and `thd --corner ss_hot` on the extracted core. The chopper's switches load INN and the pair's
+drains, which costs the -1 range about 3.6 deg of phase margin at ff, 1.98 V, -40 C, and the extraction adds
+its wiring on top, as it did before the chopper. A larger Cm1 would bring the step back and cost the 100 kHz
+row more of its margin, which it no longer has, so the two rows stay listed until the compensation is
+re-tuned with the chopper in place.

@@ -329,11 +329,14 @@ and six planted faults:
 in two rows of single fingers inside its own deep n-well, whose p-well is tapped at TAIL; the source
 units sit in the centre as a cross-quad, with a dummy at each end of each row. The lvt mirror load repeats
 the pattern in four rows in its n-well at VDD, and stage 2's two input composites are drawn the same way
-as a matched pair. Stage 2's diode and mirror are interdigitated, and stage 3's reference devices sit
-beside the devices that they copy, at the same finger width. The floating NMOS and its reference diode,
-each two segments, have p-well pockets at GN and REFN in a second deep n-well. Cm1 is four 24 x 24 um
-plates over stages 2 and 3, and Cm2, two 22 x 22 um plates, stands beside the output NMOS. The
-power-down switches and their inverter sit in the NMOS and PMOS groups.
+as a matched pair. The input chopper's four lvt NMOS switches sit in a p-tap ring above the load, and the
+eight drain-chopper switches and the four PCAS cascodes of the load and of stage 2's input, all alike, are
+bands of the PMOS well. Stage 1's nets come first on the spine of vertical metal1 lines, so that the input
+chopper's buses from the left cross no bus of the bands on the right. Stage 2's diode and mirror are
+interdigitated, and stage 3's reference devices sit beside the devices that they copy, at the same finger
+width. The floating NMOS and its reference diode, each two segments, have p-well pockets at GN and REFN in
+a second deep n-well. Cm1 is four 24 x 24 um plates over stages 2 and 3, and Cm2, two 22 x 22 um plates,
+stands beside the output NMOS. The power-down switches and their inverter sit in the NMOS and PMOS groups.
 
 ![core layout](doc/core_layout.png)
 

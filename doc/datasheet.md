@@ -2,10 +2,12 @@
 
 beadriver drives a 12-bit SAR converter's sampling capacitor from a single-ended signal. It inverts the
 signal with a gain of -1 or -4, chosen by one logic pin, around a common-mode level that you supply, and
-it delivers 1 Vpp into 10 kOhm to VCM in parallel with 20 pF. A second logic pin powers it down. It runs from 1.62 to 1.98 V between -40 and
-85 C on sky130, and is built from transistors throughout: a three-stage nested-Miller core with an input
-pair of composite transistors and a class-AB output, a res_high_po feedback chain and a transmission-gate
-range switch.
+it delivers 1 Vpp into 10 kOhm to VCM in parallel with 20 pF. A second pin selects a gain of -16 for
+small DC sensor signals, with a chopped input stage whose offset cancels when you average one conversion
+from each chopper state. Another pin powers it down. It runs from 1.62 to 1.98 V between -40 and 85 C on
+sky130, and is built from transistors throughout: a three-stage nested-Miller core with an input pair of
+composite transistors and a class-AB output, two res_high_po ladders, a transmission-gate range switch,
+a self-timed chopper driver and a small sequencer of the kit's standard cells.
 
 ## Pins
 
@@ -15,10 +17,15 @@ range switch.
 | VSS | supply | ground |
 | IREF | input | 10 uA pushed into the pin from VDD; every bias current is a copy of it |
 | VCM | input | common mode, VDD/2, from a low-impedance reference; it sets the input pair's level and the output's centre |
-| VIN | input | signal; its input resistance is 20 kOhm in range -4 and 50 kOhm in range -1 |
-| VOUT | output | VCM - G (VIN - VCM), with G = 1 or 4 |
-| RANGE | input | logic level on VDD: 1 selects -4, 0 selects -1 |
-| EN | input | logic level on VDD: 1 on, 0 power-down |
+| VIN | input | signal; its input resistance depends on the range (table below) |
+| VOUT | output | VCM - G (VIN - VCM), with G = 1, 4 or 16 |
+| RANGE | input | logic level on VDD: 1 selects -4, 0 selects -1, while X16 is 0 |
+| X16 | input | logic level on VDD: 1 selects -16 whatever RANGE is |
+| EN | input | logic level on VDD: 1 on, 0 power-down and sequencer reset |
+| CHOP | input | logic level on VDD: the chopper state while AUTO is 0 |
+| AUTO | input | logic level on VDD: 1 lets the driver toggle the chopper every 256 CLK cycles |
+| CLK | input | the converter's clock, up to 32 MHz; used only with AUTO |
+| CHOPSTATE | output | logic level on VDD: the chopper state in use |
 
 ## Operating conditions
 
@@ -41,8 +48,26 @@ kOhm load returns to it. RANGE is a static logic input; after you change it, all
 time below before you sample. The driver holds a load of up to 100 pF, with the settling and overshoot
 given below.
 
+Set X16 high for the -16 range. Its input resistor is one 20 kOhm unit of its own ladder, so the input
+resistance is about 4.5 kOhm and a 50 Ohm source lowers the gain by about 1.1%. The gain is therefore
+stated from the VIN pin. The idle ladders stay connected in every range, and the input resistance of each
+range is:
+
+INPUT_RESISTANCE_TABLE
+
+In range -16 the input stage's offset reaches the output multiplied by 17, so the input stage is chopped.
+Take one conversion with CHOPSTATE low and one with CHOPSTATE high, and average them: the input stage's
+offset changes sign between the two and cancels, to the residual given below. Each conversion alone still
+carries the whole offset. After each change of the chopper state wait for the chopper settling time below
+before you sample. You can toggle CHOP yourself between conversions with AUTO low, or set AUTO high, run
+CLK and read the state from CHOPSTATE: the driver then toggles the state every 256 CLK cycles, starting low
+two clock edges after AUTO rises. Chopping is optional in ranges -1 and -4, where every figure holds with
+CHOP held at either level. Inside the driver a self-timed cell orders each toggle: the input chopper
+opens, the drain choppers swap before either lets go, and the input chopper closes on the new state, all
+within about 40 ns and without a clock.
+
 Pull EN low to power the driver down. The bias cell then diverts the reference current to VSS, so your
-reference source keeps its compliance, and every bias line and both output devices are held off. VOUT is
+reference source keeps its compliance, and every bias line and both output devices are held off, and the sequencer's clock is gated off. VOUT is
 then left to the resistor chain, which ties it to VIN. After EN rises, allow the wake-up time below
 before you sample.
 

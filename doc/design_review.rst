@@ -6,11 +6,13 @@ locked corners and at the crossings, found DR10 to DR15. The review of the drive
 found DR16 to DR19 and DR25, and the review of the plan for the -16 range DR20 to DR24. Each row gives the failing case, its severity, the
 fix and the test or run that covers it, with its figure at the worst corner.
 
-Unless a row says otherwise, figures are from the whole run ``signoff run signoff/beadriver.toml`` of
-commit dad0175; the commits after it change documents and the list of open items only. That run simulates the core drawn and extracted (capacitance only),
-with the bias cell, the chain and the range switch as schematics. "Crossings" are from ``make crossings``,
-recorded in the crossings record (``doc/crossings.md``). The core's own configuration,
-``signoff run signoff/core.toml``, gives DRC, LVS and its row.
+Rows DR1 to DR19 and DR25 give their figures from the whole run ``signoff run signoff/beadriver.toml`` of
+commit dad0175, before the -16 range and the chopper were added, and are not refreshed here. That run
+simulates the core drawn and extracted (capacitance only), with the bias cell, the chain and the range
+switch as schematics. Rows DR20 to DR24 give their figures from the whole run of commit 6f931fd, on the
+chopped driver, which the README and the datasheet also take their figures from. "Crossings" are from
+``make crossings``, recorded in the crossings record (``doc/crossings.md``). The core's own
+configuration, ``signoff run signoff/core.toml``, gives DRC, LVS and its row.
 
 .. list-table::
    :header-rows: 1
@@ -215,10 +217,9 @@ Review of the plan for the -16 range
 ------------------------------------
 
 The plan for the -16 range, the globally chopped input stage, power-down and the control logic was
-worked through with short ngspice runs of kit standard cells and the schematic netlists. These findings
-shape that plan. Their tests come with the parts that they guard, which are not built yet (the -16
-range, the chopper, its driver and the control logic are listed in ``signoff/pending``), except where a
-row below names one.
+worked through with short ngspice runs of kit standard cells and the schematic netlists. Each fix is now
+built, and its test runs in the whole run of commit 6f931fd, with the core drawn and extracted and the
+chopper driver, ladders, range switch and bias cell from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -232,36 +233,39 @@ row below names one.
        flops with CLK held read their reset value whatever D says), so a clocked range select would hold
        every DC bench in range -1
      - high
-     - the range decode as static logic in the range switch, the chopper's phases from a self-timed
-       transistor cell, and the AUTO sequencer's output equal to CHOP by a combinational path while AUTO
-       is low
+     - the range decode as static logic in the range switch, the chopper's phases from the self-timed
+       cell chopdrv, and the sequencer's STATE equal to CHOP through gates alone while the AUTO pin is low
      - dc bench with CLK held, X16 high and RANGE at both levels, row gain_error_m16 (within 0.5%):
-       -0.249% to +0.266%, mean -/+ 3 sigma of 30 samples, with the core's schematic; the openloop bench
-       prints pm_m16_deg, 96.8 deg or more; to come: the residual-offset bench in both chopper states
+       +0.348% at worst, mean -/+ 3 sigma of 30 samples; the openloop bench prints pm_m16_deg,
+       95.6 deg or more; control bench on the logic's transistors, row logic_static_follow: 0
+       errors at every corner; chop bench, both chopper states held by CHOP with CLK still
    * - DR21: what follows stage1 is not chopped, and stage2's systematic input level (OUT1 - MIRROR,
        14.8 mV at ss, 1.62 V, -40 C) alone leaves 0.107 mV of residual offset
      - high
-     - OUT1 - MIRROR within 5 mV at every corner and crossing, for instance with stage2's input built from
-       the load's composite units
-     - to come: own rows for the nominal residual (at most 40 uV at every corner and crossing) and the
-       30-sample residual (at most 0.1 mV); the dc bench prints out1_level_mv today
+     - the load's composites under PCAS cascodes inside the load chopper, and stage2's input composites
+       under equal cascodes, so that both see one drain voltage
+     - row stage2_input_level (within 5 mV): 3.41 mV at worst; rows chop_residual (within 40 uV,
+       nominal): 15.4 uV at worst, and chop_residual_mismatch (within 100 uV, mean -/+ 3 sigma of
+       30 samples): -71.2 uV at worst
    * - DR22: with EN low a running clock costs about 0.84 uA a register at 32 MHz, and the lvt output and
        floating PMOS leak 2.0 and 0.72 uA at tt, 85 C and 13.4 and 4.8 uA at ff, 1.62 V, 85 C
      - medium
      - the clock gated by EN with the kit's clock-gate cell; the 1 uA row at the locked corners, the hot
        figures in the crossings and the datasheet
-     - powerdown bench, row powerdown_current (at most 1 uA, no logic yet): 0.25 uA at ss, 1.62 V, 85 C;
-       the crossings record the hot figures; the clock's share comes with the logic
+     - powerdown bench with CLK at 16 MHz, row powerdown_current (at most 1 uA): 0.36 uA at worst;
+       the crossings record the hot figures
    * - DR23: 20 held dfrtp flops as transistors took the thd deck at ss hot from 10.5 to 50.5 s
      - medium
-     - about 12 registers and 300 transistors in the logic, and 30 minutes for the whole CI run
-     - the logic's netlist has 11 registers and 404 transistors (the first had 13 and 564); thd bench
-       at ss, 1.62 V, 85 C on the schematic, 84 s against 109 s with the first; to come: CI's own time,
-       printed by ``.ci/run``
+     - 11 registers and 404 transistors in the logic (an 8-bit de Bruijn shift count, one synchroniser
+       that also releases the count), and the dc bench's mismatch samples limited to the gain points
+     - thd bench at ss, 1.62 V, 85 C on the schematic, 84 s against 109 s with the first cut of 13
+       registers and 564 transistors; ``.ci/run`` prints its own time: CI_TIME s on 8 cores, over the
+       plan's 30 minutes, because every bench simulates the logic's transistors beside the driver's
    * - DR24: a chopper toggle that crosses the input before the drains runs stage1 in positive feedback
        for a moment, and the drain overlap that joins OUT1 to MIRROR ramps VOUT at about 1.3 V/us
      - medium
-     - a self-timed driver that opens the input chopper, swaps the drain choppers make-before-break,
-       then closes the input chopper on the new phase
-     - to come: the chop-settling row at every corner from a CHOP edge, and the switch-order check of the
-       driver's own bench
+     - chopdrv opens the input chopper, swaps the drain choppers make-before-break, then closes the input
+       chopper on the new phase, with no clock
+     - chopdrv bench, row chopdrv_order: 0 phase entries out of order at every corner; row
+       chop_settling (within 5 us, every one of 30 samples at tt and ss, 1.62 V, 85 C): 4.51 us at
+       worst

@@ -138,28 +138,39 @@ configuration in `flow/`, CLK at 31.25 ns, the slow and fast Liberty and a 5% de
 
 ## Results
 
-Every figure below comes from the whole run `signoff run signoff/beadriver.toml` of commit dad0175; the
-commits after it change documents and the list of open items only. In that run the core (the three stages, Cm1, Cm2 and the nulling NMOS) is drawn and
-extracted with its capacitances, and the bias cell, the chain and the range switch are simulated from
-their schematics with junction areas and estimated wire loads. Each row holds at the four locked corners:
-tt (1.8 V, 27 C), ss at 1.62 V and -40 C, ss at 1.62 V and 85 C, and ff at 1.98 V and -40 C. The worst
-corner is named, and "extracted core" marks a figure simulated with the drawn core's extracted netlist.
+Every figure below comes from the whole run `signoff run signoff/beadriver.toml` of commit 6f931fd, made
+by `bash .ci/run` on a clean clone; the commits after it change documents only. In that run the core
+(the three stages with the choppers, Cm1, Cm2 and the nulling NMOS) is drawn and extracted with its
+capacitances, the bias cell, the two ladders, the range switch and the chopper driver are simulated from
+their schematics with junction areas and estimated wire loads, and the logic from its synthesised netlist
+of kit cells, as transistors, in every bench. Each row holds at the four locked corners: tt (1.8 V, 27 C),
+ss at 1.62 V and -40 C, ss at 1.62 V and 85 C, and ff at 1.98 V and -40 C, unless it names fewer. The
+worst corner is named, and "extracted core" marks a figure simulated with the drawn core's extracted
+netlist. The logic's rows run once, in Icarus or in the OpenROAD flow.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
-| open-loop DC gain | >= 85 dB | 104.9 dB | ss, 85 C | extracted core |
-| phase margin, range -1 | >= 45 deg | 60.2 deg | ff, -40 C | extracted core |
-| phase margin, range -4 | >= 45 deg | 76.3 deg | ss, -40 C | extracted core |
-| gain margin, range -1 | >= 10 dB | 13.9 dB | ff, -40 C | extracted core |
-| settling to 0.1%, 1 V step, range -4 | <= 2.5 us | 1.03 us | ss, 85 C | extracted core |
-| THD at 1 Vpp, 10 kHz, range -1 | <= -70 dBc | -120.5 dBc | ss, 85 C | extracted core |
-| THD at 1 Vpp, 10 kHz, range -4 | <= -70 dBc | -112.7 dBc | ss, 85 C | extracted core |
-| gain error, range -4, mean +/- 3 sigma of 30 samples | <= 0.5% | 0.183% | ff, -40 C | extracted core |
-| input offset, mean +/- 3 sigma of 30 samples | <= 9 mV | 4.88 mV | tt | extracted core |
-| supply current | <= 0.6 mA | 0.517 mA | tt | extracted core |
-| function from power-up, worst gain error | <= 0.5% | 0.053% | ff, -40 C | extracted core |
-| output noise, range -4, 10 Hz to 1 MHz (stretch) | <= 150 uVrms | 145.7 uVrms | ss, 85 C | extracted core |
-| model settling against the transistors | <= 15% | 3.3% | ss, -40 C | model against extracted core |
+| open-loop DC gain | >= 85 dB | 111.32 dB | ss, 85 C | extracted core |
+| phase margin, range -1 | >= 45 deg | 55.764 deg | ff, -40 C | extracted core |
+| phase margin, range -4 | >= 45 deg | 74.212 deg | ss, -40 C | extracted core |
+| gain margin, range -1 | >= 10 dB | 12.975 dB | ff, -40 C | extracted core |
+| settling to 0.1%, 1 V step, range -4 | <= 2.5 us | 0.57137 us | ff, -40 C | extracted core |
+| THD at 1 Vpp, 10 kHz, range -1 | <= -70 dBc | -125.11 dBc | ss, 85 C | extracted core |
+| THD at 1 Vpp, 10 kHz, range -4 | <= -70 dBc | -117.11 dBc | ss, 85 C | extracted core |
+| gain error, range -4, mean +/- 3 sigma of 30 samples | <= 0.5% | -0.34348 % | ff, -40 C | extracted core |
+| input offset, mean +/- 3 sigma of 30 samples | <= 9 mV | -5.6909 mV | tt | extracted core |
+| supply current | <= 0.6 mA | 0.51697 mA | tt | extracted core |
+| function from power-up, worst gain error, typical | <= 0.5% | 0.075989 % | tt | extracted core |
+| function from power-up, worst gain error | <= 0.5% | 0.030242 % | ss, 85 C | extracted core |
+| output noise, range -4, 10 Hz to 1 MHz (stretch) | <= 150 uVrms | 148.91 uVrms | ss, 85 C | extracted core |
+| model settling against the transistors | <= 15% | 2.1978 % | ss, 85 C | model against extracted core |
+| logic testbench, failed checks | 0 | 0 | - | Icarus, RTL and gates |
+| reset test, unknown outputs | 0 | 0 | - | Icarus, RTL and gates |
+| setup slack, slow Liberty | >= 0 ns | 12.89 ns | - | OpenROAD, routed |
+| hold slack, slow Liberty | >= 0 ns | 0.62 ns | - | OpenROAD, routed |
+| setup slack, fast Liberty | >= 0 ns | 14.78 ns | - | OpenROAD, routed |
+| hold slack, fast Liberty (1.95 V) | >= 0 ns | 0.19 ns | - | OpenROAD, routed |
+| routing and antenna violations | 0 | 0 | - | OpenROAD, routed |
 
 The open-loop DC gain is the loop gain at 0.1 Hz divided by the feedback factor of the -4 range. THD is
 taken from harmonics 2 to 5 over the last two whole periods of a 300 us record, and the same fit applied
@@ -170,47 +181,69 @@ from `.noise`, and the bench checks that a chain unit makes 4kTR of noise (ratio
 Note that the kit's res_high_po model has no voltage coefficient, so resistor distortion is not
 simulated.
 
-The project's own rows, from the design review table, in the same run. Headroom,
-quiescent current, nulling resistance and floating current are read from bench-side replicas of the
-core's devices, driven from its labelled nodes, because extraction renumbers the devices.
+The project's own rows, from the design review table, in the same run. Headroom, quiescent current,
+nulling resistance, floating current and the input chopper's resistance are read from bench-side
+replicas of the core's devices, driven from its labelled nodes, because extraction renumbers the devices.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
-| class-AB PMOS reference stack, room under VDD | >= 100 mV | 176.2 mV | ss, -40 C | extracted core |
-| class-AB NMOS reference stack, room under VDD | >= 100 mV | 168.9 mV | ss, -40 C | extracted core |
-| input pair tail, Vds - Vds,sat | >= 50 mV | 67.0 mV | ss, -40 C | extracted core |
-| input pair's drain units, Vds - Vds,sat | >= 100 mV | 533.9 mV | ss, -40 C | extracted core |
-| bias cell cascodes, least Vds - Vds,sat | >= 50 mV | 240.0 mV | ss, 85 C | extracted core, bias schematic |
-| middle stage gain v(GN)/v(OUT1), closed loop at 0.1 Hz | >= 35 dB | 39.5 dB | ss, 85 C | extracted core |
-| three stage gains against the open-loop gain | <= 0.5 dB | 0.057 dB | ff, -40 C | extracted core |
-| inner Miller loop's lower gain margin, VCM and +/- 0.5 V | >= 10 dB | 12.5 dB | ff, -40 C | extracted core |
-| 20 mV step into 100 pF, range -1, settling to 1% | <= 0.5 us | 0.275 us | ss, 85 C | extracted core |
-| 20 mV step into 100 pF, range -1, overshoot | <= 10% | 7.8% | ff, -40 C | extracted core |
-| 20 mV step into 20 pF, ringing over the last 0.5 us of 2.5 us | <= 1% | under 1e-7 % | every corner | extracted core |
-| THD at 1 Vpp, 100 kHz, range -1 | <= -80 dBc | -88.4 dBc | ss, 85 C | extracted core |
-| THD at 1 Vpp, 100 kHz, range -4 | <= -80 dBc | -80.7 dBc | ss, 85 C | extracted core |
-| output quiescent current over 1.62 to 1.98 V, from its 1.80 V value | <= 25% | 14.4% | ss, -40 C | extracted core |
-| input-referred PSRR at 1 kHz, range -1 | >= 60 dB | 66.8 dB | ss, 85 C | extracted core |
-| input-referred PSRR at 1 kHz, range -4 | >= 60 dB | 70.8 dB | ss, 85 C | extracted core |
-| VDD current with EN low | <= 1 uA | 0.25 uA | ss, 85 C | extracted core |
-| wake-up, EN to VOUT within 1 mV, range -4 | <= 5 us | 1.08 us | ss, 85 C | extracted core |
-| selected range switch at VCM +/- 0.2 V | <= 20 kOhm | 4.17 kOhm | ss, -40 C | schematic, switch alone |
-| open range switch's leakage into INN, tap 0.3 V away | <= 20 pA | 1.25 pA | ss, 85 C | schematic, switch alone |
-| output stage HD2, open loop, 1 Vpp | <= -45 dBc | -37.6 dBc (missed) | ss, 85 C | extracted core |
-| output stage HD3, open loop, 1 Vpp | <= -49 dBc | -42.3 dBc (missed) | ss, 85 C | extracted core |
-| output quiescent current (stretch) | >= 185 uA | 245.6 uA | ss, -40 C | extracted core |
-| nulling NMOS over the swing (stretch) | <= 2 kOhm | 1.97 kOhm | ss, 85 C | extracted core |
-| least floating-pair current in the steps (stretch) | >= 1 uA | 8.9 uA | ff, -40 C | extracted core |
-| output swing, range -1 DC transfer, slope within 0.1% | >= 1 V | 1.58 Vpp | ss, 85 C | extracted core |
-| supply current at every corner (stretch) | <= 0.6 mA | 0.570 mA | ff, -40 C | extracted core |
-| overload recovery to 0.1%, range -4 (stretch) | <= 2.5 us | 1.24 us | ss, 85 C | extracted core |
-| range switching time to 0.1% (stretch) | <= 2.5 us | 0.96 us | ss, 85 C | extracted core |
+| gain error, range -16 from the VIN pin, mean +/- 3 sigma of 30 samples | <= 0.5% | 0.34763 % | ff, -40 C | extracted core |
+| function from power-up in range -16, AUTO chopping at 32 MHz, typical | <= 0.5% | -0.013939 % | tt | extracted core |
+| chopped residual offset, range -16, nominal | <= 40 uV | 15.429 uV | ss, -40 C | extracted core |
+| chopped residual offset, mean +/- 3 sigma of 30 samples | <= 100 uV | -71.212 uV | ss, 85 C | extracted core |
+| settling within 0.2 mV after a CHOP edge, every one of 30 samples | <= 5 us | 4.5125 us | ss, 85 C (one sample) | extracted core |
+| chopper driver, out-of-order phase entries | 0 | 0 | tt | schematic, driver alone |
+| stage2's input level OUT1 - MIRROR | within 5 mV | 3.4133 mV | ss, -40 C | extracted core |
+| closed input-chopper switch, ss, 85 C | <= 1.3 kOhm | 969.7 Ohm | ss, 85 C | extracted core |
+| drop across a closed drain-chopper switch | <= 20 mV | 16.151 mV | ss, -40 C | extracted core |
+| logic on transistors, STATE against CHOP with AUTO low | 0 | 0 | tt | logic netlist, transistors |
+| logic on transistors, AUTO toggle period | 256 cycles | 255.99 cycles | ss, -40 C | logic netlist, transistors |
+| class-AB PMOS reference stack, room under VDD | >= 100 mV | 176.16 mV | ss, -40 C | extracted core |
+| class-AB NMOS reference stack, room under VDD | >= 100 mV | 168.94 mV | ss, -40 C | extracted core |
+| input pair tail, Vds - Vds,sat | >= 50 mV | 66.885 mV | ss, -40 C | extracted core |
+| input pair's drain units, Vds - Vds,sat | >= 100 mV | 512.5 mV | ss, -40 C | extracted core |
+| bias cell cascodes, least Vds - Vds,sat | >= 50 mV | 240 mV | ss, 85 C | extracted core |
+| middle stage gain v(GN)/v(OUT1), closed loop at 0.1 Hz | >= 35 dB | 39.364 dB | ss, 85 C | extracted core |
+| three stage gains against the open-loop gain | <= 0.5 dB | 0.078106 dB | ff, -40 C | extracted core |
+| inner Miller loop's lower gain margin, VCM and +/- 0.5 V | >= 10 dB | 12.284 dB | ff, -40 C | extracted core |
+| 20 mV step into 100 pF, range -1, settling to 1% | <= 0.5 us | 0.29965 us | ss, 85 C | extracted core |
+| 20 mV step into 100 pF, range -1, overshoot | <= 10% | 13.182 % (missed) | ff, -40 C | extracted core |
+| 20 mV step into 20 pF, ringing over the last 0.5 us of 2.5 us | <= 1% | 5.5496e-08 % | ss, -40 C | extracted core |
+| THD at 1 Vpp, 100 kHz, range -1 | <= -80 dBc | -87.566 dBc | ss, 85 C | extracted core |
+| THD at 1 Vpp, 100 kHz, range -4 | <= -80 dBc | -79.867 dBc (missed) | ss, 85 C | extracted core |
+| output quiescent current over 1.62 to 1.98 V, from its 1.80 V value | <= 25% | 14.428 % | ss, -40 C | extracted core |
+| input-referred PSRR at 1 kHz, range -1 | >= 60 dB | 67.608 dB | ss, 85 C | extracted core |
+| input-referred PSRR at 1 kHz, range -4 | >= 60 dB | 71.477 dB | ss, 85 C | extracted core |
+| VDD current with EN low, CLK at 16 MHz | <= 1 uA | 0.36162 uA | ss, 85 C | extracted core |
+| wake-up, EN to VOUT within 1 mV, range -4 | <= 5 us | 1.093 us | ss, 85 C | extracted core |
+| selected range switch at VCM +/- 0.2 V | <= 20 kOhm | 4.166 kOhm | ss, -40 C | schematic, switch alone |
+| open range switches' leakage into INN, taps 0.3 V away | <= 20 pA | 1.8735 pA | ss, 85 C | schematic, switch alone |
+| output swing, range -1 DC transfer, slope within 0.1% | >= 1 V | 1.5932 V | ss, 85 C | extracted core |
+| output stage HD2, open loop, 1 Vpp | <= -45 dBc | -37.667 dBc (missed) | ss, 85 C | extracted core |
+| output stage HD3, open loop, 1 Vpp | <= -49 dBc | -42.495 dBc (missed) | ss, 85 C | extracted core |
+| output quiescent current (stretch) | >= 185 uA | 245.59 uA | ss, -40 C | extracted core |
+| nulling NMOS over the swing (stretch) | <= 2 kOhm | 1.9754 kOhm | ss, 85 C | extracted core |
+| least floating-pair current in the steps (stretch) | >= 1 uA | 8.88 uA | ff, -40 C | extracted core |
+| supply current at every corner (stretch) | <= 0.6 mA | 0.56972 mA | ff, -40 C | extracted core |
+| overload recovery to 0.1%, range -4 (stretch) | <= 2.5 us | 1.1257 us | ss, 85 C | extracted core |
+| range switching time to 0.1% (stretch) | <= 2.5 us | 0.9096 us | ss, 85 C | extracted core |
 
-The output stage's open-loop distortion misses the budget that the design review set for it. The two
-rows stay open in `signoff/pending` with their figures, and the design notes record the six sizings
-tried. The closed-loop THD rows at 10 kHz hold with about 43 dB to spare, because the inner Miller loop
-suppresses the output stage's distortion far more than the budget assumed. At 100 kHz the input pair
-sets the distortion, and range -4 at ss, 85 C keeps 0.7 dB to its row.
+The chopped residual is the mean of the two chopper states' input-referred offsets in range -16. Each
+state alone carries the input stage's whole offset with opposite signs in the two states: its mean plus
+3 sigma over the 30 samples of the chop bench reaches 5.9 mV at ss, 1.62 V, -40 C. The -16 function row starts
+the whole driver from a supply ramp with AUTO high and CLK at 32 MHz, so that the sequencer's transistors
+toggle the chopper twice, and averages the output over the last quarter of each state; it runs at tt
+alone, because 600 clock edges on transistors take about six minutes.
+
+Two rows that the driver met before the chopper now miss on the extracted core and stay open in
+`signoff/pending`: the 20 mV step into 100 pF overshoots by 13.2% at ff, 1.98 V, -40 C against 10%, and
+THD at 100 kHz in range -4 reads -79.9 dBc at ss, 1.62 V, 85 C against -80. The chopper's switches load
+INN and the pair's drains and cost the -1 range about 3.6 deg of phase margin, and a larger Cm1, which
+would bring the step back, would take the 100 kHz row further out. The output stage's open-loop
+distortion misses the budget that the design review set for it. The two rows stay open in
+`signoff/pending` with their figures, and the design notes record the six sizings tried. The closed-loop
+THD rows at 10 kHz hold with about 47 dB to spare, because the inner Miller loop suppresses the output
+stage's distortion far more than the budget assumed.
 
 ### Crossings
 

@@ -53,7 +53,14 @@ resistance is about 4.5 kOhm and a 50 Ohm source lowers the gain by about 1.1%. 
 stated from the VIN pin. The idle ladders stay connected in every range, and the input resistance of each
 range is:
 
-INPUT_RESISTANCE_TABLE
+| range | tt | ss, 1.62 V, -40 C | ss, 1.62 V, 85 C | ff, 1.98 V, -40 C |
+|---|---|---|---|---|
+| -1 | 38.6 kOhm | 42.6 kOhm | 45.3 kOhm | 32.1 kOhm |
+| -4 | 15.4 kOhm | 17.0 kOhm | 18.1 kOhm | 12.8 kOhm |
+| -16 | 4.54 kOhm | 5.01 kOhm | 5.33 kOhm | 3.77 kOhm |
+
+These are the means of 30 mismatch samples of the dc bench at each corner in the whole run of commit
+6f931fd.
 
 In range -16 the input stage's offset reaches the output multiplied by 17, so the input stage is chopped.
 Take one conversion with CHOPSTATE low and one with CHOPSTATE high, and average them: the input stage's

@@ -87,65 +87,73 @@ comes from the Verilog-A model of the core, fitted at the same corner.
 ## Electrical characteristics
 
 Conditions unless stated: the load, source, reference current and VCM of the operating conditions, a 1 V
-output step or a 1 Vpp output. Min and max are taken over the four locked corners, typ at tt. The figures
-come from the whole run `signoff run signoff/beadriver.toml` of commit dad0175 (2026-12-25, 16:18 UTC),
-and the generated tables in the datasheet tables document hold every figure with its corner. "Extracted"
-marks a figure simulated with the drawn core's extracted netlist, "model" one that comes from the
-Verilog-A model fitted in that run.
+output step or a 1 Vpp output, CHOP held low and CLK held. Min and max are taken over the four locked
+corners, typ at tt. The figures come from the whole run `signoff run signoff/beadriver.toml` of commit
+6f931fd (2026-12-25, made by `bash .ci/run` on a clean clone), and the generated tables in the datasheet
+tables document hold every figure with its corner. "Extracted" marks a figure simulated with the drawn
+core's extracted netlist, "model" one that comes from the Verilog-A model fitted in that run.
 
 | parameter | conditions | min | typ | max | unit | from |
 |---|---|---|---|---|---|---|
-| open-loop DC gain | core loaded as in the driver | 104.9 | 108.6 | 112.5 | dB | extracted |
-| gain-bandwidth | fitted to the loop gain, range -4 | 4.59 | 5.95 | 8.04 | MHz | model fit to extracted |
-| unity-gain frequency of the loop | range -1 | 2.18 | 2.82 | 3.80 | MHz | extracted |
-| unity-gain frequency of the loop | range -4 | 0.92 | 1.19 | 1.61 | MHz | extracted |
-| phase margin | range -1 | 60.2 | 62.8 | 64.7 | deg | extracted |
-| phase margin | range -4 | 76.3 | 78.3 | 78.8 | deg | extracted |
-| gain margin | range -1 | 13.9 | 15.2 | 17.0 | dB | extracted |
-| gain margin | range -4 | 19.2 | 20.0 | 21.1 | dB | extracted |
-| inner Miller loop, lower gain margin | range -1, output at VCM and 0.5 V either side | 12.5 | 14.8 | 19.6 | dB | extracted |
-| settling to 0.1% | range -4, 1 V step, worse edge | 0.60 | 0.80 | 1.03 | us | extracted |
-| settling to 1%, 100 pF load | range -1, 20 mV step | 0.17 | 0.22 | 0.28 | us | extracted |
-| overshoot, 100 pF load | range -1, 20 mV step | 2.1 | 2.3 | 7.8 | % | extracted |
-| slew rate, rising | range -4, 1 V step, 20 to 80% | 2.59 | 3.28 | 4.14 | V/us | extracted |
-| slew rate, falling | range -4, 1 V step, 20 to 80% | 2.58 | 3.18 | 3.96 | V/us | extracted |
-| THD, harmonics 2 to 5 | range -1, 1 Vpp, 10 kHz | -133.3 | -124.3 | -120.5 | dBc | extracted |
-| THD, harmonics 2 to 5 | range -4, 1 Vpp, 10 kHz | -125.1 | -116.5 | -112.7 | dBc | extracted |
-| THD, harmonics 2 to 5 | range -1, 1 Vpp, 100 kHz | -104.2 | -98.3 | -88.4 | dBc | extracted |
-| THD, harmonics 2 to 5 | range -4, 1 Vpp, 100 kHz | -96.7 | -90.8 | -80.7 | dBc | extracted |
-| gain error, mean | range -4, against -80k / (20k + 50 Ohm) | -0.055 | -0.004 | 0.032 | % | extracted |
-| gain error, sigma | range -4, 30 mismatch samples | 0.043 | 0.043 | 0.043 | % | extracted |
-| gain error, mean -/+ 3 sigma | range -4, worst over the corners | -0.183 | | 0.160 | % | extracted |
-| input offset, mean | tt, 30 mismatch samples | | 0.04 | | mV | extracted |
-| input offset, sigma | tt, 30 mismatch samples | | 1.61 | | mV | extracted |
-| input offset, mean -/+ 3 sigma | tt | -4.79 | | 4.88 | mV | extracted |
-| supply current | no signal | 0.378 | 0.517 | 0.570 | mA | extracted |
-| output stage quiescent current | over 1.62 to 1.98 V, from its 1.80 V value | 9.6 | 10.0 | 14.4 | % | extracted |
-| supply current, power-down | EN low | 0.0001 | 0.10 | 0.25 | uA | extracted |
-| wake-up time | EN rising to VOUT within 1 mV, range -4, VOUT at VCM + 0.5 V | 0.69 | 0.86 | 1.08 | us | extracted |
-| output noise, 10 Hz to 1 MHz | range -4, estimate from .noise | 99.8 | 124.3 | 145.7 | uVrms | extracted |
-| PSRR, input-referred | range -1, 1 kHz | 66.8 | 69.2 | 71.9 | dB | extracted |
-| PSRR, input-referred | range -1, 100 kHz | 27.7 | 30.0 | 32.6 | dB | extracted |
-| PSRR, input-referred | range -4, 1 kHz | 70.8 | 73.2 | 75.8 | dB | extracted |
-| PSRR, input-referred | range -4, 100 kHz | 31.7 | 33.9 | 36.5 | dB | extracted |
-| output swing, DC | range -1, slope within 0.1% of the chain's | 1.58 | 1.76 | 1.94 | Vpp | extracted |
-| overload recovery to 0.1% | range -4, 3 us at 50% past a rail, worse rail | 0.78 | 0.99 | 1.24 | us | extracted |
-| range switching time to 0.1% | input at VCM - 0.1 V, worse direction | 0.53 | 0.74 | 0.96 | us | extracted |
-| model settling against transistors | range -4, as the settling row | 1.9 | 2.0 | 3.3 | % | model |
+| open-loop DC gain | core loaded as in the driver | 111.3 | 115.6 | 119.6 | dB | extracted |
+| gain-bandwidth | fitted to the loop gain, range -4 | 4.607 | 5.97 | 8.072 | MHz | model fit to extracted |
+| unity-gain frequency of the loop | range -1 | 2.147 | 2.78 | 3.733 | MHz | extracted |
+| unity-gain frequency of the loop | range -4 | 0.9169 | 1.189 | 1.608 | MHz | extracted |
+| phase margin | range -1 | 55.76 | 58.47 | 60.52 | deg | extracted |
+| phase margin | range -4 | 74.21 | 76.47 | 77.05 | deg | extracted |
+| phase margin | range -16 | 95.63 | 96.97 | 100.6 | deg | extracted |
+| gain margin | range -1 | 12.97 | 14.19 | 15.77 | dB | extracted |
+| gain margin | range -4 | 18.4 | 19.18 | 20.13 | dB | extracted |
+| inner Miller loop, lower gain margin | range -1, output at VCM and 0.5 V either side | 12.28 | 14.5 | 19.13 | dB | extracted |
+| settling to 0.1% | range -4, 1 V step, worse edge | 0.5714 | 0.7613 | 0.9766 | us | extracted |
+| settling to 1%, 100 pF load | range -1, 20 mV step | 0.2168 | 0.2303 | 0.2996 | us | extracted |
+| overshoot, 100 pF load | range -1, 20 mV step | 5.51 | 7.586 | 13.18 | % | extracted |
+| slew rate, rising | range -4, 1 V step, 20 to 80% | 2.672 | 3.373 | 4.217 | V/us | extracted |
+| slew rate, falling | range -4, 1 V step, 20 to 80% | 2.66 | 3.268 | 4.058 | V/us | extracted |
+| THD, harmonics 2 to 5 | range -1, 1 Vpp, 10 kHz | -139.6 | -131.1 | -125.1 | dBc | extracted |
+| THD, harmonics 2 to 5 | range -4, 1 Vpp, 10 kHz | -129.4 | -122.9 | -117.1 | dBc | extracted |
+| THD, harmonics 2 to 5 | range -1, 1 Vpp, 100 kHz | -102.7 | -96.76 | -87.57 | dBc | extracted |
+| THD, harmonics 2 to 5 | range -4, 1 Vpp, 100 kHz | -95.14 | -89.17 | -79.87 | dBc | extracted |
+| gain error, mean | range -4, against -80k / (20k + 50 Ohm) | -0.132 | -0.066 | -0.019 | % | extracted |
+| gain error, sigma | range -4, 30 mismatch samples | 0.070 | 0.071 | 0.071 | % | extracted |
+| gain error, mean -/+ 3 sigma | range -4, worst over the corners | -0.343 | | 0.193 | % | extracted |
+| gain error, mean -/+ 3 sigma | range -16, from the VIN pin, against -16 | -0.298 | | 0.348 | % | extracted |
+| input offset, mean | tt, 30 mismatch samples | | -0.45 | | mV | extracted |
+| input offset, sigma | tt, 30 mismatch samples | | 1.75 | | mV | extracted |
+| input offset, mean -/+ 3 sigma | tt | -5.69 | | 4.80 | mV | extracted |
+| chopped residual offset, mean -/+ 3 sigma | range -16, mean of the two states, input-referred | -71.2 | | 66.0 | uV | extracted |
+| settling after a CHOP edge, into 0.2 mV | range -16, worst of 30 samples at tt and ss, 85 C | | | 4.51 | us | extracted |
+| supply current | no signal, CLK held | 0.3784 | 0.517 | 0.5697 | mA | extracted |
+| output stage quiescent current | over 1.62 to 1.98 V, from its 1.80 V value | 9.589 | 10.03 | 14.43 | % | extracted |
+| supply current, power-down | EN low, CLK at 16 MHz | 0.1005 | 0.2192 | 0.3616 | uA | extracted |
+| wake-up time | EN rising to VOUT within 1 mV, range -4, VOUT at VCM + 0.5 V | 0.7103 | 0.883 | 1.093 | us | extracted |
+| output noise, 10 Hz to 1 MHz | range -4, estimate from .noise | 100.7 | 126.1 | 148.9 | uVrms | extracted |
+| PSRR, input-referred | range -1, 1 kHz | 67.61 | 69.97 | 72.75 | dB | extracted |
+| PSRR, input-referred | range -1, 100 kHz | 28.24 | 30.53 | 33.23 | dB | extracted |
+| PSRR, input-referred | range -4, 1 kHz | 71.48 | 73.81 | 76.54 | dB | extracted |
+| PSRR, input-referred | range -4, 100 kHz | 32.07 | 34.34 | 36.99 | dB | extracted |
+| output swing, DC | range -1, slope within 0.1% of the chain's | 1.593 | 1.773 | 1.95 | Vpp | extracted |
+| overload recovery to 0.1% | range -4, 3 us at 50% past a rail, worse rail | 0.6948 | 0.9073 | 1.126 | us | extracted |
+| range switching time to 0.1% | input at VCM - 0.1 V, worse direction | 0.4978 | 0.6909 | 0.9096 | us | extracted |
+| model settling against transistors | range -4, as the settling row | 2.198 | 2.524 | 4.827 | % | model |
 
-The supply current at each corner is 0.517 mA at tt, 0.378 mA at ss, 1.62 V, -40 C, 0.464 mA at ss,
-1.62 V, 85 C and 0.570 mA at ff, 1.98 V, -40 C. The gain error's mean and sigma over 30 samples at each
-corner are -0.004 and 0.043% at tt, 0.020 and 0.043% at ss, -40 C, 0.032 and 0.043% at ss, 85 C, and
--0.055 and 0.043% at ff, -40 C. The input offset is stated at typical, as the specification states it.
-The DC output swing reaches within 10 to 19 mV of either rail, because at DC the loop's gain still
-holds the transfer where the output devices leave saturation. At speed, plan on the 1 Vpp that the
-distortion figures are given for. The PSRR is the gain from VIN over the gain from VDD, with VCM held
-clean.
+The supply current is 0.517 mA at tt and 0.570 mA at ff, 1.98 V, -40 C, with the sequencer's clock held.
+The gain error's sigma is 0.071% at every corner, and its mean lies between -0.132% (ff, -40 C) and
+-0.019% (ss, 85 C); the idle -16 ladder's load on VIN moved the mean by about -0.07% at tt. The input
+offset is stated at typical, as the specification states it, and with CHOP low: with CHOP high it has
+the same size and the opposite sign. The chopped residual is the mean of the two states' offsets. The
+DC output swing reaches within 10 to 20 mV of either rail, because at DC the loop's gain still holds the
+transfer where the output devices leave saturation. At speed, plan on the 1 Vpp that the distortion
+figures are given for. The PSRR is the gain from VIN over the gain from VDD, with VCM held clean. Two
+figures miss the driver's own targets since the chopper was added, and stay open: the 100 pF step's
+overshoot reaches 13.2% at ff, 1.98 V, -40 C (target 10%), and THD at 100 kHz in range -4 reads -79.9 dBc
+at ss, 1.62 V, 85 C (target -80 dBc).
 
 ### Power-down
 
-With EN low the driver draws at most 0.25 uA from VDD at the four corners, but the lvt output PMOS, held
-off with its gate at VDD, leaks through its short channel when hot. The crossings record (`make
+With EN low and CLK running at 16 MHz the driver draws at most 0.36 uA from VDD at the four corners (the
+whole run of commit 6f931fd; the clock gate's input carries about 0.1 uA of it), but the lvt output PMOS,
+held off with its gate at VDD, leaks through its short channel when hot. The crossings record (`make
 crossings`, commit a66e148) reads:
 
 | corner | VDD current, EN low |
@@ -156,7 +164,7 @@ crossings`, commit a66e148) reads:
 | ff, 1.62 V, 85 C | 17.7 uA |
 | fs, 1.62 V, 85 C | 37.3 uA |
 
-Plan the power budget of a hot, idle system on these figures, not on the locked corners' 0.25 uA. The
+Plan the power budget of a hot, idle system on these figures, not on the locked corners' 0.36 uA. The
 reference current keeps flowing in power-down, into VSS through the bias cell's switch. The wake-up time
 from EN's rising edge to VOUT within 1 mV of its final value is 1.08 us at worst over the corners and
 1.01 us over the crossings.
@@ -205,11 +213,13 @@ within 3.3% at every locked corner. The model has no power-down: it stands for t
 
 ## Layout
 
-The core (the three stages, Cm1, Cm2, the nulling NMOS and the power-down switches) is drawn in Magic
-and measures 17,839 um2. The input pair is common-centroid in two rows inside its own deep n-well, the
-lvt mirror load in four rows beside it, Cm1 is four 24 x 24 um plates over stages 2 and 3, and Cm2, two
-22 x 22 um plates, stands beside the output NMOS. The bias cell, chain and range switch are not drawn
-yet.
+The core (the three stages with the choppers, Cm1, Cm2, the nulling NMOS and the power-down switches) is
+drawn in Magic and measures 23,105 um2. The input pair is common-centroid in two rows inside its own deep
+n-well, the lvt mirror load in four rows beside it, the input chopper above the load, the drain choppers
+and cascodes in the PMOS well, Cm1 is four 24 x 24 um plates over stages 2 and 3, and Cm2, two 22 x 22 um
+plates, stands beside the output NMOS. The bias cell, the ladders, the range switch and the chopper
+driver are not drawn yet, and the logic has a routed layout from the OpenROAD flow that is not placed
+beside the analog blocks yet.
 
 ![core layout](core_layout.png)
 
@@ -221,7 +231,8 @@ yet.
   extracted core; ngspice's devices make no noise in a transient run.
 - Mismatch is a 30-sample Monte Carlo run with fixed seeds at each corner, so a mean plus three sigma is
   an estimate of the tail, not a yield.
-- The bias cell, chain and range switch are not drawn, so their wiring is estimated, not extracted.
+- The bias cell, ladders, range switch and chopper driver are not drawn, so their wiring is estimated,
+  not extracted.
 - The core's extraction holds capacitance only, without wire resistance.
 - With 100 pF of load the 20 mV step's overshoot stays within 10% at the locked corners (7.8% at worst),
   but the crossings record reads 11.6% at ff, 1.62 V, -40 C and 18.2% at ss, 1.62 V, -40 C with the

@@ -247,31 +247,34 @@ stage's distortion far more than the budget assumed.
 
 ### Crossings
 
-`make crossings` runs the shortest bench of each block (composite, switch, dc, openloop, settle, thd,
-psrr, step, iq, powerdown) once at thirteen corners that CI leaves out: ss at 1.98 V and ff at 1.62 V at
-both temperatures, tt at -40 C and 85 C, the passives against the transistors (ss with low and ff with
-high resistance and capacitance), and sf and fs at 1.62 V at both temperatures. It records what signoff
-prints in the document Crossings, with the command and commit. In the latest record, with the core
-extracted, four rows miss at a crossing, and each stands in `signoff/pending` with its figure:
+`make crossings` runs the shortest bench of each block (composite, switch, dc, headroom, openloop,
+settle, thd, psrr, step, iq, powerdown, chop, chopdrv, control) once at thirteen corners that CI leaves
+out: ss at 1.98 V and ff at 1.62 V at both temperatures, tt at -40 C and 85 C, the passives against the
+transistors (ss with low and ff with high resistance and capacitance), and sf and fs at 1.62 V at both
+temperatures. It records what signoff prints in the document Crossings, with the command and commit. The
+latest record, of commit 6f931fd with the core extracted, took about 110 minutes on two cores beside a
+whole CI run. Six rows miss at a crossing, and each stands in `signoff/pending` with its figure:
 
 | row | worst at the crossings | where |
 |---|---|---|
 | class-AB PMOS reference stack (at least 100 mV) | 91.5 mV (missed) | sf, 1.62 V, -40 C |
-| middle stage gain (at least 35 dB) | 34.9 dB (missed) | fs, 1.62 V, 85 C |
-| 20 mV step into 100 pF, overshoot (at most 10%) | 18.2% (missed) | ss, 1.62 V, -40 C, low passives |
-| VDD current with EN low (at most 1 uA) | 37.3 uA (missed) | fs, 1.62 V, 85 C |
-| open-loop DC gain | 95.8 dB | fs, 1.62 V, 85 C |
-| phase margin, range -1 | 57.8 deg | ss, 1.62 V, -40 C, low passives |
-| inner Miller loop's lower gain margin | 12.0 dB | sf, 1.62 V, -40 C |
-| class-AB NMOS reference stack | 106.0 mV | fs, 1.62 V, -40 C |
-| input pair tail | 62.2 mV | fs, 1.62 V, -40 C |
-| bias cell cascodes | 202.6 mV | sf, 1.62 V, 85 C |
-| THD at 100 kHz, range -4 | -84.9 dBc | ss, 1.62 V, 85 C, low passives |
-| PSRR at 1 kHz, range -1 | 66.7 dB | fs, 1.62 V, 85 C |
+| middle stage gain (at least 35 dB) | 34.8 dB (missed) | fs, 1.62 V, 85 C |
+| 20 mV step into 100 pF, overshoot (at most 10%) | 23.2% (missed) | ss, 1.62 V, -40 C, low passives |
+| VDD current with EN low (at most 1 uA) | 37.9 uA (missed) | fs, 1.62 V, 85 C |
+| drop across a closed drain-chopper switch (at most 20 mV) | 96.8 mV (missed) | sf, 1.62 V, -40 C |
+| PSRR at 1 kHz, range -1 (at least 60 dB) | 53.0 dB (missed) | sf, 1.62 V, -40 C |
+| PSRR at 1 kHz, range -4 (at least 60 dB) | 57.1 dB (missed) | sf, 1.62 V, -40 C |
+| open-loop DC gain | 94.1 dB | fs, 1.62 V, 85 C |
+| phase margin, range -1 | 52.1 deg | sf, 1.62 V, -40 C |
+| inner Miller loop's lower gain margin | 12.5 dB | ss, 1.62 V, -40 C, low passives |
+| THD at 100 kHz, range -4 | -84.0 dBc | ss, 1.62 V, 85 C, low passives |
+| chopped residual offset, nominal (at most 40 uV) | -27.9 uV | ff, 1.62 V, 85 C |
+| stage2's input level (within 5 mV) | -3.51 mV | sf, 1.62 V, 85 C |
+| closed input-chopper switch (at most 1.3 kOhm) | 1.13 kOhm | fs, 1.62 V, -40 C |
 
-The power-down current at the hot crossings is the lvt output PMOS's leakage through its short channel:
-2.6 uA at tt, 85 C, 17.7 uA at ff, 1.62 V, 85 C and 37.3 uA at fs, 1.62 V, 85 C. The nulling NMOS's
-stretch row reads 2.20 kOhm at fs, 1.62 V, 85 C against its 2 kOhm.
+The power-down current at the hot crossings is the lvt output PMOS's leakage through its short channel.
+The nulling NMOS's stretch row reads 2.20 kOhm at fs, 1.62 V, 85 C against its 2 kOhm. The chopper driver
+keeps its order and the sequencer its 256-cycle period at every crossing.
 
 ### THD sweeps
 

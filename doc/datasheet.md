@@ -154,20 +154,20 @@ at ss, 1.62 V, 85 C (target -80 dBc).
 With EN low and CLK running at 16 MHz the driver draws at most 0.36 uA from VDD at the four corners (the
 whole run of commit 6f931fd; the clock gate's input carries about 0.1 uA of it), but the lvt output PMOS,
 held off with its gate at VDD, leaks through its short channel when hot. The crossings record (`make
-crossings`, commit a66e148) reads:
+crossings`, commit 6f931fd, CLK at 16 MHz) reads:
 
 | corner | VDD current, EN low |
 |---|---|
-| tt, 1.8 V, 27 C | 0.10 uA |
-| ss, 1.62 V, 85 C | 0.25 uA |
-| tt, 1.8 V, 85 C | 2.6 uA |
-| ff, 1.62 V, 85 C | 17.7 uA |
-| fs, 1.62 V, 85 C | 37.3 uA |
+| tt, 1.8 V, -40 C | 0.11 uA |
+| tt, 1.8 V, 85 C | 2.8 uA |
+| ss, 1.98 V, 85 C | 0.43 uA |
+| ff, 1.62 V, 85 C | 18.3 uA |
+| fs, 1.62 V, 85 C | 37.9 uA |
 
 Plan the power budget of a hot, idle system on these figures, not on the locked corners' 0.36 uA. The
 reference current keeps flowing in power-down, into VSS through the bias cell's switch. The wake-up time
-from EN's rising edge to VOUT within 1 mV of its final value is 1.08 us at worst over the corners and
-1.01 us over the crossings.
+from EN's rising edge to VOUT within 1 mV of its final value is 1.09 us at worst over the corners and
+1.06 us over the crossings.
 
 ### Loop gain
 
@@ -234,9 +234,9 @@ beside the analog blocks yet.
 - The bias cell, ladders, range switch and chopper driver are not drawn, so their wiring is estimated,
   not extracted.
 - The core's extraction holds capacitance only, without wire resistance.
-- With 100 pF of load the 20 mV step's overshoot stays within 10% at the locked corners (7.8% at worst),
-  but the crossings record reads 11.6% at ff, 1.62 V, -40 C and 18.2% at ss, 1.62 V, -40 C with the
-  kit's low resistance and capacitance. Keep the load at 20 pF, or allow for that ringing, when the
-  process runs fast or its capacitors low.
+- With 100 pF of load the 20 mV step's overshoot reaches 13.2% at ff, 1.98 V, -40 C against the
+  driver's 10% target since the chopper was added, and the crossings record reads 23.2% at ss, 1.62 V,
+  -40 C with the kit's low resistance and capacitance. Keep the load at 20 pF, or allow for that ringing,
+  when the process runs fast or its capacitors low.
 - The THD curves over frequency come from the model, whose output stage distortion is fitted at 100 kHz;
   the transistor points beside them show where model and transistors agree.

@@ -377,18 +377,19 @@ stands beside the output NMOS. The power-down switches and their inverter sit in
 ![core layout](doc/core_layout.png)
 
 `signoff run signoff/core.toml` checks DRC (KLayout's deck and Magic's full rules), LVS and the one
-locked row on the extracted core (capacitance only), with the bias cell, chain and range switch from
-their schematics; the planted layout fault takes Cm1's bottom plates to OUT1, and LVS refuses it.
-Figures from the whole run `signoff run signoff/core.toml` on the design of commit dad0175:
+locked row on the extracted core (capacitance only), with the bias cell, ladders, range switch, chopper
+driver and logic from their netlists; the planted layout fault takes Cm1's bottom plates to OUT1, and LVS
+refuses it. Its verdict is SIGNOFF PASS. Figures from the run `signoff run signoff/core.toml` on the
+design of commit c6a614d:
 
 | figure | limit | tt | ss, -40 C | ss, 85 C | ff, -40 C |
 |---|---|---|---|---|---|
-| open-loop DC gain, extracted core | >= 85 dB | 108.6 dB | 112.5 dB | 104.9 dB | 112.0 dB |
-| phase margin, range -1 (printed, judged in the driver) | >= 45 deg | 62.7 deg | 60.7 deg | 64.7 deg | 60.2 deg |
-| gain margin, range -1 (printed, judged in the driver) | >= 10 dB | 15.2 dB | 16.3 dB | 17.0 dB | 13.9 dB |
-| stage 2 gain v(GN)/v(OUT1) (printed, judged in the driver) | >= 35 dB | 42.2 dB | 44.5 dB | 39.5 dB | 44.1 dB |
+| open-loop DC gain, extracted core | >= 85 dB | 115.6 dB | 118.3 dB | 111.3 dB | 119.6 dB |
+| phase margin, range -1 (printed, judged in the driver) | >= 45 deg | 58.5 deg | 56.2 deg | 60.5 deg | 55.8 deg |
+| gain margin, range -1 (printed, judged in the driver) | >= 10 dB | 14.2 dB | 15.3 dB | 15.8 dB | 13.0 dB |
+| stage 2 gain v(GN)/v(OUT1) (printed, judged in the driver) | >= 35 dB | 42.0 dB | 44.4 dB | 39.4 dB | 44.0 dB |
 
-The core's bounding box is 17,839 um2 (own row: at most 25,000), and Magic finds 2.33 pF of wiring
+The core's bounding box is 23,105 um2 (own row: at most 25,000), and Magic finds 2.72 pF of wiring
 capacitance in it.
 
 ## The composite transistor

@@ -259,8 +259,10 @@ chopper driver, ladders, range switch and bias cell from their schematics.
      - 11 registers and 404 transistors in the logic (an 8-bit de Bruijn shift count, one synchroniser
        that also releases the count), and the dc bench's mismatch samples limited to the gain points
      - thd bench at ss, 1.62 V, 85 C on the schematic, 84 s against 109 s with the first cut of 13
-       registers and 564 transistors; ``.ci/run`` prints its own time: CI_TIME s on 8 cores, over the
-       plan's 30 minutes, because every bench simulates the logic's transistors beside the driver's
+       registers and 564 transistors; ``.ci/run`` prints its own time; the run of commit 6f931fd
+       took 111 minutes on 8 cores, with a crossings run on two more beside it, far over the plan's 30
+       minutes, because every bench simulates the logic's transistors beside the driver's; the model
+       bench's DC sweep was then cut from 121 to 51 points (20 to 11 minutes at tt)
    * - DR24: a chopper toggle that crosses the input before the drains runs stage1 in positive feedback
        for a moment, and the drain overlap that joins OUT1 to MIRROR ramps VOUT at about 1.3 V/us
      - medium

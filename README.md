@@ -139,7 +139,9 @@ configuration in `flow/`, CLK at 31.25 ns, the slow and fast Liberty and a 5% de
 ## Results
 
 Every figure below comes from the whole run `signoff run signoff/beadriver.toml` of commit 6f931fd, made
-by `bash .ci/run` on a clean clone; the commits after it change documents only. In that run the core
+by `bash .ci/run` on a clean clone. The commits after it change documents, the chopper's planted fault, the
+time-outs and the model bench's DC sweep (51 points in place of 121, settle_err_pct 2.53% at tt against
+2.52%), and nothing that the other rows simulate. In that run the core
 (the three stages with the choppers, Cm1, Cm2 and the nulling NMOS) is drawn and extracted with its
 capacitances, the bias cell, the two ladders, the range switch and the chopper driver are simulated from
 their schematics with junction areas and estimated wire loads, and the logic from its synthesised netlist

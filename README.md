@@ -283,9 +283,10 @@ keeps its order and the sequencer its 256-cycle period at every crossing.
 `make thd-sweep` fits the Verilog-A model of the core at the four locked corners with the model bench,
 then measures THD (harmonics 2 to 5, 1 Vpp out, wired as the thd bench) on the model at ten frequencies
 from 1 to 200 kHz in both ranges, and on the transistors, with the core extracted, at 10, 50 and 200 kHz.
-It stays outside CI, takes about 7 minutes on two cores, and records every point, failures included,
-with its date and commit in the document THD sweeps. At 10 kHz its transistor points equal the thd
-bench's. In the latest record the model lies -22.8 to +7.6 dB from the transistors wherever both ran,
+It stays outside CI and records every point, failures included, with its date and commit in the
+document THD sweeps. The latest record is of commit 31d9864, before the -16 range, the chopper and the
+logic, and has not been made again on the chopped driver, whose logic now makes every transistor point
+several times slower. At 10 kHz its transistor points equalled the thd bench's then. In that record the model lies -22.8 to +7.6 dB from the transistors wherever both ran,
 within 8 dB except at 10 kHz at tt, ss, 85 C and ff, -40 C, where the transistors read 11 to 23 dB more
 distortion than the model, whose fit takes the output stage's distortion at 100 kHz.
 

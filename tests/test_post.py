@@ -731,21 +731,13 @@ def test_openloop_real_column_fails(tmp_path):
     fails("openloop", tmp_path, "not its real and imaginary parts")
 
 
-def test_openloop_missing_and_garbled(tmp_path):
+@pytest.mark.parametrize("name, a0", [("loop_m4", 2e4), ("loop_m16", 5e3)])
+def test_openloop_missing_and_garbled(tmp_path, name, a0):
     loop_and_stages(tmp_path)
-    (tmp_path / "loop_m4.dat").unlink()
-    fails("openloop", tmp_path, "loop_m4.dat: missing")
-    loop_file(tmp_path / "loop_m4.dat", 2e4, [100.0, 4e6, 4e6], count=200)
-    garble(tmp_path / "loop_m4.dat")
-    fails("openloop", tmp_path, "non-numeric")
-
-
-def test_openloop_m16_missing_and_garbled(tmp_path):
-    loop_and_stages(tmp_path)
-    (tmp_path / "loop_m16.dat").unlink()
-    fails("openloop", tmp_path, "loop_m16.dat: missing")
-    loop_file(tmp_path / "loop_m16.dat", 5e3, [100.0, 4e6, 4e6], count=200)
-    garble(tmp_path / "loop_m16.dat")
+    (tmp_path / f"{name}.dat").unlink()
+    fails("openloop", tmp_path, f"{name}.dat: missing")
+    loop_file(tmp_path / f"{name}.dat", a0, [100.0, 4e6, 4e6], count=200)
+    garble(tmp_path / f"{name}.dat")
     fails("openloop", tmp_path, "non-numeric")
 
 

@@ -54,13 +54,16 @@ def ratio_sigma_pct(width=WIDTH_UM, head_ohm=HEAD_OHM, body_ohm_per_um=BODY_OHM_
     return 100.0 * sigma * math.sqrt(1.0 / INPUT_UNITS + 1.0 / FEEDBACK_UNITS)
 
 
-def devices():
-    length = unit_length()
-    spread = 3.0 * ratio_sigma_pct()
+def ladder_devices(cell, model, width, length, arms, unit, ratio):
+    """Equal units R1, R2, ... arm by arm, each with its place and the ratio's spread as its reason."""
     found = []
-    for arm, count, body in ARMS:
+    for arm, count, body in arms:
         for place in range(count):
-            name = f"R{len(found) + 1}"
-            reason = f"10k unit, {arm} {place + 1} of {count}, {body}, ratio 3 sigma {spread:.2f}%"
-            found.append(Device(CELL, name, MODEL, WIDTH_UM, length, reason))
+            reason = f"{unit} unit, {arm} {place + 1} of {count}, {body}, {ratio}"
+            found.append(Device(cell, f"R{len(found) + 1}", model, width, length, reason))
     return found
+
+
+def devices():
+    spread = 3.0 * ratio_sigma_pct()
+    return ladder_devices(CELL, MODEL, WIDTH_UM, unit_length(), ARMS, "10k", f"ratio 3 sigma {spread:.2f}%")

@@ -4,7 +4,6 @@ import math
 
 from sizing import acm
 from sizing.cells import chain
-from sizing.device import Device
 
 CELL = "chain16"
 MODEL = "res_high_po_2p85"
@@ -67,12 +66,6 @@ def poly_area_um2(width=WIDTH_UM, length=None):
 
 
 def devices():
-    length = unit_length()
     spread = 3.0 * ratio_sigma_pct()
-    found = []
-    for arm, count, body in ARMS:
-        for place in range(count):
-            name = f"R{len(found) + 1}"
-            reason = f"20k unit, {arm} {place + 1} of {count}, {body}, 16:1 ratio 3 sigma {spread:.2f}%"
-            found.append(Device(CELL, name, MODEL, WIDTH_UM, length, reason))
-    return found
+    return chain.ladder_devices(CELL, MODEL, WIDTH_UM, unit_length(), ARMS, "20k",
+                                f"16:1 ratio 3 sigma {spread:.2f}%")

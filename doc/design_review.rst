@@ -3,8 +3,9 @@ Design review
 
 The review of the plan found DR1 to DR9, and the review of the first cut on the schematic, at the four
 locked corners and at the crossings, found DR10 to DR15. The review of the driver with its core drawn
-found DR16 to DR19 and DR25, and the review of the plan for the -16 range DR20 to DR24. Each row gives the failing case, its severity, the
-fix and the test or run that covers it, with its figure at the worst corner.
+found DR16 to DR19 and DR25, the review of the plan for the -16 range DR20 to DR24, and the review of
+the documents DR26. Each row gives the failing case, its severity, the fix and the test or run that
+covers it, with its figure at the worst corner.
 
 Rows DR1 to DR19 and DR25 give their figures from the whole run ``signoff run signoff/beadriver.toml`` of
 commit dad0175, before the -16 range and the chopper were added, and are not refreshed here. That run
@@ -271,3 +272,23 @@ chopper driver, ladders, range switch and bias cell from their schematics.
      - chopdrv bench, row chopdrv_order: 0 phase entries out of order at every corner; row
        chop_settling (within 5 us, every one of 30 samples at tt and ss, 1.62 V, 85 C): 4.51 us at
        worst
+
+Review of the documents
+-----------------------
+
+Three statements of the datasheet and the README could lead a user astray, and the fix changes the
+documents alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 28 38
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, figure
+   * - DR26: documents left VCM's source resistance unbounded, X16's slower switching unstated, and
+       power-down current from schematic cells unqualified
+     - medium
+     - VCM bounds (6 and 0.89 Ohm), X16 caution, lower-bound note
+     - no run; bound from dc bench, commit 6f931fd

@@ -46,7 +46,7 @@ clock is gated off. After EN rises the driver settles within a few microseconds 
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IREF | input | 10 uA pushed into the pin |
-| VCM | input | mid-supply common mode, VDD/2 |
+| VCM | input | mid-supply common mode, VDD/2, from an ideal source in every figure here; a source resistance R raises the gain's magnitude by about (1 + G) R / 10 kOhm, because the load returns through it, so keep R at most 6 Ohm (0.89 Ohm in range -16) |
 | VIN | input | signal, from a 50 Ohm source |
 | VOUT | output | 1 Vpp around VCM into 10 kOhm to VCM and 20 pF |
 | RANGE | input | logic level: 1 selects -4, 0 selects -1, while X16 is 0 |
@@ -216,7 +216,7 @@ replicas of the core's devices, driven from its labelled nodes, because extracti
 | output quiescent current over 1.62 to 1.98 V, from its 1.80 V value | <= 25% | 14.428 % | ss, -40 C | extracted core |
 | input-referred PSRR at 1 kHz, range -1 | >= 60 dB | 67.608 dB | ss, 85 C | extracted core |
 | input-referred PSRR at 1 kHz, range -4 | >= 60 dB | 71.477 dB | ss, 85 C | extracted core |
-| VDD current with EN low, CLK at 16 MHz | <= 1 uA | 0.36162 uA | ss, 85 C | extracted core |
+| VDD current with EN low, CLK at 16 MHz, sequencer from the kit cells' schematic netlists without layout capacitance or routing, so a lower bound | <= 1 uA | 0.36162 uA | ss, 85 C | extracted core |
 | wake-up, EN to VOUT within 1 mV, range -4 | <= 5 us | 1.093 us | ss, 85 C | extracted core |
 | selected range switch at VCM +/- 0.2 V | <= 20 kOhm | 4.166 kOhm | ss, -40 C | schematic, switch alone |
 | open range switches' leakage into INN, taps 0.3 V away | <= 20 pA | 1.8735 pA | ss, 85 C | schematic, switch alone |
@@ -228,7 +228,7 @@ replicas of the core's devices, driven from its labelled nodes, because extracti
 | least floating-pair current in the steps (stretch) | >= 1 uA | 8.88 uA | ff, -40 C | extracted core |
 | supply current at every corner (stretch) | <= 0.6 mA | 0.56972 mA | ff, -40 C | extracted core |
 | overload recovery to 0.1%, range -4 (stretch) | <= 2.5 us | 1.1257 us | ss, 85 C | extracted core |
-| range switching time to 0.1% (stretch) | <= 2.5 us | 0.9096 us | ss, 85 C | extracted core |
+| RANGE switching time to 0.1%, X16 low (stretch) | <= 2.5 us | 0.9096 us | ss, 85 C | extracted core |
 
 The chopped residual is the mean of the two chopper states' input-referred offsets in range -16. Each
 state alone carries the input stage's whole offset with opposite signs in the two states: its mean plus

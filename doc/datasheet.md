@@ -16,7 +16,7 @@ a self-timed chopper driver and a small sequencer of the kit's standard cells.
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground |
 | IREF | input | 10 uA pushed into the pin from VDD; every bias current is a copy of it |
-| VCM | input | common mode, VDD/2, from a low-impedance reference; it sets the input pair's level and the output's centre |
+| VCM | input | common mode, VDD/2, from a reference of low source resistance (operating conditions); it sets the input pair's level and the output's centre |
 | VIN | input | signal; its input resistance depends on the range (table below) |
 | VOUT | output | VCM - G (VIN - VCM), with G = 1, 4 or 16 |
 | RANGE | input | logic level on VDD: 1 selects -4, 0 selects -1, while X16 is 0 |
@@ -34,7 +34,8 @@ a self-timed chopper driver and a small sequencer of the kit's standard cells.
 | supply | 1.62 to 1.98 V |
 | temperature | -40 to 85 C |
 | reference current | 10 uA into IREF |
-| VCM | VDD/2 |
+| VCM | VDD/2, from an ideal source for every figure here |
+| VCM source resistance | at most 6 Ohm in range -4 and 0.89 Ohm in range -16, from the gain error (Using beadriver) |
 | signal source | 50 Ohm or less |
 | load | 10 kOhm to VCM in parallel with 20 pF to VSS |
 | output | 1 Vpp around VCM |
@@ -43,15 +44,24 @@ a self-timed chopper driver and a small sequencer of the kit's standard cells.
 
 Drive VIN from a source of 50 Ohm or less. The chain's input resistor is part of the gain, so a higher
 source resistance lowers it: the gain is -80 kOhm / (20 kOhm + Rs) in range -4 and -50 kOhm / (50 kOhm +
-Rs) in range -1. Hold VCM at mid-supply from a reference that can absorb the load's current, since the 10
-kOhm load returns to it. RANGE is a static logic input; after you change it, allow the range switching
-time below before you sample. The driver holds a load of up to 100 pF, with the settling and overshoot
+Rs) in range -1. RANGE is a static logic input; after you change it, allow the range switching time
+below before you sample. The driver holds a load of up to 100 pF, with the settling and overshoot
 given below.
 
-Set X16 high for the -16 range. Its input resistor is one 20 kOhm unit of its own ladder, so the input
-resistance is about 4.5 kOhm and a 50 Ohm source lowers the gain by about 1.1%. The gain is therefore
-stated from the VIN pin. The idle ladders stay connected in every range, and the input resistance of each
-range is:
+Hold VCM at mid-supply. Every figure in this datasheet is taken with VCM from an ideal source. The 10 kOhm
+load returns its current through VCM's source resistance R, and VCM is the input pair's reference, so the
+loop carries that drop to the output and the gain's magnitude rises by about (1 + G) R / 10 kOhm, which is
+0.05% per Ohm in range -4. In the whole run of commit 6f931fd the range -4 gain error's mean + 3 sigma
+over 30 samples is highest at ss, 1.62 V, 85 C, at +0.193% (mean -0.019%, sigma 0.070%), so a source
+resistance of at most 6 Ohm keeps it within 0.5% at every locked corner. In range -16 the relation gives
+0.17% per Ohm, and the same run's highest mean + 3 sigma, +0.348% at ff, 1.98 V, -40 C, sets the bound at
+0.89 Ohm.
+
+Set X16 high for the -16 range. A change of X16 settles several times more slowly than a change of RANGE,
+because the -16 range's loop is slower, so allow for it before you sample. The -16 range's input resistor
+is one 20 kOhm unit of its own ladder, so the input resistance is about 4.5 kOhm and a 50 Ohm source
+lowers the gain by about 1.1%. The gain is therefore stated from the VIN pin. The idle ladders stay
+connected in every range, and the input resistance of each range is:
 
 | range | tt | ss, 1.62 V, -40 C | ss, 1.62 V, 85 C | ff, 1.98 V, -40 C |
 |---|---|---|---|---|
@@ -125,7 +135,7 @@ core's extracted netlist, "model" one that comes from the Verilog-A model fitted
 | settling after a CHOP edge, into 0.2 mV | range -16, worst of 30 samples at tt and ss, 85 C | | | 4.51 | us | extracted |
 | supply current | no signal, CLK held | 0.3784 | 0.517 | 0.5697 | mA | extracted |
 | output stage quiescent current | over 1.62 to 1.98 V, from its 1.80 V value | 9.589 | 10.03 | 14.43 | % | extracted |
-| supply current, power-down | EN low, CLK at 16 MHz | 0.1005 | 0.2192 | 0.3616 | uA | extracted |
+| supply current, power-down | EN low, CLK at 16 MHz, sequencer from the kit cells' schematic netlists without layout capacitance or routing, so a lower bound | 0.1005 | 0.2192 | 0.3616 | uA | extracted |
 | wake-up time | EN rising to VOUT within 1 mV, range -4, VOUT at VCM + 0.5 V | 0.7103 | 0.883 | 1.093 | us | extracted |
 | output noise, 10 Hz to 1 MHz | range -4, estimate from .noise | 100.7 | 126.1 | 148.9 | uVrms | extracted |
 | PSRR, input-referred | range -1, 1 kHz | 67.61 | 69.97 | 72.75 | dB | extracted |
@@ -134,7 +144,7 @@ core's extracted netlist, "model" one that comes from the Verilog-A model fitted
 | PSRR, input-referred | range -4, 100 kHz | 32.07 | 34.34 | 36.99 | dB | extracted |
 | output swing, DC | range -1, slope within 0.1% of the chain's | 1.593 | 1.773 | 1.95 | Vpp | extracted |
 | overload recovery to 0.1% | range -4, 3 us at 50% past a rail, worse rail | 0.6948 | 0.9073 | 1.126 | us | extracted |
-| range switching time to 0.1% | input at VCM - 0.1 V, worse direction | 0.4978 | 0.6909 | 0.9096 | us | extracted |
+| range switching time to 0.1% | RANGE toggled with X16 low, input at VCM - 0.1 V, worse direction | 0.4978 | 0.6909 | 0.9096 | us | extracted |
 | model settling against transistors | range -4, as the settling row | 2.198 | 2.524 | 4.827 | % | model |
 
 The supply current is 0.517 mA at tt and 0.570 mA at ff, 1.98 V, -40 C, with the sequencer's clock held.
@@ -151,10 +161,12 @@ at ss, 1.62 V, 85 C (target -80 dBc).
 
 ### Power-down
 
-With EN low and CLK running at 16 MHz the driver draws at most 0.36 uA from VDD at the four corners (the
-whole run of commit 6f931fd; the clock gate's input carries about 0.1 uA of it), but the lvt output PMOS,
-held off with its gate at VDD, leaks through its short channel when hot. The crossings record (`make
-crossings`, commit 6f931fd, CLK at 16 MHz) reads:
+With EN low and CLK running at 16 MHz the driver draws at most 0.36 uA from VDD at the four corners in
+the whole run of commit 6f931fd, but the lvt output PMOS, held off with its gate at VDD, leaks through its
+short channel when hot. That run and the crossings simulate the sequencer from the kit cells' schematic
+netlists, without their layout capacitance or the routing, so the clock's share (about 0.1 uA in that
+run) is a lower bound, and so is each current in this section. The crossings record (`make crossings`,
+commit 6f931fd, CLK at 16 MHz) reads:
 
 | corner | VDD current, EN low |
 |---|---|

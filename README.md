@@ -46,7 +46,7 @@ clock is gated off. After EN rises the driver settles within a few microseconds 
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IREF | input | 10 uA pushed into the pin |
-| VCM | input | mid-supply common mode, VDD/2, from an ideal source in every figure here; a source resistance R raises the gain's magnitude by about (1 + G) R / 10 kOhm, because the load returns through it, so keep R at most 6 Ohm (0.89 Ohm in range -16) |
+| VCM | input | mid-supply common mode, VDD/2, from a source resistance of at most 6 Ohm (0.89 Ohm in range -16), because the load's current through it raises the gain (the beadriver datasheet, Using beadriver) |
 | VIN | input | signal, from a 50 Ohm source |
 | VOUT | output | 1 Vpp around VCM into 10 kOhm to VCM and 20 pF |
 | RANGE | input | logic level: 1 selects -4, 0 selects -1, while X16 is 0 |
